@@ -1,0 +1,19 @@
+* =============================================================================
+* output_buffer.spice  differential emitter-follower LO buffer
+* =============================================================================
+
+.subckt output_buffer vdd gnd in_p in_n out_p out_n vsink
+
+* followers, unit devices on the tank
+xfollow_p1 vdd in_p out_p gnd npn13G2 Nx=1       ; 0.9 mA each
+xfollow_p2 vdd in_p out_p gnd npn13G2 Nx=1
+xfollow_n1 vdd in_n out_n gnd npn13G2 Nx=1
+xfollow_n2 vdd in_n out_n gnd npn13G2 Nx=1
+
+* sinks, degeneration from vsink_buffer
+xsink_p    out_p vsink esink_p gnd npn13G2 Nx=4  ; 1.8 mA
+xdeg_p     esink_p gnd gnd rppd w=4u l=5.4u      ; 365 ohm, 0.66 V at 2.5 V
+xsink_n    out_n vsink esink_n gnd npn13G2 Nx=4
+xdeg_n     esink_n gnd gnd rppd w=4u l=5.4u
+
+.ends output_buffer

@@ -1,0 +1,35 @@
+* =============================================================================
+* quad_tripler.spice  top level of the quadrature tripler
+* =============================================================================
+
+.include center_tap_coil.spice
+
+.subckt quad_tripler vdd gnd iref in_i_p in_i_n in_q_p in_q_n
++ out_i_p out_i_n out_q_p out_q_n
+
+* bias
+xbias   vdd gnd iref vsink vupper vfollow vsink_buffer bias_mirror
+
+* core
+xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
++       vupper vfollow vsink tripler_core
+
+* tanks, coil taps at vdd
+xcoil_i tank_i_p tank_i_n vdd center_tap_coil
+xcoil_q tank_q_p tank_q_n vdd center_tap_coil
+
+* buffers
+xbuffer_i vdd gnd tank_i_p tank_i_n out_i_p out_i_n vsink_buffer output_buffer
+xbuffer_q vdd gnd tank_q_p tank_q_n out_q_p out_q_n vsink_buffer output_buffer
+
+* estimated wire loads
+xwire_tip tank_i_p gnd cparasitic c=8f      ; core edge to coil and buffer
+xwire_tin tank_i_n gnd cparasitic c=8f
+xwire_tqp tank_q_p gnd cparasitic c=8f
+xwire_tqn tank_q_n gnd cparasitic c=8f
+xwire_oip out_i_p  gnd cparasitic c=5f      ; buffer to pin
+xwire_oin out_i_n  gnd cparasitic c=5f
+xwire_oqp out_q_p  gnd cparasitic c=5f
+xwire_oqn out_q_n  gnd cparasitic c=5f
+
+.ends quad_tripler
