@@ -5,7 +5,10 @@
 
 import argparse
 import math
+import os
+import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -327,6 +330,302 @@ def technique_figures(phases_deg, h3, h1):
 
 
 # -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
+
+DEVICE    = "npn13g2"
+KIT_CELLS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic")
+GROUNDS   = ("0", "gnd")
+DUT       = "xdut"
+
+# least field count of each element letter, name included
+ELEMENT_FIELDS = {
+    "b": 4, "c": 4, "d": 4, "e": 4, "f": 4, "g": 4, "h": 4,
+    "i": 3, "k": 4, "l": 4, "m": 6, "q": 5, "r": 4, "v": 3,
+}
+
+TOP_COMMANDS = {
+    ".ac", ".csparam", ".dc", ".four", ".func", ".ic", ".meas", ".measure", ".model", ".nodeset",
+    ".noise", ".op", ".option", ".options", ".param", ".plot", ".print", ".probe", ".save",
+    ".temp", ".title", ".tran", ".width",
+}
+SUBCKT_COMMANDS = {".func", ".ic", ".model", ".nodeset", ".param"}
+
+# ngspice ends a line at ';', at '//' and at a '$' set off by white space
+COMMENT = re.compile(r";|//|(?<=\s)\$(?=\s|$)")
+
+
+class Element(NamedTuple):
+    name: str
+    fields: list
+    where: str
+
+
+class Subcircuit(NamedTuple):
+    name: str
+    ports: list
+    where: str
+    elements: list
+
+
+class Netlist(NamedTuple):
+    subcircuits: dict
+    elements: list
+    global_nodes: set
+
+
+class Device(NamedTuple):
+    name: str
+    collector: str
+    emitter: str
+
+
+def split_fields(text, where):
+    """Fields of a card, with brackets and quotes kept whole and a = b joined into one field."""
+    text = re.sub(r"\s*=\s*", "=", text.strip())
+    fields, current, depth, quoted = [], "", 0, False
+    for character in text:
+        if character == "'":
+            quoted = not quoted
+        elif not quoted and character in "{(":
+            depth += 1
+        elif not quoted and character in "})":
+            depth -= 1
+            if depth < 0:
+                raise MeasureError(f"{where}: unbalanced bracket")
+        if character.isspace() and depth == 0 and not quoted:
+            if current:
+                fields.append(current)
+            current = ""
+        else:
+            current += character
+    if depth or quoted:
+        raise MeasureError(f"{where}: unbalanced bracket or quote")
+    if current:
+        fields.append(current)
+    return fields
+
+
+def names_before_parameters(fields, where):
+    """Leading names of a card, checked to be followed by name=value parameters alone."""
+    parameter = [index for index, field in enumerate(fields) if "=" in field or field == "params:"]
+    first = parameter[0] if parameter else len(fields)
+    if len(parameter) != len(fields) - first:
+        raise MeasureError(f"{where}: a node or name follows the parameters")
+    return fields[:first]
+
+
+def read_cards(path, title):
+    """Logical lines of one file as (where, text), continuations joined and comments dropped."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read netlist ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: netlist is not plain ASCII") from None
+
+    cards = []
+    for number, line in enumerate(lines[1:] if title else lines, 2 if title else 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        text = COMMENT.split(text, maxsplit=1)[0].strip()
+        if text.startswith("+"):
+            if not cards:
+                raise MeasureError(f"{path}:{number}: continuation with no card before it")
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + text[1:])
+        elif text:
+            cards.append((f"{path}:{number}", text))
+    return cards
+
+
+def in_kit(path):
+    """True for a file under $PDK_ROOT or in a kit's libs.tech tree."""
+    real = os.path.realpath(path)
+    root = os.environ.get("PDK_ROOT")
+    if root and real.startswith(os.path.realpath(root) + os.sep):
+        return True
+    return "libs.tech" in real.split(os.sep)
+
+
+def read_netlist(path, netlist=None, title=True):
+    """Subcircuits and top-level elements of a deck and of the files it includes."""
+    netlist = Netlist({}, [], set()) if netlist is None else netlist
+    subcircuit = None
+    control = False
+    for where, text in read_cards(path, title):
+        command = text.split()[0].lower()
+        if control:
+            control = command != ".endc"
+            continue
+        if command == ".control":
+            control = True
+            continue
+        if command == ".end":
+            break
+
+        original = split_fields(text, where)
+        fields = [field.lower() for field in original]
+        owner = netlist.elements if subcircuit is None else subcircuit.elements
+
+        # subcircuits
+        if command == ".subckt":
+            if subcircuit is not None:
+                raise MeasureError(f"{where}: nested .subckt definitions are not supported")
+            names = names_before_parameters(fields[1:], where)
+            if not names:
+                raise MeasureError(f"{where}: .subckt without a name")
+            if names[0] in netlist.subcircuits:
+                raise MeasureError(f"{where}: subcircuit {names[0]} is defined twice")
+            subcircuit = Subcircuit(names[0], names[1:], where, [])
+        elif command == ".ends":
+            if subcircuit is None:
+                raise MeasureError(f"{where}: .ends outside a subcircuit")
+            if len(fields) > 1 and fields[1] != subcircuit.name:
+                raise MeasureError(f"{where}: .ends {fields[1]} closes subcircuit {subcircuit.name}")
+            netlist.subcircuits[subcircuit.name] = subcircuit
+            subcircuit = None
+
+        # other files
+        elif command in (".include", ".inc"):
+            if len(fields) != 2:
+                raise MeasureError(f"{where}: .include needs exactly one file")
+            included = os.path.join(os.path.dirname(path), original[1].strip("'\""))
+            # The kit's model files are not read, so its subcircuits stay leaves.
+            if not in_kit(included):
+                read_netlist(included, netlist, title=False)
+        elif command == ".lib":
+            continue
+
+        # other commands
+        elif command == ".global":
+            netlist.global_nodes.update(fields[1:])
+        elif command.startswith("."):
+            if command not in (TOP_COMMANDS if subcircuit is None else SUBCKT_COMMANDS):
+                raise MeasureError(f"{where}: unknown command {command}")
+
+        # elements
+        elif command[0] == "x":
+            if len(names_before_parameters(fields, where)) < 2:
+                raise MeasureError(f"{where}: instance {command} names no subcircuit")
+            owner.append(Element(command, fields, where))
+        elif command[0] in ELEMENT_FIELDS:
+            least = ELEMENT_FIELDS[command[0]]
+            if len(fields) < least:
+                raise MeasureError(f"{where}: {command} has {len(fields)} fields, at least {least} needed")
+            owner.append(Element(command, fields, where))
+        else:
+            raise MeasureError(f"{where}: unknown card {command}")
+
+    if control:
+        raise MeasureError(f"{path}: .control without .endc")
+    if subcircuit is not None:
+        raise MeasureError(f"{subcircuit.where}: subcircuit {subcircuit.name} has no .ends")
+    return netlist
+
+
+# -----------------------------------------------------------------------------
+# Flattening
+# -----------------------------------------------------------------------------
+
+def flat_node(node, prefix, ports, netlist):
+    """Node name as ngspice prints it."""
+    # ngspice renames gnd to 0 throughout the deck, inside subcircuits too
+    if node in GROUNDS:
+        return "0"
+    if node in netlist.global_nodes:
+        return node
+    if node in ports:
+        return ports[node]
+    return f"{prefix}.{node}" if prefix else node
+
+
+def npn_devices(netlist, dut=DUT):
+    """Every npn13G2 under the top-level instance dut, in netlist order."""
+    dut = dut.lower()
+    matches = [element for element in netlist.elements if element.name == dut]
+    if len(matches) != 1:
+        raise MeasureError(f"{len(matches)} top-level instances named {dut}, exactly 1 needed")
+
+    devices = []
+
+    def visit(element, prefix, ports, stack):
+        names = names_before_parameters(element.fields, element.where)
+        nodes = [flat_node(node, prefix, ports, netlist) for node in names[1:-1]]
+        target = names[-1]
+        path = f"{prefix}.{element.name}" if prefix else element.name
+
+        if target == DEVICE:
+            if len(nodes) != 4:
+                raise MeasureError(f"{element.where}: {element.name} has {len(nodes)} nodes, npn13G2 has 4")
+            devices.append(Device(path, nodes[0], nodes[2]))
+            return
+        if target not in netlist.subcircuits:
+            if target in KIT_CELLS:
+                return
+            raise MeasureError(f"{element.where}: subcircuit {target} is neither in the netlist nor a kit cell")
+        if target in stack:
+            raise MeasureError(f"{element.where}: subcircuit {target} contains itself")
+
+        subcircuit = netlist.subcircuits[target]
+        if len(nodes) != len(subcircuit.ports):
+            raise MeasureError(f"{element.where}: {element.name} has {len(nodes)} nodes, "
+                               f"{target} has {len(subcircuit.ports)} ports")
+        inner = dict(zip(subcircuit.ports, nodes))
+        for child in subcircuit.elements:
+            if child.name[0] == "x":
+                visit(child, path, inner, stack + (target,))
+            elif child.name[0] == "q":
+                raise MeasureError(f"{child.where}: bare bipolar {child.name} in the IP, only npn13G2 is judged")
+
+    visit(matches[0], "", {}, ())
+    if not devices:
+        raise MeasureError(f"no npn13G2 under {dut}")
+    return devices
+
+
+# -----------------------------------------------------------------------------
+# Breakdown
+# -----------------------------------------------------------------------------
+
+def node_voltage(table, node):
+    """Voltage of a flattened node, written as v(node) or as the bare vector name."""
+    if node == "0":
+        return np.zeros_like(column(table, "time"))
+    for key in (f"v({node})", node):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"node voltage v({node}) absent from the table")
+
+
+def vce_peaks(table, devices):
+    """Highest v(c) - v(e) of each device over the whole table, as (peak, time, device)."""
+    nodes = {node for device in devices for node in (device.collector, device.emitter)}
+    missing = []
+    for node in sorted(nodes):
+        try:
+            node_voltage(table, node)
+        except MeasureError:
+            missing.append(f"v({node})")
+    if missing:
+        raise MeasureError(f"{len(missing)} node voltages absent from the table: {' '.join(missing)}")
+
+    t = column(table, "time")
+    peaks = []
+    for device in devices:
+        vce = node_voltage(table, device.collector) - node_voltage(table, device.emitter)
+        index = int(np.argmax(vce))
+        peaks.append((float(vce[index]), float(t[index]), device))
+    return peaks
+
+
+def worst_vce(table, devices):
+    """Peak, time and device of the highest collector-emitter voltage, the first of a tie."""
+    return max(vce_peaks(table, devices), key=lambda peak: peak[0])
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -361,6 +660,15 @@ def run_ring(arguments):
 def run_technique(arguments):
     table = read_table(arguments.file, ("phase_deg", "h3", "h1"))
     return technique_figures(column(table, "phase_deg"), column(table, "h3"), column(table, "h1"))
+
+
+def run_breakdown(arguments):
+    devices = npn_devices(read_netlist(arguments.netlist), arguments.dut)
+    table = read_table(arguments.file, ("time",))
+    peak, time, device = worst_vce(table, devices)
+    print(f"measure.py: worst of {len(devices)} npn13G2 is {device.name} "
+          f"(c {device.collector}, e {device.emitter}), {peak:.6g} V at {time:.6g} s", file=sys.stderr)
+    return {"vce_peak_v": peak}
 
 
 def frequency_file(text):
@@ -411,6 +719,12 @@ def build_parser():
     technique = commands.add_parser("technique", help="drive-phase sweep offsets from quadrature")
     technique.add_argument("file")
     technique.set_defaults(run=run_technique)
+
+    breakdown = commands.add_parser("breakdown", help="highest collector-emitter voltage of the IP's npn13G2 over the whole run")
+    breakdown.add_argument("file")
+    breakdown.add_argument("--netlist", required=True)
+    breakdown.add_argument("--dut", default=DUT)
+    breakdown.set_defaults(run=run_breakdown)
     return parser
 
 

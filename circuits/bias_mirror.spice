@@ -2,11 +2,15 @@
 * bias_mirror.spice  reference string and bias lines
 * =============================================================================
 
-* The 100 uA reference runs down a string of two diodes and an rppd that
-* replicates the lower-pair tail, so vfollow = 2 V_BE + V_J and
+* The 100 uA reference runs down a string of two diodes and a resistor that
+* sets the lower-pair tail voltage V_J, so vfollow = 2 V_BE + V_J and
 * vsink = V_BE + V_J track the cores over temperature and never move with vdd.
-* vupper and vsink_buffer follow vdd on purpose: the first keeps the upper and
-* lower pairs apart by a fixed drop, the second grows the buffer sink's
+* The V_J resistor is rsil on purpose. Its 3100 ppm/K lifts J when hot, where
+* the lower pair runs out of breakdown margin, and lowers it when cold, where
+* the lower pair and the followers run out of headroom. The tail current rises
+* with temperature to match, which holds the swing at slow_hot.
+* vupper and vsink_buffer follow vdd on purpose: the first splits the supply
+* between the upper and lower pairs, the second grows the buffer sink's
 * degeneration with vdd for breakdown at 2.7 V and headroom at 2.3 V.
 
 .subckt bias_mirror vdd gnd iref vsink vupper vfollow vsink_buffer
@@ -14,15 +18,19 @@
 * reference string
 xdiode_top   iref    iref    vsink  gnd npn13G2 Nx=1   ; follower V_BE replica
 xdiode_low   vsink   vsink   jrep   gnd npn13G2 Nx=1   ; lower-pair and sink V_BE replica
-xtail_rep    jrep    gnd     gnd    rppd w=1u l=12.6u  ; 3.3 kohm, V_J = 0.3 V at the string current
+xtail_rep    jrep    gnd     gnd    rsil w=0.5u l=306u ; 4.3 kohm, V_J = 0.38 V at 27 C
 xfollow_feed iref    vfollow gnd    rppd w=1u l=3.6u   ; 1 kohm, isolates the string from the follower bases
 cfollow      vfollow gnd     cap_cmim w=20u l=20u      ; 600 fF decoupler
 csink        vsink   gnd     cap_cmim w=20u l=20u      ; 600 fF decoupler
 
-* upper-pair bias, fixed 0.2 V under vdd
-xupper_feed  vdd     vupper  gnd    rppd w=1u l=6.6u   ; 1.75 kohm, 0.2 V at 115 uA
-xupper_sink  vupper  vsink   eupper gnd npn13G2 Nx=1   ; 100 uA, copy of the string
-xupper_deg   eupper  gnd     gnd    rppd w=1u l=12.6u  ; same drop as the string tail
+* upper-pair bias
+* The pull-down runs through two diodes, so vupper = (2 vdd + 2 V_BE) / 3. Its
+* slope of two thirds shares a supply step between the upper and lower pairs,
+* and neither passes 1.5 V at 2.7 V nor saturates at 2.3 V.
+xupper_feed  vdd     vupper  gnd    rppd w=1u l=4.7u   ; 1.28 kohm
+xupper_pull  vupper  udiode  gnd    rppd w=1u l=15.3u  ; 4 kohm, 130 uA at 2.5 V
+xupper_d1    udiode  udiode  umid   gnd npn13G2 Nx=1
+xupper_d2    umid    umid    gnd    gnd npn13G2 Nx=1
 cupper       vupper  gnd     cap_cmim w=26u l=26u      ; 1 pF, AC ground for the rsil feeds
 
 * buffer sink bias, degeneration grows with vdd

@@ -15,7 +15,7 @@ xfollow3   collector base out gnd npn13G2 Nx=1
 xfollow4   collector base out gnd npn13G2 Nx=1
 
 * collector drop for breakdown
-xcollector vdd collector gnd rppd w=2u l=1.3u       ; 235 ohm, 0.28 V at 1.2 mA
+xcollector vdd collector gnd rppd w=2u l=2.65u      ; 375 ohm, 0.45 V at 1.2 mA
 ccollector collector gnd cap_cmim w=26u l=26u       ; 1 pF decoupler
 
 * sink, 0.3 V of degeneration like the string tail

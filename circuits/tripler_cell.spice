@@ -9,12 +9,12 @@
 
 .subckt tripler_cell vdd gnd up_p up_n low_p low_n tank_p tank_n vupper
 
-* upper drive divider, 0.75 of the follower swing
-cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u   ; 300 fF
-cshunt_p   base_p  gnd     cap_cmim w=6.3u  l=6.3u    ; 60 fF, with the bases sets the ratio
-xbias_p    vupper  base_p  gnd rsil w=0.5u l=70u       ; 1 kohm, 3 deg of lead at 8 GHz
+* upper drive coupling
+* The pair's own input capacitance is the divider's shunt arm. An added shunt
+* cost 2 dB of third harmonic at slow_hot, where the pair switches softest.
+cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u   ; 300 fF, about 0.85 of the follower swing
+xbias_p    vupper  base_p  gnd rsil w=0.5u l=70u       ; 1 kohm, about 4 deg of lead at 8 GHz
 cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u
-cshunt_n   base_n  gnd     cap_cmim w=6.3u  l=6.3u
 xbias_n    vupper  base_n  gnd rsil w=0.5u l=70u
 
 * upper pair, unit devices on the tank for matching
@@ -27,30 +27,24 @@ xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1
 xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1
 xupper_n4  tank_n  base_n  x gnd npn13G2 Nx=1
 
-* lower pair, push-push, each device degenerated to keep I4 low
+* lower pair, push-push, lightly degenerated for current sharing
+* Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and
+* brings the injection optimum to within 10 degrees of quadrature.
 xlower_p1  x low_p elow_p1 gnd npn13G2 Nx=4
 xlower_p2  x low_p elow_p2 gnd npn13G2 Nx=4
-xlower_p3  x low_p elow_p3 gnd npn13G2 Nx=4
-xlower_p4  x low_p elow_p4 gnd npn13G2 Nx=4
 xlower_n1  x low_n elow_n1 gnd npn13G2 Nx=4
 xlower_n2  x low_n elow_n2 gnd npn13G2 Nx=4
-xlower_n3  x low_n elow_n3 gnd npn13G2 Nx=4
-xlower_n4  x low_n elow_n4 gnd npn13G2 Nx=4
-xdeg_p1    elow_p1 j gnd rsil w=2u l=1.6u              ; 7 ohm on top of 7 ohm RE
-xdeg_p2    elow_p2 j gnd rsil w=2u l=1.6u
-xdeg_p3    elow_p3 j gnd rsil w=2u l=1.6u
-xdeg_p4    elow_p4 j gnd rsil w=2u l=1.6u
-xdeg_n1    elow_n1 j gnd rsil w=2u l=1.6u
-xdeg_n2    elow_n2 j gnd rsil w=2u l=1.6u
-xdeg_n3    elow_n3 j gnd rsil w=2u l=1.6u
-xdeg_n4    elow_n4 j gnd rsil w=2u l=1.6u
+xdeg_p1    elow_p1 j gnd rsil w=10u l=1u              ; 1.5 ohm on top of the kit's 7 ohm RE
+xdeg_p2    elow_p2 j gnd rsil w=10u l=1u
+xdeg_n1    elow_n1 j gnd rsil w=10u l=1u
+xdeg_n2    elow_n2 j gnd rsil w=10u l=1u
 
 * tail, bypassed at 16 GHz
-xtail      j gnd gnd rppd w=10u l=2u                   ; 60 ohm, V_J = 0.3 V at 5 mA
+xtail      j gnd gnd rppd w=10u l=2.7u                 ; 76 ohm, 5 mA under drive
 cbypass    j gnd cap_cmim w=36.5u l=36.5u               ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p tank_n cap_cmim w=6.6u l=6.6u         ; 65 fF
-ctank_b    tank_n tank_p cap_cmim w=6.6u l=6.6u         ; 65 fF
+ctank_a    tank_p tank_n cap_cmim w=6.7u l=6.7u         ; 68 fF, tank centre between the slow and fast corners
+ctank_b    tank_n tank_p cap_cmim w=6.7u l=6.7u         ; 68 fF
 
 .ends tripler_cell

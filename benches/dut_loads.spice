@@ -1,0 +1,20 @@
+* =============================================================================
+* dut_loads.spice  tripler with reference and mixer-quad loads
+* =============================================================================
+
+* The quads run from their own vquad, so that their current stays out of the
+* IP's supply figure. The deck supplies vdd and the inputs in_*.
+
+.include ../circuits/quad_tripler.spice
+.include mixer_quad_load.spice
+
+* bench supplies
+vquad  vquad 0    {vdd}
+iref   vdd   iref 100u
+
+* device under test
+xdut    vdd 0 iref in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n quad_tripler
+
+* mixer quads
+xload_i out_i_p out_i_n vquad 0 mixer_quad_load
+xload_q out_q_p out_q_n vquad 0 mixer_quad_load

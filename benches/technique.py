@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# =============================================================================
+# technique.py  drive-phase sweep of one tripler_cell, a signoff command bench
+# =============================================================================
+
+# Four workers run side by side, each in its own folder under $SIGNOFF_DIR,
+# and any fault fails the bench with no figure printed.
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, harmonic, read_table, technique_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+COIL = ROOT / "circuits" / "center_tap_coil.spice"
+LOAD = ROOT / "benches" / "mixer_quad_load.spice"
+
+F0        = 8e9
+AMPLITUDE = 0.15          # V peak per side, as in benches/chain.spice
+STEP_DEG  = 15.0
+POINTS    = 24
+WORKERS   = 4
+TRAN      = "tran 0.5p 4n 0 1p"
+STOP_TIME = 4e-9
+START     = 2e-9          # window of 16 input periods after settling
+STOP      = 4e-9
+TIMEOUT_S = 600.0         # bound on the whole sweep; a point takes well under a minute
+
+# Each point checks that the applied Q delay is the asked phase, so a loop
+# whose alterparam did not take cannot pass as a sweep.
+PHASE_TOLERANCE_DEG = 0.5
+# A dead output has no peak to place.
+DEAD_V = 1e-6
+
+# Subcircuits that the fixture takes from $SIGNOFF_NETLIST. signoff writes
+# there only the bench's cells and what they hold, so the [[bench]] names
+# bias_mirror, tripler_core and output_buffer as its cells.
+SUBCIRCUITS = ("bias_mirror", "input_follower", "tripler_cell", "output_buffer")
+
+OUTPUTS = ("v(out_p)", "v(out_n)")
+SOURCES = ("v(src_ip)", "v(src_qp)")
+TABLE   = "technique_table.dat"
+
+NGSPICE = ["ngspice", "-b"]
+
+# ngspice log lines that void a run
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|aborted|interrupted|timestep too small|no such (vector|command)|"
+    r"undefined parameter|unable to open|can't open|too (few|many) parameters|unknown subckt|"
+    r"warning: (upper|lower) limit",
+    re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A sweep that gives no figure."""
+
+
+# -----------------------------------------------------------------------------
+# Points and workers
+# -----------------------------------------------------------------------------
+
+def phases_deg():
+    """The 24 lower-pair drive phases, 0 to 345 degrees."""
+    return [STEP_DEG * index for index in range(POINTS)]
+
+
+def source_delay(phase_deg, f0=F0):
+    """Delay of the Q sources that makes them lag I by phase_deg, within one period."""
+    if not (math.isfinite(phase_deg) and math.isfinite(f0) and f0 > 0):
+        raise BenchError(f"no delay for phase {phase_deg} at {f0} Hz")
+    return (phase_deg % 360.0) / 360.0 / f0
+
+
+def split(points, workers=WORKERS):
+    """Contiguous, nearly equal shares of the points, one per worker, in order."""
+    points = list(points)
+    if workers < 1 or len(points) < workers:
+        raise BenchError(f"{len(points)} points cannot be shared over {workers} workers")
+    size, extra = divmod(len(points), workers)
+    shares, first = [], 0
+    for worker in range(workers):
+        last = first + size + (worker < extra)
+        shares.append(points[first:last])
+        first = last
+    return shares
+
+
+def point_file(phase_deg):
+    return f"point_{int(round(phase_deg)):03d}.dat"
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def fixture(header, netlist, coil=COIL, load=LOAD):
+    """One tripler_cell with its followers, tank, buffer and quad load; Q delayed by {qdelay}."""
+    return f"""\
+.include "{header}"
+.include "{netlist}"
+.include "{coil}"
+.include "{load}"
+
+.param qdelay=0
+
+* supplies, the quad on its own, the reference
+vdd    vdd    0 {{vdd}}
+vquad  vquad  0 {{vdd}}
+iref   vdd    iref 100u
+
+* 8 GHz I/Q, {AMPLITUDE * 1e3:g} mV per side in antiphase through 50 ohm; Q lags I by a
+* delay, so that every source starts at zero
+vin_ip src_ip 0 sin(0  {AMPLITUDE:g} {F0:g} 0)
+vin_in src_in 0 sin(0 -{AMPLITUDE:g} {F0:g} 0)
+vin_qp src_qp 0 sin(0  {AMPLITUDE:g} {F0:g} {{qdelay}})
+vin_qn src_qn 0 sin(0 -{AMPLITUDE:g} {F0:g} {{qdelay}})
+rsrc_ip src_ip in_i_p 50
+rsrc_in src_in in_i_n 50
+rsrc_qp src_qp in_q_p 50
+rsrc_qn src_qn in_q_n 50
+
+* bias
+xbias vdd 0 iref vsink vupper vfollow vsink_buffer bias_mirror
+
+* input followers, I on the upper pair, Q on the lower
+xfollow_ip vdd 0 in_i_p drive_i_p vfollow vsink input_follower
+xfollow_in vdd 0 in_i_n drive_i_n vfollow vsink input_follower
+xfollow_qp vdd 0 in_q_p drive_q_p vfollow vsink input_follower
+xfollow_qn vdd 0 in_q_n drive_q_n vfollow vsink input_follower
+
+* the cell, its tank with the tap at vdd, its buffer
+xcell   vdd 0 drive_i_p drive_i_n drive_q_p drive_q_n tank_p tank_n vupper tripler_cell
+xcoil   tank_p tank_n vdd center_tap_coil
+xbuffer vdd 0 tank_p tank_n out_p out_n vsink_buffer output_buffer
+
+* quad load
+xload out_p out_n vquad 0 mixer_quad_load
+
+* estimated wire loads of tripler_core.spice and quad_tripler.spice
+xwire_ip drive_i_p 0 cparasitic c=10f
+xwire_in drive_i_n 0 cparasitic c=10f
+xwire_qp drive_q_p 0 cparasitic c=10f
+xwire_qn drive_q_n 0 cparasitic c=10f
+xwire_tp tank_p    0 cparasitic c=8f
+xwire_tn tank_n    0 cparasitic c=8f
+xwire_op out_p     0 cparasitic c=5f
+xwire_on out_n     0 cparasitic c=5f
+"""
+
+
+def control(phases):
+    """One transient and one table per phase, the Q delay set by alterparam and reset."""
+    vectors = " ".join(OUTPUTS + SOURCES)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for phase in phases:
+        lines += [f"alterparam qdelay={source_delay(phase):.12e}",
+                  "reset",
+                  f"save {vectors}",
+                  TRAN,
+                  f"wrdata {point_file(phase)} {vectors}",
+                  "destroy all"]
+    lines += ["quit", ".endc"]
+    return "\n".join(lines)
+
+
+def worker_deck(worker, phases, header, netlist):
+    return (f"* technique worker {worker}: drive phases {', '.join(f'{p:g}' for p in phases)} deg\n"
+            f"{fixture(header, netlist)}\n{control(phases)}\n\n.end\n")
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def check_netlist(path):
+    """Fail unless the netlist defines every subcircuit that the fixture uses."""
+    text = Path(path).read_text(errors="replace")
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    if missing := [name for name in SUBCIRCUITS if name not in defined]:
+        raise BenchError(f"{path} defines no {', '.join(missing)}: give the [[bench]] "
+                         'cell = ["bias_mirror", "tripler_core", "output_buffer"]')
+
+
+def log_errors(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
+
+
+def start_worker(folder, deck_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("point_*.dat"):
+        old.unlink()
+    deck = folder / "worker.sp"
+    deck.write_text(deck_text)
+    command = ([shutil.which("stdbuf"), "-oL"] if shutil.which("stdbuf") else []) + NGSPICE + [str(deck)]
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    with open(folder / "worker.log", "wb") as log:
+        return subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=log, stderr=subprocess.STDOUT)
+
+
+def stop(processes):
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+    for process in processes:
+        process.wait()
+
+
+def run_workers(base, shares, header, netlist, timeout=TIMEOUT_S):
+    """Run one ngspice per share side by side; the worker folders, in order."""
+    folders = [base / f"worker{index}" for index in range(len(shares))]
+    processes = []
+    try:
+        for index, (folder, share) in enumerate(zip(folders, shares)):
+            processes.append(start_worker(folder, worker_deck(index, share, header, netlist)))
+        deadline = time.monotonic() + timeout
+        for folder, process in zip(folders, processes):
+            try:
+                code = process.wait(max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"ngspice had not finished after {timeout:g} s; see {folder}/worker.log") from None
+            if code != 0:
+                raise BenchError(f"ngspice exited with {code}; see {folder}/worker.log")
+    finally:
+        stop(processes)
+    return folders
+
+
+def check_worker(folder):
+    try:
+        text = (folder / "worker.log").read_text(errors="replace")
+    except OSError:
+        raise BenchError(f"{folder}: no ngspice log") from None
+    if found := log_errors(text):
+        raise BenchError(f"ngspice: {found[0]}; see {folder}/worker.log")
+
+
+def applied_phase_deg(table):
+    """How far Q lags I at the sources, from their fundamentals, in [0, 360)."""
+    t = table["time"]
+    i_phasor = harmonic(t, table["v(src_ip)"], F0, 1, START, STOP)
+    q_phasor = harmonic(t, table["v(src_qp)"], F0, 1, START, STOP)
+    return math.degrees(np.angle(i_phasor) - np.angle(q_phasor)) % 360.0
+
+
+def read_point(path, phase_deg):
+    """(h3, h1): differential output amplitudes at 3 f0 and f0 in volts."""
+    table = read_table(path, ("time", *OUTPUTS, *SOURCES))
+    t = table["time"]
+    if t[-1] < STOP_TIME * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+    lag = applied_phase_deg(table)
+    miss = (lag - phase_deg + 180.0) % 360.0 - 180.0
+    if abs(miss) > PHASE_TOLERANCE_DEG:
+        raise MeasureError(f"{path}: Q lags I by {lag:.3f} deg at the sources, not {phase_deg:g}")
+    difference = table["v(out_p)"] - table["v(out_n)"]
+    return tuple(abs(harmonic(t, difference, F0, k, START, STOP)) for k in (3, 1))
+
+
+def collect(folders, shares):
+    """[(phase, h3, h1)] over every share, checked point by point."""
+    rows = []
+    for folder, share in zip(folders, shares):
+        check_worker(folder)
+        for phase in share:
+            path = folder / point_file(phase)
+            if not path.is_file():
+                raise BenchError(f"{path}: missing, the worker wrote no table for {phase:g} deg")
+            rows.append((phase, *read_point(path, phase)))
+    if len(rows) != POINTS:
+        raise BenchError(f"{len(rows)} points, the sweep needs {POINTS}")
+    if max(h3 for _, h3, _ in rows) < DEAD_V:
+        raise BenchError("the third harmonic is below 1 uV at every phase: the cell is dead")
+    return rows
+
+
+def write_table(path, rows):
+    lines = [f"{'phase_deg':>9}  {'h3':>16}  {'h1':>16}"]
+    lines += [f"{phase:9.1f}  {h3:16.9e}  {h1:16.9e}" for phase, h3, h1 in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sweep(base, header, netlist, timeout=TIMEOUT_S):
+    shares = split(phases_deg(), WORKERS)
+    folders = run_workers(base, shares, header, netlist, timeout)
+    rows = collect(folders, shares)
+    write_table(base / TABLE, rows)
+    phases, h3, h1 = (np.array(column) for column in zip(*rows))
+    return technique_figures(phases, h3, h1)
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set: run this through signoff sim or signoff run")
+    return value
+
+
+def main():
+    try:
+        base = Path(setting("SIGNOFF_DIR")).resolve()
+        header = Path(setting("SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+        for path in (header, netlist, COIL, LOAD):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        check_netlist(netlist)
+        figures = sweep(base, header, netlist)
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"technique.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"technique.py: error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

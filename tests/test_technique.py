@@ -1,0 +1,301 @@
+# =============================================================================
+# test_technique.py  the technique bench's own arithmetic, without ngspice
+# =============================================================================
+
+import math
+import re
+import sys
+import textwrap
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+sys.path.insert(0, str(BENCHES))
+import measure    # noqa: E402
+import technique  # noqa: E402
+
+PERIOD = 1 / technique.F0
+
+# Stands in for ngspice: runs the deck's alterparam and wrdata lines, and
+# writes each table from made-up response curves over the applied Q delay.
+# FAKE_MODE: ok, skip (no last table), error (an error line), exit (code 1),
+# sleep (never ends in time), lag (applies a wrong delay).
+FAKE_NGSPICE = textwrap.dedent("""\
+    import math, os, re, sys, time
+    import numpy as np
+    mode = os.environ.get("FAKE_MODE", "ok")
+    deck = open(sys.argv[-1]).read()
+    if mode == "sleep":
+        time.sleep(60)
+    if mode == "exit":
+        sys.exit(1)
+    delays = [float(x) for x in re.findall(r"(?m)^alterparam qdelay=(\\S+)$", deck)]
+    tables = re.findall(r"(?m)^wrdata (\\S+) (.*)$", deck)
+    if mode == "skip":
+        tables = tables[:-1]
+    f0 = 8e9
+    w = 2 * math.pi * f0
+    t = np.linspace(0, 4e-9, 4001)
+    for delay, (name, vectors) in zip(delays, tables):
+        phase = math.degrees(w * delay) + (7.0 if mode == "lag" else 0.0)
+        h3 = 0.30 + 0.10 * math.cos(math.radians(2 * (phase - 80.0)))
+        h1 = 0.05 - 0.02 * math.cos(math.radians(2 * (phase - 95.0)))
+        out = 0.5 * (h3 * np.cos(3 * w * t + 0.3) + h1 * np.cos(w * t - 0.2))
+        columns = {"v(out_p)": 1.2 + out, "v(out_n)": 1.2 - out,
+                   "v(src_ip)": 0.15 * np.sin(w * t),
+                   "v(src_qp)": np.where(t < delay, 0.0, 0.15 * np.sin(w * t - math.radians(phase)))}
+        data = np.column_stack([t] + [columns[v] for v in vectors.split()])
+        np.savetxt(name, data, fmt="%.12e", header="time " + vectors, comments="")
+    print("Note: fake ngspice")
+    if mode == "error":
+        print("Error: unknown subckt: xbias")
+    """)
+
+
+def expected_curves(phases):
+    phases = np.asarray(phases)
+    h3 = 0.30 + 0.10 * np.cos(np.radians(2 * (phases - 80.0)))
+    h1 = 0.05 - 0.02 * np.cos(np.radians(2 * (phases - 95.0)))
+    return h3, h1
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """A signoff-like environment with the fake ngspice in place."""
+    fake = tmp_path / "fake_ngspice.py"
+    fake.write_text(FAKE_NGSPICE)
+    monkeypatch.setattr(technique, "NGSPICE", [sys.executable, str(fake)])
+    header, netlist, folder = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run"
+    header.write_text(".param vdd=2.5\n")
+    netlist.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in technique.SUBCIRCUITS))
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("FAKE_MODE", "ok")
+    return folder
+
+
+# -----------------------------------------------------------------------------
+# Points, delays and workers
+# -----------------------------------------------------------------------------
+
+def test_phases_are_the_grid():
+    phases = technique.phases_deg()
+    assert phases == [15.0 * index for index in range(24)]
+    assert phases[0] == 0.0 and phases[-1] == 345.0
+
+
+@pytest.mark.parametrize("phase, delay", [(0, 0.0), (90, 31.25e-12), (180, 62.5e-12), (345, 119.791666667e-12),
+                                          (360, 0.0), (450, 31.25e-12), (-90, 93.75e-12)])
+def test_source_delay_is_phase_of_a_period(phase, delay):
+    assert technique.source_delay(phase) == pytest.approx(delay, abs=1e-21)
+    assert 0.0 <= technique.source_delay(phase) < PERIOD
+
+
+def test_source_delay_matches_chain_quadrature():
+    # benches/chain.spice delays Q by 31.25p for 90 degrees at 8 GHz
+    assert technique.source_delay(90.0) == pytest.approx(31.25e-12, rel=1e-12)
+
+
+def test_source_delay_rejects_nonsense():
+    with pytest.raises(technique.BenchError):
+        technique.source_delay(math.nan)
+    with pytest.raises(technique.BenchError):
+        technique.source_delay(90.0, f0=0.0)
+
+
+def test_split_24_over_4():
+    shares = technique.split(technique.phases_deg(), 4)
+    assert [len(share) for share in shares] == [6, 6, 6, 6]
+    assert sum(shares, []) == technique.phases_deg()
+    assert shares[1] == [90.0, 105.0, 120.0, 135.0, 150.0, 165.0]
+
+
+def test_split_uneven_and_impossible():
+    assert [len(share) for share in technique.split(range(10), 4)] == [3, 3, 2, 2]
+    with pytest.raises(technique.BenchError):
+        technique.split(range(3), 4)
+    with pytest.raises(technique.BenchError):
+        technique.split(range(3), 0)
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def test_control_steps_each_phase():
+    text = technique.control([0.0, 90.0])
+    lines = text.splitlines()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "alterparam qdelay=0.000000000000e+00" in lines
+    assert "alterparam qdelay=3.125000000000e-11" in lines
+    assert lines.count("reset") == 2 and lines.count(technique.TRAN) == 2
+    assert technique.TRAN == "tran 0.5p 4n 0 1p"
+    assert "wrdata point_090.dat v(out_p) v(out_n) v(src_ip) v(src_qp)" in lines
+    # each point's delay is set and reset before its transient
+    first = lines.index("alterparam qdelay=3.125000000000e-11")
+    assert lines[first + 1] == "reset" and technique.TRAN in lines[first + 2:first + 4]
+
+
+def test_deck_builds_the_one_cell_fixture():
+    deck = technique.worker_deck(1, [90.0], "/h/header.spice", "/n/cells.spice")
+    assert deck.startswith("* technique worker 1")
+    assert deck.rstrip().endswith(".end")
+    for path in ("/h/header.spice", "/n/cells.spice", str(technique.COIL), str(technique.LOAD)):
+        assert f'.include "{path}"' in deck
+    assert Path(technique.COIL).is_absolute() and Path(technique.LOAD).is_absolute()
+    assert "vdd    vdd    0 {vdd}" in deck and "vquad  vquad  0 {vdd}" in deck
+    assert "iref   vdd    iref 100u" in deck
+    assert "sin(0  0.15 8e+09 0)" in deck and "sin(0 -0.15 8e+09 {qdelay})" in deck
+    assert deck.count("input_follower") == 4
+    assert len(re.findall(r"(?m)^x.* tripler_cell$", deck)) == 1
+    assert not re.search(r"(?m)^x.* tripler_core$", deck)
+    assert deck.count("cparasitic") == 8
+    assert "tank_p tank_n vdd center_tap_coil" in deck
+    assert "out_p out_n vsink_buffer output_buffer" in deck
+    assert "xload out_p out_n vquad 0 mixer_quad_load" in deck
+
+
+def test_netlist_must_hold_the_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt input_follower a\n.ends\n.SUBCKT tripler_cell a\n.ends\n")
+    with pytest.raises(technique.BenchError, match="bias_mirror, output_buffer"):
+        technique.check_netlist(netlist)
+    netlist.write_text("".join(f".subckt {name} a\n.ends\n" for name in technique.SUBCIRCUITS))
+    technique.check_netlist(netlist)
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xbias vdd 0 bias_mirror", "doAnalyses: TRAN:  Timestep too small",
+                                  "ERROR: (internal)", "tran simulation(s) aborted", "Unable to open input file",
+                                  "Warning: lower limit of x", "Too few parameters for subcircuit type"])
+def test_log_errors_found(line):
+    assert technique.log_errors(f"Note: No compatibility mode selected!\n{line}\n")
+
+
+def test_log_errors_clean():
+    assert technique.log_errors("Note: No compatibility mode selected!\nNo. of Data Rows : 4009\n") == []
+
+
+# -----------------------------------------------------------------------------
+# Points read back
+# -----------------------------------------------------------------------------
+
+def write_point(path, phase, applied=None, stop=4e-9, h3=0.4, h1=0.03):
+    w = 2 * math.pi * technique.F0
+    t = np.linspace(0, stop, int(round(stop / 1e-12)) + 1)
+    applied = phase if applied is None else applied
+    out = 0.5 * (h3 * np.cos(3 * w * t + 1.0) + h1 * np.cos(w * t))
+    data = np.column_stack([t, 1.2 + out, 1.2 - out, 0.15 * np.sin(w * t), 0.15 * np.sin(w * t - math.radians(applied))])
+    np.savetxt(path, data, fmt="%.12e", header="time v(out_p) v(out_n) v(src_ip) v(src_qp)", comments="")
+    return path
+
+
+@pytest.mark.parametrize("phase", [0.0, 90.0, 345.0])
+def test_read_point_amplitudes(tmp_path, phase):
+    h3, h1 = technique.read_point(write_point(tmp_path / "p.dat", phase), phase)
+    # linear interpolation of 1 ps samples loses 0.2% at 24 GHz, alike at every phase
+    assert h3 == pytest.approx(0.4, rel=5e-3) and h1 == pytest.approx(0.03, rel=1e-3)
+
+
+def test_read_point_rejects_wrong_applied_phase(tmp_path):
+    with pytest.raises(measure.MeasureError, match="lags I by"):
+        technique.read_point(write_point(tmp_path / "p.dat", 90.0, applied=100.0), 90.0)
+
+
+def test_read_point_rejects_short_run(tmp_path):
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        technique.read_point(write_point(tmp_path / "p.dat", 90.0, stop=3e-9), 90.0)
+
+
+def test_collect_fails_on_missing_point(tmp_path):
+    folder = tmp_path / "worker0"
+    folder.mkdir()
+    (folder / "worker.log").write_text("No. of Data Rows : 4009\n")
+    write_point(folder / "point_000.dat", 0.0)
+    with pytest.raises(technique.BenchError, match="point_015.dat: missing"):
+        technique.collect([folder], [[0.0, 15.0]])
+
+
+def test_collect_fails_on_garbled_point(tmp_path):
+    folder = tmp_path / "worker0"
+    folder.mkdir()
+    (folder / "worker.log").write_text("")
+    (folder / "point_000.dat").write_text("time v(out_p)\n0 1\n1e-12 nan\n")
+    with pytest.raises(measure.MeasureError):
+        technique.collect([folder], [[0.0]])
+
+
+def test_collect_fails_on_log_error(tmp_path):
+    folder = tmp_path / "worker0"
+    folder.mkdir()
+    (folder / "worker.log").write_text("Error: unknown subckt\n")
+    write_point(folder / "point_000.dat", 0.0)
+    with pytest.raises(technique.BenchError, match="unknown subckt"):
+        technique.collect([folder], [[0.0]])
+
+
+def test_collect_fails_short_of_24(tmp_path):
+    folder = tmp_path / "worker0"
+    folder.mkdir()
+    (folder / "worker.log").write_text("")
+    write_point(folder / "point_000.dat", 0.0)
+    with pytest.raises(technique.BenchError, match="1 points"):
+        technique.collect([folder], [[0.0]])
+
+
+def test_table_reads_back_through_measure(tmp_path):
+    phases = technique.phases_deg()
+    h3, h1 = expected_curves(phases)
+    technique.write_table(tmp_path / "t.dat", list(zip(phases, h3, h1)))
+    assert measure.main(["technique", str(tmp_path / "t.dat")]) == 0
+    table = measure.read_table(tmp_path / "t.dat", ("phase_deg", "h3", "h1"))
+    assert np.allclose(table["h3"], h3, rtol=1e-8)
+
+
+# -----------------------------------------------------------------------------
+# Whole bench, fake ngspice
+# -----------------------------------------------------------------------------
+
+def test_main_prints_two_figures(bench, capsys):
+    assert technique.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in out] == ["h3_peak_offset_deg", "h1_min_offset_deg"]
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in out)}
+    expected = measure.technique_figures(technique.phases_deg(), *expected_curves(technique.phases_deg()))
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, abs=1e-3)
+    assert sorted(path.name for path in bench.iterdir()) == [technique.TABLE, "worker0", "worker1", "worker2", "worker3"]
+    assert len(list((bench / "worker2").glob("point_*.dat"))) == 6
+    assert (bench / "worker1" / "worker.sp").read_text().count("alterparam") == 6
+
+
+@pytest.mark.parametrize("mode, says", [("skip", "missing"), ("error", "unknown subckt"),
+                                        ("exit", "exited with 1"), ("lag", "lags I by")])
+def test_main_fails_without_figures(bench, capsys, monkeypatch, mode, says):
+    monkeypatch.setenv("FAKE_MODE", mode)
+    assert technique.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert says in captured.err
+    assert not (bench / technique.TABLE).exists()
+
+
+def test_main_fails_without_signoff(bench, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert technique.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_time_out_stops_the_workers(bench, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "sleep")
+    begun = time.monotonic()
+    shares = technique.split(technique.phases_deg())
+    with pytest.raises(technique.BenchError, match="had not finished"):
+        technique.run_workers(bench, shares, bench / "h.spice", bench / "n.spice", timeout=1.0)
+    assert time.monotonic() - begun < 20
