@@ -17,15 +17,15 @@ xbias_p    vupper  base_p  gnd rsil w=0.5u l=70u       ; 1 kohm, about 4 deg of 
 cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u
 xbias_n    vupper  base_n  gnd rsil w=0.5u l=70u
 
-* upper pair, unit devices on the tank for matching
+* upper pair, unit devices on the tank
+* Three a side, not four: each device adds about 2.7 fF of area-scaled
+* collector capacitance to the tank, which dominates the quadrature spread.
 xupper_p1  tank_p  base_p  x gnd npn13G2 Nx=1
 xupper_p2  tank_p  base_p  x gnd npn13G2 Nx=1
 xupper_p3  tank_p  base_p  x gnd npn13G2 Nx=1
-xupper_p4  tank_p  base_p  x gnd npn13G2 Nx=1
 xupper_n1  tank_n  base_n  x gnd npn13G2 Nx=1
 xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1
 xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1
-xupper_n4  tank_n  base_n  x gnd npn13G2 Nx=1
 
 * lower pair, push-push, lightly degenerated for current sharing
 * Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and

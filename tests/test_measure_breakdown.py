@@ -146,7 +146,7 @@ def test_deck_writes_every_node_of_the_drawn_chain(tmp_path):
     text = DECK.read_text()
     control = text[text.index(".control"):text.index(".endc")]
     written = set(re.findall(r"v\(([^)]+)\)", control.lower()))
-    assert len(devices) == 61
+    assert len(devices) == 57
     assert needed == written
 
 
