@@ -728,6 +728,11 @@ def build_parser():
     return parser
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
     try:
@@ -736,8 +741,7 @@ def main(argv=None):
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -18,11 +18,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, harmonic, read_table, technique_figures  # noqa: E402
+from measure import MeasureError, harmonic, print_figures, read_table, technique_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 COIL = ROOT / "circuits" / "center_tap_coil.spice"
 LOAD = ROOT / "benches" / "mixer_quad_load.spice"
+INPUTS = ROOT / "benches" / "sine_inputs.spice"
 
 F0        = 8e9
 AMPLITUDE = 0.15          # V peak per side, as in benches/chain.spice
@@ -73,13 +74,6 @@ def phases_deg():
     return [STEP_DEG * index for index in range(POINTS)]
 
 
-def source_delay(phase_deg, f0=F0):
-    """Delay of the Q sources that makes them lag I by phase_deg, within one period."""
-    if not (math.isfinite(phase_deg) and math.isfinite(f0) and f0 > 0):
-        raise BenchError(f"no delay for phase {phase_deg} at {f0} Hz")
-    return (phase_deg % 360.0) / 360.0 / f0
-
-
 def split(points, workers=WORKERS):
     """Contiguous, nearly equal shares of the points, one per worker, in order."""
     points = list(points)
@@ -102,31 +96,22 @@ def point_file(phase_deg):
 # Deck
 # -----------------------------------------------------------------------------
 
-def fixture(header, netlist, coil=COIL, load=LOAD):
-    """One tripler_cell with its followers, tank, buffer and quad load; Q delayed by {qdelay}."""
+def fixture(header, netlist, coil=COIL, load=LOAD, inputs=INPUTS):
+    """One tripler_cell with its followers, tank, buffer and quad load; Q lags by q_lag_deg."""
     return f"""\
 .include "{header}"
 .include "{netlist}"
 .include "{coil}"
 .include "{load}"
 
-.param qdelay=0
-
 * supplies, the quad on its own, the reference
 vdd    vdd    0 {{vdd}}
 vquad  vquad  0 {{vdd}}
 iref   vdd    iref 100u
 
-* 8 GHz I/Q, {AMPLITUDE * 1e3:g} mV per side in antiphase through 50 ohm; Q lags I by a
-* delay, so that every source starts at zero
-vin_ip src_ip 0 sin(0  {AMPLITUDE:g} {F0:g} 0)
-vin_in src_in 0 sin(0 -{AMPLITUDE:g} {F0:g} 0)
-vin_qp src_qp 0 sin(0  {AMPLITUDE:g} {F0:g} {{qdelay}})
-vin_qn src_qn 0 sin(0 -{AMPLITUDE:g} {F0:g} {{qdelay}})
-rsrc_ip src_ip in_i_p 50
-rsrc_in src_in in_i_n 50
-rsrc_qp src_qp in_q_p 50
-rsrc_qn src_qn in_q_n 50
+* 8 GHz I/Q through 50 ohm, the chain's sources
+.param f_in={F0:g} q_lag_deg=0 in_amp={AMPLITUDE:g}
+.include "{inputs}"
 
 * bias
 xbias vdd 0 iref vsink vupper vfollow vsink_buffer bias_mirror
@@ -158,11 +143,11 @@ xwire_on out_n     0 cparasitic c=5f
 
 
 def control(phases):
-    """One transient and one table per phase, the Q delay set by alterparam and reset."""
+    """One transient and one table per phase, the Q lag set by alterparam and reset."""
     vectors = " ".join(OUTPUTS + SOURCES)
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for phase in phases:
-        lines += [f"alterparam qdelay={source_delay(phase):.12e}",
+        lines += [f"alterparam q_lag_deg={phase:g}",
                   "reset",
                   f"save {vectors}",
                   TRAN,
@@ -311,7 +296,7 @@ def main():
         base = Path(setting("SIGNOFF_DIR")).resolve()
         header = Path(setting("SIGNOFF_HEADER")).resolve()
         netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-        for path in (header, netlist, COIL, LOAD):
+        for path in (header, netlist, COIL, LOAD, INPUTS):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
         check_netlist(netlist)
@@ -323,8 +308,7 @@ def main():
         if not math.isfinite(value):
             print(f"technique.py: error: {name} is not finite", file=sys.stderr)
             return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

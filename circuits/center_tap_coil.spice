@@ -8,10 +8,10 @@
 
 .subckt center_tap_coil a b tap
 
-lhalf_a  a       loss_a  93.3p
-rloss_a  loss_a  tap     2.11
-rloss_b  tap     loss_b  2.11
-lhalf_b  loss_b  b       93.3p
-kcoil    lhalf_a lhalf_b 0.5
+lhalf_a  a       loss_a  93.3p     ; 0.28 nH / 3, with 157 fF resonates at 24 GHz
+rloss_a  loss_a  tap     2.11      ; w L / Q over the whole coil, split in two
+rloss_b  tap     loss_b  2.11      ; as rloss_a
+lhalf_b  loss_b  b       93.3p     ; as lhalf_a
+kcoil    lhalf_a lhalf_b 0.5       ; fixed coupling of the drawn coil
 
 .ends center_tap_coil

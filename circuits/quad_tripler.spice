@@ -23,13 +23,13 @@ xbuffer_i vdd gnd tank_i_p tank_i_n out_i_p out_i_n vsink_buffer output_buffer
 xbuffer_q vdd gnd tank_q_p tank_q_n out_q_p out_q_n vsink_buffer output_buffer
 
 * estimated wire loads
-xwire_tip tank_i_p gnd cparasitic c=8f      ; core edge to coil and buffer
-xwire_tin tank_i_n gnd cparasitic c=8f
-xwire_tqp tank_q_p gnd cparasitic c=8f
-xwire_tqn tank_q_n gnd cparasitic c=8f
-xwire_oip out_i_p  gnd cparasitic c=5f      ; buffer to pin
-xwire_oin out_i_n  gnd cparasitic c=5f
-xwire_oqp out_q_p  gnd cparasitic c=5f
-xwire_oqn out_q_n  gnd cparasitic c=5f
+xwire_tip tank_i_p gnd cparasitic c=8f      ; core edge to coil and buffer, about 80 um
+xwire_tin tank_i_n gnd cparasitic c=8f      ; as tank_i_p
+xwire_tqp tank_q_p gnd cparasitic c=8f      ; as tank_i_p
+xwire_tqn tank_q_n gnd cparasitic c=8f      ; as tank_i_p
+xwire_oip out_i_p  gnd cparasitic c=5f      ; buffer to pin, about 50 um
+xwire_oin out_i_n  gnd cparasitic c=5f      ; as out_i_p
+xwire_oqp out_q_p  gnd cparasitic c=5f      ; as out_i_p
+xwire_oqn out_q_n  gnd cparasitic c=5f      ; as out_i_p
 
 .ends quad_tripler

@@ -12,39 +12,39 @@
 * upper drive coupling
 * The pair's own input capacitance is the divider's shunt arm. An added shunt
 * cost 2 dB of third harmonic at slow_hot, where the pair switches softest.
-cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u   ; 300 fF, about 0.85 of the follower swing
-xbias_p    vupper  base_p  gnd rsil w=0.5u l=70u       ; 1 kohm, about 4 deg of lead at 8 GHz
-cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u
-xbias_n    vupper  base_n  gnd rsil w=0.5u l=70u
+cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u       ; 300 fF, about 0.85 of the follower swing
+xbias_p    vupper  base_p  gnd rsil w=0.5u l=70u           ; 1 kohm, about 4 deg of lead at 8 GHz
+cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
+xbias_n    vupper  base_n  gnd rsil w=0.5u l=70u           ; as p side
 
 * upper pair, unit devices on the tank
 * Three a side, not four: each device adds about 2.7 fF of area-scaled
 * collector capacitance to the tank, which dominates the quadrature spread.
-xupper_p1  tank_p  base_p  x gnd npn13G2 Nx=1
-xupper_p2  tank_p  base_p  x gnd npn13G2 Nx=1
-xupper_p3  tank_p  base_p  x gnd npn13G2 Nx=1
-xupper_n1  tank_n  base_n  x gnd npn13G2 Nx=1
-xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1
-xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1
+xupper_p1  tank_p  base_p  x gnd npn13G2 Nx=1              ; 0.7 mA mean, own mismatch draw
+xupper_p2  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
+xupper_p3  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
+xupper_n1  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
+xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
+xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 
 * lower pair, push-push, lightly degenerated for current sharing
 * Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and
 * brings the injection optimum to within 10 degrees of quadrature.
-xlower_p1  x low_p elow_p1 gnd npn13G2 Nx=4
-xlower_p2  x low_p elow_p2 gnd npn13G2 Nx=4
-xlower_n1  x low_n elow_n1 gnd npn13G2 Nx=4
-xlower_n2  x low_n elow_n2 gnd npn13G2 Nx=4
-xdeg_p1    elow_p1 j gnd rsil w=10u l=1u              ; 1.5 ohm on top of the kit's 7 ohm RE
-xdeg_p2    elow_p2 j gnd rsil w=10u l=1u
-xdeg_n1    elow_n1 j gnd rsil w=10u l=1u
-xdeg_n2    elow_n2 j gnd rsil w=10u l=1u
+xlower_p1  x       low_p   elow_p1 gnd npn13G2 Nx=4        ; 1.1 mA mean, peaks under IKF
+xlower_p2  x       low_p   elow_p2 gnd npn13G2 Nx=4        ; as p1
+xlower_n1  x       low_n   elow_n1 gnd npn13G2 Nx=4        ; as p1
+xlower_n2  x       low_n   elow_n2 gnd npn13G2 Nx=4        ; as p1
+xdeg_p1    elow_p1 j       gnd rsil w=10u l=1u             ; 1.5 ohm on top of the kit's 7 ohm RE
+xdeg_p2    elow_p2 j       gnd rsil w=10u l=1u             ; as p1
+xdeg_n1    elow_n1 j       gnd rsil w=10u l=1u             ; as p1
+xdeg_n2    elow_n2 j       gnd rsil w=10u l=1u             ; as p1
 
 * tail, bypassed at 16 GHz
-xtail      j gnd gnd rppd w=10u l=2.7u                 ; 76 ohm, 5 mA under drive
-cbypass    j gnd cap_cmim w=36.5u l=36.5u               ; 2 pF, 5 ohm at 16 GHz
+xtail      j       gnd     gnd rppd w=10u l=2.7u           ; 76 ohm, 4.3 mA under drive at V_J
+cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p tank_n cap_cmim w=6.7u l=6.7u         ; 68 fF, tank centre between the slow and fast corners
-ctank_b    tank_n tank_p cap_cmim w=6.7u l=6.7u         ; 68 fF
+ctank_a    tank_p  tank_n  cap_cmim w=6.7u l=6.7u          ; 68 fF, centres the tank between slow and fast
+ctank_b    tank_n  tank_p  cap_cmim w=6.7u l=6.7u          ; 68 fF, mirror half
 
 .ends tripler_cell

@@ -45,14 +45,14 @@ of the rest bench.
 At 2.7 V the upper pair, the lower pair and the tail share the supply plus the
 tank swing, and with the 16 GHz ripple on x there are only a few tens of
 millivolts to spare on each pair. vupper is set by a 1.28 kohm feed from vdd
-and a 4 kohm pull-down through two diodes, which gives a slope of about two
-thirds on vdd. The tail voltage V_J is set by an rsil resistor in the string,
+and a 4 kohm pull-down through two diodes, which gives a slope of about three
+quarters on vdd. The tail voltage V_J is set by an rsil resistor in the string,
 whose 3100 ppm/K raises J when hot, where the lower pair is the tighter, and
 lowers it when cold, where the upper pair and the followers are. The tail
 current rises with temperature to match, which also holds the swing at
 slow_hot.
 
-The followers need no bleeder. With V_J near 0.36 V, a fixed 0.45 V collector
+The followers need no bleeder. With V_J near 0.36 V, a fixed 0.5 V collector
 drop keeps them under 1.5 V at 2.7 V at every corner.
 
 2 Tripler cell
@@ -65,8 +65,7 @@ The lower pair has two Nx = 4 devices a side, each with 1.5 ohm of rsil on
 top of the kit's own 7 ohm of emitter resistance. In the chain at tt the
 current into x has I0 = 4.3 mA, I2/I0 = 0.90 and I4/I0 = 0.21, read with a
 0 V probe in a copy of the cell. The plan asked for I4/I0 under 0.1. That
-needs more degeneration, which cost third harmonic at slow_hot and moved the
-injection optimum away from quadrature (section 4.4). The fourth-harmonic term
+needs more degeneration, which cost third harmonic at slow_hot (section 4.4). The fourth-harmonic term
 is left as it is because the rows that it threatens hold: the error ratio is
 at most 0.53 and the third-harmonic peak lies 10.9 deg from quadrature.
 
@@ -140,7 +139,7 @@ The first breakdown runs gave 2.24 V on the vupper sink of the bias mirror,
 1.67 V on the input followers and 1.63 V on the lower pairs. The vupper sink
 sat between vupper and the tail replica and was replaced by the diode
 pull-down of section 1.2. The follower collector drop went from 0.23 to
-0.45 V and V_J from 0.29 to 0.36 V. At each step one of the upper pair at cold
+0.5 V and V_J from 0.29 to 0.36 V. At each step one of the upper pair at cold
 and the lower pair at hot came out worst, which set the slope and the
 temperature coefficient of section 1.2. The worst device is now 1.461 V.
 

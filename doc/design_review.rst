@@ -82,7 +82,7 @@ the run that covers it.
        1.5 V hot and saturated cold.
      - minor
      - Levels rebuilt on simulation. The follower needs no bleeder at
-       V_J = 0.36 V. vupper has a slope of two thirds, and V_J a positive
+       V_J = 0.36 V. vupper has a slope of three quarters, and V_J a positive
        temperature coefficient (design notes, section 1.2).
      - breakdown at 2.7 V at every corner: 1.461 V worst (fast_hot), met. The
        crossings are on the pending list.

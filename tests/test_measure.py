@@ -3,19 +3,12 @@
 # =============================================================================
 
 import math
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-CASES   = ROOT / "tests" / "cases"
-MEASURE = ROOT / "benches" / "measure.py"
-
-sys.path.insert(0, str(MEASURE.parent))
+from support import CASES, assert_failed, figures, run_cli
 import measure  # noqa: E402
 
 F0    = 8e9
@@ -66,24 +59,10 @@ def write_table(path, table):
     return path
 
 
-def run_cli(*arguments):
-    return subprocess.run([sys.executable, str(MEASURE), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=60)
 
 
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"unparsed line {line!r}"
-        result[name] = float(value)
-    return result
 
 
-def assert_failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "error" in result.stderr
 
 
 @pytest.fixture(scope="module")

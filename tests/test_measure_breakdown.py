@@ -4,20 +4,14 @@
 
 import re
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT    = Path(__file__).resolve().parents[1]
-CASES   = ROOT / "tests" / "cases"
-MEASURE = ROOT / "benches" / "measure.py"
-DECK    = ROOT / "benches" / "breakdown.spice"
-
-sys.path.insert(0, str(MEASURE.parent))
+from support import CASES, ROOT, assert_failed, run_cli
 import measure  # noqa: E402
+
+DECK = ROOT / "benches" / "breakdown.spice"
 
 RUN   = CASES / "breakdown_run.sp"
 CELLS = CASES / "breakdown_cells.spice"
@@ -92,15 +86,8 @@ def edited_netlist(folder, file, old, new):
     return folder / RUN.name
 
 
-def run_cli(*arguments):
-    return subprocess.run([sys.executable, str(MEASURE), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=60)
 
 
-def assert_failed(result):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "error" in result.stderr
 
 
 @pytest.fixture(scope="module")

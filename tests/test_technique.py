@@ -19,7 +19,6 @@ sys.path.insert(0, str(BENCHES))
 import measure    # noqa: E402
 import technique  # noqa: E402
 
-PERIOD = 1 / technique.F0
 
 # Stands in for ngspice: runs the deck's alterparam and wrdata lines, and
 # writes each table from made-up response curves over the applied Q delay.
@@ -34,15 +33,16 @@ FAKE_NGSPICE = textwrap.dedent("""\
         time.sleep(60)
     if mode == "exit":
         sys.exit(1)
-    delays = [float(x) for x in re.findall(r"(?m)^alterparam qdelay=(\\S+)$", deck)]
+    lags = [float(x) for x in re.findall(r"(?m)^alterparam q_lag_deg=(\\S+)$", deck)]
     tables = re.findall(r"(?m)^wrdata (\\S+) (.*)$", deck)
     if mode == "skip":
         tables = tables[:-1]
     f0 = 8e9
     w = 2 * math.pi * f0
     t = np.linspace(0, 4e-9, 4001)
-    for delay, (name, vectors) in zip(delays, tables):
-        phase = math.degrees(w * delay) + (7.0 if mode == "lag" else 0.0)
+    for lag, (name, vectors) in zip(lags, tables):
+        delay = lag / 360 / f0
+        phase = lag + (7.0 if mode == "lag" else 0.0)
         h3 = 0.30 + 0.10 * math.cos(math.radians(2 * (phase - 80.0)))
         h1 = 0.05 - 0.02 * math.cos(math.radians(2 * (phase - 95.0)))
         out = 0.5 * (h3 * np.cos(3 * w * t + 0.3) + h1 * np.cos(w * t - 0.2))
@@ -91,25 +91,6 @@ def test_phases_are_the_grid():
     assert phases[0] == 0.0 and phases[-1] == 345.0
 
 
-@pytest.mark.parametrize("phase, delay", [(0, 0.0), (90, 31.25e-12), (180, 62.5e-12), (345, 119.791666667e-12),
-                                          (360, 0.0), (450, 31.25e-12), (-90, 93.75e-12)])
-def test_source_delay_is_phase_of_a_period(phase, delay):
-    assert technique.source_delay(phase) == pytest.approx(delay, abs=1e-21)
-    assert 0.0 <= technique.source_delay(phase) < PERIOD
-
-
-def test_source_delay_matches_chain_quadrature():
-    # benches/chain.spice delays Q by 31.25p for 90 degrees at 8 GHz
-    assert technique.source_delay(90.0) == pytest.approx(31.25e-12, rel=1e-12)
-
-
-def test_source_delay_rejects_nonsense():
-    with pytest.raises(technique.BenchError):
-        technique.source_delay(math.nan)
-    with pytest.raises(technique.BenchError):
-        technique.source_delay(90.0, f0=0.0)
-
-
 def test_split_24_over_4():
     shares = technique.split(technique.phases_deg(), 4)
     assert [len(share) for share in shares] == [6, 6, 6, 6]
@@ -133,13 +114,13 @@ def test_control_steps_each_phase():
     text = technique.control([0.0, 90.0])
     lines = text.splitlines()
     assert lines[0] == ".control" and lines[-1] == ".endc"
-    assert "alterparam qdelay=0.000000000000e+00" in lines
-    assert "alterparam qdelay=3.125000000000e-11" in lines
+    assert "alterparam q_lag_deg=0" in lines
+    assert "alterparam q_lag_deg=90" in lines
     assert lines.count("reset") == 2 and lines.count(technique.TRAN) == 2
     assert technique.TRAN == "tran 0.5p 4n 0 1p"
     assert "wrdata point_090.dat v(out_p) v(out_n) v(src_ip) v(src_qp)" in lines
-    # each point's delay is set and reset before its transient
-    first = lines.index("alterparam qdelay=3.125000000000e-11")
+    # each point's lag is set and reset before its transient
+    first = lines.index("alterparam q_lag_deg=90")
     assert lines[first + 1] == "reset" and technique.TRAN in lines[first + 2:first + 4]
 
 
@@ -147,12 +128,12 @@ def test_deck_builds_the_one_cell_fixture():
     deck = technique.worker_deck(1, [90.0], "/h/header.spice", "/n/cells.spice")
     assert deck.startswith("* technique worker 1")
     assert deck.rstrip().endswith(".end")
-    for path in ("/h/header.spice", "/n/cells.spice", str(technique.COIL), str(technique.LOAD)):
+    for path in ("/h/header.spice", "/n/cells.spice", technique.COIL, technique.LOAD, technique.INPUTS):
         assert f'.include "{path}"' in deck
-    assert Path(technique.COIL).is_absolute() and Path(technique.LOAD).is_absolute()
+        assert Path(path).is_absolute()
     assert "vdd    vdd    0 {vdd}" in deck and "vquad  vquad  0 {vdd}" in deck
     assert "iref   vdd    iref 100u" in deck
-    assert "sin(0  0.15 8e+09 0)" in deck and "sin(0 -0.15 8e+09 {qdelay})" in deck
+    assert ".param f_in=8e+09 q_lag_deg=0 in_amp=0.15" in deck
     assert deck.count("input_follower") == 4
     assert len(re.findall(r"(?m)^x.* tripler_cell$", deck)) == 1
     assert not re.search(r"(?m)^x.* tripler_core$", deck)

@@ -30,7 +30,7 @@ input and injecting from the other.
 | Block | File | Contents |
 |---|---|---|
 | bias_mirror | circuits/bias_mirror.spice | reference string for vfollow and vsink, vupper network, buffer sink bias |
-| input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.2 mA, sink |
+| input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.35 mA, sink |
 | tripler_cell | circuits/tripler_cell.spice | coupled upper pair (3 per side), push-push lower pair (2 x Nx = 4 per side), tail, tank capacitor |
 | tripler_core | circuits/tripler_core.spice | four followers and two cells, cross-connected |
 | output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, sinks |
@@ -111,7 +111,7 @@ These times were taken on an 8-core machine, each ngspice run on one thread.
 | chain at one corner (`make chain`) | 4.3 s |
 | technique sweep, four workers | 14.6 s |
 | whole `signoff run`, all corners and 30 mismatch samples | 47 s |
-| whole CI (`bash .ci/run` on a fresh clone) | 68 s |
+| whole CI (`bash .ci/run` on a fresh clone) | 59 s |
 
 ## 7 Benches
 
