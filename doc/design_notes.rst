@@ -73,7 +73,9 @@ at most 0.53 and the third-harmonic peak lies 10.9 deg from quadrature.
 ----------------------------
 
 The upper bases are driven through 300 fF of cap_cmim, with the pair's own
-input capacitance as the shunt arm of the divider. The upper pair has three
+input capacitance as the shunt arm of the divider. In the chain at tt the
+inputs carry 298 mV peak differential, the follower outputs 285 mV and the
+upper bases 266 mV, against the plan's 200 mV. The upper pair has three
 unit devices a side (section 4.7).
 
 2.3 Tank
@@ -122,7 +124,7 @@ was detuned furthest. The tank capacitor went from 65 to 68 fF.
 With the plan's divider (300 fF series, 60 fF shunt) and 9 ohm of lower-pair
 degeneration, slow_hot gave 121 to 151 mV against 150. The hot pair switches
 softer and the slow tank is detuned low. Dropping the explicit shunt raised
-the upper drive to about 0.85 of the follower swing and slow_hot to 174 mV.
+the upper drive to 0.93 of the follower swing and slow_hot to 174 mV.
 
 4.5 Injection optimum away from quadrature
 ------------------------------------------

@@ -29,7 +29,7 @@ the run that covers it.
        kit's npn13G2 (RE 28.5 ohm, IKF 2.25 mA at Nx = 1). At the first plan's
        drive the output was about 28 mV at tt.
      - serious
-     - Sized on the kit model: upper drive about 0.85 of the follower swing
+     - Sized on the kit model: upper drive 266 mV peak differential
        through 300 fF, lower pair of 2 x Nx = 4 a side at I2/I0 = 0.90.
      - chain at every corner: third_harmonic 178 mV worst (slow_hot),
        harmonic_rejection 22.4 dB worst (fast_hot), both met.
