@@ -18,7 +18,7 @@
 * reference string
 xdiode_top    iref         iref         vsink   gnd npn13G2 Nx=1 ; follower V_BE replica
 xdiode_low    vsink        vsink        jrep    gnd npn13G2 Nx=1 ; lower-pair and sink V_BE replica
-xtail_rep     jrep         gnd          gnd rsil w=0.5u l=306u   ; 4.3 kohm, V_J = 0.36 V at 27 C
+xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 5.6 kohm, V_J = 0.48 V at 27 C
 xfollow_feed  iref         vfollow      gnd rppd w=1u l=3.6u     ; 1 kohm, keeps the decoupler off the string
 cfollow       vfollow      gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 csink         vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz

@@ -14,9 +14,14 @@ xbias   vdd gnd iref vsink vupper vfollow vsink_buffer bias_mirror
 xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
 +       vupper vfollow vsink tripler_core
 
-* tanks, coil taps at vdd
-xcoil_i tank_i_p tank_i_n vdd center_tap_coil
-xcoil_q tank_q_p tank_q_n vdd center_tap_coil
+* tanks, coil taps to vdd
+* The tap resistors damp the tanks' common mode near 130 GHz, where the
+* capacitively loaded followers show negative conductance. The differential
+* current of an ideal centre tap never crosses them.
+xcoil_i tank_i_p tank_i_n tap_i center_tap_coil
+xcoil_q tank_q_p tank_q_n tap_q center_tap_coil
+xtap_i  tap_i    vdd      gnd rsil w=10u l=8.5u       ; 7 ohm, 34 mV of DC drop at 4.8 mA
+xtap_q  tap_q    vdd      gnd rsil w=10u l=8.5u       ; as xtap_i
 
 * buffers
 xbuffer_i vdd gnd tank_i_p tank_i_n out_i_p out_i_n vsink_buffer output_buffer

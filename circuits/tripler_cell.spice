@@ -40,11 +40,11 @@ xdeg_n1    elow_n1 j       gnd rsil w=10u l=1u             ; as p1
 xdeg_n2    elow_n2 j       gnd rsil w=10u l=1u             ; as p1
 
 * tail, bypassed at 16 GHz
-xtail      j       gnd     gnd rppd w=10u l=2.7u           ; 76 ohm, 4.3 mA under drive at V_J
+xtail      j       gnd     gnd rppd w=10u l=2.97u          ; 83 ohm, 4.8 mA under drive at V_J
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p  tank_n  cap_cmim w=6.7u l=6.7u          ; 68 fF, centres the tank between slow and fast
-ctank_b    tank_n  tank_p  cap_cmim w=6.7u l=6.7u          ; 68 fF, mirror half
+ctank_a    tank_p  tank_n  cap_cmim w=6.8u l=6.8u          ; 70 fF, centres the tank between slow and fast
+ctank_b    tank_n  tank_p  cap_cmim w=6.8u l=6.8u          ; 70 fF, mirror half
 
 .ends tripler_cell
