@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# technique.py  drive-phase sweep of one tripler_cell, a signoff command bench
+# technique.py  Q input phase sweep of the chain, command bench
 # =============================================================================
 
 # Four workers run side by side, each in its own folder under $SIGNOFF_DIR,
@@ -20,13 +20,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, harmonic, print_figures, read_table, technique_figures  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-COIL = ROOT / "circuits" / "center_tap_coil.spice"
-LOAD = ROOT / "benches" / "mixer_quad_load.spice"
+ROOT   = Path(__file__).resolve().parents[1]
+LOADS  = ROOT / "benches" / "dut_loads.spice"
 INPUTS = ROOT / "benches" / "sine_inputs.spice"
 
 F0        = 8e9
 AMPLITUDE = 0.15          # V peak per side, as in benches/chain.spice
+NORMAL    = 90.0          # deg, the chain's own Q lag
 STEP_DEG  = 15.0
 POINTS    = 24
 WORKERS   = 4
@@ -34,7 +34,7 @@ TRAN      = "tran 0.5p 4n 0 1p"
 STOP_TIME = 4e-9
 START     = 2e-9          # window of 16 input periods after settling
 STOP      = 4e-9
-TIMEOUT_S = 600.0         # bound on the whole sweep; a point takes well under a minute
+TIMEOUT_S = 270.0         # bound on the whole sweep, inside the bench's 5 minutes
 
 # Each point checks that the applied Q delay is the asked phase, so a loop
 # whose alterparam did not take cannot pass as a sweep.
@@ -42,12 +42,12 @@ PHASE_TOLERANCE_DEG = 0.5
 # A dead output has no peak to place.
 DEAD_V = 1e-6
 
-# Subcircuits that the fixture takes from $SIGNOFF_NETLIST. signoff writes
-# there only the bench's cells and what they hold, so the [[bench]] names
-# bias_mirror, tripler_core and output_buffer as its cells.
-SUBCIRCUITS = ("bias_mirror", "input_follower", "tripler_cell", "output_buffer")
+# The cells that quad_tripler instantiates, all from $SIGNOFF_NETLIST. The deck
+# reaches nothing inside tripler_core, so a flat extracted core serves as well
+# as the schematic.
+SUBCIRCUITS = ("bias_mirror", "tripler_core", "output_buffer")
 
-OUTPUTS = ("v(out_p)", "v(out_n)")
+OUTPUTS = ("v(out_i_p)", "v(out_i_n)")
 SOURCES = ("v(src_ip)", "v(src_qp)")
 TABLE   = "technique_table.dat"
 
@@ -70,7 +70,7 @@ class BenchError(RuntimeError):
 # -----------------------------------------------------------------------------
 
 def phases_deg():
-    """The 24 lower-pair drive phases, 0 to 345 degrees."""
+    """The 24 Q lags, 0 to 345 degrees."""
     return [STEP_DEG * index for index in range(POINTS)]
 
 
@@ -96,49 +96,17 @@ def point_file(phase_deg):
 # Deck
 # -----------------------------------------------------------------------------
 
-def fixture(header, netlist, coil=COIL, load=LOAD, inputs=INPUTS):
-    """One tripler_cell with its followers, tank, buffer and quad load; Q lags by q_lag_deg."""
+def fixture(header, netlist, loads=LOADS, inputs=INPUTS):
+    """The whole chain into its quad loads, as benches/chain.spice builds it."""
     return f"""\
 .include "{header}"
 .include "{netlist}"
-.include "{coil}"
-.include "{load}"
 
-* supplies, the quad on its own, the reference
-vdd    vdd    0 {{vdd}}
-vquad  vquad  0 {{vdd}}
-iref   vdd    iref 100u
+.param f_in={F0:g} q_lag_deg={NORMAL:g} in_amp={AMPLITUDE:g}
 
-* 8 GHz I/Q through 50 ohm, the chain's sources
-.param f_in={F0:g} q_lag_deg=0 in_amp={AMPLITUDE:g}
+vdd vdd 0 {{vdd}}
+.include "{loads}"
 .include "{inputs}"
-
-* bias
-xbias vdd 0 iref vsink vupper vfollow vsink_buffer bias_mirror
-
-* input followers, I on the upper pair, Q on the lower
-xfollow_ip vdd 0 in_i_p drive_i_p vfollow vsink input_follower
-xfollow_in vdd 0 in_i_n drive_i_n vfollow vsink input_follower
-xfollow_qp vdd 0 in_q_p drive_q_p vfollow vsink input_follower
-xfollow_qn vdd 0 in_q_n drive_q_n vfollow vsink input_follower
-
-* the cell, its tank with the tap at vdd, its buffer
-xcell   vdd 0 drive_i_p drive_i_n drive_q_p drive_q_n tank_p tank_n vupper tripler_cell
-xcoil   tank_p tank_n vdd center_tap_coil
-xbuffer vdd 0 tank_p tank_n out_p out_n vsink_buffer output_buffer
-
-* quad load
-xload out_p out_n vquad 0 mixer_quad_load
-
-* estimated wire loads of tripler_core.spice and quad_tripler.spice
-xwire_ip drive_i_p 0 cparasitic c=10f
-xwire_in drive_i_n 0 cparasitic c=10f
-xwire_qp drive_q_p 0 cparasitic c=10f
-xwire_qn drive_q_n 0 cparasitic c=10f
-xwire_tp tank_p    0 cparasitic c=8f
-xwire_tn tank_n    0 cparasitic c=8f
-xwire_op out_p     0 cparasitic c=5f
-xwire_on out_n     0 cparasitic c=5f
 """
 
 
@@ -158,7 +126,7 @@ def control(phases):
 
 
 def worker_deck(worker, phases, header, netlist):
-    return (f"* technique worker {worker}: drive phases {', '.join(f'{p:g}' for p in phases)} deg\n"
+    return (f"* technique worker {worker}: Q lags {', '.join(f'{p:g}' for p in phases)} deg\n"
             f"{fixture(header, netlist)}\n{control(phases)}\n\n.end\n")
 
 
@@ -167,7 +135,7 @@ def worker_deck(worker, phases, header, netlist):
 # -----------------------------------------------------------------------------
 
 def check_netlist(path):
-    """Fail unless the netlist defines every subcircuit that the fixture uses."""
+    """Fail unless the netlist defines every cell that quad_tripler uses."""
     text = Path(path).read_text(errors="replace")
     defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
     if missing := [name for name in SUBCIRCUITS if name not in defined]:
@@ -239,7 +207,7 @@ def applied_phase_deg(table):
 
 
 def read_point(path, phase_deg):
-    """(h3, h1): differential output amplitudes at 3 f0 and f0 in volts."""
+    """(h3, h1): I output amplitudes, differential, at 3 f0 and f0 in volts."""
     table = read_table(path, ("time", *OUTPUTS, *SOURCES))
     t = table["time"]
     if t[-1] < STOP_TIME * (1 - 1e-6):
@@ -248,7 +216,7 @@ def read_point(path, phase_deg):
     miss = (lag - phase_deg + 180.0) % 360.0 - 180.0
     if abs(miss) > PHASE_TOLERANCE_DEG:
         raise MeasureError(f"{path}: Q lags I by {lag:.3f} deg at the sources, not {phase_deg:g}")
-    difference = table["v(out_p)"] - table["v(out_n)"]
+    difference = table["v(out_i_p)"] - table["v(out_i_n)"]
     return tuple(abs(harmonic(t, difference, F0, k, START, STOP)) for k in (3, 1))
 
 
@@ -265,7 +233,7 @@ def collect(folders, shares):
     if len(rows) != POINTS:
         raise BenchError(f"{len(rows)} points, the sweep needs {POINTS}")
     if max(h3 for _, h3, _ in rows) < DEAD_V:
-        raise BenchError("the third harmonic is below 1 uV at every phase: the cell is dead")
+        raise BenchError("the third harmonic is below 1 uV at every phase: the I channel is dead")
     return rows
 
 
@@ -296,7 +264,7 @@ def main():
         base = Path(setting("SIGNOFF_DIR")).resolve()
         header = Path(setting("SIGNOFF_HEADER")).resolve()
         netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-        for path in (header, netlist, COIL, LOAD, INPUTS):
+        for path in (header, netlist, LOADS, INPUTS):
             if not path.is_file():
                 raise BenchError(f"{path}: no such file")
         check_netlist(netlist)

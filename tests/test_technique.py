@@ -4,6 +4,7 @@
 
 import math
 import re
+import subprocess
 import sys
 import textwrap
 import time
@@ -46,14 +47,14 @@ FAKE_NGSPICE = textwrap.dedent("""\
         h3 = 0.30 + 0.10 * math.cos(math.radians(2 * (phase - 80.0)))
         h1 = 0.05 - 0.02 * math.cos(math.radians(2 * (phase - 95.0)))
         out = 0.5 * (h3 * np.cos(3 * w * t + 0.3) + h1 * np.cos(w * t - 0.2))
-        columns = {"v(out_p)": 1.2 + out, "v(out_n)": 1.2 - out,
+        columns = {"v(out_i_p)": 1.2 + out, "v(out_i_n)": 1.2 - out,
                    "v(src_ip)": 0.15 * np.sin(w * t),
                    "v(src_qp)": np.where(t < delay, 0.0, 0.15 * np.sin(w * t - math.radians(phase)))}
         data = np.column_stack([t] + [columns[v] for v in vectors.split()])
         np.savetxt(name, data, fmt="%.12e", header="time " + vectors, comments="")
     print("Note: fake ngspice")
     if mode == "error":
-        print("Error: unknown subckt: xbias")
+        print("Error: unknown subckt: xdut")
     """)
 
 
@@ -118,38 +119,124 @@ def test_control_steps_each_phase():
     assert "alterparam q_lag_deg=90" in lines
     assert lines.count("reset") == 2 and lines.count(technique.TRAN) == 2
     assert technique.TRAN == "tran 0.5p 4n 0 1p"
-    assert "wrdata point_090.dat v(out_p) v(out_n) v(src_ip) v(src_qp)" in lines
+    assert "wrdata point_090.dat v(out_i_p) v(out_i_n) v(src_ip) v(src_qp)" in lines
     # each point's lag is set and reset before its transient
     first = lines.index("alterparam q_lag_deg=90")
     assert lines[first + 1] == "reset" and technique.TRAN in lines[first + 2:first + 4]
 
 
-def test_deck_builds_the_one_cell_fixture():
+def test_deck_builds_the_whole_chain():
     deck = technique.worker_deck(1, [90.0], "/h/header.spice", "/n/cells.spice")
     assert deck.startswith("* technique worker 1")
     assert deck.rstrip().endswith(".end")
-    for path in ("/h/header.spice", "/n/cells.spice", technique.COIL, technique.LOAD, technique.INPUTS):
-        assert f'.include "{path}"' in deck
-        assert Path(path).is_absolute()
-    assert "vdd    vdd    0 {vdd}" in deck and "vquad  vquad  0 {vdd}" in deck
-    assert "iref   vdd    iref 100u" in deck
-    assert ".param f_in=8e+09 q_lag_deg=0 in_amp=0.15" in deck
-    assert deck.count("input_follower") == 4
-    assert len(re.findall(r"(?m)^x.* tripler_cell$", deck)) == 1
-    assert not re.search(r"(?m)^x.* tripler_core$", deck)
-    assert deck.count("cparasitic") == 8
-    assert "tank_p tank_n vdd center_tap_coil" in deck
-    assert "out_p out_n vsink_buffer output_buffer" in deck
-    assert "xload out_p out_n vquad 0 mixer_quad_load" in deck
+    includes = re.findall(r'(?m)^\.include "(.*)"$', deck)
+    assert includes == ["/h/header.spice", "/n/cells.spice", str(technique.LOADS), str(technique.INPUTS)]
+    assert all(Path(path).is_absolute() for path in includes)
+    assert technique.LOADS == BENCHES / "dut_loads.spice"
+    assert technique.INPUTS == BENCHES / "sine_inputs.spice"
+    assert "vdd vdd 0 {vdd}" in deck
+    assert ".param f_in=8e+09 q_lag_deg=90 in_amp=0.15" in deck
+
+
+def test_deck_reaches_nothing_inside_the_core():
+    deck = technique.worker_deck(0, technique.phases_deg(), "/h/header.spice", "/n/cells.spice")
+    for name in ("input_follower", "tripler_cell", "xcore", "drive_", "tank_"):
+        assert name not in deck
+    # dut_loads.spice places every instance
+    assert not re.search(r"(?m)^x", deck)
+    assert set(re.findall(r"v\((\S+?)\)", deck)) == {"out_i_p", "out_i_n", "src_ip", "src_qp"}
+
+
+def test_chain_parts_match_the_chain_bench():
+    chain = (BENCHES / "chain.spice").read_text()
+    assert ".include dut_loads.spice" in chain and ".include sine_inputs.spice" in chain
+    assert ".param f_in=8g q_lag_deg=90 in_amp=0.15" in chain
+    assert "vdd vdd 0 {vdd}" in chain
+    assert technique.TRAN in chain
 
 
 def test_netlist_must_hold_the_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt input_follower a\n.ends\n.SUBCKT tripler_cell a\n.ends\n")
+    netlist.write_text(".subckt input_follower a\n.ends\n.SUBCKT tripler_core a\n.ends\n")
     with pytest.raises(technique.BenchError, match="bias_mirror, output_buffer"):
         technique.check_netlist(netlist)
+    # a flat extracted core holds neither input_follower nor tripler_cell
     netlist.write_text("".join(f".subckt {name} a\n.ends\n" for name in technique.SUBCIRCUITS))
     technique.check_netlist(netlist)
+
+
+# Stand-ins for the kit's devices and the three cells, so that real ngspice
+# resolves the relative includes below dut_loads.spice from a worker folder.
+STAND_IN_KIT = textwrap.dedent("""\
+    .param vdd=2.5
+    .subckt npn13G2 c b e bn Nx=1
+    rce c e 1k
+    rbase b bn 1g
+    .ends npn13G2
+    .subckt rppd a b bn w=1u l=1u
+    r1 a b 1k
+    .ends rppd
+    .subckt cparasitic a b c=1f
+    c1 a b {c}
+    .ends cparasitic
+    """)
+
+STAND_IN_CELLS = textwrap.dedent("""\
+    .subckt bias_mirror vdd gnd iref vsink vupper vfollow vsink_buffer
+    r1 iref gnd 10k
+    r2 vdd vsink 10k
+    r3 vdd vupper 10k
+    r4 vdd vfollow 10k
+    r5 vdd vsink_buffer 10k
+    .ends bias_mirror
+    .subckt tripler_core vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
+    + vupper vfollow vsink
+    r1 in_i_p gnd 10k
+    r2 in_i_n gnd 10k
+    r3 in_q_p gnd 10k
+    r4 in_q_n gnd 10k
+    r5 vupper gnd 10k
+    r6 vfollow gnd 10k
+    r7 vsink gnd 10k
+    .ends tripler_core
+    .subckt output_buffer vdd gnd in_p in_n out_p out_n vsink
+    r1 in_p out_p 100
+    r2 in_n out_n 100
+    r3 out_p gnd 1k
+    r4 out_n gnd 1k
+    r5 vsink gnd 10k
+    .ends output_buffer
+    """)
+
+
+def run_stand_in(tmp_path, cells):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(STAND_IN_KIT)
+    netlist.write_text(cells)
+    folder = tmp_path / "worker0"
+    folder.mkdir()
+    deck = folder / "worker.sp"
+    deck.write_text("* include check\n" + technique.fixture(header, netlist)
+                    + ".control\nop\nprint v(out_i_p) v(in_q_p)\nquit\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_deck_includes_resolve_in_ngspice(tmp_path):
+    code, log = run_stand_in(tmp_path, STAND_IN_CELLS)
+    assert code == 0, log
+    assert technique.log_errors(log) == [], log
+    # vdd through half the coil's loss (2.11 ohm), 100 ohm and 1k to ground
+    level = float(re.search(r"(?m)^v\(out_i_p\) = (\S+)", log).group(1))
+    assert level == pytest.approx(2.5 * 1000 / 1102.11, rel=1e-4)
+
+
+def test_deck_without_a_cell_is_an_error_in_ngspice(tmp_path):
+    cells = STAND_IN_CELLS[:STAND_IN_CELLS.index(".subckt output_buffer")]
+    code, log = run_stand_in(tmp_path, cells)
+    assert code != 0
+    assert any("unknown subckt" in line for line in technique.log_errors(log)), log
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xbias vdd 0 bias_mirror", "doAnalyses: TRAN:  Timestep too small",
@@ -173,7 +260,7 @@ def write_point(path, phase, applied=None, stop=4e-9, h3=0.4, h1=0.03):
     applied = phase if applied is None else applied
     out = 0.5 * (h3 * np.cos(3 * w * t + 1.0) + h1 * np.cos(w * t))
     data = np.column_stack([t, 1.2 + out, 1.2 - out, 0.15 * np.sin(w * t), 0.15 * np.sin(w * t - math.radians(applied))])
-    np.savetxt(path, data, fmt="%.12e", header="time v(out_p) v(out_n) v(src_ip) v(src_qp)", comments="")
+    np.savetxt(path, data, fmt="%.12e", header="time v(out_i_p) v(out_i_n) v(src_ip) v(src_qp)", comments="")
     return path
 
 
@@ -207,7 +294,7 @@ def test_collect_fails_on_garbled_point(tmp_path):
     folder = tmp_path / "worker0"
     folder.mkdir()
     (folder / "worker.log").write_text("")
-    (folder / "point_000.dat").write_text("time v(out_p)\n0 1\n1e-12 nan\n")
+    (folder / "point_000.dat").write_text("time v(out_i_p)\n0 1\n1e-12 nan\n")
     with pytest.raises(measure.MeasureError):
         technique.collect([folder], [[0.0]])
 

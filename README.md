@@ -55,7 +55,9 @@ The figures below come from one whole `signoff run signoff/tripler.toml` on the
 schematic (estimated wire loads, no layout extracted yet), with signoff 1.6c,
 ngspice 45 and the kit's corner models. The corners are tt (2.5 V, 27 C),
 slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss, wcs, 2.3 V, 85 C) and fast_hot
-(ff, bcs, 2.7 V, 85 C). The breakdown row runs at 2.7 V at every corner.
+(ff, bcs, 2.7 V, 85 C). The breakdown row runs at 2.7 V at every corner. The
+technique rows come from `signoff sim signoff/tripler.toml technique --corner tt`
+on the whole chain, run after the sweep moved from one cell to the chain.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
@@ -69,8 +71,8 @@ slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss, wcs, 2.3 V, 85 C) and fast_hot
 | collector_emitter_peak at 2.7 V | at most 1.5 V | 1.461 V | fast_hot | schematic |
 | supply_current | at most 25 mA | 21.5 mA | tt | schematic |
 | stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0009 mV | slow_hot | schematic |
-| technique_third, h3 peak from quadrature | at most 15 deg | 10.9 deg | tt | schematic |
-| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 0.13 deg | tt | schematic |
+| technique_third, h3 peak from quadrature | at most 15 deg | 16.7 deg (missed) | tt | schematic |
+| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 6.3 deg | tt | schematic |
 | model_agreement | within 1.5 dB | not built | | |
 | third_harmonic_stretch | at least 250 mV | 178.2 mV (missed, gates nothing) | slow_hot | schematic |
 | error_ratio_stretch | at most 1.1 | 0.53 | slow_hot | schematic |
@@ -109,7 +111,7 @@ These times were taken on an 8-core machine, each ngspice run on one thread.
 | Run | Wall time |
 |---|---|
 | chain at one corner (`make chain`) | 4.3 s |
-| technique sweep, four workers | 14.6 s |
+| technique sweep on the whole chain, four workers | 22.7 s |
 | whole `signoff run`, all corners and 30 mismatch samples | 47 s |
 | whole CI (`bash .ci/run` on a fresh clone) | 59 s |
 
@@ -126,7 +128,7 @@ bench. The figures are computed by `benches/measure.py`, whose tests are in
 | flatness | deviation_db | 7.9, 8.0 and 8.1 GHz, 16 input periods each |
 | breakdown | vce_peak_v | chain stimulus at 2.7 V, every npn13G2 of the IP over the whole run |
 | rest | ring_mv | 50 mV, 20 ps vdd kick and 20 ps differential input pulse at 1 ns, window 5 to 6 ns |
-| technique | h3_peak_offset_deg, h1_min_offset_deg | one cell, lower-pair drive phase over 24 points 15 deg apart |
+| technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output |
 
 Each output is loaded by `benches/mixer_quad_load.spice`, a quad of npn13G2 on
 1 mA bench tails whose collectors return to their own supply, so the quad's
