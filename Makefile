@@ -2,14 +2,16 @@
 # Makefile  benches, tests and sign-off of the quadrature tripler
 # =============================================================================
 
-PYTHON  ?= python3
-CONFIG  ?= signoff/tripler.toml
-CORNER  ?= tt
-SIGNOFF ?= signoff
+PYTHON    ?= python3
+CONFIG    ?= signoff/tripler.toml
+CROSSINGS ?= signoff/crossings.toml
+CORNER    ?= tt
+SIGNOFF   ?= signoff
+JOBS      ?= 2
 
 BENCHES := chain quadrature flatness breakdown rest technique
 
-.PHONY: all deps test signoff pending $(BENCHES)
+.PHONY: all deps test signoff crossings pending $(BENCHES)
 
 all: chain
 
@@ -39,6 +41,10 @@ test: deps
 
 signoff: deps
 	$(SIGNOFF) run $(CONFIG)
+
+# The table is left in build/signoff/crossings/spec/table.md, misses included.
+crossings: deps
+	$(SIGNOFF) run $(CROSSINGS) -j $(JOBS)
 
 pending:
 	@cat signoff/pending

@@ -80,6 +80,32 @@ on the whole chain, run after the sweep moved from one cell to the chain.
 The rows not met yet, and the parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints on every run.
 
+The shortest bench of each block (chain, breakdown and rest) also runs at the
+crossings of the ranges, in `signoff/crossings.toml` under rows of its own that
+hold the specification's limits. Its corners pair slow transistors (ss, hbt
+wcs) with fast passives (res and cap bcs) and the reverse, each at both
+temperature and both supply ends, and add slow and cold at 2.7 V and fast and
+hot at 2.3 V. The breakdown row runs at 2.7 V at every corner. The table gives
+every figure of one `make crossings` run on the schematic, with missed figures
+marked.
+
+| Corner | Process, hbt, res and cap | vdd, temp | h3_min_mv (min 150) | hrr_min_db (min 20) | vce_peak_v at 2.7 V (max 1.5) | ring_mv (max 2) |
+|---|---|---|---|---|---|---|
+| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 248.3 | 27.4 | 1.460 | 0.0008 |
+| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 205.0 | 22.3 | 1.461 | 0.0009 |
+| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 183.0 | 24.2 | 1.491 | 0.0010 |
+| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 184.6 | 24.3 | 1.491 | 0.0009 |
+| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 141.3 (missed) | 22.4 | 1.527 (missed) | 0.0010 |
+| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 143.7 (missed) | 22.5 | 1.527 (missed) | 0.0009 |
+| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 304.9 | 28.0 | 1.535 (missed) | 48.6 (missed) |
+| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 342.5 | 29.0 | 1.535 (missed) | 158.6 (missed) |
+| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 274.6 | 24.9 | 1.455 | 0.0008 |
+| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 297.0 | 25.6 | 1.455 | 0.0008 |
+
+The three missed rows are on the pending list. The oscillation at fast
+transistors with slow passives and cold is common mode, near 123 GHz, like the
+one first met at fast_cold.
+
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -100,8 +126,9 @@ make test       # installs the Python packages, runs the measurement tests
 ```
 
 Other targets run one bench at one corner (`make quadrature CORNER=slow_hot`,
-and likewise flatness, breakdown, rest and technique) and the whole sign-off
-(`make signoff`). `.ci/run` installs what it uses, runs `make test`, prints the
+and likewise flatness, breakdown, rest and technique), the whole sign-off
+(`make signoff`) and the crossings (`make crossings`, on `JOBS` cores, 2 by
+default), whose table is left in `build/signoff/crossings/spec/table.md`. `.ci/run` installs what it uses, runs `make test`, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
 ## 6 Run times
@@ -112,6 +139,7 @@ These times were taken on an 8-core machine, each ngspice run on one thread.
 |---|---|
 | chain at one corner (`make chain`) | 4.3 s |
 | technique sweep on the whole chain, four workers | 22.7 s |
+| crossings, ten corners (`make crossings`, two cores) | 82 s |
 | whole `signoff run`, all corners and 30 mismatch samples | 47 s |
 | whole CI (`bash .ci/run` on a fresh clone) | 59 s |
 
