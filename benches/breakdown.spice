@@ -30,12 +30,16 @@ wrdata breakdown.dat
 + v(xdut.xcore.xfollow_qn.collector)  v(xdut.xcore.drive_q_n)             v(xdut.xcore.xfollow_qn.esink)
 * I tripler cell
 + v(xdut.tank_i_p)                    v(xdut.tank_i_n)                    v(xdut.xcore.xcell_i.x)
-+ v(xdut.xcore.xcell_i.elow_p1)       v(xdut.xcore.xcell_i.elow_p2)
-+ v(xdut.xcore.xcell_i.elow_n1)       v(xdut.xcore.xcell_i.elow_n2)
++ v(xdut.xcore.xcell_i.elow_p1) v(xdut.xcore.xcell_i.elow_p2) v(xdut.xcore.xcell_i.elow_p3) v(xdut.xcore.xcell_i.elow_p4)
++ v(xdut.xcore.xcell_i.elow_p5) v(xdut.xcore.xcell_i.elow_p6) v(xdut.xcore.xcell_i.elow_p7) v(xdut.xcore.xcell_i.elow_p8)
++ v(xdut.xcore.xcell_i.elow_n1) v(xdut.xcore.xcell_i.elow_n2) v(xdut.xcore.xcell_i.elow_n3) v(xdut.xcore.xcell_i.elow_n4)
++ v(xdut.xcore.xcell_i.elow_n5) v(xdut.xcore.xcell_i.elow_n6) v(xdut.xcore.xcell_i.elow_n7) v(xdut.xcore.xcell_i.elow_n8)
 * Q tripler cell
 + v(xdut.tank_q_p)                    v(xdut.tank_q_n)                    v(xdut.xcore.xcell_q.x)
-+ v(xdut.xcore.xcell_q.elow_p1)       v(xdut.xcore.xcell_q.elow_p2)
-+ v(xdut.xcore.xcell_q.elow_n1)       v(xdut.xcore.xcell_q.elow_n2)
++ v(xdut.xcore.xcell_q.elow_p1) v(xdut.xcore.xcell_q.elow_p2) v(xdut.xcore.xcell_q.elow_p3) v(xdut.xcore.xcell_q.elow_p4)
++ v(xdut.xcore.xcell_q.elow_p5) v(xdut.xcore.xcell_q.elow_p6) v(xdut.xcore.xcell_q.elow_p7) v(xdut.xcore.xcell_q.elow_p8)
++ v(xdut.xcore.xcell_q.elow_n1) v(xdut.xcore.xcell_q.elow_n2) v(xdut.xcore.xcell_q.elow_n3) v(xdut.xcore.xcell_q.elow_n4)
++ v(xdut.xcore.xcell_q.elow_n5) v(xdut.xcore.xcell_q.elow_n6) v(xdut.xcore.xcell_q.elow_n7) v(xdut.xcore.xcell_q.elow_n8)
 * output buffers
 + v(vdd)
 + v(out_i_p)                          v(out_i_n)

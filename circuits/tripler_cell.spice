@@ -29,15 +29,40 @@ xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 
 * lower pair, push-push, lightly degenerated for current sharing
 * Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and
-* brings the injection optimum to within 10 degrees of quadrature.
-xlower_p1  x       low_p   elow_p1 gnd npn13G2 Nx=4        ; 1.1 mA mean, peaks under IKF
-xlower_p2  x       low_p   elow_p2 gnd npn13G2 Nx=4        ; as p1
-xlower_n1  x       low_n   elow_n1 gnd npn13G2 Nx=4        ; as p1
-xlower_n2  x       low_n   elow_n2 gnd npn13G2 Nx=4        ; as p1
-xdeg_p1    elow_p1 j       gnd rsil w=10u l=1u             ; 1.5 ohm on top of the kit's 7 ohm RE
-xdeg_p2    elow_p2 j       gnd rsil w=10u l=1u             ; as p1
-xdeg_n1    elow_n1 j       gnd rsil w=10u l=1u             ; as p1
-xdeg_n2    elow_n2 j       gnd rsil w=10u l=1u             ; as p1
+* brings the injection optimum near quadrature. Each unit has its own
+* degeneration, so the units share the current whatever their area draw.
+xlower_p1  x       low_p   elow_p1 gnd npn13G2 Nx=1        ; 0.3 mA mean, peaks under IKF
+xlower_p2  x       low_p   elow_p2 gnd npn13G2 Nx=1        ; as p1
+xlower_p3  x       low_p   elow_p3 gnd npn13G2 Nx=1        ; as p1
+xlower_p4  x       low_p   elow_p4 gnd npn13G2 Nx=1        ; as p1
+xlower_p5  x       low_p   elow_p5 gnd npn13G2 Nx=1        ; as p1
+xlower_p6  x       low_p   elow_p6 gnd npn13G2 Nx=1        ; as p1
+xlower_p7  x       low_p   elow_p7 gnd npn13G2 Nx=1        ; as p1
+xlower_p8  x       low_p   elow_p8 gnd npn13G2 Nx=1        ; as p1
+xlower_n1  x       low_n   elow_n1 gnd npn13G2 Nx=1        ; as p1
+xlower_n2  x       low_n   elow_n2 gnd npn13G2 Nx=1        ; as p1
+xlower_n3  x       low_n   elow_n3 gnd npn13G2 Nx=1        ; as p1
+xlower_n4  x       low_n   elow_n4 gnd npn13G2 Nx=1        ; as p1
+xlower_n5  x       low_n   elow_n5 gnd npn13G2 Nx=1        ; as p1
+xlower_n6  x       low_n   elow_n6 gnd npn13G2 Nx=1        ; as p1
+xlower_n7  x       low_n   elow_n7 gnd npn13G2 Nx=1        ; as p1
+xlower_n8  x       low_n   elow_n8 gnd npn13G2 Nx=1        ; as p1
+xdeg_p1    elow_p1 j       gnd rsil w=2.5u l=1u       ; 6.4 ohm on top of the kit's 28.5 ohm RE
+xdeg_p2    elow_p2 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p3    elow_p3 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p4    elow_p4 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p5    elow_p5 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p6    elow_p6 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p7    elow_p7 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p8    elow_p8 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n1    elow_n1 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n2    elow_n2 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n3    elow_n3 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n4    elow_n4 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n5    elow_n5 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n6    elow_n6 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n7    elow_n7 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_n8    elow_n8 j       gnd rsil w=2.5u l=1u       ; as p1
 
 * tail, bypassed at 16 GHz
 xtail      j       gnd     gnd rppd w=10u l=2.97u          ; 83 ohm, 4.8 mA under drive at V_J
