@@ -13,9 +13,9 @@
 * The pair's own input capacitance is the divider's shunt arm. An added shunt
 * cost 2 dB of third harmonic at slow_hot, where the pair switches softest.
 cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u       ; 300 fF, 0.93 of the follower swing
-xbias_p    vupper  base_p  gnd rsil w=0.5u l=70u           ; 1 kohm, about 4 deg of lead at 8 GHz
+xbias_p    vupper  base_p  gnd rppd w=0.5u l=5.8u          ; 3 kohm, 1.2 deg of lead at 8 GHz
 cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
-xbias_n    vupper  base_n  gnd rsil w=0.5u l=70u           ; as p side
+xbias_n    vupper  base_n  gnd rppd w=0.5u l=5.8u          ; as p side
 
 * upper pair, unit devices on the tank
 * Three a side, not four: each device adds about 2.7 fF of area-scaled
@@ -27,10 +27,11 @@ xupper_n1  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 
-* lower pair, push-push, lightly degenerated for current sharing
+* lower pair, push-push, degenerated
 * Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and
-* brings the injection optimum near quadrature. Each unit has its own
-* degeneration, so the units share the current whatever their area draw.
+* brings the injection optimum near quadrature. The degeneration holds the
+* fourth harmonic down, which otherwise pulls the third-harmonic peak off
+* quadrature.
 xlower_p1  x       low_p   elow_p1 gnd npn13G2 Nx=1        ; 0.3 mA mean, peaks under IKF
 xlower_p2  x       low_p   elow_p2 gnd npn13G2 Nx=1        ; as p1
 xlower_p3  x       low_p   elow_p3 gnd npn13G2 Nx=1        ; as p1
@@ -47,22 +48,22 @@ xlower_n5  x       low_n   elow_n5 gnd npn13G2 Nx=1        ; as p1
 xlower_n6  x       low_n   elow_n6 gnd npn13G2 Nx=1        ; as p1
 xlower_n7  x       low_n   elow_n7 gnd npn13G2 Nx=1        ; as p1
 xlower_n8  x       low_n   elow_n8 gnd npn13G2 Nx=1        ; as p1
-xdeg_p1    elow_p1 j       gnd rsil w=2.5u l=1u       ; 6.4 ohm on top of the kit's 28.5 ohm RE
-xdeg_p2    elow_p2 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_p3    elow_p3 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_p4    elow_p4 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_p5    elow_p5 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_p6    elow_p6 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_p7    elow_p7 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_p8    elow_p8 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n1    elow_n1 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n2    elow_n2 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n3    elow_n3 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n4    elow_n4 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n5    elow_n5 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n6    elow_n6 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n7    elow_n7 j       gnd rsil w=2.5u l=1u       ; as p1
-xdeg_n8    elow_n8 j       gnd rsil w=2.5u l=1u       ; as p1
+xdeg_p1    elow_p1 j       gnd rsil w=1u l=1.6u       ; 20 ohm on top of the kit's 28.5 ohm RE
+xdeg_p2    elow_p2 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_p3    elow_p3 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_p4    elow_p4 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_p5    elow_p5 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_p6    elow_p6 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_p7    elow_p7 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_p8    elow_p8 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n1    elow_n1 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n2    elow_n2 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n3    elow_n3 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n4    elow_n4 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n5    elow_n5 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n6    elow_n6 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n7    elow_n7 j       gnd rsil w=1u l=1.6u       ; as p1
+xdeg_n8    elow_n8 j       gnd rsil w=1u l=1.6u       ; as p1
 
 * tail, bypassed at 16 GHz
 xtail      j       gnd     gnd rppd w=10u l=2.97u          ; 83 ohm, 4.8 mA under drive at V_J
