@@ -128,13 +128,13 @@ def test_deck_writes_every_node_of_the_drawn_chain(tmp_path):
                              for cell in ("bias_mirror", "tripler_core", "output_buffer"))
                    + f".include {DECK}\n")
     devices = measure.npn_devices(measure.read_netlist(top))
-    needed = {node for device in devices for node in (device.collector, device.emitter)} - {"0"}
+    assert len(devices) == 93
 
+    # allv writes every node under its bare name, so an extracted core's own
+    # net names reach the table as well
     text = DECK.read_text()
-    control = text[text.index(".control"):text.index(".endc")]
-    written = set(re.findall(r"v\(([^)]+)\)", control.lower()))
-    assert len(devices) == 57
-    assert needed == written
+    control = text[text.index(".control"):text.index(".endc")].lower().split("\n")
+    assert any(line.split() == ["wrdata", "breakdown.dat", "allv"] for line in control)
 
 
 GARBLED = {

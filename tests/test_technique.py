@@ -176,6 +176,9 @@ STAND_IN_KIT = textwrap.dedent("""\
     .subckt rppd a b bn w=1u l=1u
     r1 a b 1k
     .ends rppd
+    .subckt rsil a b bn w=1u l=1u
+    r1 a b 7
+    .ends rsil
     .subckt cparasitic a b c=1f
     c1 a b {c}
     .ends cparasitic
@@ -227,9 +230,10 @@ def test_deck_includes_resolve_in_ngspice(tmp_path):
     code, log = run_stand_in(tmp_path, STAND_IN_CELLS)
     assert code == 0, log
     assert technique.log_errors(log) == [], log
-    # vdd through half the coil's loss (2.11 ohm), 100 ohm and 1k to ground
+    # vdd through the tap resistor (7 ohm, carrying both sides), half the
+    # coil's loss (2.11 ohm), 100 ohm and 1k to ground
     level = float(re.search(r"(?m)^v\(out_i_p\) = (\S+)", log).group(1))
-    assert level == pytest.approx(2.5 * 1000 / 1102.11, rel=1e-4)
+    assert level == pytest.approx(2.5 * 1000 / (1102.11 + 2 * 7), rel=1e-4)
 
 
 def test_deck_without_a_cell_is_an_error_in_ngspice(tmp_path):
