@@ -16,12 +16,6 @@ xfollow_in vdd gnd in_i_n drive_i_n vfollow vsink input_follower
 xfollow_qp vdd gnd in_q_p drive_q_p vfollow vsink input_follower
 xfollow_qn vdd gnd in_q_n drive_q_n vfollow vsink input_follower
 
-* follower outputs, estimated wire loads
-xwire_ip drive_i_p gnd cparasitic c=10f   ; crosses to the other cell, about 100 um
-xwire_in drive_i_n gnd cparasitic c=10f   ; as drive_i_p
-xwire_qp drive_q_p gnd cparasitic c=10f   ; as drive_i_p
-xwire_qn drive_q_n gnd cparasitic c=10f   ; as drive_i_p
-
 * tripler cells, cross-connected
 xcell_i vdd gnd drive_i_p drive_i_n drive_q_p drive_q_n tank_i_p tank_i_n vupper tripler_cell
 xcell_q vdd gnd drive_q_p drive_q_n drive_i_p drive_i_n tank_q_p tank_q_n vupper tripler_cell
