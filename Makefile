@@ -2,16 +2,17 @@
 # Makefile  benches, tests and sign-off of the quadrature tripler
 # =============================================================================
 
-PYTHON    ?= python3
-CONFIG    ?= signoff/tripler.toml
-CROSSINGS ?= signoff/crossings.toml
-CORNER    ?= tt
-SIGNOFF   ?= signoff
-JOBS      ?= 2
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+CONFIG     ?= signoff/tripler.toml
+CROSSINGS  ?= signoff/crossings.toml
+CORNER     ?= tt
+SIGNOFF    ?= signoff
+JOBS       ?= 2
 
 BENCHES := chain quadrature flatness breakdown rest technique
 
-.PHONY: all deps test signoff crossings pending $(BENCHES)
+.PHONY: all deps layout layout-image test signoff crossings pending $(BENCHES)
 
 all: chain
 
@@ -26,10 +27,20 @@ build/deps.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # -----------------------------------------------------------------------------
-# One bench at one corner, schematic, no mismatch
+# Drawn core, GDS and its picture
 # -----------------------------------------------------------------------------
 
-$(BENCHES): deps
+layout:
+	$(PYTHON_EXE) layout/tripler_core.py build/gds/tripler_core.gds
+
+layout-image: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/tripler_core.gds doc/tripler_core_layout.png
+
+# -----------------------------------------------------------------------------
+# One bench at one corner, no mismatch
+# -----------------------------------------------------------------------------
+
+$(BENCHES): deps layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # -----------------------------------------------------------------------------
@@ -39,11 +50,11 @@ $(BENCHES): deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	$(SIGNOFF) run $(CONFIG)
 
 # The table is left in build/signoff/crossings/spec/table.md, misses included.
-crossings: deps
+crossings: deps layout
 	$(SIGNOFF) run $(CROSSINGS) -j $(JOBS)
 
 pending:
