@@ -70,7 +70,7 @@ xtail      j       gnd     gnd rppd w=10u l=2.97u          ; 83 ohm, 4.8 mA unde
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p  tank_n  cap_cmim w=6.8u l=6.8u          ; 70 fF, centres the tank between slow and fast
-ctank_b    tank_n  tank_p  cap_cmim w=6.8u l=6.8u          ; 70 fF, mirror half
+ctank_a    tank_p  tank_n  cap_cmim w=6.5u l=6.5u          ; 64 fF, centres the tank with the drawn wiring
+ctank_b    tank_n  tank_p  cap_cmim w=6.5u l=6.5u          ; 64 fF, mirror half
 
 .ends tripler_cell
