@@ -26,8 +26,10 @@ xcsink        vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 oh
 * upper-pair bias
 * The pull-down runs through two diodes, so vupper = (vdd + 0.64 V_BE) / 1.32.
 * Its slope of three quarters shares a supply step between the upper and lower
-* pairs, and neither passes 1.5 V at 2.7 V nor saturates at 2.3 V.
-xupper_feed   vdd          vupper       gnd rppd w=1u l=4.7u     ; 1.28 kohm, vupper 2.28 V at 2.5 V
+* pairs, and neither passes 1.5 V at 2.7 V nor saturates at 2.3 V. The feed is
+* rsil, whose positive temperature coefficient lifts x when cold, where the
+* upper pair peaks, and lowers it when hot, where the lower pair does.
+xupper_feed   vdd          vupper       gnd rsil w=0.5u l=90u    ; 1.28 kohm, vupper 2.28 V at 2.5 V
 xupper_pull   vupper       udiode       gnd rppd w=1u l=15.3u    ; 4 kohm, 176 uA at 2.5 V
 xupper_d1     udiode       udiode       umid    gnd npn13G2 Nx=1 ; V_BE for the temperature slope
 xupper_d2     umid         umid         gnd     gnd npn13G2 Nx=1 ; second V_BE

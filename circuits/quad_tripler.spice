@@ -20,8 +20,8 @@ xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
 * current of an ideal centre tap never crosses them.
 xcoil_i tank_i_p tank_i_n tap_i center_tap_coil
 xcoil_q tank_q_p tank_q_n tap_q center_tap_coil
-xtap_i  tap_i    vdd      gnd rsil w=10u l=8.5u       ; 7 ohm, 34 mV of DC drop at 4.8 mA
-xtap_q  tap_q    vdd      gnd rsil w=10u l=8.5u       ; as xtap_i
+xtap_i  tap_i    vdd      gnd rsil w=10u l=4.4u       ; 4 ohm, more costs HRR1 at 2.3 V
+xtap_q  tap_q    vdd      gnd rsil w=10u l=4.4u       ; as xtap_i
 
 * buffers
 xbuffer_i vdd gnd tank_i_p tank_i_n out_i_p out_i_n vsink_buffer output_buffer

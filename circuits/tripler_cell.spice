@@ -66,11 +66,11 @@ xdeg_n7    elow_n7 j       gnd rsil w=1u l=1.6u       ; as p1
 xdeg_n8    elow_n8 j       gnd rsil w=1u l=1.6u       ; as p1
 
 * tail, bypassed at 16 GHz
-xtail      j       gnd     gnd rppd w=10u l=2.97u          ; 83 ohm, 4.8 mA under drive at V_J
+xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.2 mA under drive at V_J
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p  tank_n  cap_cmim w=6.5u l=6.5u          ; 64 fF, centres the tank with the drawn wiring
-ctank_b    tank_n  tank_p  cap_cmim w=6.5u l=6.5u          ; 64 fF, mirror half
+ctank_a    tank_p  tank_n  cap_cmim w=6.33u l=6.33u        ; 61 fF, centres the tank with the drawn wiring
+ctank_b    tank_n  tank_p  cap_cmim w=6.33u l=6.33u        ; 61 fF, mirror half
 
 .ends tripler_cell

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 3      # upper-pair units a side
-TANK_SIDE   = 6.5    # each tank capacitor half, w = l in um
+TANK_SIDE   = 6.33   # each tank capacitor half, w = l in um
 
 # -----------------------------------------------------------------------------
 # Kit
@@ -109,7 +109,7 @@ res_base      = pcell("rppd", 0.5, 9.6)
 res_collector = pcell("rppd", 2, 2.1)
 res_sink      = pcell("rppd", 4, 3.3)
 res_bias      = pcell("rppd", 0.5, 5.8)
-res_tail      = pcell("rppd", 10, 2.97)
+res_tail      = pcell("rppd", 10, 2.74)
 res_emitter   = pcell("rsil", 1, 1.6)
 tap           = pcell("ptap1")
 
