@@ -19,9 +19,23 @@ xfollow_n1 vdd     base_n1 out_n gnd npn13G2 Nx=1          ; as p1
 xfollow_n2 vdd     base_n2 out_n gnd npn13G2 Nx=1          ; as p1
 
 * sinks, degeneration from vsink_buffer
-xsink_p    out_p   vsink   esink_p gnd npn13G2 Nx=4        ; 1.8 mA, drives the quad's 40 fF
-xdeg_p     esink_p gnd     gnd rppd w=4u l=5.4u            ; 365 ohm, 0.65 V at 2.5 V
-xsink_n    out_n   vsink   esink_n gnd npn13G2 Nx=4        ; as p side
-xdeg_n     esink_n gnd     gnd rppd w=4u l=5.4u            ; as p side
+* Unit devices, each with its own resistor and mismatch draw. At one sigma the
+* four units of a side spread the output phase by 0.14 deg, one Nx = 4 by 0.23.
+xsink_p1   out_p   vsink   esink_p1  gnd npn13G2 Nx=1      ; 0.45 mA, four drive the quad's 40 fF
+xsink_p2   out_p   vsink   esink_p2  gnd npn13G2 Nx=1      ; as p1
+xsink_p3   out_p   vsink   esink_p3  gnd npn13G2 Nx=1      ; as p1
+xsink_p4   out_p   vsink   esink_p4  gnd npn13G2 Nx=1      ; as p1
+xsink_n1   out_n   vsink   esink_n1  gnd npn13G2 Nx=1      ; as p1
+xsink_n2   out_n   vsink   esink_n2  gnd npn13G2 Nx=1      ; as p1
+xsink_n3   out_n   vsink   esink_n3  gnd npn13G2 Nx=1      ; as p1
+xsink_n4   out_n   vsink   esink_n4  gnd npn13G2 Nx=1      ; as p1
+xdeg_p1    esink_p1  gnd     gnd rppd w=1u l=5.4u          ; 1.46 kohm, 0.65 V at 2.5 V
+xdeg_p2    esink_p2  gnd     gnd rppd w=1u l=5.4u          ; as p1
+xdeg_p3    esink_p3  gnd     gnd rppd w=1u l=5.4u          ; as p1
+xdeg_p4    esink_p4  gnd     gnd rppd w=1u l=5.4u          ; as p1
+xdeg_n1    esink_n1  gnd     gnd rppd w=1u l=5.4u          ; as p1
+xdeg_n2    esink_n2  gnd     gnd rppd w=1u l=5.4u          ; as p1
+xdeg_n3    esink_n3  gnd     gnd rppd w=1u l=5.4u          ; as p1
+xdeg_n4    esink_n4  gnd     gnd rppd w=1u l=5.4u          ; as p1
 
 .ends output_buffer

@@ -18,14 +18,19 @@ cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
 xbias_n    vupper  base_n  gnd rppd w=0.5u l=5.8u          ; as p side
 
 * upper pair, unit devices on the tank
-* Three a side, not four: each device adds about 2.7 fF of area-scaled
-* collector capacitance to the tank, which dominates the quadrature spread.
-xupper_p1  tank_p  base_p  x gnd npn13G2 Nx=1              ; 0.7 mA mean, own mismatch draw
+* Five a side keeps every unit's peak under IKF (2.25 mA) at every corner.
+* Each unit adds its own area-scaled junction capacitance to the tank, which
+* sets most of the quadrature spread, so no more are used.
+xupper_p1  tank_p  base_p  x gnd npn13G2 Nx=1              ; 0.5 mA mean, 2.0 mA peak at fast_cold
 xupper_p2  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
 xupper_p3  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
+xupper_p4  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
+xupper_p5  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
 xupper_n1  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
+xupper_n4  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
+xupper_n5  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
 
 * lower pair, push-push, degenerated
 * Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and
@@ -70,7 +75,7 @@ xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.2 mA unde
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p  tank_n  cap_cmim w=6.33u l=6.33u        ; 61 fF, centres the tank with the drawn wiring
-ctank_b    tank_n  tank_p  cap_cmim w=6.33u l=6.33u        ; 61 fF, mirror half
+ctank_a    tank_p  tank_n  cap_cmim w=6.22u l=6.22u        ; 59 fF, centres the tank with the drawn wiring
+ctank_b    tank_n  tank_p  cap_cmim w=6.22u l=6.22u        ; 59 fF, mirror half
 
 .ends tripler_cell

@@ -7,8 +7,8 @@ import sys
 
 import klayout.db as db
 
-UPPER_UNITS = 3      # upper-pair units a side
-TANK_SIDE   = 6.33   # each tank capacitor half, w = l in um
+UPPER_UNITS = 5      # upper-pair units a side
+TANK_SIDE   = 6.22   # each tank capacitor half, w = l in um
 
 # -----------------------------------------------------------------------------
 # Kit
