@@ -12,7 +12,7 @@ JOBS       ?= 2
 
 BENCHES := chain quadrature flatness breakdown rest technique
 
-.PHONY: all deps layout layout-image test signoff crossings pending $(BENCHES)
+.PHONY: all deps layout layout-image test signoff crossings mismatch300 mismatch300-schematic pending $(BENCHES)
 
 all: chain
 
@@ -56,6 +56,13 @@ signoff: deps layout
 # The table is left in build/signoff/crossings/spec/table.md, misses included.
 crossings: deps layout
 	$(SIGNOFF) run $(CROSSINGS) -j $(JOBS)
+
+# 300 fixed-seed mismatch samples of the chain at tt, drawn core and schematic
+mismatch300: deps layout
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 -j $(JOBS) --out build/signoff/mismatch300
+
+mismatch300-schematic: deps
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --schematic -j $(JOBS) --out build/signoff/mismatch300_schematic
 
 pending:
 	@cat signoff/pending
