@@ -18,7 +18,7 @@
 * reference string
 xdiode_top    iref         iref         vsink   gnd npn13G2 Nx=1 ; follower V_BE replica
 xdiode_low    vsink        vsink        jrep    gnd npn13G2 Nx=1 ; lower-pair and sink V_BE replica
-xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 5.6 kohm, V_J = 0.48 V at 27 C
+xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 4.5 kohm, V_J = 0.45 V at 27 C
 xfollow_feed  iref         vfollow      gnd rppd w=1u l=3.6u     ; 1 kohm, keeps the decoupler off the string
 xcfollow      vfollow      gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 xcsink        vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
@@ -33,7 +33,7 @@ xupper_feed   vdd          vupper       gnd rsil w=0.5u l=90u    ; 1.28 kohm, vu
 xupper_pull   vupper       udiode       gnd rppd w=1u l=15.3u    ; 4 kohm, 176 uA at 2.5 V
 xupper_d1     udiode       udiode       umid    gnd npn13G2 Nx=1 ; V_BE for the temperature slope
 xupper_d2     umid         umid         gnd     gnd npn13G2 Nx=1 ; second V_BE
-xcupper       vupper       gnd          cap_cmim w=26u l=26u     ; 1 pF, AC ground for the rsil feeds
+xcupper       vupper       gnd          cap_cmim w=26u l=26u     ; 1 pF, AC ground for the upper base feeds
 
 * buffer sink bias, degeneration grows with vdd
 xbuffer_feed  vdd          vsink_buffer gnd rppd w=1u l=35.5u    ; 9.2 kohm, 100 uA at 2.5 V

@@ -71,7 +71,7 @@ xdeg_n7    elow_n7 j       gnd rsil w=1u l=1.6u       ; as p1
 xdeg_n8    elow_n8 j       gnd rsil w=1u l=1.6u       ; as p1
 
 * tail, bypassed at 16 GHz
-xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.2 mA under drive at V_J
+xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.0 mA under drive
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
