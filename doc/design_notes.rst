@@ -3,9 +3,13 @@ fig-quad-tripler design notes
 =======================================
 
 These notes keep the choices that differ from the plan and every design
-failure met, each with its cause and fix. Unless a note says otherwise, a
-figure comes from the schematic, from ``signoff sim signoff/tripler.toml BENCH
---corner C --samples 0`` on the circuits of that step.
+failure met, each with its cause and fix. A figure names the run that made
+it. ``signoff sim`` and ``signoff run`` on ``signoff/tripler.toml`` simulate
+the drawn core from its extraction (capacitance only) and the other blocks
+from their schematics, so their figures are extracted unless a note says
+schematic (``--schematic``, or a run made before the core was drawn). signoff
+prints "on the schematic" beside every row of the models configuration,
+whatever netlist the run used; the run folders show the extracted core.
 
 1 Operating point
 =================
@@ -14,8 +18,8 @@ figure comes from the schematic, from ``signoff sim signoff/tripler.toml BENCH
 --------------
 
 The 100 uA reference runs down one string: a diode for the follower, a diode
-for the lower pair and a resistor for the tail voltage V_J. vfollow is the top
-of the string (2 V_BE + V_J) and vsink the node under the first diode
+for the lower pair and an rsil resistor for the tail voltage V_J. vfollow is
+the top of the string (2 V_BE + V_J) and vsink the node under the first diode
 (V_BE + V_J). Followers and follower sinks therefore track V_BE, and no bias
 line derived from the string moves with vdd.
 
@@ -24,19 +28,25 @@ degeneration must be near 0.66 V at 2.7 V for breakdown and near 0.55 V at
 2.3 V for headroom. bias_mirror therefore has a fifth output, vsink_buffer, a
 diode and resistor divider of vdd whose degeneration grows with vdd.
 
-The table gives the bias levels at rest at tt, 2.5 V, from the operating point
-of the rest bench.
+V_J is 0.45 V, not the plan's 0.3 V. It sets the lower pairs' emitters, and
+a higher J takes voltage off the lower pair at 2.7 V (section 4.11) and sets
+more tail current for the weak corners (section 4.10). The table gives the
+bias levels at rest at tt, 2.5 V, read at 0.9 ns in a hand rerun of the rest
+bench's deck (``signoff run signoff/tripler.toml``, extracted core).
 
 .. table::
 
    ============ =======
    Node         Level
    ============ =======
-   vfollow      1.92 V
-   vsink        1.14 V
-   V_J replica  0.36 V
+   vfollow      2.01 V
+   vsink        1.23 V
+   V_J replica  0.45 V
+   J            0.34 V
+   x            1.43 V
    vupper       2.28 V
    vsink_buffer 1.49 V
+   tank         2.48 V
    ============ =======
 
 1.2 Split of the supply between the pairs
@@ -46,14 +56,34 @@ At 2.7 V the upper pair, the lower pair and the tail share the supply plus the
 tank swing, and with the 16 GHz ripple on x there are only a few tens of
 millivolts to spare on each pair. vupper is set by a 1.28 kohm feed from vdd
 and a 4 kohm pull-down through two diodes, which gives a slope of about three
-quarters on vdd. The tail voltage V_J is set by an rsil resistor in the string,
-whose 3100 ppm/K raises J when hot, where the lower pair is the tighter, and
-lowers it when cold, where the upper pair and the followers are. The tail
-current rises with temperature to match, which also holds the swing at
-slow_hot.
+quarters on vdd. The feed is rsil. Its positive temperature coefficient lifts
+x when cold, where the upper pair peaks, and lowers it when hot, where the
+lower pair and the followers do. The tail voltage V_J is also set by rsil, so
+J rises when hot.
 
-The followers need no bleeder. With V_J near 0.36 V, a fixed 0.5 V collector
-drop keeps them under 1.5 V at 2.7 V at every corner.
+The followers need no bleeder. A fixed 300 ohm collector drop keeps them
+under 1.5 V at 2.7 V at every corner and crossing, and out of saturation at
+2.3 V and -40 C.
+
+1.3 Supply current
+------------------
+
+The table gives the current of each branch at tt, from the levels of section
+1.1 and collector-current probes (schematic), made as in fig-quad-tripler
+quadrature mismatch, third attempt, section 2.3. The total of
+the chain bench is 24.43 mA (``signoff run signoff/tripler.toml``, extracted
+core).
+
+.. table::
+
+   ============================== =========
+   Branch                         Current
+   ============================== =========
+   input followers, 4 at 1.72 mA  6.9 mA
+   tripler cells, 2 at 5.0 mA     10.0 mA
+   output buffers, 4 at 1.8 mA    7.2 mA
+   bias mirror and reference      0.4 mA
+   ============================== =========
 
 2 Tripler cell
 ==============
@@ -61,35 +91,39 @@ drop keeps them under 1.5 V at 2.7 V at every corner.
 2.1 Lower pair
 --------------
 
-The lower pair has two Nx = 4 devices a side, each with 1.5 ohm of rsil on
-top of the kit's own 7 ohm of emitter resistance. In the chain at tt the
-current into x has I0 = 4.3 mA, I2/I0 = 0.90 and I4/I0 = 0.21, read with a
-0 V probe in a copy of the cell. The plan asked for I4/I0 under 0.1. That
-needs more degeneration, which cost third harmonic at slow_hot (section 4.4). The fourth-harmonic term
-is left as it is because the rows that it threatens hold: the error ratio is
-at most 0.53 and the third-harmonic peak lies 10.9 deg from quadrature.
+The lower pair has eight Nx = 1 units a side, each with 20 ohm of rsil on top
+of the kit's own 28.5 ohm of emitter resistance. The degeneration holds the
+fourth-harmonic term down, which otherwise pulls the third-harmonic peak of
+the technique sweep away from quadrature (section 4.13). Each unit peaks at
+1.2 mA at tt, half of IKF.
 
 2.2 Upper pair and its drive
 ----------------------------
 
 The upper bases are driven through 300 fF of cap_cmim, with the pair's own
-input capacitance as the shunt arm of the divider. In the chain at tt the
-inputs carry 298 mV peak differential, the follower outputs 285 mV and the
-upper bases 266 mV, against the plan's 200 mV. The upper pair has three
-unit devices a side (section 4.7).
+input capacitance as the shunt arm of the divider, and are fed from vupper
+through 3 kohm of rppd. The feed's lead at 8 GHz is 1.2 deg. The upper pair
+has five Nx = 1 units a side, the least count that keeps every unit's peak
+collector current under IKF (2.25 mA) at every corner: 1.74 mA at tt, 1.98 mA
+at fast_cold and 2.05 mA at the crossing of fast transistors with slow
+passives, cold, 2.7 V (schematic, collector probes as in section 1.3).
 
 2.3 Tank
 --------
 
-The tank capacitor is two anti-parallel cap_cmim of 68 fF. At rest at tt the
-tank peaks at 24.4 GHz, read from a small-signal sweep of the differential
-tank impedance, and under drive the swing is balanced between slow_hot and
-fast_hot.
+The coil is 0.30 nH differential with Q = 10 and k = 0.5, and the tank
+capacitor two anti-parallel cap_cmim halves of 59 fF (6.22 um square). The
+tank is centred on the extracted core, so that the crossing of slow
+transistors with fast passives, hot, and slow_hot, which lie at the two sides
+of the tank, read alike (section 4.14). Each coil's centre tap returns to vdd
+through 4 ohm of rsil, which damps the common mode (section 4.9).
 
 3 Output buffer
 ===============
 
-Each follower has a 64 ohm rsil base stopper (section 4.6).
+Each follower has a 64 ohm rsil base stopper (section 4.7). Each sink is four
+Nx = 1 units, each with its own 1.46 kohm of rppd, so that each unit has its
+own mismatch draw.
 
 4 Design failures
 =================
@@ -192,3 +226,214 @@ The attempts so far:
 The phase spread is w R_p sigma_C, so the remaining lever is a lower-impedance
 tank with more current into it, which the 3.5 mA left in the supply budget
 covers only in part. The row stays on the pending list.
+
+4.9 Common-mode oscillation at fast_cold
+----------------------------------------
+
+With the inputs at rest, the first cut oscillated at fast_cold (ff, bcs, 2.7
+V, -40 C) in common mode, both channels alike, at about 132 GHz: 240 mV
+peak-to-peak on the outputs and 343 mV on the tank nodes (rest bench, hand
+rerun with every tank, drive and bias node saved, schematic). The rest bench
+read 239.8 mV at a step ceiling of 1 ps and 240.8 mV at 0.25 ps, so the
+oscillation is not numerical.
+
+A small-signal look at the common-mode loop found the cause. At rest at
+fast_cold a common-mode AC current was injected into both nodes of the I
+tank, and the branch currents into the buffer inputs, the core and the coil
+were read through 0 V sources (schematic, hand AC deck from 1 to 400 GHz).
+The conductance into the buffer inputs, through their 64 ohm stoppers, was
+negative from 24 GHz up, -1.97 mS at its lowest near 108 GHz. The core's
+conductance, which holds the Q channel through the shared followers, fell to
+-4.4 mS near 135 GHz. The coil's loss gave only +1.2 to +1.7 mS there. The
+total susceptance crossed zero at 133.9 GHz with a total conductance of -3.98
+mS, so the loop oscillated. The capacitively loaded followers' negative
+conductance rises with f_T, which is highest at fast and cold.
+
+Larger base stoppers helped only in part: 96 ohm (ideal) left 0.67 mS and
+cost output, and the rsil stoppers' own capacitance undid some of it. A
+resistor in series with each coil's centre tap damps the common mode alone,
+because the differential current of a centre tap never crosses it. With 10
+ohm the total conductance stayed above +10 mS from 30 to 400 GHz. The rest
+bench then read 0.0008 mV at fast_cold at step ceilings of 1 ps and 0.25 ps
+alike. The tap resistor was later lowered to 4 ohm for the harmonic rejection
+at 2.3 V (section 4.12). With it the rest bench reads at most 0.0051 mV over
+the five corners (``signoff run signoff/tripler.toml``) and 0.0087 mV over
+the crossings (``make crossings``), extracted.
+
+4.10 Output low at slow transistors with fast passives, hot
+-----------------------------------------------------------
+
+At hbt wcs with res and cap bcs, 2.3 V and 85 C, the first cut gave 141 mV
+against 150 (crossing run, schematic). At rest there the tank peaked at 25.6
+GHz, like fast_hot, while slow_hot peaked at 23.3 GHz (AC current source
+across the I tank, schematic). The cap_cmim corner detunes the tank to one
+side, and the slow hot transistors, which switch softest, cannot make up for
+it as the fast ones do at fast_hot. The fix was more cell current (V_J from
+0.36 to 0.45 V, tail from 76 to 77 ohm) and a tank recentred between the two
+sides. Once the core was drawn the same crossing fell again (section 4.14).
+
+4.11 Breakdown at the crossings
+-------------------------------
+
+The first cut peaked at 1.535 V on an upper device at fast transistors with
+slow passives, -40 C, 2.7 V, and at 1.527 V on a lower unit at slow
+transistors with fast passives, 85 C, 2.7 V (crossing run, schematic). The
+stack of the two pairs is tallest at 2.7 V, and x rises when hot, so the
+upper pair peaks cold and the lower pair hot, where the rsil corner also puts
+J low. Moving the split between the pairs with vupper traded one for the
+other. The fixes were a higher J (V_J 0.45 V), which takes voltage off the
+lower pair at every corner, the tap resistor's DC drop, and the rsil vupper
+feed, which moves x against temperature. The worst device at the crossings is
+now an input follower, 1.482 V at 0.13 ns into the run at slow transistors with
+fast passives, 85 C, 2.7 V (``make crossings``, extracted core).
+
+4.12 Harmonic rejection at 2.3 V against the tap resistor
+---------------------------------------------------------
+
+A larger tap resistor lowers the tank's DC level and takes headroom from the
+upper pair at 2.3 V, where the fundamental then leaks. At slow_hot HRR1 read
+20.6 dB with 10 ohm and 21.7 dB with 7 ohm on one design (schematic), and
+20.3 dB with 7 ohm and 20.9 dB with 4 ohm on a later one (extracted), each
+pair from ``signoff sim`` of a scratch configuration with the crossing
+corners. 4 ohm keeps the common mode damped (section 4.9) and gives 20.86 dB
+at slow_hot and 20.41 dB at the worst crossing, fast transistors with slow
+passives, 85 C, 2.3 V (extracted).
+
+4.13 Technique sweep off quadrature on the whole chain
+------------------------------------------------------
+
+The first technique bench swept one cell with a fixture of its own, whose Q
+drive lagged the I drive by 1.8 deg more than in the chain. Swept on the whole
+chain, the third-harmonic peak lay 16.7 deg from quadrature against 15 (tt,
+schematic). More lower-pair degeneration (6.4 to 20 ohm a unit), which holds
+the fourth-harmonic term down, and a 3 kohm upper bias feed in place of 1 kohm
+of rsil, which removes most of the feed's lead, together moved the peak by 5.1
+deg, the feed alone by 1.9 deg (``signoff sim ... technique --corner tt``,
+schematic). The
+sweep now peaks 10.9 deg from quadrature and the fundamental's minimum lies
+8.9 deg from it (``signoff run signoff/tripler.toml``, extracted core). Base
+stoppers of 25 and 50 ohm on the upper devices moved the peak by less than
+0.3 deg and were not kept.
+
+4.14 Tank detuned by the drawn wiring
+-------------------------------------
+
+With the core drawn, slow_hot fell to 117 mV (``signoff run
+signoff/tripler_core.toml``, extracted core, tank halves at 6.8 um). Each tank
+node carries 10.6 to 10.9 fF of wiring, 4.3 fF of it between the two sides and
+most of it the MIM's plate-edge fringe, and each drive net about 72.5 fF
+against the 10 fF estimate, 30 fF of that in the drive channel that crosses
+the core. Dropping each group's wiring in turn from a hand rerun of that deck
+put 34 mV of the loss on the tank nets, 10 mV on the drive nets, 6 mV on the
+upper bases and 3 mV on x. A smaller tank capacitor recentred the tank, but
+with the 0.28 nH coil the two sides of the tank then read 151 mV at best, at
+slow_hot and at slow transistors with fast passives, hot. The output at the
+weakest corner scales with the tank impedance, so the coil went to 0.30 nH,
+the upper pair to five units a side (section 2.2), and the tail to 77 ohm.
+The two sides now read 171.7 mV (slow_hot) and 173.6 mV (crossing), extracted.
+
+5 Crossings
+===========
+
+The shortest bench of each block (chain, breakdown at 2.7 V and rest) runs at
+the ten crossings of ``signoff/crossings.toml``. The table gives every figure
+of one ``make crossings`` run, with the drawn core extracted. V_CE is the
+peak of any npn13G2 with the supply at 2.7 V.
+
+.. table::
+
+   ========================= ======== ======== ========== ========
+   Corner                    h3, mV   HRR, dB  V_CE, V    ring, mV
+   ========================= ======== ======== ========== ========
+   slow_cold_high            262.0    24.07    1.387      0.0051
+   fast_hot_low              256.9    21.57    1.383      0.0009
+   slowhbt_fastrc_cold_low   246.0    23.99    1.481      0.0010
+   slowhbt_fastrc_cold_high  249.8    24.12    1.481      0.0009
+   slowhbt_fastrc_hot_low    173.6    22.46    1.482      0.0010
+   slowhbt_fastrc_hot_high   176.7    22.49    1.482      0.0009
+   fasthbt_slowrc_cold_low   314.6    22.60    1.467      0.0086
+   fasthbt_slowrc_cold_high  360.5    24.56    1.467      0.0087
+   fasthbt_slowrc_hot_low    270.9    20.41    1.431      0.0057
+   fasthbt_slowrc_hot_high   295.6    21.87    1.431      0.0057
+   ========================= ======== ======== ========== ========
+
+Every row is met. The limits are the specification's: at least 150 mV and
+20 dB, at most 1.5 V and 2 mV. The first cut missed three rows here (sections
+4.9 to 4.11).
+
+
+6 Quadrature mismatch, third attempt
+====================================
+
+The third attempt started from a sensitivity table of the first cut (tt,
+schematic): the change of output quadrature error for +10% of area of each
+device group of the I channel, and for fixed capacitance on one tank. The
+upper pairs gave 2.85 deg, the tank cap_cmim 2.22 deg at three sigma, the
+buffer sinks 1.39 deg, the lower pairs 1.16 deg and 1 fF on both I tank nodes
+1.82 deg. A scratch copy of the npn13G2 subcircuit with one multiplier for
+each parameter group put 85% of the upper-pair term on the collector
+junctions and 4% on IKF, so the term is junction capacitance on the tank and
+the delay mechanism of the plan is refuted. The base-collector part acts
+about twice its static size, because the tank voltage that it couples onto
+the base returns amplified in the collector current. Every tank term scales
+with the tank impedance and so with the output. The whole table, the split,
+the eight candidates and their figures are in fig-quad-tripler quadrature
+mismatch, third attempt, sections 2 to 5.
+
+The best candidate (four upper units a side, unit sinks and lower pairs, a
+0.224 nH coil) read 4.76 deg over 300 samples and 4.39 deg over the row's 30
+(schematic, before the core was drawn), and 122 mV at the crossing of slow
+transistors with fast passives, hot. After extraction the output at the
+weakest corner binds (section 4.14), so the design keeps the unit devices,
+takes five upper units a side for IKF and raises the tank impedance. The
+table gives the row's figures for the design as signed off.
+
+.. table::
+
+   ===================================== ============ ===========
+   Run                                   Three sigma  Sigma
+   ===================================== ============ ===========
+   row's 30 samples, extracted core      6.10 deg     (not given)
+   300 samples, extracted core           5.95 deg     1.97 deg
+   300 samples, schematic                6.55 deg     2.16 deg
+   ===================================== ============ ===========
+
+The runs were ``signoff run signoff/tripler.toml`` for the row, ``make
+mismatch300`` and ``make mismatch300-schematic`` (``signoff sim ... chain
+--corner tt --samples 300``). The row stays pending after three recorded
+attempts. Against the first attempt's 30-sample 5.05 deg the spread grew,
+because the output that slow_hot needs after extraction holds the tank
+impedance up. A tank capacitor of four times the area at the same value
+(each half two capacitors in series) would halve the tank cap_cmim term and
+was not tried.
+
+7 Drawn core
+============
+
+``layout/tripler_core.py`` draws tripler_core from the kit's fixed npn13G2
+cell and the SG13_dev PCells for cap_cmim, rppd and rsil, and ``make layout``
+writes build/gds/tripler_core.gds. The I and Q cells are mirror images about
+the core's vertical axis, with the four followers between them in the order
+I+ Q+ Q- I-. The upper units of a cell are interdigitated in one row, the
+lower units placed common-centroid about J, and the tank halves symmetric
+about the cell's axis. The four drive nets run in one Metal5 channel between
+ground shields, and every drive lead crosses all four of them, so that the
+twin nets have equal area and perimeter on every layer.
+
+The table gives the figures of one ``signoff run signoff/tripler_core.toml``
+(DRC, LVS and extraction of the core, and the row core_third_harmonic on the
+chain with the core extracted and the other blocks from their schematics).
+
+.. table::
+
+   ============================== ==========================
+   Figure                         Value
+   ============================== ==========================
+   area                           36830 um^2 (270.6 um wide)
+   DRC                            no violation
+   LVS                            144 devices, 13 ports match
+   wiring capacitance             770.2 fF
+   core_third_harmonic, worst     171.7 mV at slow_hot
+   ============================== ==========================
+
+.. image:: tripler_core_layout.png

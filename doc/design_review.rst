@@ -5,9 +5,11 @@ fig-quad-tripler design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, working by hand from the kit's model files. A
 second reading of the plan and the specification added two cases, S1 and S2,
-which nothing had simulated. Each finding below is covered by a bench or a
-run of this project, and its result is from the schematic at the state of the
-design notes, unless it says otherwise.
+which nothing had simulated. The first cut's runs added C1 to C5, and the
+review of the revised plan R10 to R14. Each finding below is covered by a
+bench or a run of this project. A result names its run. ``signoff run
+signoff/tripler.toml`` simulates the drawn core from its extraction and the
+other blocks from their schematics.
 
 1 Findings
 ==========
@@ -29,41 +31,45 @@ the run that covers it.
        kit's npn13G2 (RE 28.5 ohm, IKF 2.25 mA at Nx = 1). At the first plan's
        drive the output was about 28 mV at tt.
      - serious
-     - Sized on the kit model: upper drive 266 mV peak differential
-       through 300 fF, lower pair of 2 x Nx = 4 a side at I2/I0 = 0.90.
-     - chain at every corner: third_harmonic 178 mV worst (slow_hot),
-       harmonic_rejection 22.4 dB worst (fast_hot), both met.
+     - Sized on the kit model: upper drive through 300 fF, lower pair of
+       eight Nx = 1 units a side, five upper units a side under IKF.
+     - chain at every corner (``signoff run signoff/tripler.toml``,
+       extracted): third_harmonic 171.7 mV worst (slow_hot),
+       harmonic_rejection 20.86 dB worst (slow_hot), both met.
    * - R2
      - The fourth-harmonic product is in antiphase with the injection and
        adds to the conventional error, so a stiff lower pair makes quadrature
        a local minimum of the third harmonic and the error ratio reaches 1.64.
      - serious
-     - The mix is judged on the rows, not on I4/I0 alone. I4/I0 is 0.21, above
-       the plan's 0.1, but the sweep peaks near quadrature and the ratio is low
-       (design notes, section 2.1).
-     - technique at tt: peak 10.9 deg and minimum 0.13 deg from quadrature,
-       met. quadrature at every corner: error_ratio 0.53 worst, met.
+     - The mix is judged on the rows. The lower units carry 20 ohm of
+       degeneration each, which holds the fourth harmonic down (design notes,
+       section 4.13).
+     - technique at tt: peak 10.9 deg and minimum 8.9 deg from quadrature,
+       met. quadrature at every corner: error_ratio 0.76 worst, met (same
+       run, extracted).
    * - R3
      - The amplitude budget left no margin at slow_hot (136 to 145 mV).
      - serious
-     - Typical raised to 288 mV at the load, slow_hot tracked by name. The
-       rsil tail replica raises the tail current when hot.
-     - chain at slow_hot and slow_cold: 178 and 232 mV, met. The crossings are
-       not run yet and are on the pending list.
+     - Typical at 311 mV at the load, slow_hot tracked by name, the tank
+       recentred on the extracted core.
+     - chain at slow_hot and slow_cold: 171.7 and 239.3 mV, met (same run).
+       crossings: 173.6 mV worst, met (``make crossings``, extracted).
    * - R4
      - The mismatch budget missed terms and the lever, 4.6 to 5.3 deg against
        4.
      - serious
-     - Upper pairs cut to three a side. The split was measured by group.
-     - chain with 30 mismatch samples: 5.05 deg, missed and pending. The
-       split is in the design notes, section 4.8.
+     - Split measured by group, then the sensitivity table of the third
+       attempt (design notes, section 6).
+     - quadrature_mismatch: 6.10 deg over the row's 30 samples (same run)
+       and 5.95 deg over 300 (``make mismatch300``), extracted, missed and
+       pending.
    * - R5
      - idd_ma counted the bench's mixer quads, 25.6 mA against 25.
      - serious
      - The quads return to their own supply vquad, and idd_ma reads only the
        vdd source, which also feeds the 100 uA reference.
-     - chain at tt: 21.5 mA, met. tests/test_measure.py holds a table with
-       both supplies and checks that only i(vdd) is counted.
+     - chain at tt: 24.43 mA, met (same run). tests/test_measure.py holds a
+       table with both supplies and checks that only i(vdd) is counted.
    * - R6
      - A signed error ratio lets -1.54 pass a lone maximum of 1.5.
      - serious
@@ -74,26 +80,26 @@ the run that covers it.
      - At the real device count the technique sweep and CI overran their
        time.
      - serious
-     - Nx = 4 off the tank, technique as a command bench of four workers.
-     - chain 4.3 s at one thread, technique 14.6 s, whole sign-off 47 s on 8
-       cores (README, section 6).
+     - The technique sweep is a command bench of four workers.
+     - README, section 6: chain 14 s at one thread, technique 67 s, both
+       extracted.
    * - R8
      - The DC table used twice the kit's V_BE slope, so the follower reached
        1.5 V hot and saturated cold.
      - minor
-     - Levels rebuilt on simulation. The follower needs no bleeder at
-       V_J = 0.36 V. vupper has a slope of three quarters, and V_J a positive
-       temperature coefficient (design notes, section 1.2).
-     - breakdown at 2.7 V at every corner: 1.461 V worst (fast_hot), met. The
-       crossings are on the pending list.
+     - Levels rebuilt on simulation. The follower needs no bleeder. vupper
+       has a slope of three quarters and an rsil feed, and V_J a positive
+       temperature coefficient (design notes, sections 1.2 and 4.11).
+     - breakdown at 2.7 V: 1.454 V worst at the corners (same run) and 1.482
+       V at the crossings (``make crossings``), extracted, met.
    * - R9
      - With the coil halves uncoupled the common mode resonates near 80 GHz
        and the capacitively loaded buffers oscillate.
      - minor
-     - k = 0.5 in the coil model. The common mode still oscillated at
-       fast_hot after later changes, and 64 ohm base stoppers were added
-       (design notes, section 4.7).
-     - rest at every corner: 0.0009 mV worst, met.
+     - k = 0.5 in the coil model, 64 ohm base stoppers, and 4 ohm centre-tap
+       resistors (design notes, sections 4.7 and 4.9).
+     - rest at every corner: 0.0051 mV worst (same run), and 0.0087 mV at
+       the crossings, met.
    * - S1
      - A supply kick with the inputs at rest never excites the differential
        mode, so a differential oscillation of tank and buffer could pass.
@@ -101,9 +107,10 @@ the run that covers it.
      - The rest bench also applies a 20 ps, 200 mV differential pulse to both
        input pairs through their 50 ohm sources at the instant of the supply
        kick.
-     - rest at fast_hot, with the supply kick alone: 1e-7 mV differential
-       from 1 to 1.5 ns. With the pulse: 503 mV differential from 1 to 1.5 ns,
-       0.0004 mV from 5 to 6 ns, met. The stability row reads this bench.
+     - rest at fast_hot, first cut, with the supply kick alone: 1e-7 mV
+       differential from 1 to 1.5 ns. With the pulse: 503 mV differential
+       from 1 to 1.5 ns, 0.0004 mV from 5 to 6 ns. The stability row reads
+       this bench.
    * - S2
      - Signed offsets and deviations pass a lone maximum: a peak 30 deg early
        would print -30, and an output 4 dB low would print -4.
@@ -113,3 +120,88 @@ the run that covers it.
        largest absolute deviation over frequencies and pins.
      - tests/test_measure.py: a peak at 60 deg reads 30, and an output 4 dB
        low reads 4.
+   * - C1
+     - Inputs at rest, ff with bcs passives, 2.7 V, -40 C: both channels
+       oscillate in common mode near 130 GHz, 240 mV peak-to-peak (159 mV
+       with wcs passives).
+     - serious
+     - Cause found by AC injection into the tank's common mode: the
+       buffers' and the core's negative conductance outweighs the coil's
+       loss. A resistor in each coil's centre tap damps the common mode
+       alone (design notes, section 4.9).
+     - rest at fast_cold: 0.0008 mV at step ceilings of 1 ps and 0.25 ps
+       (hand reruns of the rest deck, schematic, 10 ohm taps). With 4 ohm:
+       0.0018 mV at fast_cold (same run) and 0.0087 mV worst at the
+       crossings, extracted.
+   * - C2
+     - hbt wcs, res and cap bcs, 2.3 V, 85 C: 141 mV against 150.
+     - serious
+     - More cell current, the tank recentred on the extracted core, a
+       0.30 nH coil and five upper units a side (design notes, sections
+       4.10 and 4.14).
+     - crossing slowhbt_fastrc_hot_low: 173.6 mV (``make crossings``,
+       extracted), met.
+   * - C3
+     - hbt bcs, res and cap wcs, 2.7 V, -40 C: peak V_CE 1.535 V against 1.5.
+     - serious
+     - Higher J, the tap resistors' DC drop and an rsil vupper feed that
+       moves x against temperature (design notes, section 4.11).
+     - crossing fasthbt_slowrc_cold_high: 1.467 V; worst of every crossing
+       1.482 V (``make crossings``, extracted), met.
+   * - C4
+     - quadrature_mismatch over 300 samples at tt gives 5.9 deg (sigma 1.92
+       deg), above the row's 30-sample 5.05 deg.
+     - serious
+     - The third attempt is designed and judged on 300 samples (design notes,
+       section 6).
+     - 300 samples: 5.95 deg extracted (``make mismatch300``) and 6.55 deg
+       schematic (``make mismatch300-schematic``), missed and pending.
+   * - C5
+     - The technique bench builds its fixture from subcircuits that no longer
+       exist once the core is extracted flat.
+     - minor
+     - The bench sweeps the Q input lag on the whole chain and reads the I
+       output; it uses no subcircuit below tripler_core.
+     - technique at tt on the extracted core: 10.9 and 8.9 deg, met (same
+       run). tests/test_technique.py runs the deck on stand-in cells,
+       a flat core among them.
+   * - R10
+     - The simulation-time budget was not redone for five corners, Nx = 1
+       units and extraction.
+     - minor
+     - Run times measured again after extraction; the technique bench
+       carries a minutes value.
+     - README, section 6.
+   * - R11
+     - LVS compares devices by form and plate orientation, so a tank
+       capacitor split only in the layout, or a cap_cmim turned over, fails.
+     - serious
+     - The schematic has the two anti-parallel halves, and the layout keeps
+       every cap_cmim's plate orientation.
+     - lvs of tripler_core (``signoff run signoff/tripler_core.toml``): 144
+       devices and 13 ports match.
+   * - R12
+     - Once tripler_core has its layout key, a fault that patches the core's
+       SPICE reaches no run.
+     - serious
+     - The wiring fault crosses the Q buffer's inputs in quad_tripler, which
+       stays schematic. The layout fault patches the layout script.
+     - faults check of both configurations: buffer_q_crossed caught by
+       function_corners, core_tail_open caught by lvs.
+   * - R13
+     - The mismatch levers do not close inside 25 mA, and the upper devices
+       already peak near IKF.
+     - serious
+     - Sensitivity table first, then eight candidates under the IKF bound
+       (fig-quad-tripler quadrature mismatch, third attempt).
+     - Best candidate 4.76 deg over 300 samples (schematic), which misses
+       the third harmonic at a crossing. Design as signed off: 5.95 deg
+       (extracted), pending.
+   * - R14
+     - The fixed-seed draw lands on other devices once the core is
+       extracted.
+     - moderate
+     - The row is judged on 300 samples, schematic and extracted, with make
+       targets for both.
+     - 300 samples: 6.55 deg schematic and 5.95 deg extracted; the row's
+       30 samples read 6.10 deg, extracted.

@@ -16,26 +16,28 @@ one lumped model of its own for the centre-tapped tank coil. Supply is 2.3 to
 ## 1 Block diagram
 
 The four input followers are shared by both cells, each cell switching on one
-input and injecting from the other.
+input and injecting from the other. The drawn core holds the followers and
+both cells. The coils, their centre-tap resistors, the buffers and the bias
+mirror stay schematic.
 
 ```
  in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> out_i_p/n
-                                    +-------------> Q cell lower pair   |    (coil, tap at vdd)
+                                    +-------------> Q cell lower pair   |    (coil, 4 ohm tap to vdd)
  in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> out_q_p/n
                                     +-------------> I cell lower pair
  iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
- |<----------------------- core: tripler_core ------------------------>|
+ |<-------------------- drawn core: tripler_core --------------------->|
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| bias_mirror | circuits/bias_mirror.spice | reference string for vfollow and vsink, vupper network, buffer sink bias |
-| input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.35 mA, sink |
-| tripler_cell | circuits/tripler_cell.spice | coupled upper pair (3 per side), push-push lower pair (2 x Nx = 4 per side), tail, tank capacitor |
-| tripler_core | circuits/tripler_core.spice | four followers and two cells, cross-connected |
-| output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, sinks |
-| center_tap_coil | circuits/center_tap_coil.spice | 0.28 nH differential, k = 0.5, Q = 10 at 24 GHz |
-| quad_tripler | circuits/quad_tripler.spice | top level with estimated wire loads |
+| bias_mirror | circuits/bias_mirror.spice | reference string for vfollow and vsink (V_J 0.45 V), vupper network with an rsil feed, buffer sink bias |
+| input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.72 mA, four unit sinks |
+| tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side), push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor halves of 59 fF |
+| tripler_core | circuits/tripler_core.spice, layout/tripler_core.py | four followers and two cells, cross-connected; drawn |
+| output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, unit sinks |
+| center_tap_coil | circuits/center_tap_coil.spice | 0.30 nH differential, k = 0.5, Q = 10 at 24 GHz |
+| quad_tripler | circuits/quad_tripler.spice | top level, centre-tap resistors, estimated wire loads outside the core |
 
 ## 2 Ports
 
@@ -51,31 +53,51 @@ at vdd - V_BE, DC-coupled to the quad.
 
 ## 3 Results
 
-The figures below come from one whole `signoff run signoff/tripler.toml` on the
-schematic (estimated wire loads, no layout extracted yet), with signoff 1.6c,
-ngspice 45 and the kit's corner models. The corners are tt (2.5 V, 27 C),
-slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss, wcs, 2.3 V, 85 C) and fast_hot
-(ff, bcs, 2.7 V, 85 C). The breakdown row runs at 2.7 V at every corner. The
-technique rows come from `signoff sim signoff/tripler.toml technique --corner tt`
-on the whole chain, run after the sweep moved from one cell to the chain.
+The figures below come from one whole `signoff run signoff/tripler.toml` with
+signoff 1.6c, ngspice 45 and the kit's corner models. That run simulates the
+drawn core from its extraction (capacitance only, from
+`build/gds/tripler_core.gds`) and the bias mirror, buffers and coils from their
+schematics; signoff's table prints "on the schematic" beside every row of this
+configuration, whatever netlist the run used. The corners are tt (2.5 V, 27 C),
+slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss, wcs, 2.3 V, 85 C), fast_hot
+(ff, bcs, 2.7 V, 85 C) and fast_cold (ff, bcs, 2.7 V, -40 C). The breakdown row
+runs at 2.7 V at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| function_typical, 24 GHz output | at least 150 mV | 287.6 mV | tt | schematic |
-| function_corners, quadrature error | within 4 deg | -0.013 deg | tt | schematic |
-| third_harmonic, output per side | at least 150 mV | 178.2 mV | slow_hot | schematic |
-| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 22.4 dB | fast_hot | schematic |
-| error_ratio, 5 deg input error | at most 1.5 | 0.53 | slow_hot | schematic |
-| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | 5.05 deg (missed) | tt | schematic |
-| flatness, 7.9 to 8.1 GHz | at most 3 dB | 1.04 dB | fast_hot | schematic |
-| collector_emitter_peak at 2.7 V | at most 1.5 V | 1.461 V | fast_hot | schematic |
-| supply_current | at most 25 mA | 21.5 mA | tt | schematic |
-| stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0009 mV | slow_hot | schematic |
-| technique_third, h3 peak from quadrature | at most 15 deg | 16.7 deg (missed) | tt | schematic |
-| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 6.3 deg | tt | schematic |
+| function_typical, 24 GHz output | at least 150 mV | 311.5 mV | tt | extracted |
+| function_corners, quadrature error | within 4 deg | 0.060 deg | slow_hot | extracted |
+| third_harmonic, output per side | at least 150 mV | 171.7 mV | slow_hot | extracted |
+| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 20.86 dB | slow_hot | extracted |
+| error_ratio, 5 deg input error | at most 1.5 | 0.76 | slow_hot | extracted |
+| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | 6.10 deg (missed) | tt | extracted |
+| flatness, 7.9 to 8.1 GHz | at most 3 dB | 0.93 dB | fast_hot | extracted |
+| collector_emitter_peak at 2.7 V | at most 1.5 V | 1.454 V | fast_cold | extracted |
+| supply_current | at most 25 mA | 24.43 mA | tt | extracted |
+| stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0051 mV | slow_cold | extracted |
+| technique_third, h3 peak from quadrature | at most 15 deg | 10.9 deg | tt | extracted |
+| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 8.9 deg | tt | extracted |
 | model_agreement | within 1.5 dB | not built | | |
-| third_harmonic_stretch | at least 250 mV | 178.2 mV (missed, gates nothing) | slow_hot | schematic |
-| error_ratio_stretch | at most 1.1 | 0.53 | slow_hot | schematic |
+| third_harmonic_stretch | at least 250 mV | 171.7 mV (missed, gates nothing) | slow_hot | extracted |
+| error_ratio_stretch | at most 1.1 | 0.76 | slow_hot | extracted |
+
+The specification judges error_ratio, quadrature_mismatch and
+collector_emitter_peak on the schematic; the run above holds the extracted core
+to them as well. quadrature_mismatch on 300 samples reads 5.95 deg with the core
+extracted (`make mismatch300`, sigma 1.97 deg) and 6.55 deg on the schematic
+(`make mismatch300-schematic`, sigma 2.16 deg). It is missed after three recorded
+attempts (`doc/design_notes.rst`, section 6).
+
+The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
+one `signoff run` gives SIGNOFF PASS: DRC with no violation, LVS with 144
+devices and 13 ports matched, 770.2 fF of extracted wiring on 36830 um^2, and
+core_third_harmonic (the chain with the core extracted, at least 150 mV) at
+171.7 mV worst, at slow_hot. The layout is drawn by `layout/tripler_core.py`.
+
+![tripler_core layout](doc/tripler_core_layout.png)
+
+The picture is made from the built GDS by `layout/plot_layout.py` (`make
+layout-image`).
 
 The rows not met yet, and the parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints on every run.
@@ -86,62 +108,80 @@ hold the specification's limits. Its corners pair slow transistors (ss, hbt
 wcs) with fast passives (res and cap bcs) and the reverse, each at both
 temperature and both supply ends, and add slow and cold at 2.7 V and fast and
 hot at 2.3 V. The breakdown row runs at 2.7 V at every corner. The table gives
-every figure of one `make crossings` run on the schematic, with missed figures
-marked.
+every figure of one `make crossings` run, with the drawn core extracted. Every
+row is met.
 
 | Corner | Process, hbt, res and cap | vdd, temp | h3_min_mv (min 150) | hrr_min_db (min 20) | vce_peak_v at 2.7 V (max 1.5) | ring_mv (max 2) |
 |---|---|---|---|---|---|---|
-| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 248.3 | 27.4 | 1.460 | 0.0008 |
-| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 205.0 | 22.3 | 1.461 | 0.0009 |
-| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 183.0 | 24.2 | 1.491 | 0.0010 |
-| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 184.6 | 24.3 | 1.491 | 0.0009 |
-| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 141.3 (missed) | 22.4 | 1.527 (missed) | 0.0010 |
-| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 143.7 (missed) | 22.5 | 1.527 (missed) | 0.0009 |
-| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 304.9 | 28.0 | 1.535 (missed) | 48.6 (missed) |
-| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 342.5 | 29.0 | 1.535 (missed) | 158.6 (missed) |
-| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 274.6 | 24.9 | 1.455 | 0.0008 |
-| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 297.0 | 25.6 | 1.455 | 0.0008 |
+| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 262.0 | 24.07 | 1.387 | 0.0051 |
+| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 256.9 | 21.57 | 1.383 | 0.0009 |
+| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 246.0 | 23.99 | 1.481 | 0.0010 |
+| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 249.8 | 24.12 | 1.481 | 0.0009 |
+| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 173.6 | 22.46 | 1.482 | 0.0010 |
+| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 176.7 | 22.49 | 1.482 | 0.0009 |
+| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 314.6 | 22.60 | 1.467 | 0.0086 |
+| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 360.5 | 24.56 | 1.467 | 0.0087 |
+| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 270.9 | 20.41 | 1.431 | 0.0057 |
+| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 295.6 | 21.87 | 1.431 | 0.0057 |
 
-The three missed rows are on the pending list. The oscillation at fast
-transistors with slow passives and cold is common mode, near 123 GHz, like the
-one first met at fast_cold.
+The first cut missed three rows there, each mended at its cause
+(`doc/design_notes.rst`, sections 4.9 to 4.11).
 
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help`). It simulates every bench of `signoff/tripler.toml` at
-every corner and over mismatch and holds each figure to the locked rows of
-`signoff/tripler.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, so the design is not signed off.
+machines (`signoff help`). Three configurations are signed off:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/tripler.toml` | models | every locked row of `signoff/tripler.limits.toml` on the whole chain at the five corners and over mismatch, the core extracted, and the wiring fault |
+| `signoff/tripler_core.toml` | analog | DRC, LVS and extraction of the drawn core, the locked row of `signoff/tripler_core.limits.toml`, and the layout fault |
+| `signoff/crossings.toml` | models | the specification's limits at the ten crossings of the ranges, on rows of the project's own |
+
+The last line of each run is its verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, so the
+design is not signed off. The planted faults are patches applied to a copy:
+`tests/faults/buffer_q_crossed.patch` crosses the Q buffer's inputs at the top
+level and must fail function_corners, and `tests/faults/core_tail_open.patch` leaves out the via stack
+between each cell's tail resistor and J in the layout script and must fail LVS.
 
 ## 5 Getting started
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
-and `signoff`. Two commands set up and run everything on a fresh machine:
+The machine needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3,
+KLayout's Python module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`) and
+`signoff`. Two commands set up and run everything on a fresh machine:
 
 ```
-make chain      # installs the Python packages, runs the whole chain at tt
+make chain      # installs the Python packages, draws the core, runs the whole chain at tt
 make test       # installs the Python packages, runs the measurement tests
 ```
 
 Other targets run one bench at one corner (`make quadrature CORNER=slow_hot`,
-and likewise flatness, breakdown, rest and technique), the whole sign-off
-(`make signoff`) and the crossings (`make crossings`, on `JOBS` cores, 2 by
-default), whose table is left in `build/signoff/crossings/spec/table.md`. `.ci/run` installs what it uses, runs `make test`, prints the
+and likewise flatness, breakdown, rest and technique), the layout alone
+(`make layout`, which writes `build/gds/tripler_core.gds`) and its picture
+(`make layout-image`), the whole sign-off (`make signoff`), the crossings
+(`make crossings`, on `JOBS` cores, 2 by default, table in
+`build/signoff/crossings/spec/table.md`) and the 300-sample mismatch runs
+(`make mismatch300` with the core extracted, `make mismatch300-schematic`).
+`.ci/run` installs what it uses, runs `make test`, draws the core, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
 ## 6 Run times
 
-These times were taken on an 8-core machine, each ngspice run on one thread.
+These times were taken on an 8-core machine, each ngspice run on one thread,
+with the core extracted.
 
 | Run | Wall time |
 |---|---|
-| chain at one corner (`make chain`) | 4.3 s |
-| technique sweep on the whole chain, four workers | 22.7 s |
-| crossings, ten corners (`make crossings`, two cores) | 82 s |
-| whole `signoff run`, all corners and 30 mismatch samples | 47 s |
-| whole CI (`bash .ci/run` on a fresh clone) | 59 s |
+| layout script (`make layout`) | 0.5 s |
+| DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 6 s, 1 s and 1 s |
+| whole `signoff run signoff/tripler_core.toml`, four cores | 32 s |
+| chain at one corner (`make chain`, with the layout) | 14 s |
+| technique sweep on the whole chain, four workers | 67 s |
+| whole `signoff run signoff/tripler.toml`, five cores, beside the crossings on three | 4 min 1 s |
+| crossings, ten corners, three cores | 2 min 40 s |
+| 300 mismatch samples (`make mismatch300`), four cores | 17 min |
+| whole CI (`bash .ci/run` on a fresh clone) | CI_TIME |
 
 ## 7 Benches
 
@@ -157,11 +197,13 @@ bench. The figures are computed by `benches/measure.py`, whose tests are in
 | breakdown | vce_peak_v | chain stimulus at 2.7 V, every npn13G2 of the IP over the whole run |
 | rest | ring_mv | 50 mV, 20 ps vdd kick and 20 ps differential input pulse at 1 ns, window 5 to 6 ns |
 | technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output |
+| core_chain | h3_min_mv | the chain bench for `signoff/tripler_core.toml`, which includes the other blocks' schematics itself |
 
 Each output is loaded by `benches/mixer_quad_load.spice`, a quad of npn13G2 on
 1 mA bench tails whose collectors return to their own supply, so the quad's
 current never enters idd_ma.
 
-Design choices and failures met on the way are in `doc/design_notes.rst`, and
-the review of the plan with the test or run that covers each finding is in
+Design choices and failures met on the way are in `doc/design_notes.rst`, the
+third attempt at the quadrature spread in `doc/mismatch_attempt3.rst`, and the
+review of the plan with the test or run that covers each finding in
 `doc/design_review.rst`.
