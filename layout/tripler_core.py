@@ -343,6 +343,16 @@ def draw_cell():
 # above it.
 
 
+def unit_row(pen, xs, y, collector_rail, base_rail):
+    """A row of units, collectors up to one Metal3 rail and bases down to another."""
+    for x in xs:
+        pen.place(npn, x, y)
+        pen.rect("Metal1", x - 0.25, y + 1.01, x + 0.25, collector_rail[1])
+        pen.stack(x - 0.25, collector_rail[0], x + 0.25, collector_rail[1], "Metal1", "Metal3")
+        pen.rect("Metal1", x - 0.25, base_rail[0], x + 0.25, y - 1.02)
+        pen.stack(x - 0.25, base_rail[0], x + 0.25, base_rail[1], "Metal1", "Metal3")
+
+
 def draw_follower():
     cell = layout.create_cell("input_follower")
     pen = Pen(cell)
@@ -352,12 +362,7 @@ def draw_follower():
     # Sink row, out up and vsink down
     # -------------------------------------------------------------------------
 
-    for x in xs:
-        pen.place(npn, x, SINK_Y)
-        pen.rect("Metal1", x - 0.25, SINK_Y + 1.01, x + 0.25, OUT_RAIL[1])
-        pen.stack(x - 0.25, OUT_RAIL[0], x + 0.25, OUT_RAIL[1], "Metal1", "Metal3")
-        pen.rect("Metal1", x - 0.25, VSINK_RAIL[0], x + 0.25, SINK_Y - 1.02)
-        pen.stack(x - 0.25, VSINK_RAIL[0], x + 0.25, VSINK_RAIL[1], "Metal1", "Metal3")
+    unit_row(pen, xs, SINK_Y, OUT_RAIL, VSINK_RAIL)
     pen.rect("Metal3", xs[0] - 0.5, OUT_RAIL[0], xs[-1] + 0.5, OUT_RAIL[1])
 
     # emitters through the degeneration to the lowest shield
@@ -374,12 +379,7 @@ def draw_follower():
     # Follower row, collector up and base down, out up the centre
     # -------------------------------------------------------------------------
 
-    for x in xs:
-        pen.place(npn, x, FOLLOW_Y)
-        pen.rect("Metal1", x - 0.25, FOLLOW_Y + 1.01, x + 0.25, COLLECTOR_RAIL[1])
-        pen.stack(x - 0.25, COLLECTOR_RAIL[0], x + 0.25, COLLECTOR_RAIL[1], "Metal1", "Metal3")
-        pen.rect("Metal1", x - 0.25, BASE_RAIL[0], x + 0.25, FOLLOW_Y - 1.02)
-        pen.stack(x - 0.25, BASE_RAIL[0], x + 0.25, BASE_RAIL[1], "Metal1", "Metal3")
+    unit_row(pen, xs, FOLLOW_Y, COLLECTOR_RAIL, BASE_RAIL)
     pen.rect("Metal3", xs[0] - 0.5, COLLECTOR_RAIL[0], xs[-1] + 0.5, COLLECTOR_RAIL[1])
     pen.rect("Metal3", xs[0] - 0.5, BASE_RAIL[0], FEED_X + 0.48, BASE_RAIL[1])
 
