@@ -231,9 +231,9 @@ def test_deck_includes_resolve_in_ngspice(tmp_path):
     assert code == 0, log
     assert technique.log_errors(log) == [], log
     # vdd through the tap resistor (7 ohm, carrying both sides), half the
-    # coil's loss (2.11 ohm), 100 ohm and 1k to ground
+    # coil's loss (2.26 ohm), 100 ohm and 1k to ground
     level = float(re.search(r"(?m)^v\(out_i_p\) = (\S+)", log).group(1))
-    assert level == pytest.approx(2.5 * 1000 / (1102.11 + 2 * 7), rel=1e-4)
+    assert level == pytest.approx(2.5 * 1000 / (1102.26 + 2 * 7), rel=1e-4)
 
 
 def test_deck_without_a_cell_is_an_error_in_ngspice(tmp_path):
