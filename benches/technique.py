@@ -34,7 +34,7 @@ TRAN      = "tran 0.5p 4n 0 1p"
 STOP_TIME = 4e-9
 START     = 2e-9          # window of 16 input periods after settling
 STOP      = 4e-9
-TIMEOUT_S = 270.0         # bound on the whole sweep, inside the bench's 5 minutes
+TIMEOUT_S = 1140.0        # bound on the whole sweep, inside the bench's 20 minutes
 
 # Each point checks that the applied Q delay is the asked phase, so a loop
 # whose alterparam did not take cannot pass as a sweep.
