@@ -181,7 +181,7 @@ with the core extracted.
 | whole `signoff run signoff/tripler.toml`, five cores, beside the crossings on three | 4 min 1 s |
 | crossings, ten corners, three cores | 2 min 40 s |
 | 300 mismatch samples (`make mismatch300`), four cores | 17 min |
-| whole CI (`bash .ci/run` on a fresh clone) | CI_TIME |
+| whole CI (`bash .ci/run` on a fresh clone, empty HOME) | 4 min 51 s |
 
 ## 7 Benches
 
