@@ -285,37 +285,36 @@ def test_read_point_rejects_short_run(tmp_path):
         technique.read_point(write_point(tmp_path / "p.dat", 90.0, stop=3e-9), 90.0)
 
 
-def test_collect_fails_on_missing_point(tmp_path):
+def worker_folder(tmp_path, log):
     folder = tmp_path / "worker0"
     folder.mkdir()
-    (folder / "worker.log").write_text("No. of Data Rows : 4009\n")
+    (folder / "worker.log").write_text(log)
+    return folder
+
+
+def test_collect_fails_on_missing_point(tmp_path):
+    folder = worker_folder(tmp_path, "No. of Data Rows : 4009\n")
     write_point(folder / "point_000.dat", 0.0)
     with pytest.raises(technique.BenchError, match="point_015.dat: missing"):
         technique.collect([folder], [[0.0, 15.0]])
 
 
 def test_collect_fails_on_garbled_point(tmp_path):
-    folder = tmp_path / "worker0"
-    folder.mkdir()
-    (folder / "worker.log").write_text("")
+    folder = worker_folder(tmp_path, "")
     (folder / "point_000.dat").write_text("time v(out_i_p)\n0 1\n1e-12 nan\n")
     with pytest.raises(measure.MeasureError):
         technique.collect([folder], [[0.0]])
 
 
 def test_collect_fails_on_log_error(tmp_path):
-    folder = tmp_path / "worker0"
-    folder.mkdir()
-    (folder / "worker.log").write_text("Error: unknown subckt\n")
+    folder = worker_folder(tmp_path, "Error: unknown subckt\n")
     write_point(folder / "point_000.dat", 0.0)
     with pytest.raises(technique.BenchError, match="unknown subckt"):
         technique.collect([folder], [[0.0]])
 
 
 def test_collect_fails_short_of_24(tmp_path):
-    folder = tmp_path / "worker0"
-    folder.mkdir()
-    (folder / "worker.log").write_text("")
+    folder = worker_folder(tmp_path, "")
     write_point(folder / "point_000.dat", 0.0)
     with pytest.raises(technique.BenchError, match="1 points"):
         technique.collect([folder], [[0.0]])
