@@ -12,7 +12,7 @@
 * upper drive coupling
 * The pair's own input capacitance is the divider's shunt arm. An added shunt
 * cost 2 dB of third harmonic at slow_hot, where the pair switches softest.
-cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u       ; 300 fF, 0.93 of the follower swing
+cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u       ; 300 fF, 0.92 of the follower swing
 xbias_p    vupper  base_p  gnd rppd w=0.5u l=5.8u          ; 3 kohm, 1.2 deg of lead at 8 GHz
 cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
 xbias_n    vupper  base_n  gnd rppd w=0.5u l=5.8u          ; as p side
