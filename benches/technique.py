@@ -7,22 +7,15 @@
 # and any fault fails the bench with no figure printed.
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, harmonic, print_figures, read_table, technique_figures  # noqa: E402
-
-ROOT   = Path(__file__).resolve().parents[1]
-LOADS  = ROOT / "benches" / "dut_loads.spice"
-INPUTS = ROOT / "benches" / "sine_inputs.spice"
+from workers import INPUTS, LOADS, BenchError, chain_fixture, log_errors, setting  # noqa: E402,F401
+import workers  # noqa: E402
 
 F0        = 8e9
 AMPLITUDE = 0.15          # V peak per side, as in benches/chain.spice
@@ -50,19 +43,6 @@ SUBCIRCUITS = ("bias_mirror", "tripler_core", "output_buffer")
 OUTPUTS = ("v(out_i_p)", "v(out_i_n)")
 SOURCES = ("v(src_ip)", "v(src_qp)")
 TABLE   = "technique_table.dat"
-
-NGSPICE = ["ngspice", "-b"]
-
-# ngspice log lines that void a run
-ERROR = re.compile(
-    r"^\s*(error|fatal)\b|aborted|interrupted|timestep too small|no such (vector|command)|"
-    r"undefined parameter|unable to open|can't open|too (few|many) parameters|unknown subckt|"
-    r"warning: (upper|lower) limit",
-    re.IGNORECASE)
-
-
-class BenchError(RuntimeError):
-    """A sweep that gives no figure."""
 
 
 # -----------------------------------------------------------------------------
@@ -96,18 +76,8 @@ def point_file(phase_deg):
 # Deck
 # -----------------------------------------------------------------------------
 
-def fixture(header, netlist, loads=LOADS, inputs=INPUTS):
-    """The whole chain into its quad loads, as benches/chain.spice builds it."""
-    return f"""\
-.include "{header}"
-.include "{netlist}"
-
-.param f_in={F0:g} q_lag_deg={NORMAL:g} in_amp={AMPLITUDE:g}
-
-vdd vdd 0 {{vdd}}
-.include "{loads}"
-.include "{inputs}"
-"""
+def fixture(header, netlist):
+    return chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE)
 
 
 def control(phases):
@@ -135,67 +105,16 @@ def worker_deck(worker, phases, header, netlist):
 # -----------------------------------------------------------------------------
 
 def check_netlist(path):
-    """Fail unless the netlist defines every cell that quad_tripler uses."""
-    text = Path(path).read_text(errors="replace")
-    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-    if missing := [name for name in SUBCIRCUITS if name not in defined]:
-        raise BenchError(f"{path} defines no {', '.join(missing)}: give the [[bench]] "
-                         'cell = ["bias_mirror", "tripler_core", "output_buffer"]')
-
-
-def log_errors(text):
-    """Lines of an ngspice log that void its results."""
-    return [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
-
-
-def start_worker(folder, deck_text):
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("point_*.dat"):
-        old.unlink()
-    deck = folder / "worker.sp"
-    deck.write_text(deck_text)
-    command = ([shutil.which("stdbuf"), "-oL"] if shutil.which("stdbuf") else []) + NGSPICE + [str(deck)]
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    with open(folder / "worker.log", "wb") as log:
-        return subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=log, stderr=subprocess.STDOUT)
-
-
-def stop(processes):
-    for process in processes:
-        if process.poll() is None:
-            process.kill()
-    for process in processes:
-        process.wait()
+    workers.check_netlist(path, SUBCIRCUITS)
 
 
 def run_workers(base, shares, header, netlist, timeout=TIMEOUT_S):
     """Run one ngspice per share side by side; the worker folders, in order."""
     folders = [base / f"worker{index}" for index in range(len(shares))]
-    processes = []
-    try:
-        for index, (folder, share) in enumerate(zip(folders, shares)):
-            processes.append(start_worker(folder, worker_deck(index, share, header, netlist)))
-        deadline = time.monotonic() + timeout
-        for folder, process in zip(folders, processes):
-            try:
-                code = process.wait(max(0.0, deadline - time.monotonic()))
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"ngspice had not finished after {timeout:g} s; see {folder}/worker.log") from None
-            if code != 0:
-                raise BenchError(f"ngspice exited with {code}; see {folder}/worker.log")
-    finally:
-        stop(processes)
+    jobs = [(folder, worker_deck(index, share, header, netlist))
+            for index, (folder, share) in enumerate(zip(folders, shares))]
+    workers.run(jobs, timeout, clean="point_*.dat")
     return folders
-
-
-def check_worker(folder):
-    try:
-        text = (folder / "worker.log").read_text(errors="replace")
-    except OSError:
-        raise BenchError(f"{folder}: no ngspice log") from None
-    if found := log_errors(text):
-        raise BenchError(f"ngspice: {found[0]}; see {folder}/worker.log")
 
 
 def applied_phase_deg(table):
@@ -224,7 +143,7 @@ def collect(folders, shares):
     """[(phase, h3, h1)] over every share, checked point by point."""
     rows = []
     for folder, share in zip(folders, shares):
-        check_worker(folder)
+        workers.check_log(folder)
         for phase in share:
             path = folder / point_file(phase)
             if not path.is_file():
@@ -250,13 +169,6 @@ def sweep(base, header, netlist, timeout=TIMEOUT_S):
     write_table(base / TABLE, rows)
     phases, h3, h1 = (np.array(column) for column in zip(*rows))
     return technique_figures(phases, h3, h1)
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this through signoff sim or signoff run")
-    return value
 
 
 def main():

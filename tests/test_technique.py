@@ -19,6 +19,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 import measure    # noqa: E402
 import technique  # noqa: E402
+import workers    # noqa: E402
 
 
 # Stands in for ngspice: runs the deck's alterparam and wrdata lines, and
@@ -70,7 +71,7 @@ def bench(tmp_path, monkeypatch):
     """A signoff-like environment with the fake ngspice in place."""
     fake = tmp_path / "fake_ngspice.py"
     fake.write_text(FAKE_NGSPICE)
-    monkeypatch.setattr(technique, "NGSPICE", [sys.executable, str(fake)])
+    monkeypatch.setattr(workers, "NGSPICE", [sys.executable, str(fake)])
     header, netlist, folder = tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run"
     header.write_text(".param vdd=2.5\n")
     netlist.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in technique.SUBCIRCUITS))

@@ -1,0 +1,114 @@
+# =============================================================================
+# workers.py  side-by-side ngspice runs for command benches
+# =============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parents[1]
+LOADS  = ROOT / "benches" / "dut_loads.spice"
+INPUTS = ROOT / "benches" / "sine_inputs.spice"
+
+NGSPICE = ["ngspice", "-b"]
+
+# ngspice log lines that void a run
+ERROR = re.compile(
+    r"^\s*(error|fatal)\b|aborted|interrupted|timestep too small|no such (vector|command)|"
+    r"undefined parameter|unable to open|can't open|too (few|many) parameters|unknown subckt|"
+    r"warning: (upper|lower) limit",
+    re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A bench run that gives no figure."""
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set: run this through signoff sim or signoff run")
+    return value
+
+
+def check_netlist(path, cells):
+    """Fail unless the netlist defines every named cell."""
+    text = Path(path).read_text(errors="replace")
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    if missing := [name for name in cells if name not in defined]:
+        listed = ", ".join(f'"{name}"' for name in cells)
+        raise BenchError(f"{path} defines no {', '.join(missing)}: give the [[bench]] cell = [{listed}]")
+
+
+def chain_fixture(header, netlist, f0, q_lag_deg, amplitude):
+    """The whole chain into its quad loads, as benches/chain.spice builds it."""
+    return f"""\
+.include "{header}"
+.include "{netlist}"
+
+.param f_in={f0:g} q_lag_deg={q_lag_deg:g} in_amp={amplitude:g}
+
+vdd vdd 0 {{vdd}}
+.include "{LOADS}"
+.include "{INPUTS}"
+"""
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def log_errors(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
+
+
+def start(folder, deck_text, clean="*.dat"):
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob(clean):
+        old.unlink()
+    deck = folder / "worker.sp"
+    deck.write_text(deck_text)
+    command = ([shutil.which("stdbuf"), "-oL"] if shutil.which("stdbuf") else []) + NGSPICE + [str(deck)]
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    with open(folder / "worker.log", "wb") as log:
+        return subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=log, stderr=subprocess.STDOUT)
+
+
+def stop(processes):
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+    for process in processes:
+        process.wait()
+
+
+def run(jobs, timeout, clean="*.dat"):
+    """Run one ngspice per (folder, deck text) side by side, all within timeout."""
+    processes = []
+    try:
+        for folder, deck_text in jobs:
+            processes.append(start(folder, deck_text, clean))
+        deadline = time.monotonic() + timeout
+        for (folder, _), process in zip(jobs, processes):
+            try:
+                code = process.wait(max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"ngspice had not finished after {timeout:g} s; see {folder}/worker.log") from None
+            if code != 0:
+                raise BenchError(f"ngspice exited with {code}; see {folder}/worker.log")
+    finally:
+        stop(processes)
+
+
+def check_log(folder):
+    try:
+        text = (folder / "worker.log").read_text(errors="replace")
+    except OSError:
+        raise BenchError(f"{folder}: no ngspice log") from None
+    if found := log_errors(text):
+        raise BenchError(f"ngspice: {found[0]}; see {folder}/worker.log")
