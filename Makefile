@@ -9,10 +9,16 @@ CROSSINGS  ?= signoff/crossings.toml
 CORNER     ?= tt
 SIGNOFF    ?= signoff
 JOBS       ?= 2
+CORNERS    ?= tt slow_cold slow_hot fast_hot fast_cold
 
-BENCHES := chain quadrature flatness breakdown rest technique
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: all deps layout layout-image test signoff crossings mismatch300 mismatch300-schematic pending $(BENCHES)
+BENCHES := chain quadrature flatness breakdown rest technique model
+
+.PHONY: all deps layout layout-image test signoff crossings mismatch300 mismatch300-schematic pending
+.PHONY: model-parameters sweep-phase sweep-amplitude $(BENCHES)
 
 all: chain
 
@@ -66,3 +72,28 @@ mismatch300-schematic: deps
 
 pending:
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+
+# The model bench at every corner, its parameter files kept as
+# model/parameters/CORNER.sv for the sweeps.
+model-parameters: deps layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(strip $(CORNERS))) --samples 0 -j $(JOBS) --out build/model/runs
+	mkdir -p model/parameters
+	for corner in $(CORNERS); do \
+	    sed '4a // Committed copy, made by make model-parameters.' \
+	        build/model/runs/spec/model/$$corner/quad_tripler_parameters.sv > model/parameters/$$corner.sv || exit 1; \
+	done
+
+# Model alone, from the committed parameters; tables in build/model/.
+sweep-phase sweep-amplitude: sweep-%:
+	mkdir -p build/model
+	for corner in $(CORNERS); do \
+	    iverilog -g2012 -o build/model/sweep_$$corner.vvp model/parameters/$$corner.sv \
+	        model/quad_tripler.sv model/quad_tripler_sweep.sv || exit 1; \
+	    vvp -n build/model/sweep_$$corner.vvp +sweep=$* +corner=$$corner \
+	        > build/model/sweep_$*_$$corner.txt || exit 1; \
+	    tail -n 1 build/model/sweep_$*_$$corner.txt; \
+	done

@@ -1,0 +1,541 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py  model parameters from block runs, model against chain
+# =============================================================================
+
+# The cells run with their tank pins held at vdd, so the harmonic currents
+# into the pins are the cells' own. The tanks and buffers run apart, in AC with
+# the core at rest. Both use a copy of quad_tripler whose tank nets are ports,
+# so the wiring between the blocks is the top level's own.
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, harmonic, print_figures, read_table  # noqa: E402
+from workers import BenchError, chain_fixture, setting  # noqa: E402
+import workers  # noqa: E402
+
+ROOT       = Path(__file__).resolve().parents[1]
+TOP        = ROOT / "circuits" / "quad_tripler.spice"
+QUAD_LOAD  = ROOT / "benches" / "mixer_quad_load.spice"
+MODEL      = ROOT / "model" / "quad_tripler.sv"
+TESTBENCH  = ROOT / "model" / "quad_tripler_tb.sv"
+
+F0         = 8e9
+AMPLITUDE  = 0.15         # V peak per side, as in benches/chain.spice
+STEP_DB    = 1.0          # drive step for the drive dependence
+NORMAL     = 90.0         # deg, the chain's own Q lag
+LAGS_DEG   = (18.0, 54.0, 90.0, 126.0, 162.0)
+TRAN       = "tran 0.5p 4n 0 1p"
+STOP_TIME  = 4e-9
+START      = 2e-9         # window of 16 input periods after settling
+STOP       = 4e-9
+TIMEOUT_S  = 840.0        # bound on the block runs and the chain, inside the bench's 15 minutes
+MODEL_S    = 60.0
+
+# A fit that leaves more than this of the product unexplained has no model.
+FIT_LIMIT  = 0.05
+# Step runs must move the drives apart, or the exponents are undetermined.
+MIN_DETERMINANT_DB2 = 0.25
+PHASE_TOLERANCE_DEG = 0.5
+
+SUBCIRCUITS = ("bias_mirror", "tripler_core", "output_buffer")
+INPUTS      = ("i", "q")
+# channel: the inputs on its upper and lower pairs
+CHANNELS    = {"i": ("i", "q"), "q": ("q", "i")}
+PRODUCTS    = ("conv", "inj", "fourth", "fifth")
+
+# amplitude set: I and Q source amplitudes
+SETS = {
+    "nominal": (AMPLITUDE, AMPLITUDE),
+    "i_step":  (AMPLITUDE * 10 ** (STEP_DB / 20), AMPLITUDE),
+    "q_step":  (AMPLITUDE, AMPLITUDE * 10 ** (STEP_DB / 20)),
+}
+
+MODEL_FIGURES = ("out_i_mv", "out_q_mv", "h3_min_mv", "hrr_min_db", "quad_error_deg", "error_ratio")
+MODEL_PASSED  = "model testbench passed"
+
+
+def source(name):
+    return f"v(src_{name})"
+
+
+def drive(name):
+    return f"v(xdut.xcore.drive_{name})"
+
+
+def hold(name):
+    return f"i(vhold_{name})"
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def probe_top(text):
+    """quad_tripler as quad_tripler_probe, its tank nets brought out as ports."""
+    header = re.search(r"(?ims)^\.subckt\s+quad_tripler\b[^\n]*(\n\+[^\n]*)*", text)
+    ends = re.search(r"(?im)^\.ends\s+quad_tripler[ \t]*$", text)
+    if not header or not ends:
+        raise BenchError(f"{TOP}: no .subckt quad_tripler ... .ends quad_tripler")
+    body = text[header.end():ends.start()]
+    if missing := [net for net in ("tank_i_p", "tank_i_n", "tank_q_p", "tank_q_n")
+                   if not re.search(rf"(?m)\s{net}\b", body)]:
+        raise BenchError(f"{TOP}: quad_tripler has no net {', '.join(missing)}")
+    ports = " ".join(header.group(0).replace("\n+", " ").split()[2:])
+    coil = (TOP.parent / "center_tap_coil.spice").resolve()
+    preamble = re.sub(r'(?im)^\.include\s+"?center_tap_coil\.spice"?[ \t]*$', f'.include "{coil}"',
+                      text[:header.start()])
+    return (f"{preamble}.subckt quad_tripler_probe {ports} tank_i_p tank_i_n tank_q_p tank_q_n\n"
+            f"{body}.ends quad_tripler_probe\n")
+
+
+def probe_fixture(header, netlist, probe):
+    """The top level into its quads, tank nets reachable."""
+    return f"""\
+.include "{header}"
+.include "{netlist}"
+.include "{probe}"
+.include "{QUAD_LOAD}"
+
+vdd    vdd   0    {{vdd}}
+vquad  vquad 0    {{vdd}}
+iref   vdd   iref 100u
+
+xdut    vdd 0 iref in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
++       tank_i_p tank_i_n tank_q_p tank_q_n quad_tripler_probe
+xload_i out_i_p out_i_n vquad 0 mixer_quad_load
+xload_q out_q_p out_q_n vquad 0 mixer_quad_load
+"""
+
+
+def cell_deck(name, header, netlist, probe):
+    """Tank pins held at vdd, sine inputs of set amplitudes, every Q lag in turn."""
+    amplitude_i, amplitude_q = SETS[name]
+    vectors = " ".join([source(f"{c}{s}") for c in INPUTS for s in "pn"]
+                       + [drive(f"{c}_{s}") for c in INPUTS for s in "pn"]
+                       + [hold(f"{c}{s}") for c in INPUTS for s in "pn"])
+    lines = [f"* model cell runs, {name}: tank pins held, I {amplitude_i:.6g} V, Q {amplitude_q:.6g} V",
+             probe_fixture(header, netlist, probe),
+             f".param f_in={F0:g} q_lag_deg={NORMAL:g} amp_i={amplitude_i:.9g} amp_q={amplitude_q:.9g}",
+             "",
+             "* tank pins held",
+             "vhold_ip vdd tank_i_p 0",
+             "vhold_in vdd tank_i_n 0",
+             "vhold_qp vdd tank_q_p 0",
+             "vhold_qn vdd tank_q_n 0",
+             "",
+             "* inputs through 50 ohm",
+             "vin_ip src_ip 0 sin(0  {amp_i} {f_in} 0)",
+             "vin_in src_in 0 sin(0 {-amp_i} {f_in} 0)",
+             "vin_qp src_qp 0 sin(0  {amp_q} {f_in} {q_lag_deg/360/f_in})",
+             "vin_qn src_qn 0 sin(0 {-amp_q} {f_in} {q_lag_deg/360/f_in})",
+             "rsrc_ip src_ip in_i_p 50",
+             "rsrc_in src_in in_i_n 50",
+             "rsrc_qp src_qp in_q_p 50",
+             "rsrc_qn src_qn in_q_n 50",
+             "",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for lag in LAGS_DEG:
+        lines += [f"alterparam q_lag_deg={lag:g}", "reset", f"save {vectors}", TRAN,
+                  f"wrdata {cell_file(lag)} {vectors}", "destroy all"]
+    lines += ["quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def cell_file(lag):
+    return f"cell_{int(round(lag)):03d}.dat"
+
+
+def transfer_deck(header, netlist, probe):
+    """Core at rest, 1 A of AC differential current into one tank at a time."""
+    lines = ["* model tank and buffer runs: core at rest, AC current into each tank",
+             probe_fixture(header, netlist, probe),
+             "* inputs at rest",
+             "rsrc_ip in_i_p 0 50",
+             "rsrc_in in_i_n 0 50",
+             "rsrc_qp in_q_p 0 50",
+             "rsrc_qn in_q_n 0 50",
+             "",
+             "* test currents, the tank drawn from its p pin like the cell's",
+             "iac_i tank_i_p tank_i_n dc 0 ac 1",
+             "iac_q tank_q_p tank_q_n dc 0 ac 0",
+             "",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for channel in INPUTS:
+        other = "q" if channel == "i" else "i"
+        lines += [f"alter @iac_{channel}[acmag] = 1", f"alter @iac_{other}[acmag] = 0",
+                  "ac lin 4 8g 32g",
+                  f"let out_re = real(v(out_{channel}_p) - v(out_{channel}_n))",
+                  f"let out_im = imag(v(out_{channel}_p) - v(out_{channel}_n))",
+                  f"let tank_re = real(v(tank_{channel}_p) - v(tank_{channel}_n))",
+                  f"let tank_im = imag(v(tank_{channel}_p) - v(tank_{channel}_n))",
+                  f"wrdata transfer_{channel}.dat out_re out_im tank_re tank_im",
+                  "destroy all"]
+    lines += ["quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_deck(header, netlist):
+    vectors = "v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)"
+    return (f"* model chain run, the transistors that the model is compared with\n"
+            f"{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE)}\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\nsave {vectors}\n{TRAN}\n"
+            f"wrdata chain.dat {vectors}\nquit\n.endc\n\n.end\n")
+
+
+# -----------------------------------------------------------------------------
+# Reading runs
+# -----------------------------------------------------------------------------
+
+def differential(table, positive, negative):
+    return table[positive] - table[negative]
+
+
+def read_cell_point(path, lag):
+    """Source, drive and held-pin phasors of one cell run, in V and A."""
+    columns = ([source(f"{c}{s}") for c in INPUTS for s in "pn"]
+               + [drive(f"{c}_{s}") for c in INPUTS for s in "pn"]
+               + [hold(f"{c}{s}") for c in INPUTS for s in "pn"])
+    table = read_table(path, ("time", *columns))
+    t = table["time"]
+    if t[-1] < STOP_TIME * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+
+    def phasor(positive, negative, k=1):
+        return harmonic(t, differential(table, positive, negative), F0, k, START, STOP)
+
+    point = {"lag": lag}
+    for c in INPUTS:
+        point[f"src_{c}"] = phasor(source(f"{c}p"), source(f"{c}n"))
+        point[f"drive_{c}"] = phasor(drive(f"{c}_p"), drive(f"{c}_n"))
+        for k in (1, 2, 3):
+            point[f"cell_{c}{k}"] = phasor(hold(f"{c}p"), hold(f"{c}n"), k)
+    applied = math.degrees(np.angle(point["src_i"]) - np.angle(point["src_q"])) % 360.0
+    if abs((applied - lag + 180.0) % 360.0 - 180.0) > PHASE_TOLERANCE_DEG:
+        raise MeasureError(f"{path}: Q lags I by {applied:.3f} deg at the sources, not {lag:g}")
+    return point
+
+
+def read_transfer(path):
+    """Tank and output voltages per ampere of differential cell current, by frequency."""
+    table = read_table(path, ("frequency", "out_re", "out_im", "tank_re", "tank_im"))
+    result = {}
+    for k in (1, 2, 3):
+        rows = np.flatnonzero(np.isclose(table["frequency"], k * F0, rtol=1e-6))
+        if len(rows) != 1:
+            raise MeasureError(f"{path}: no single row at {k * F0:g} Hz")
+        row = rows[0]
+        # 1 A drawn from p and pushed into n is 2 A of differential cell current
+        out = complex(table["out_re"][row], table["out_im"][row]) / 2.0
+        tank = complex(table["tank_re"][row], table["tank_im"][row]) / 2.0
+        result[k] = (tank, out)
+    return result
+
+
+def chain_outputs(path):
+    """Differential 24 GHz output phasor of each channel, in V."""
+    table = read_table(path, ("time", "v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)"))
+    t = table["time"]
+    if t[-1] < STOP_TIME * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+    return {c: harmonic(t, differential(table, f"v(out_{c}_p)", f"v(out_{c}_n)"), F0, 3, START, STOP)
+            for c in INPUTS}
+
+
+# -----------------------------------------------------------------------------
+# Fits
+# -----------------------------------------------------------------------------
+
+def fit_series(x, y, orders):
+    """Least-squares c_n of y = sum c_n x^n, and the residual over the mean |y|."""
+    x, y = np.asarray(x, dtype=complex), np.asarray(y, dtype=complex)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < len(orders):
+        raise MeasureError(f"{len(y)} points cannot fit {len(orders)} terms")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("fit points hold NaN or infinite values")
+    basis = np.column_stack([x ** order for order in orders])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
+    if rank < len(orders):
+        raise MeasureError("fit points do not separate the terms")
+    scale = np.mean(np.abs(y))
+    residual = float(np.sqrt(np.mean(np.abs(y - basis @ coefficients) ** 2)) / scale) if scale > 0 else math.inf
+    return list(coefficients), residual
+
+
+def cell_products(points, channel):
+    """Products of one cell, referred to its own drive phases, from the lag runs."""
+    upper, lower = CHANNELS[channel]
+    u = np.array([point[f"drive_{upper}"] for point in points])
+    v = np.array([point[f"drive_{lower}"] for point in points])
+    x = np.exp(2j * (np.angle(v) - np.angle(u)))
+    third = np.array([point[f"cell_{channel}3"] for point in points])
+    first = np.array([point[f"cell_{channel}1"] for point in points])
+    second = np.array([point[f"cell_{channel}2"] for point in points])
+
+    (fifth, conv, inj, fourth), residual = fit_series(x, third * np.exp(-3j * np.angle(u)), (-1, 0, 1, 2))
+    (fund, fund_inj), _ = fit_series(x, first * np.exp(-1j * np.angle(u)), (0, 1))
+    return {"conv": conv, "inj": inj, "fourth": fourth, "fifth": fifth, "fund": fund, "fund_inj": fund_inj,
+            "second": float(np.sqrt(np.mean(np.abs(second) ** 2))),
+            "upper": float(np.mean(np.abs(u))), "lower": float(np.mean(np.abs(v))),
+            "residual": residual}
+
+
+def db(ratio):
+    return 20.0 * math.log10(ratio)
+
+
+def wrap_deg(degrees):
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+def drive_dependence(nominal, steps):
+    """dB and deg per dB of upper and lower drive, for each product.
+
+    nominal and steps hold cell_products() results; the two steps must move
+    the drives in different directions."""
+    if len(steps) != 2:
+        raise MeasureError("drive dependence needs exactly two step runs")
+    moves = np.array([[db(step["upper"] / nominal["upper"]), db(step["lower"] / nominal["lower"])]
+                      for step in steps])
+    if abs(np.linalg.det(moves)) < MIN_DETERMINANT_DB2:
+        raise MeasureError(f"step runs move the drives by {moves.tolist()} dB, too alike to separate")
+    result = {}
+    for product in PRODUCTS:
+        base = nominal[product]
+        if base == 0:
+            raise MeasureError(f"{product} product is zero")
+        ratios = [step[product] / base for step in steps]
+        am = np.linalg.solve(moves, [db(abs(ratio)) for ratio in ratios])
+        pm = np.linalg.solve(moves, [math.degrees(np.angle(ratio)) for ratio in ratios])
+        result[product] = (float(am[0]), float(am[1]), float(pm[0]), float(pm[1]))
+    return result
+
+
+def amplitude_errors_db(model_mv, chain_mv):
+    """Model over chain per channel in dB, and the one farther from 0 dB."""
+    errors = {}
+    for channel in INPUTS:
+        model, chain = model_mv.get(channel), chain_mv.get(channel)
+        if model is None or chain is None:
+            raise MeasureError(f"no {channel} output to compare")
+        if not (math.isfinite(model) and math.isfinite(chain) and model > 0 and chain > 0):
+            raise MeasureError(f"{channel} outputs {model!r} and {chain!r} mV cannot be compared")
+        errors[channel] = db(model / chain)
+    worst = max(errors.values(), key=abs)
+    return errors, worst
+
+
+# -----------------------------------------------------------------------------
+# Parameter file
+# -----------------------------------------------------------------------------
+
+def parameters(blocks, transfer):
+    """Model parameters in its units (mV, mA, ohm, deg, dB per dB), with comments."""
+    entries = []
+
+    def put(name, value, note=""):
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {name} is not finite")
+        entries.append((name, float(value), note))
+
+    nominal = blocks["nominal"]
+    for c in INPUTS:
+        gain = np.mean([point[f"drive_{c}"] / point[f"src_{c}"] for point in nominal["points"]])
+        put(f"FOLLOW_{c.upper()}_GAIN", abs(gain), "source EMF to follower output, differential")
+        put(f"FOLLOW_{c.upper()}_DEG", math.degrees(np.angle(gain)))
+
+    for c in INPUTS:
+        name = c.upper()
+        products = nominal["products"][c]
+        steps = [blocks[step]["products"][c] for step in ("i_step", "q_step")]
+        dependence = drive_dependence(products, steps)
+        put(f"{name}_UPPER_MV", 1e3 * products["upper"], "upper drive of the fitted point")
+        put(f"{name}_LOWER_MV", 1e3 * products["lower"], "lower drive of the fitted point")
+        for product in PRODUCTS:
+            value = products[product]
+            am_upper, am_lower, pm_upper, pm_lower = dependence[product]
+            label = product.upper()
+            put(f"{name}_{label}_MA", 1e3 * abs(value))
+            put(f"{name}_{label}_DEG", math.degrees(np.angle(value)))
+            put(f"{name}_{label}_AM_UPPER", am_upper)
+            put(f"{name}_{label}_AM_LOWER", am_lower)
+            put(f"{name}_{label}_PM_UPPER", pm_upper)
+            put(f"{name}_{label}_PM_LOWER", pm_lower)
+        put(f"{name}_FUND_MA", 1e3 * abs(products["fund"]))
+        put(f"{name}_FUND_DEG", math.degrees(np.angle(products["fund"])))
+        put(f"{name}_FUND_INJ_MA", 1e3 * abs(products["fund_inj"]))
+        put(f"{name}_FUND_INJ_DEG", math.degrees(np.angle(products["fund_inj"])))
+        put(f"{name}_SECOND_MA", 1e3 * products["second"])
+
+        tank, out = transfer[c][3]
+        put(f"{name}_TANK_OHM", abs(tank), "24 GHz, core at rest")
+        put(f"{name}_TANK_DEG", math.degrees(np.angle(tank)))
+        put(f"{name}_BUFFER_GAIN", abs(out / tank), "24 GHz, into the quad")
+        put(f"{name}_BUFFER_DEG", math.degrees(np.angle(out / tank)))
+        put(f"{name}_TRANSFER1_OHM", abs(transfer[c][1][1]), "tank and buffer at 8 GHz")
+        put(f"{name}_TRANSFER2_OHM", abs(transfer[c][2][1]), "tank and buffer at 16 GHz")
+    return entries
+
+
+def parameter_file(entries, run, residuals):
+    width = max(len(name) for name, _, _ in entries)
+    lines = ["// " + "=" * 77,
+             "// quad_tripler_parameters.sv  model parameters of one corner",
+             "// " + "=" * 77,
+             "",
+             f"// Generated by benches/model.py from {run['folder']}, corner {run['corner']}",
+             f"// (process {run['process']}, {run['vdd']} V, {run['temp']} C), tripler_core {run['core']}.",
+             "// Followers and products: cell runs with the tank pins held at vdd, Q lag",
+             f"// {', '.join(f'{lag:g}' for lag in LAGS_DEG)} deg, in nominal/, i_step/ and q_step/ (I or Q source",
+             f"// {STEP_DB:g} dB up). Tank and buffer: AC runs in transfer/ with the core at rest.",
+             f"// Fit residual of the 24 GHz products: I {100 * residuals['i']:.2f} %, Q {100 * residuals['q']:.2f} %.",
+             "",
+             "package quad_tripler_parameters;", ""]
+    for name, value, note in entries:
+        comment = f"  // {note}" if note else ""
+        lines.append(f"  localparam real {name:<{width}} = {value: .9e};{comment}")
+    lines += ["", "endpackage", ""]
+    return "\n".join(lines)
+
+
+# -----------------------------------------------------------------------------
+# Model run
+# -----------------------------------------------------------------------------
+
+def parse_model_output(text):
+    """Figures of the model testbench; fails unless it passed and printed every one."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if MODEL_PASSED not in lines:
+        raise BenchError("the model testbench did not pass")
+    figures = {}
+    for line in lines:
+        if line == MODEL_PASSED:
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals or name not in MODEL_FIGURES:
+            raise BenchError(f"unparsed model output line {line!r}")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"model figure {name} is {value!r}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"model figure {name} is not finite")
+    if missing := [name for name in MODEL_FIGURES if name not in figures]:
+        raise BenchError(f"the model printed no {', '.join(missing)}")
+    return figures
+
+
+def run_model(folder, parameter_path):
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not installed")
+    image = folder / "quad_tripler_tb.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(parameter_path), str(MODEL),
+                                  str(TESTBENCH)], capture_output=True, text=True, timeout=MODEL_S)
+    if compile_run.returncode != 0:
+        raise BenchError(f"iverilog failed: {(compile_run.stderr or compile_run.stdout).strip()[:400]}")
+    model_run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=MODEL_S)
+    (folder / "model.log").write_text(model_run.stdout + model_run.stderr)
+    if model_run.returncode != 0:
+        raise BenchError(f"the model testbench failed: {(model_run.stdout + model_run.stderr).strip()[-400:]}")
+    return parse_model_output(model_run.stdout)
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def run_description(base, netlist):
+    text = Path(netlist).read_text(errors="replace")
+    core = re.search(r"(?ims)^\s*\.subckt\s+tripler_core\b.*?^\s*\.ends", text)
+    drawn = core is not None and not re.search(r"(?im)\btripler_cell\s*$", core.group(0))
+    try:
+        folder = str(base.relative_to(ROOT))
+    except ValueError:
+        folder = str(base)
+    return {"folder": folder, "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+            "process": os.environ.get("SIGNOFF_PROCESS", "?"), "vdd": os.environ.get("SIGNOFF_VDD", "?"),
+            "temp": os.environ.get("SIGNOFF_TEMP", "?"), "core": "extracted" if drawn else "schematic"}
+
+
+def check_drive_nets(netlist):
+    text = Path(netlist).read_text(errors="replace")
+    if missing := [f"drive_{c}_{s}" for c in INPUTS for s in "pn"
+                   if not re.search(rf"(?i)\bdrive_{c}_{s}\b", text)]:
+        raise BenchError(f"{netlist}: tripler_core has no net {', '.join(missing)}")
+
+
+def simulate(base, header, netlist):
+    probe = base / "quad_tripler_probe.spice"
+    probe.write_text(probe_top(TOP.read_text()))
+    jobs = [(base / name, cell_deck(name, header, netlist, probe)) for name in SETS]
+    jobs += [(base / "transfer", transfer_deck(header, netlist, probe)),
+             (base / "chain", chain_deck(header, netlist))]
+    workers.run(jobs, TIMEOUT_S)
+    for folder, _ in jobs:
+        workers.check_log(folder)
+
+    blocks = {}
+    for name in SETS:
+        points = [read_cell_point(base / name / cell_file(lag), lag) for lag in LAGS_DEG]
+        blocks[name] = {"points": points, "products": {c: cell_products(points, c) for c in INPUTS}}
+    transfer = {c: read_transfer(base / "transfer" / f"transfer_{c}.dat") for c in INPUTS}
+    chain = chain_outputs(base / "chain" / "chain.dat")
+    return blocks, transfer, chain
+
+
+def bench(base, header, netlist):
+    blocks, transfer, chain = simulate(base, header, netlist)
+    residuals = {c: blocks["nominal"]["products"][c]["residual"] for c in INPUTS}
+    if worst := [c for c in INPUTS if residuals[c] > FIT_LIMIT]:
+        raise BenchError(f"the product fit leaves {100 * residuals[worst[0]]:.1f} % of the {worst[0]} cell's "
+                         f"24 GHz current unexplained")
+    parameter_path = base / "quad_tripler_parameters.sv"
+    parameter_path.write_text(parameter_file(parameters(blocks, transfer), run_description(base, netlist),
+                                             residuals))
+    model = run_model(base, parameter_path)
+
+    errors, worst = amplitude_errors_db({c: model[f"out_{c}_mv"] for c in INPUTS},
+                                        {c: 1e3 * abs(chain[c]) for c in INPUTS})
+    return {"amplitude_error_db": worst,
+            "amplitude_error_i_db": errors["i"],
+            "amplitude_error_q_db": errors["q"],
+            "h3_min_mv": model["h3_min_mv"],
+            "hrr_min_db": model["hrr_min_db"],
+            "quad_error_deg": model["quad_error_deg"],
+            "error_ratio": model["error_ratio"]}
+
+
+def main():
+    try:
+        base = Path(setting("SIGNOFF_DIR")).resolve()
+        header = Path(setting("SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+        for path in (header, netlist, TOP, QUAD_LOAD, MODEL, TESTBENCH):
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file")
+        workers.check_netlist(netlist, SUBCIRCUITS)
+        check_drive_nets(netlist)
+        figures = bench(base, header, netlist)
+    except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model.py: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model.py: error: {name} is not finite", file=sys.stderr)
+            return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

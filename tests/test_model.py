@@ -1,0 +1,425 @@
+# =============================================================================
+# test_model.py  model bench fits, parameters and the model itself
+# =============================================================================
+
+import cmath
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT    = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+MODEL   = ROOT / "model"
+
+sys.path.insert(0, str(BENCHES))
+import model      # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
+                                  reason="Icarus Verilog is not installed")
+
+# -----------------------------------------------------------------------------
+# Synthetic cells
+# -----------------------------------------------------------------------------
+
+# products in A, referred to the cell's own drive phases
+PRODUCTS = {
+    "i": {"fifth": 0.1e-3 * cmath.exp(0.3j), "conv": 1.2e-3 * cmath.exp(3.0j), "inj": 2.0e-3 * cmath.exp(0.1j),
+          "fourth": 0.25e-3 * cmath.exp(1.9j), "fund": 6e-3 * cmath.exp(0.05j), "fund_inj": 2.2e-3 * cmath.exp(0.15j),
+          "second": 20e-6},
+    "q": {"fifth": 0.2e-3 * cmath.exp(-0.4j), "conv": 0.9e-3 * cmath.exp(2.5j), "inj": 2.5e-3 * cmath.exp(-0.2j),
+          "fourth": 0.35e-3 * cmath.exp(1.2j), "fund": 5e-3 * cmath.exp(-0.1j), "fund_inj": 1.8e-3 * cmath.exp(0.3j),
+          "second": 10e-6},
+}
+# dB and deg per dB of upper and lower drive
+DEPENDENCE = {"conv": (0.9, 0.0, 0.26, -0.03), "inj": (0.15, 1.0, 0.07, 0.4),
+              "fourth": (0.05, 1.5, -2.8, -4.6), "fifth": (2.7, 0.1, -3.2, 2.9)}
+GAIN = {"i": 0.94 * cmath.exp(-0.30j), "q": 0.90 * cmath.exp(-0.28j)}
+
+
+def synthetic_point(lag, amplitude_i, amplitude_q, dependence=DEPENDENCE, reference=(0.3, 0.3)):
+    point = {"lag": lag,
+             "src_i": 2 * amplitude_i * cmath.exp(-0.5j * math.pi),
+             "src_q": 2 * amplitude_q * cmath.exp(-0.5j * math.pi - 1j * math.radians(lag))}
+    for c in model.INPUTS:
+        point[f"drive_{c}"] = GAIN[c] * point[f"src_{c}"]
+    for c, (upper, lower) in model.CHANNELS.items():
+        u, v = point[f"drive_{upper}"], point[f"drive_{lower}"]
+        du = 20 * math.log10(abs(u) / (abs(GAIN[upper]) * reference[0]))
+        dl = 20 * math.log10(abs(v) / (abs(GAIN[lower]) * reference[1]))
+        x = cmath.exp(2j * (cmath.phase(v) - cmath.phase(u)))
+        products = {}
+        for name, orders in (("fifth", -1), ("conv", 0), ("inj", 1), ("fourth", 2)):
+            am_u, am_l, pm_u, pm_l = dependence[name]
+            scale = 10 ** ((am_u * du + am_l * dl) / 20) * cmath.exp(1j * math.radians(pm_u * du + pm_l * dl))
+            products[name] = PRODUCTS[c][name] * scale * x ** orders
+        point[f"cell_{c}3"] = cmath.exp(3j * cmath.phase(u)) * sum(products.values())
+        point[f"cell_{c}1"] = cmath.exp(1j * cmath.phase(u)) * (PRODUCTS[c]["fund"] + PRODUCTS[c]["fund_inj"] * x)
+        point[f"cell_{c}2"] = cmath.exp(2j * cmath.phase(u)) * PRODUCTS[c]["second"]
+    return point
+
+
+def synthetic_blocks(dependence=DEPENDENCE):
+    blocks = {}
+    for name, (amplitude_i, amplitude_q) in model.SETS.items():
+        points = [synthetic_point(lag, amplitude_i, amplitude_q, dependence) for lag in model.LAGS_DEG]
+        blocks[name] = {"points": points, "products": {c: model.cell_products(points, c) for c in model.INPUTS}}
+    return blocks
+
+
+TRANSFER = {c: {1: (5.0 * cmath.exp(1.5j), 4.0 * cmath.exp(1.4j)),
+                2: (20.0 * cmath.exp(1.7j), 18.0 * cmath.exp(1.5j)),
+                3: (160.0 * cmath.exp(3.1j), 150.0 * cmath.exp(2.8j))} for c in model.INPUTS}
+
+
+# -----------------------------------------------------------------------------
+# Fits
+# -----------------------------------------------------------------------------
+
+def test_fit_series_known_answer():
+    x = np.exp(2j * np.radians(np.array(model.LAGS_DEG)))
+    truth = [0.1 + 0.2j, -1.0 + 0.5j, 2.0 - 0.1j, 0.3j]
+    y = sum(c * x ** n for c, n in zip(truth, (-1, 0, 1, 2)))
+    found, residual = model.fit_series(x, y, (-1, 0, 1, 2))
+    assert np.allclose(found, truth, atol=1e-12)
+    assert residual < 1e-12
+
+
+def test_fit_series_reports_an_unmodelled_term():
+    x = np.exp(2j * np.radians(np.array(model.LAGS_DEG)))
+    y = 1.0 + 0.5 * x + 0.2 * x ** 3
+    _, residual = model.fit_series(x, y, (-1, 0, 1, 2))
+    assert 0.05 < residual < 0.5
+
+
+@pytest.mark.parametrize("x, y, orders", [([1, 1j], [1, 2], (0, 1, 2)), ([1, 1, 1], [1, 2, 3], (0, 1)),
+                                          ([1, 1j, -1], [1, math.nan, 3], (0, 1)), ([1, 2], [1, 2, 3], (0,))])
+def test_fit_series_refuses_bad_points(x, y, orders):
+    with pytest.raises(MeasureError):
+        model.fit_series(x, y, orders)
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+def test_cell_products_known_answer(channel):
+    points = [synthetic_point(lag, 0.15, 0.15) for lag in model.LAGS_DEG]
+    found = model.cell_products(points, channel)
+    for name in ("fifth", "conv", "inj", "fourth", "fund", "fund_inj"):
+        assert abs(found[name] - PRODUCTS[channel][name]) < 1e-9, name
+    assert found["second"] == pytest.approx(PRODUCTS[channel]["second"])
+    upper, lower = model.CHANNELS[channel]
+    assert found["upper"] == pytest.approx(0.3 * abs(GAIN[upper]))
+    assert found["lower"] == pytest.approx(0.3 * abs(GAIN[lower]))
+    assert found["residual"] < 1e-9
+
+
+def test_cells_take_their_own_upper_and_lower_inputs():
+    points = [synthetic_point(lag, 0.15, 0.15) for lag in model.LAGS_DEG]
+    i_cell, q_cell = model.cell_products(points, "i"), model.cell_products(points, "q")
+    assert abs(i_cell["inj"] - PRODUCTS["i"]["inj"]) < 1e-9
+    assert abs(q_cell["inj"] - PRODUCTS["q"]["inj"]) < 1e-9
+    assert i_cell["upper"] == pytest.approx(q_cell["lower"])
+    assert i_cell["upper"] != pytest.approx(i_cell["lower"])
+
+
+def test_drive_dependence_known_answer():
+    blocks = synthetic_blocks()
+    for c in model.INPUTS:
+        steps = [blocks[name]["products"][c] for name in ("i_step", "q_step")]
+        found = model.drive_dependence(blocks["nominal"]["products"][c], steps)
+        for product, expected in DEPENDENCE.items():
+            assert found[product] == pytest.approx(expected, abs=1e-6), (c, product)
+
+
+def test_drive_dependence_does_not_care_for_the_order_of_the_steps():
+    blocks = synthetic_blocks()
+    nominal = blocks["nominal"]["products"]["i"]
+    forward = model.drive_dependence(nominal, [blocks[n]["products"]["i"] for n in ("i_step", "q_step")])
+    backward = model.drive_dependence(nominal, [blocks[n]["products"]["i"] for n in ("q_step", "i_step")])
+    for product in forward:
+        assert forward[product] == pytest.approx(backward[product])
+
+
+def test_drive_dependence_refuses_alike_steps():
+    blocks = synthetic_blocks()
+    step = blocks["i_step"]["products"]["i"]
+    with pytest.raises(MeasureError, match="too alike"):
+        model.drive_dependence(blocks["nominal"]["products"]["i"], [step, step])
+    with pytest.raises(MeasureError, match="two step runs"):
+        model.drive_dependence(blocks["nominal"]["products"]["i"], [step])
+
+
+# -----------------------------------------------------------------------------
+# Amplitude error
+# -----------------------------------------------------------------------------
+
+def test_amplitude_error_known_answer():
+    errors, worst = model.amplitude_errors_db({"i": 200.0, "q": 100.0}, {"i": 100.0, "q": 100.0})
+    assert errors["i"] == pytest.approx(6.0206, abs=1e-4)
+    assert errors["q"] == 0.0
+    assert worst == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("model_mv, expected", [({"i": 90.0, "q": 120.0}, 20 * math.log10(1.2)),
+                                                ({"i": 120.0, "q": 90.0}, 20 * math.log10(1.2)),
+                                                ({"i": 80.0, "q": 110.0}, 20 * math.log10(0.8)),
+                                                ({"i": 110.0, "q": 80.0}, 20 * math.log10(0.8))])
+def test_amplitude_error_keeps_the_farther_with_its_sign(model_mv, expected):
+    _, worst = model.amplitude_errors_db(model_mv, {"i": 100.0, "q": 100.0})
+    assert worst == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model_mv, chain_mv", [({"i": 100.0}, {"i": 100.0, "q": 100.0}),
+                                                ({"i": 100.0, "q": math.nan}, {"i": 100.0, "q": 100.0}),
+                                                ({"i": 100.0, "q": 100.0}, {"i": 0.0, "q": 100.0})])
+def test_amplitude_error_refuses_missing_or_bad_values(model_mv, chain_mv):
+    with pytest.raises(MeasureError):
+        model.amplitude_errors_db(model_mv, chain_mv)
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def write_cell_table(path, lag, end=4e-9):
+    w = 2 * math.pi * model.F0
+    t = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
+    lag_rad = math.radians(lag)
+    columns = {}
+    waves = {"i": (0.15, 0.0), "q": (0.15, -lag_rad)}
+    for c, (amplitude, phase) in waves.items():
+        columns[model.source(f"{c}p")] = amplitude * np.sin(w * t + phase)
+        columns[model.source(f"{c}n")] = -amplitude * np.sin(w * t + phase)
+        columns[model.drive(f"{c}_p")] = 1.2 + 0.13 * np.sin(w * t + phase - 0.3)
+        columns[model.drive(f"{c}_n")] = 1.2 - 0.13 * np.sin(w * t + phase - 0.3)
+        third = 2e-3 * np.cos(3 * w * t + 0.7)
+        columns[model.hold(f"{c}p")] = 2.5e-3 + third / 2 + 1e-3 * np.cos(w * t)
+        columns[model.hold(f"{c}n")] = 2.5e-3 - third / 2 - 1e-3 * np.cos(w * t)
+    names = ["time", *columns]
+    data = np.column_stack([t, *columns.values()])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+def test_read_cell_point_known_answer(tmp_path):
+    path = tmp_path / "cell_090.dat"
+    write_cell_table(path, 90.0)
+    point = model.read_cell_point(path, 90.0)
+    assert abs(point["src_i"]) == pytest.approx(0.3, rel=1e-4)
+    assert abs(point["drive_q"]) == pytest.approx(0.26, rel=1e-4)
+    assert math.degrees(cmath.phase(point["drive_i"] / point["src_i"])) == pytest.approx(-17.19, abs=0.05)
+    assert point["cell_i3"] == pytest.approx(2e-3 * cmath.exp(0.7j), rel=1e-3)
+    assert abs(point["cell_q1"]) == pytest.approx(2e-3, rel=1e-3)
+    assert abs(point["cell_q2"]) < 1e-7
+
+
+def test_read_cell_point_checks_the_lag(tmp_path):
+    path = tmp_path / "cell_090.dat"
+    write_cell_table(path, 90.0)
+    with pytest.raises(MeasureError, match="lags I by"):
+        model.read_cell_point(path, 54.0)
+
+
+def test_read_cell_point_refuses_short_and_garbled_tables(tmp_path):
+    short = tmp_path / "short.dat"
+    write_cell_table(short, 90.0, end=3e-9)
+    with pytest.raises(MeasureError):
+        model.read_cell_point(short, 90.0)
+    garbled = tmp_path / "garbled.dat"
+    write_cell_table(garbled, 90.0)
+    lines = garbled.read_text().splitlines()
+    lines[100] = lines[100].replace(lines[100].split()[3], "abc")
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model.read_cell_point(garbled, 90.0)
+    with pytest.raises(MeasureError):
+        model.read_cell_point(tmp_path / "missing.dat", 90.0)
+
+
+def write_transfer(path, frequencies=(8e9, 16e9, 24e9, 32e9)):
+    lines = ["frequency out_re out_im tank_re tank_im"]
+    for f in frequencies:
+        k = round(f / 8e9)
+        lines.append(f"{f:.8e} {-300.0 * k:.6e} {40.0 * k:.6e} {-320.0 * k:.6e} {10.0:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_transfer_known_answer(tmp_path):
+    path = tmp_path / "transfer_i.dat"
+    write_transfer(path)
+    result = model.read_transfer(path)
+    tank, out = result[3]
+    assert tank == pytest.approx(complex(-480.0, 5.0))
+    assert out == pytest.approx(complex(-450.0, 60.0))
+    assert set(result) == {1, 2, 3}
+
+
+def test_read_transfer_needs_every_harmonic(tmp_path):
+    path = tmp_path / "transfer_i.dat"
+    write_transfer(path, (8e9, 16e9, 20e9, 32e9))
+    with pytest.raises(MeasureError, match="2.4e"):
+        model.read_transfer(path)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def test_probe_top_brings_out_the_tanks():
+    text = model.TOP.read_text()
+    probe = model.probe_top(text)
+    header = re.search(r"(?m)^\.subckt quad_tripler_probe (.*)$", probe).group(1).split()
+    original = re.search(r"(?ms)^\.subckt quad_tripler (.*?)\n(?!\+)", text).group(1).replace("\n+", " ").split()
+    assert header == original + ["tank_i_p", "tank_i_n", "tank_q_p", "tank_q_n"]
+    assert probe.rstrip().endswith(".ends quad_tripler_probe")
+    body = lambda deck, name: deck[deck.index("* bias"):deck.index(f".ends {name}")]  # noqa: E731
+    assert body(probe, "quad_tripler_probe") == body(text, "quad_tripler")
+    assert f'.include "{(ROOT / "circuits" / "center_tap_coil.spice").resolve()}"' in probe
+
+
+def test_probe_top_refuses_another_top():
+    with pytest.raises(model.BenchError):
+        model.probe_top(".subckt other a b\nr1 a b 1\n.ends other\n")
+
+
+def test_cell_deck_holds_the_tanks_and_sets_the_amplitudes():
+    deck = model.cell_deck("q_step", "/h.spice", "/n.spice", Path("/p/probe.spice"))
+    for pin in ("tank_i_p", "tank_i_n", "tank_q_p", "tank_q_n"):
+        assert re.search(rf"(?m)^vhold_\w+ vdd {pin} 0$", deck)
+    assert "amp_i=0.15 " in deck
+    assert f"amp_q={0.15 * 10 ** 0.05:.9g}" in deck
+    assert deck.count("alterparam q_lag_deg=") == len(model.LAGS_DEG)
+    assert deck.rstrip().endswith(".end")
+
+
+def test_transfer_deck_drives_one_tank_at_a_time():
+    deck = model.transfer_deck("/h.spice", "/n.spice", Path("/p/probe.spice"))
+    assert "iac_i tank_i_p tank_i_n dc 0 ac 1" in deck
+    first, second = deck.split("ac lin 4 8g 32g")[:2], deck.split("ac lin 4 8g 32g")[1]
+    assert "alter @iac_i[acmag] = 1" in first[0] and "alter @iac_q[acmag] = 0" in first[0]
+    assert "alter @iac_q[acmag] = 1" in second and "alter @iac_i[acmag] = 0" in second
+
+
+def test_main_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "SIGNOFF_DIR" in captured.err
+
+
+# -----------------------------------------------------------------------------
+# Parameters and the model in Icarus
+# -----------------------------------------------------------------------------
+
+RUN = {"folder": "tests", "corner": "tt", "process": "tt", "vdd": "2.5", "temp": "27", "core": "extracted"}
+
+
+def test_parameters_match_the_model_names():
+    entries = model.parameters(synthetic_blocks(), TRANSFER)
+    written = {name for name, _, _ in entries}
+    used = set(re.findall(r"\b((?:FOLLOW_[IQ]|[IQ])_[A-Z0-9_]+)\b", (MODEL / "quad_tripler.sv").read_text()))
+    assert written == used
+    assert len(written) == len(entries)
+
+
+def test_parameters_known_values():
+    entries = {name: value for name, value, _ in model.parameters(synthetic_blocks(), TRANSFER)}
+    assert entries["FOLLOW_Q_GAIN"] == pytest.approx(0.90)
+    assert entries["FOLLOW_Q_DEG"] == pytest.approx(math.degrees(-0.28))
+    assert entries["I_INJ_MA"] == pytest.approx(2.0)
+    assert entries["Q_CONV_DEG"] == pytest.approx(math.degrees(2.5))
+    assert entries["Q_FIFTH_AM_UPPER"] == pytest.approx(2.7, abs=1e-6)
+    assert entries["I_TANK_OHM"] == pytest.approx(160.0)
+    assert entries["I_BUFFER_GAIN"] == pytest.approx(150.0 / 160.0)
+    assert entries["I_BUFFER_DEG"] == pytest.approx(math.degrees(2.8 - 3.1))
+    assert entries["Q_TRANSFER2_OHM"] == pytest.approx(18.0)
+
+
+def model_parameters(**values):
+    """A parameter file with every product off unless given, unit follower and tank."""
+    names = sorted(set(re.findall(r"\b((?:FOLLOW_[IQ]|[IQ])_[A-Z0-9_]+)\b", (MODEL / "quad_tripler.sv").read_text())))
+    base = {name: 0.0 for name in names}
+    for c in "IQ":
+        base |= {f"FOLLOW_{c}_GAIN": 1.0, f"{c}_UPPER_MV": 300.0, f"{c}_LOWER_MV": 300.0,
+                 f"{c}_TANK_OHM": 100.0, f"{c}_BUFFER_GAIN": 1.0, f"{c}_TRANSFER1_OHM": 100.0,
+                 f"{c}_TRANSFER2_OHM": 100.0, f"{c}_FUND_MA": 0.1, f"{c}_SECOND_MA": 0.01}
+    base |= values
+    return model.parameter_file([(name, value, "") for name, value in base.items()], RUN, {"i": 0.0, "q": 0.0})
+
+
+def run_testbench(tmp_path, parameters, testbench=model.TESTBENCH, *plusargs):
+    path = tmp_path / "parameters.sv"
+    path.write_text(parameters)
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(path), str(model.MODEL), str(testbench)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    return subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=60)
+
+
+@needs_icarus
+def test_model_conventional_product_triples_the_error(tmp_path):
+    result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0))
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = model.parse_model_output(result.stdout)
+    assert figures["out_i_mv"] == pytest.approx(100.0)
+    assert figures["h3_min_mv"] == pytest.approx(50.0)
+    assert figures["quad_error_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["error_ratio"] == pytest.approx(3.0)
+    assert figures["hrr_min_db"] == pytest.approx(20.0)
+
+
+@needs_icarus
+def test_model_injected_product_follows_the_input_error(tmp_path):
+    result = run_testbench(tmp_path, model_parameters(I_INJ_MA=1.0, Q_INJ_MA=2.0))
+    figures = model.parse_model_output(result.stdout)
+    assert figures["error_ratio"] == pytest.approx(1.0)
+    assert figures["out_q_mv"] == pytest.approx(200.0)
+    assert figures["h3_min_mv"] == pytest.approx(50.0)
+
+
+@needs_icarus
+def test_model_sweeps_known_answers(tmp_path):
+    parameters = model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0, I_CONV_AM_UPPER=1.0, Q_CONV_AM_UPPER=1.0)
+    sweep = MODEL / "quad_tripler_sweep.sv"
+    phase = run_testbench(tmp_path, parameters, sweep, "+sweep=phase", "+corner=test")
+    assert phase.returncode == 0, phase.stdout + phase.stderr
+    rows = [line.split() for line in phase.stdout.splitlines() if line and not line.startswith(("#", "input"))]
+    assert len(rows) == 21
+    for row in rows:
+        assert float(row[1]) == pytest.approx(3 * float(row[0]), abs=1e-6)
+    amplitude = run_testbench(tmp_path, parameters, sweep, "+sweep=amplitude")
+    rows = [line.split() for line in amplitude.stdout.splitlines() if line and not line.startswith(("#", "input"))]
+    assert [float(row[0]) for row in rows] == pytest.approx([0.1 * step for step in range(-10, 11)])
+    for row in rows:
+        assert float(row[1]) == pytest.approx(float(row[0]), abs=1e-6)
+
+
+@needs_icarus
+def test_model_testbench_fails_on_a_non_finite_output(tmp_path):
+    result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0, I_UPPER_MV=0.0))
+    assert result.returncode != 0
+    with pytest.raises(model.BenchError):
+        model.parse_model_output(result.stdout)
+
+
+@needs_icarus
+def test_sweep_needs_a_sweep_name(tmp_path):
+    result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0), MODEL / "quad_tripler_sweep.sv")
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("text", ["out_i_mv = 1\n",
+                                  "out_i_mv = 1\nout_q_mv = 1\nh3_min_mv = 1\nhrr_min_db = 1\nquad_error_deg = 1\n"
+                                  "error_ratio = nan\nmodel testbench passed\n",
+                                  "out_i_mv = 1\nout_q_mv = 1\nh3_min_mv = 1\nhrr_min_db = 1\nquad_error_deg = 1\n"
+                                  "error_ratio = 1\nstray line\nmodel testbench passed\n",
+                                  "out_i_mv = 1\nout_q_mv = 1\nh3_min_mv = 1\nhrr_min_db = 1\nquad_error_deg = 1\n"
+                                  "model testbench passed\n"])
+def test_parse_model_output_refuses_garbled_output(text):
+    with pytest.raises(model.BenchError):
+        model.parse_model_output(text)
