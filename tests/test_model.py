@@ -5,7 +5,6 @@
 import cmath
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,8 +20,6 @@ sys.path.insert(0, str(BENCHES))
 import model      # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                  reason="Icarus Verilog is not installed")
 
 # -----------------------------------------------------------------------------
 # Synthetic cells
@@ -361,7 +358,6 @@ def run_testbench(tmp_path, parameters, testbench=model.TESTBENCH, *plusargs):
     return subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=60)
 
 
-@needs_icarus
 def test_model_conventional_product_triples_the_error(tmp_path):
     result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -373,7 +369,6 @@ def test_model_conventional_product_triples_the_error(tmp_path):
     assert figures["hrr_min_db"] == pytest.approx(20.0)
 
 
-@needs_icarus
 def test_model_injected_product_follows_the_input_error(tmp_path):
     result = run_testbench(tmp_path, model_parameters(I_INJ_MA=1.0, Q_INJ_MA=2.0))
     figures = model.parse_model_output(result.stdout)
@@ -382,7 +377,6 @@ def test_model_injected_product_follows_the_input_error(tmp_path):
     assert figures["h3_min_mv"] == pytest.approx(50.0)
 
 
-@needs_icarus
 def test_model_sweeps_known_answers(tmp_path):
     parameters = model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0, I_CONV_AM_UPPER=1.0, Q_CONV_AM_UPPER=1.0)
     sweep = MODEL / "quad_tripler_sweep.sv"
@@ -399,7 +393,6 @@ def test_model_sweeps_known_answers(tmp_path):
         assert float(row[1]) == pytest.approx(float(row[0]), abs=1e-6)
 
 
-@needs_icarus
 def test_model_testbench_fails_on_a_non_finite_output(tmp_path):
     result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0, I_UPPER_MV=0.0))
     assert result.returncode != 0
@@ -407,7 +400,6 @@ def test_model_testbench_fails_on_a_non_finite_output(tmp_path):
         model.parse_model_output(result.stdout)
 
 
-@needs_icarus
 def test_sweep_needs_a_sweep_name(tmp_path):
     result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0), MODEL / "quad_tripler_sweep.sv")
     assert result.returncode != 0
