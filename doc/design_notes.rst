@@ -332,6 +332,30 @@ weakest corner scales with the tank impedance, so the coil went to 0.30 nH,
 the upper pair to five units a side (section 2.2), and the tail to 77 ohm.
 The two sides now read 171.7 mV (slow_hot) and 173.6 mV (crossing), extracted.
 
+4.15 Model products that three terms could not hold
+---------------------------------------------------
+
+The first model bench fitted the conventional, injected and fourth-harmonic
+products over four Q lags, 45 deg apart. At fast_cold that fit left 5.9 % of
+the held-pin 24 GHz current unexplained, and the bench refused it
+(``signoff sim signoff/tripler.toml model --corner fast_cold``). A four-term
+fit of the same runs put 0.17 mA, about 4 % of the product sum, on
+5 phi_u - 2 phi_l, the upper pair's fifth harmonic times the lower pair's
+second. The model now carries that product too, and the bench fits the four
+terms over five lags 36 deg apart, so that a residual is still left to show
+an unmodelled term. The residual is 0.4 to 2.3 % at the five corners.
+
+4.16 Model fault that one corner did not see
+--------------------------------------------
+
+The first planted slip for the model was the output buffers' base stoppers at
+ten times their length (640 ohm). On a patched copy the model's least output
+fell from 282.5 to 189.5 mV at tt but only from 299.5 to 285.5 mV at
+fast_cold, where it still met 150 mV, so the slip would not have failed the
+model row at every corner. The planted slip is now the coil coupling entered
+as 0.05 for 0.5, which detunes both tanks to about 29 GHz. It took the model's
+output to 90.5 mV at fast_cold and 64.9 mV at slow_hot.
+
 5 Crossings
 ===========
 

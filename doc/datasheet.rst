@@ -1,0 +1,449 @@
+===============================================
+fig-quad-tripler: 24 GHz quadrature LO tripler
+===============================================
+
+1 Description
+=============
+
+fig-quad-tripler turns an 8 GHz I/Q pair into a 24 GHz I/Q pair for the LO
+port of a down-conversion mixer in a 24 GHz radar receiver on IHP SG13G2. It
+runs from 2.3 to 2.7 V over -40 to 85 C and drives the bases of an npn13G2
+switching quad directly.
+
+Each channel stacks an upper pair, switched by one input, on a push-push lower
+pair driven by the other input. The lower pair's second harmonic is injected
+into the upper pair's emitters, where it adds to the pair's own third harmonic
+and cancels part of its fundamental. The output phase then tends to
+phi_I + 2 phi_Q, so an input quadrature error reaches the output about once
+rather than three times. There is no trim, so every figure below is
+untrimmed.
+
+Every figure in this datasheet is marked with its source:
+
+=========== =====================================================================
+Source      Meaning
+=========== =====================================================================
+extracted   ngspice on the whole chain with tripler_core from its extracted
+            layout (capacitance only) and every other block from its schematic
+schematic   ngspice on the whole chain with every block from its schematic
+model       the real-number SystemVerilog model in Icarus Verilog
+=========== =====================================================================
+
+The runs are named in each section. "The sign-off run" is one whole
+``signoff run signoff/tripler.toml`` of this revision (signoff 1.6c, ngspice
+45, the kit's corner models). Its table prints "on the schematic" beside every
+row, but the run simulates the extracted core, because tripler_core has its
+layout key in that configuration.
+
+2 Block diagram
+===============
+
+The four input followers are shared by both cells. The drawn core holds the
+followers and both cells with their tails and tank capacitors. The coils,
+their centre-tap resistors, the buffers and the bias mirror stay schematic.
+
+::
+
+   in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> out_i_p/n
+                                      +-------------> Q cell lower pair   |    (coil, 4 ohm tap to vdd)
+   in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> out_q_p/n
+                                      +-------------> I cell lower pair
+   iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
+   |<-------------------- drawn core: tripler_core --------------------->|
+
+The blocks are listed below with their files.
+
+================ ============================================= ===========================================================
+Block            File                                          Contents
+================ ============================================= ===========================================================
+bias_mirror      circuits/bias_mirror.spice                    reference string for vfollow and vsink, vupper network,
+                                                               buffer sink bias
+input_follower   circuits/input_follower.spice                 1 pF input coupling, four unit followers, four unit sinks
+tripler_cell     circuits/tripler_cell.spice                   300 fF upper drive coupling, upper pair of 5 units a side,
+                                                               lower pair of 8 units a side with 20 ohm each, tail,
+                                                               tank capacitor halves of 59 fF
+tripler_core     circuits/tripler_core.spice,                  four followers and two cells, cross-connected; drawn
+                 layout/tripler_core.py
+output_buffer    circuits/output_buffer.spice                  emitter followers with 64 ohm base stoppers, unit sinks
+center_tap_coil  circuits/center_tap_coil.spice                0.30 nH differential, k = 0.5, Q = 10 at 24 GHz
+quad_tripler     circuits/quad_tripler.spice                   top level, 4 ohm centre-tap resistors, wire loads
+================ ============================================= ===========================================================
+
+3 Ports
+=======
+
+The top level is ``quad_tripler``. The inputs are AC-coupled. The outputs sit
+at vdd - V_BE and are DC-coupled to the quad.
+
+=================================== ========= =====================================================
+Port                                Direction Description
+=================================== ========= =====================================================
+vdd, gnd                            supply    2.3 to 2.7 V
+iref                                input     100 uA reference current into the IP
+in_i_p, in_i_n, in_q_p, in_q_n      input     8 GHz, 300 mV peak differential per pair, 50 ohm source
+out_i_p, out_i_n, out_q_p, out_q_n  output    24 GHz LO into the mixer quad bases
+=================================== ========= =====================================================
+
+4 Operating conditions
+======================
+
+The specification's ranges and the test conditions of every bench are given
+below.
+
+======================= ===========================================================
+Condition               Value
+======================= ===========================================================
+Supply                  2.3 to 2.7 V
+Temperature             -40 to 85 C
+Input                   sine, 150 mV peak per side in antiphase, through 50 ohm per
+                        side, in_q lagging in_i by 90 deg
+Input frequency         7.9 to 8.1 GHz
+Reference               100 uA into iref, counted in the supply current
+Load per channel        four npn13G2 (Nx = 1) of a mixer quad on 1 mA tails, 300 ohm
+                        rppd collector loads to a separate supply, 20 fF per LO line
+Measurement window      2 to 4 ns, 16 input periods
+======================= ===========================================================
+
+The corners of the sign-off run are:
+
+=========== ======== ===== ===== ===== ===== ======
+Corner      Process  hbt   res   cap   vdd   temp
+=========== ======== ===== ===== ===== ===== ======
+tt          tt       typ   typ   typ   2.5 V 27 C
+slow_cold   ss       wcs   wcs   wcs   2.3 V -40 C
+slow_hot    ss       wcs   wcs   wcs   2.3 V 85 C
+fast_hot    ff       bcs   bcs   bcs   2.7 V 85 C
+fast_cold   ff       bcs   bcs   bcs   2.7 V -40 C
+=========== ======== ===== ===== ===== ===== ======
+
+The breakdown row runs at 2.7 V at every corner.
+
+5 Electrical characteristics
+============================
+
+Every row of the specification is listed with its limit, its worst value over
+the corners, where that value was found and the margin left. All values come
+from the sign-off run with the core extracted, except the 300-sample mismatch
+figures, which come from ``make mismatch300`` (extracted) and
+``make mismatch300-schematic`` (schematic).
+
+=========================================== =============== ================== =========== ============== =========
+Row                                         Limit           Worst              Corner      Margin         Source
+=========================================== =============== ================== =========== ============== =========
+Third-harmonic output, per side             at least 150 mV 171.7 mV           slow_hot    21.7 mV        extracted
+Lesser of HRR1 and HRR2, differential       at least 20 dB  20.86 dB           slow_hot    0.86 dB        extracted
+Error ratio, 5 deg input error              at most 1.5     0.76               slow_hot    0.74           extracted
+Output quadrature error, mean and 3 sigma,  within 4 deg    6.10 deg, unmet    tt          -2.10 deg      extracted
+30 samples
+Same, 300 samples                           within 4 deg    5.95 deg, unmet    tt          -1.95 deg      extracted
+Same, 300 samples                           within 4 deg    6.55 deg, unmet    tt          -2.55 deg      schematic
+Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     0.93 dB            fast_hot    2.07 dB        extracted
+Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.454 V            fast_cold   0.046 V        extracted
+Supply current at typical                   at most 25 mA   24.43 mA           tt          0.57 mA        extracted
+Technique, third-harmonic peak              within 15 deg   10.9 deg           tt          4.1 deg        extracted
+Technique, fundamental minimum              within 15 deg   8.9 deg            tt          6.1 deg        extracted
+Model against transistors, 24 GHz output    within 1.5 dB   -0.85 dB           tt          0.65 dB        model and
+                                                                                                          extracted
+=========================================== =============== ================== =========== ============== =========
+
+The specification judges the error ratio, the mismatch row and the peak V_CE
+on the schematic. The sign-off run holds the extracted core to them as well.
+The rows that the locked limits add for the main function and for stability
+are met too: the output quadrature error without mismatch is at most
+0.060 deg (slow_hot), the least output at tt alone is 311.5 mV, and the
+ringing left 4 to 5 ns after a 50 mV, 20 ps supply kick is at most
+0.0051 mV (slow_cold), against 2 mV. The project's own row on the model's
+output is in section 9.
+
+The two stretch rows gate nothing. The least output is 171.7 mV against
+250 mV (unmet), and the worst error ratio is 0.76 against 1.1 (met).
+
+The values at every corner are:
+
+=========== ============ ============ =========== ========== ============= ==========
+Corner      h3 per side  HRR          Error ratio Flatness   V_CE at 2.7 V Ringing
+=========== ============ ============ =========== ========== ============= ==========
+tt          311.5 mV     24.34 dB     0.74        0.25 dB    1.439 V       0.0027 mV
+slow_cold   239.3 mV     22.14 dB     0.65        0.58 dB    1.387 V       0.0051 mV
+slow_hot    171.7 mV     20.86 dB     0.76        0.84 dB    1.367 V       0.0024 mV
+fast_hot    260.1 mV     21.61 dB     0.37        0.93 dB    1.383 V       0.0009 mV
+fast_cold   326.2 mV     23.78 dB     0.25        0.92 dB    1.454 V       0.0018 mV
+=========== ============ ============ =========== ========== ============= ==========
+
+.. image:: output_spectrum.png
+   :alt: output spectrum at tt
+
+The output spectrum at tt is taken from the chain bench's table of the
+sign-off run over its 2 to 4 ns window (extracted).
+
+.. image:: frequency_response.png
+   :alt: output amplitude against input frequency
+
+The output against input frequency comes from ``make response`` (extracted),
+which runs the chain over a wider band than the flatness row, outside CI.
+
+6 Technique
+===========
+
+The technique is confirmed on the whole chain at tt. The Q input lag is swept
+over 24 points, 15 deg apart, and the I output is read. The third harmonic
+peaks 10.9 deg from quadrature and the fundamental reaches its minimum 8.9 deg
+from quadrature, both within the specification's 15 deg (sign-off run,
+technique bench, extracted).
+
+.. image:: technique_sweep.png
+   :alt: third harmonic and fundamental against lower-pair drive phase
+
+7 Mismatch
+==========
+
+The output quadrature error with ideal input quadrature spreads over mismatch
+by more than the specification allows. The row is unmet and stays on the
+pending list.
+
+================================== ========= =========== ============ ==========
+Run                                Samples   Mean        Sigma        Mean and 3 sigma
+================================== ========= =========== ============ ==========
+sign-off run, row's own samples    30        0.21 deg    1.96 deg     6.10 deg
+``make mismatch300``               300       see below   1.97 deg     5.95 deg
+``make mismatch300-schematic``     300       see below   2.16 deg     6.55 deg
+================================== ========= =========== ============ ==========
+
+Three attempts are recorded in the design notes (section 6) and in the third
+attempt's own report. The collector junction capacitance of the upper pairs
+on the tank sets most of the spread, and it grows with the output that the
+weakest corner needs. The best candidate of the third attempt, a
+lower-impedance tank, read 4.76 deg over 300 samples on the schematic but
+missed the third harmonic at a crossing once extracted, so it was not taken.
+
+.. image:: mismatch_histogram.png
+   :alt: histogram of the output quadrature error over 300 samples
+
+8 Crossings
+===========
+
+The shortest bench of each block also runs at the crossings of the ranges, in
+``signoff/crossings.toml``, under rows of its own that hold the
+specification's limits. Slow transistors are paired with fast passives and the
+reverse, at both temperature ends and both supply ends, and slow and cold runs
+at 2.7 V, fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every
+corner. The table gives every figure of one ``make crossings`` run of this
+revision, with the core extracted. Every row is met.
+
+========================== ================= ============= ========== ========== ============= ==========
+Corner                     Process, hbt,     vdd, temp     h3 per     HRR        V_CE at 2.7 V Ringing
+                           res, cap                        side
+========================== ================= ============= ========== ========== ============= ==========
+slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  262.0 mV   24.07 dB   1.387 V       0.0051 mV
+fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   256.9 mV   21.57 dB   1.383 V       0.0009 mV
+slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  246.0 mV   23.99 dB   1.481 V       0.0010 mV
+slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  249.8 mV   24.12 dB   1.481 V       0.0009 mV
+slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   173.6 mV   22.46 dB   1.482 V       0.0010 mV
+slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   176.7 mV   22.49 dB   1.482 V       0.0009 mV
+fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  314.6 mV   22.60 dB   1.467 V       0.0086 mV
+fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  360.5 mV   24.56 dB   1.467 V       0.0087 mV
+fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   270.9 mV   20.41 dB   1.431 V       0.0057 mV
+fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   295.6 mV   21.87 dB   1.431 V       0.0057 mV
+========================== ================= ============= ========== ========== ============= ==========
+
+9 Model
+=======
+
+9.1 Structure
+-------------
+
+``model/quad_tripler.sv`` is a real-number SystemVerilog model in phasor form.
+Its inputs are the amplitude and phase of each 8 GHz input, and its outputs
+are the amplitude and phase of each 24 GHz output, with the fundamental and
+second harmonic that set HRR1 and HRR2. Each follower scales and delays its
+input. Each cell's differential 24 GHz current is the sum of four products of
+its upper drive phase phi_u and lower drive phase phi_l:
+
+================== ===================== =================================================
+Product            Phase                 Origin
+================== ===================== =================================================
+conventional       3 phi_u               upper pair's third harmonic times the tail current
+injected           phi_u + 2 phi_l       upper pair's fundamental times the lower pair's
+                                         second harmonic
+fourth harmonic    4 phi_l - phi_u       upper pair's fundamental times the lower pair's
+                                         fourth harmonic
+fifth harmonic     5 phi_u - 2 phi_l     upper pair's fifth harmonic times the lower
+                                         pair's second harmonic
+================== ===================== =================================================
+
+Each product has its own magnitude and phase at the fitted drive, and its own
+change in dB and in degrees per dB of upper and of lower drive. The sum passes
+through the tank and the buffer, each with its own gain and phase at 24 GHz.
+The fundamental leak has a term at phi_u and one at 2 phi_l - phi_u. The
+second-harmonic leak is a constant current. The error ratio, the quadrature
+error and the amplitude therefore follow from the same parameters.
+
+9.2 Parameters
+--------------
+
+The model bench, ``benches/model.py``, makes the parameters at each corner
+from block runs of its own, through the corner's header and netlist, with the
+core extracted:
+
+* cell runs, with the tank pins held at vdd by zero-volt sources, read the
+  harmonic currents into the pins and the follower outputs at five Q lags
+  (18 to 162 deg, 36 deg apart), once with both inputs at 150 mV, once with
+  I 1 dB up and once with Q 1 dB up. The products are fitted over the five
+  lags, and the two step runs give the drive dependence;
+* AC runs with the core at rest put 1 A of differential current into each
+  tank in turn and read the tank and the output, with the coils, the
+  buffers and the quads in place, at 8, 16 and 24 GHz.
+
+Both use a copy of the top level whose tank nets are ports, so the wiring
+between the blocks is the top level's own. The bench writes the parameter
+file, runs the model's testbench in Icarus (``iverilog -g2012``), which fails
+on any non-finite output, and runs the whole chain at the same corner to
+compare. The parameter files of the five corners are kept as
+``model/parameters/CORNER.sv`` (``make model-parameters``), and each names the
+run that made it. The main parameters at tt and at slow_hot, the weakest
+corner, are:
+
+======================= ================== ==================
+Parameter               tt                 slow_hot
+======================= ================== ==================
+follower gain, phase    0.941, -17.1 deg   0.911, -22.9 deg
+conventional product    1.26 mA            0.90 mA
+injected product        2.11 mA            1.41 mA
+fourth-harmonic product 0.27 mA            0.15 mA
+fifth-harmonic product  0.044 mA           0.017 mA
+tank, 24 GHz            164 ohm, 177 deg   141 ohm, 144 deg
+buffer, 24 GHz          0.983, -16.5 deg   0.951, -24.9 deg
+fit residual            1.25 %             1.62 %
+======================= ================== ==================
+
+The tank's phase shows how far each corner detunes it. At the slow corners it
+reads 144 to 146 deg and at the fast corners -149 to -150 deg, against 180 deg
+at resonance.
+
+9.3 Agreement
+-------------
+
+The model's 24 GHz output is compared with the chain's on the differential
+output of each channel. The worse channel is the figure of model_agreement.
+The model also has a row of the project's own, model_third_harmonic, which
+holds its least output per side to the specification's 150 mV, so that a
+circuit slip moves a model figure. Both rows are met at every corner.
+
+=========== =========== =========== ========= ============ ============ ============
+Corner      Model, I    Chain, I    Error     Model h3     Model HRR    Model error
+            (model)     (extracted)           per side                  ratio
+=========== =========== =========== ========= ============ ============ ============
+tt          565.0 mV    623.0 mV    -0.85 dB  282.5 mV     24.42 dB     0.38
+slow_cold   456.9 mV    478.7 mV    -0.41 dB  228.4 mV     23.75 dB     0.35
+slow_hot    315.2 mV    343.6 mV    -0.75 dB  157.6 mV     21.07 dB     0.53
+fast_hot    489.3 mV    520.5 mV    -0.54 dB  244.7 mV     21.92 dB     0.40
+fast_cold   599.1 mV    652.8 mV    -0.75 dB  299.5 mV     25.40 dB     0.42
+=========== =========== =========== ========= ============ ============ ============
+
+The model reads 0.4 to 0.85 dB low at every corner. A hand run at tt, with
+the core's tank pins taken through sense sources in the chain, found 668 mV
+of differential tank swing for the 3.45 mA that the held pins deliver, which
+is 194 ohm against the 164 ohm of the AC run at rest, and a buffer that
+passes 0.932 of the tank swing against 0.983 in AC. The tank and the buffer
+are therefore measured at rest, while the switching pairs and the full swing
+in the chain change both. With the coil coupling slip planted, where the
+swing is about 10 dB smaller, the error falls to 0.03 dB (fast_cold) and
+-0.14 dB (slow_hot).
+
+The model's error ratio (0.35 to 0.53) differs from the chain's quadrature
+bench (0.25 to 0.76). A hand run at tt with the tank pins held and the Q
+input 5 deg early and late gave 0.36 from the pin currents alone, which the
+model reproduces (0.38). The rest of the chain's error arises between the held
+pins and the outputs, where the 24 GHz swing acts back on the cells. It has
+not been isolated further. The model's error ratio and its phase sweep should
+therefore be read as the cells' own, not as the chain's.
+
+9.4 Sweeps
+----------
+
+``make sweep-phase`` and ``make sweep-amplitude`` run the model alone at each
+corner from the committed parameter files and write their tables to
+``build/model/``. They are not part of CI. The input quadrature error is swept
+from -10 to +10 deg in 1 deg steps and the I over Q amplitude error from -1 to
++1 dB in 0.1 dB steps, split evenly between the inputs.
+
+=========== ================ ================= ================= ================
+Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep,
+            largest error    least output      largest output    least output
+            ratio            per side          error             per side
+=========== ================ ================= ================= ================
+tt          0.39             272.3 mV          0.21 deg          281.0 mV
+slow_cold   0.36             218.8 mV          0.31 deg          228.0 mV
+slow_hot    0.56             152.0 mV          0.17 deg          157.1 mV
+fast_hot    0.41             237.7 mV          0.29 deg          242.8 mV
+fast_cold   0.43             289.4 mV          0.42 deg          296.5 mV
+=========== ================ ================= ================= ================
+
+Every point of both sweeps meets the specification's 150 mV and the error
+ratio's 1.5 in the model. The closest point is slow_hot with 10 deg of input
+error, at 152.0 mV per side. The model reads 0.75 dB under the chain there, so
+the transistors are expected to keep more margin, but no transistor run was
+made at those inputs. A 1 dB input imbalance gives 0.19 dB of output
+imbalance of the opposite sign at fast_cold, because the injected product
+follows the other channel's drive.
+
+.. image:: model_phase_sweep.png
+   :alt: model output quadrature error and error ratio against input error
+
+.. image:: model_amplitude_sweep.png
+   :alt: model output imbalance and quadrature error against input imbalance
+
+9.5 Planted fault
+-----------------
+
+``tests/faults/coil_coupling_slip.patch`` enters the coil's coupling as 0.05
+instead of 0.5, a slip in a block that stays schematic. The tanks then
+resonate near 29 GHz. It must fail model_third_harmonic at every corner. In
+the sign-off run the model's least output on the patched copy read 64.9 mV
+(slow_hot) to 98.2 mV, under 150 mV at all five corners, so the fault was
+caught.
+
+10 Layout
+=========
+
+tripler_core is drawn by ``layout/tripler_core.py`` from the kit's fixed
+npn13G2 cell and its cap_cmim, rppd and rsil PCells. The I and Q cells are
+mirror images about the core's vertical axis, with the four followers between
+them, so every cross connection has a twin of equal length. The core measures
+274.4 by 134.2 um (36830 um^2) and carries 770.2 fF of extracted wiring
+capacitance. DRC is clean and LVS matches 144 devices and 13 ports
+(``signoff run signoff/tripler_core.toml``). The locked row of the drawn core,
+core_third_harmonic, reads 171.7 mV at slow_hot against 150 mV.
+
+.. image:: tripler_core_layout.png
+   :alt: tripler_core layout
+
+11 Sign-off status
+==================
+
+The three configurations end as follows in CI:
+
+============================ ====================== ======================================
+Configuration                Verdict                Open items
+============================ ====================== ======================================
+signoff/tripler.toml         SIGNOFF OPEN           quadrature_mismatch
+signoff/tripler_core.toml    SIGNOFF PASS           none
+signoff/crossings.toml       SIGNOFF PASS           none
+============================ ====================== ======================================
+
+SIGNOFF OPEN means that every check that failed is on the pending list, so the
+design is not signed off. The pending list, ``signoff/pending``, holds one row:
+
+* ``tripler:spec:quadrature_mismatch``: 6.10 deg over the row's 30 samples,
+  5.95 deg over 300 (extracted) and 6.55 deg over 300 (schematic), against
+  4 deg, missed after three recorded attempts.
+
+The planted faults are each caught by their row:
+
+=========================================== ================================ ========================
+Fault                                       Slip                             Row that fails
+=========================================== ================================ ========================
+tests/faults/buffer_q_crossed.patch         Q buffer inputs crossed          function_corners
+tests/faults/coil_coupling_slip.patch       coil coupling 0.05 for 0.5       model_third_harmonic
+tests/faults/core_tail_open.patch           via stack left out in the layout lvs
+=========================================== ================================ ========================

@@ -53,7 +53,9 @@ at vdd - V_BE, DC-coupled to the quad.
 
 ## 3 Results
 
-The figures below come from one whole `signoff run signoff/tripler.toml` with
+The datasheet, `doc/datasheet.rst`, gives every figure with its source and the
+run that made it, the model and its sweeps, and the curves. The figures below
+come from one whole `signoff run signoff/tripler.toml` with
 signoff 1.6c, ngspice 45 and the kit's corner models. That run simulates the
 drawn core from its extraction (capacitance only, from
 `build/gds/tripler_core.gds`) and the bias mirror, buffers and coils from their
@@ -77,7 +79,8 @@ runs at 2.7 V at every corner.
 | stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0051 mV | slow_cold | extracted |
 | technique_third, h3 peak from quadrature | at most 15 deg | 10.9 deg | tt | extracted |
 | technique_fundamental, h1 minimum from quadrature | at most 15 deg | 8.9 deg | tt | extracted |
-| model_agreement | within 1.5 dB | not built | | |
+| model_agreement, model against chain at 24 GHz | within 1.5 dB | -0.85 dB | tt | model and extracted |
+| model_third_harmonic (project row), model output per side | at least 150 mV | 157.6 mV | slow_hot | model |
 | third_harmonic_stretch | at least 250 mV | 171.7 mV (missed, gates nothing) | slow_hot | extracted |
 | error_ratio_stretch | at most 1.1 | 0.76 | slow_hot | extracted |
 
@@ -134,7 +137,7 @@ machines (`signoff help`). Three configurations are signed off:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/tripler.toml` | models | every locked row of `signoff/tripler.limits.toml` on the whole chain at the five corners and over mismatch, the core extracted, and the wiring fault |
+| `signoff/tripler.toml` | models | every locked row of `signoff/tripler.limits.toml` on the whole chain at the five corners and over mismatch, the core extracted, the model against the chain, the project's row on the model's output, and the wiring and coil faults |
 | `signoff/tripler_core.toml` | analog | DRC, LVS and extraction of the drawn core, the locked row of `signoff/tripler_core.limits.toml`, and the layout fault |
 | `signoff/crossings.toml` | models | the specification's limits at the ten crossings of the ranges, on rows of the project's own |
 
@@ -142,14 +145,16 @@ The last line of each run is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, so the
 design is not signed off. The planted faults are patches applied to a copy:
 `tests/faults/buffer_q_crossed.patch` crosses the Q buffer's inputs at the top
-level and must fail function_corners, and `tests/faults/core_tail_open.patch` leaves out the via stack
-between each cell's tail resistor and J in the layout script and must fail LVS.
+level and must fail function_corners, `tests/faults/coil_coupling_slip.patch`
+enters the coil coupling as 0.05 for 0.5 and must fail model_third_harmonic,
+and `tests/faults/core_tail_open.patch` leaves out the via stack between each
+cell's tail resistor and J in the layout script and must fail LVS.
 
 ## 5 Getting started
 
 The machine needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3,
-KLayout's Python module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`) and
-`signoff`. Two commands set up and run everything on a fresh machine:
+KLayout's Python module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`),
+Icarus Verilog (`iverilog`, `vvp`) and `signoff`. Two commands set up and run everything on a fresh machine:
 
 ```
 make chain      # installs the Python packages, draws the core, runs the whole chain at tt
@@ -163,6 +168,11 @@ and likewise flatness, breakdown, rest and technique), the layout alone
 (`make crossings`, on `JOBS` cores, 2 by default, table in
 `build/signoff/crossings/spec/table.md`) and the 300-sample mismatch runs
 (`make mismatch300` with the core extracted, `make mismatch300-schematic`).
+The model bench runs alone with `make model`. `make model-parameters` runs it
+at the five corners (`CORNERS`) and keeps each corner's parameter file as
+`model/parameters/CORNER.sv`. `make sweep-phase` and `make sweep-amplitude`
+run the model alone from those files and write their tables to
+`build/model/`. `make plots` draws the datasheet's curves from the runs.
 `.ci/run` installs what it uses, runs `make test`, draws the core, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
@@ -185,8 +195,8 @@ with the core extracted.
 
 ## 7 Benches
 
-Every bench is a plain ngspice deck in `benches/` but technique, a command
-bench. The figures are computed by `benches/measure.py`, whose tests are in
+Every bench is a plain ngspice deck in `benches/` but technique and model,
+command benches. The figures are computed by `benches/measure.py`, whose tests are in
 `tests/`.
 
 | Bench | Figures | Stimulus |
@@ -197,6 +207,7 @@ bench. The figures are computed by `benches/measure.py`, whose tests are in
 | breakdown | vce_peak_v | chain stimulus at 2.7 V, every npn13G2 of the IP over the whole run |
 | rest | ring_mv | 50 mV, 20 ps vdd kick and 20 ps differential input pulse at 1 ns, window 5 to 6 ns |
 | technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output |
+| model | amplitude_error_db, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio | cell runs with the tank pins held at five Q lags and two 1 dB drive steps, AC runs of tanks and buffers, the model in Icarus, and the chain to compare |
 | core_chain | h3_min_mv | the chain bench for `signoff/tripler_core.toml`, which includes the other blocks' schematics itself |
 
 Each output is loaded by `benches/mixer_quad_load.spice`, a quad of npn13G2 on
