@@ -9,10 +9,14 @@ CROSSINGS  ?= signoff/crossings.toml
 CORNER     ?= tt
 SIGNOFF    ?= signoff
 JOBS       ?= 2
+PLOTS      ?= build/plots
+RESPONSE   ?= build/signoff/response
+MODEL      ?= build/model
 
 BENCHES := chain quadrature flatness breakdown rest technique
 
-.PHONY: all deps layout layout-image test signoff crossings mismatch300 mismatch300-schematic pending $(BENCHES)
+.PHONY: all deps layout layout-image test signoff crossings mismatch300 mismatch300-schematic pending \
+        response plot-runs plots model-plots $(BENCHES)
 
 all: chain
 
@@ -66,3 +70,33 @@ mismatch300-schematic: deps
 
 pending:
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+
+comma   := ,
+CORNERS := tt,slow_cold,slow_hot,fast_hot,fast_cold
+
+# Input frequency from 7.6 to 8.4 GHz at every corner, drawn core extracted.
+# sweeps/ is not signed off, so this never runs in CI.
+response: deps layout
+	$(SIGNOFF) sim sweeps/response.toml response --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(RESPONSE)
+
+# The technique bench runs four ngspice workers of its own.
+plot-runs: deps layout
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 -j 1 --out $(PLOTS)/chain
+	$(SIGNOFF) sim $(CONFIG) technique --corner tt --samples 0 -j 1 --out $(PLOTS)/technique
+
+# Draws from the runs of make plot-runs (chain and technique at tt), make
+# response (every corner) and make mismatch300, all with the core extracted.
+plots: deps
+	$(PYTHON) doc/plots.py spectrum $(PLOTS)/chain/spec/chain/tt --out doc/output_spectrum.png
+	$(PYTHON) doc/plots.py response $(addprefix $(RESPONSE)/spec/response/,$(subst $(comma), ,$(CORNERS))) --out doc/frequency_response.png
+	$(PYTHON) doc/plots.py technique $(PLOTS)/technique/spec/technique/tt --out doc/technique_sweep.png
+	$(PYTHON) doc/plots.py mismatch build/signoff/mismatch300 --out doc/mismatch_histogram.png
+
+# Draws the model's phase and amplitude sweeps, one table per corner.
+model-plots: deps
+	$(PYTHON) doc/plots.py model-phase $(MODEL) --out doc/model_phase_sweep.png
+	$(PYTHON) doc/plots.py model-amplitude $(MODEL) --out doc/model_amplitude_sweep.png

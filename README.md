@@ -163,6 +163,13 @@ and likewise flatness, breakdown, rest and technique), the layout alone
 (`make crossings`, on `JOBS` cores, 2 by default, table in
 `build/signoff/crossings/spec/table.md`) and the 300-sample mismatch runs
 (`make mismatch300` with the core extracted, `make mismatch300-schematic`).
+The datasheet curves in `doc/` are drawn by `make plots` (`doc/plots.py`) from
+the runs of `make plot-runs` (chain and technique at tt), `make response` and
+`make mismatch300`, all with the core extracted. `make response` sweeps the
+input from 7.6 to 8.4 GHz in 0.1 GHz steps at every corner. Its configuration,
+`sweeps/response.toml`, lies outside `signoff/`, so CI never runs it.
+`make model-plots` draws the model's phase and amplitude sweeps from the tables
+in `build/model`.
 `.ci/run` installs what it uses, runs `make test`, draws the core, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
@@ -178,6 +185,7 @@ with the core extracted.
 | whole `signoff run signoff/tripler_core.toml`, four cores | 32 s |
 | chain at one corner (`make chain`, with the layout) | 14 s |
 | technique sweep on the whole chain, four workers | 67 s |
+| input-frequency sweep, five corners on three cores (`make response`) | 4 min 23 s |
 | whole `signoff run signoff/tripler.toml`, five cores, beside the crossings on three | 4 min 1 s |
 | crossings, ten corners, three cores | 2 min 40 s |
 | 300 mismatch samples (`make mismatch300`), four cores | 17 min |
