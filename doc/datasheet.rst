@@ -180,7 +180,12 @@ sign-off run over its 2 to 4 ns window (extracted).
    :alt: output amplitude against input frequency
 
 The output against input frequency comes from ``make response`` (extracted),
-which runs the chain over a wider band than the flatness row, outside CI.
+which runs the chain from 7.6 to 8.4 GHz in 0.1 GHz steps at every corner,
+outside CI. Within the specified 7.9 to 8.1 GHz the least output is 156.0 mV
+(slow_hot, 8.1 GHz). Above the specified band the slow_hot output falls under
+150 mV from 8.2 GHz (140.8 mV) and reaches 115.0 mV at 8.4 GHz, because the
+tank is detuned low at that corner. No row of the specification covers that
+band.
 
 6 Technique
 ===========
@@ -201,13 +206,17 @@ The output quadrature error with ideal input quadrature spreads over mismatch
 by more than the specification allows. The row is unmet and stays on the
 pending list.
 
-================================== ========= =========== ============ ==========
-Run                                Samples   Mean        Sigma        Mean and 3 sigma
-================================== ========= =========== ============ ==========
-sign-off run, row's own samples    30        0.21 deg    1.96 deg     6.10 deg
-``make mismatch300``               300       see below   1.97 deg     5.95 deg
-``make mismatch300-schematic``     300       see below   2.16 deg     6.55 deg
-================================== ========= =========== ============ ==========
+============================================ ======= ========= ========== ===================
+Run                                          Samples Source    Sigma      Mean and 3 sigma
+============================================ ======= ========= ========== ===================
+sign-off run, the row's own samples          30      extracted 1.96 deg   -5.68 to 6.10 deg
+``make mismatch300``                         300     extracted 1.97 deg   -5.95 to 5.87 deg
+``make mismatch300-schematic``               300     schematic 2.16 deg   6.55 deg at worst
+============================================ ======= ========= ========== ===================
+
+In the 300-sample extracted run the mean is -0.04 deg, the samples span -6.08
+to 6.02 deg, and 14 of the 300 lie outside 4 deg. The histogram below is drawn
+from that run's own chain tables by ``make plots``.
 
 Three attempts are recorded in the design notes (section 6) and in the third
 attempt's own report. The collector junction capacitance of the upper pairs

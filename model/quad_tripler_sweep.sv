@@ -18,7 +18,7 @@ module quad_tripler_sweep;
 
   string sweep, corner;
   real   input_error_deg, input_imbalance_db, output_error_deg, output_imbalance_db;
-  real   least_mv, worst_ratio, worst_error_deg;
+  real   error_ratio, least_mv, worst_ratio, worst_error_deg;
 
   quad_tripler dut (.*);
 
@@ -52,20 +52,23 @@ module quad_tripler_sweep;
     // input quadrature error, Q early for positive values
     if (sweep == "phase") begin
       $display("# model phase sweep at %s, inputs %g mV differential", corner, INPUT_MV);
-      $display("# error_ratio is - where the input error is zero");
+      $display("# at zero input error, error_ratio is the slope over +-0.1 deg");
       $display("input_error_deg output_error_deg error_ratio out_i_mv out_q_mv");
       for (int step = -STEPS; step <= STEPS; step++) begin
         input_error_deg = 1.0 * step;
-        apply(INPUT_MV, 0.0, INPUT_MV, -LAG_DEG + input_error_deg);
-        if (step == 0)
-          $display("%6.1f %10.4f %8s %9.2f %9.2f", input_error_deg, output_error_deg, "-",
-                   out_i_mv, out_q_mv);
-        else begin
-          if (absolute(output_error_deg / input_error_deg) > worst_ratio)
-            worst_ratio = absolute(output_error_deg / input_error_deg);
-          $display("%6.1f %10.4f %8.4f %9.2f %9.2f", input_error_deg, output_error_deg,
-                   absolute(output_error_deg / input_error_deg), out_i_mv, out_q_mv);
+        if (step == 0) begin
+          apply(INPUT_MV, 0.0, INPUT_MV, -LAG_DEG + 0.1);
+          error_ratio = output_error_deg;
+          apply(INPUT_MV, 0.0, INPUT_MV, -LAG_DEG - 0.1);
+          error_ratio = absolute(error_ratio - output_error_deg) / 0.2;
         end
+        apply(INPUT_MV, 0.0, INPUT_MV, -LAG_DEG + input_error_deg);
+        if (step != 0)
+          error_ratio = absolute(output_error_deg / input_error_deg);
+        if (error_ratio > worst_ratio)
+          worst_ratio = error_ratio;
+        $display("%6.1f %10.4f %8.4f %9.2f %9.2f", input_error_deg, output_error_deg, error_ratio,
+                 out_i_mv, out_q_mv);
       end
       $display("# largest error ratio %.4f, least output %.2f mV per side", worst_ratio, least_mv);
     end
