@@ -169,8 +169,8 @@ the run that covers it.
      - The simulation-time budget was not redone for five corners, Nx = 1
        units and extraction.
      - minor
-     - Run times measured again after extraction; the technique bench
-       carries a minutes value.
+     - Run times measured again after extraction; the technique and model
+       benches carry a minutes value.
      - README, section 6.
    * - R11
      - LVS compares devices by form and plate orientation, so a tank
@@ -185,9 +185,12 @@ the run that covers it.
        SPICE reaches no run.
      - serious
      - The wiring fault crosses the Q buffer's inputs in quad_tripler, which
-       stays schematic. The layout fault patches the layout script.
+       stays schematic. The model fault enters the coil coupling as 0.05 in
+       center_tap_coil, which stays schematic. The layout fault patches the
+       layout script.
      - faults check of both configurations: buffer_q_crossed caught by
-       function_corners, core_tail_open caught by lvs.
+       function_corners, coil_coupling_slip caught by model_third_harmonic at
+       all five corners (64.9 to 98.2 mV), core_tail_open caught by lvs.
    * - R13
      - The mismatch levers do not close inside 25 mA, and the upper devices
        already peak near IKF.
