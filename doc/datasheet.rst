@@ -72,8 +72,8 @@ quad_tripler     circuits/quad_tripler.spice                   top level, 4 ohm 
 3 Ports
 =======
 
-The top level is ``quad_tripler``. The inputs are AC-coupled. The outputs sit
-at vdd - V_BE and are DC-coupled to the quad.
+The top level is ``quad_tripler``, whose ports are listed below. The inputs
+are AC-coupled. The outputs sit at vdd - V_BE and are DC-coupled to the quad.
 
 =================================== ========= =====================================================
 Port                                Direction Description
@@ -204,7 +204,7 @@ technique bench, extracted).
 
 The output quadrature error with ideal input quadrature spreads over mismatch
 by more than the specification allows. The row is unmet and stays on the
-pending list.
+pending list. The three runs that measured it are:
 
 ============================================ ======= ========= ========== ===================
 Run                                          Samples Source    Sigma      Mean and 3 sigma
@@ -336,7 +336,8 @@ The model's 24 GHz output is compared with the chain's on the differential
 output of each channel. The worse channel is the figure of model_agreement.
 The model also has a row of the project's own, model_third_harmonic, which
 holds its least output per side to the specification's 150 mV, so that a
-circuit slip moves a model figure. Both rows are met at every corner.
+circuit slip moves a model figure. Both rows are met at every corner, as the
+sign-off run shows:
 
 =========== =========== =========== ========= ============ ============ ============
 Corner      Model, I    Chain, I    Error     Model h3     Model HRR    Model error
@@ -374,7 +375,8 @@ therefore be read as the cells' own, not as the chain's.
 corner from the committed parameter files and write their tables to
 ``build/model/``. They are not part of CI. The input quadrature error is swept
 from -10 to +10 deg in 1 deg steps and the I over Q amplitude error from -1 to
-+1 dB in 0.1 dB steps, split evenly between the inputs.
++1 dB in 0.1 dB steps, split evenly between the inputs. The tables of this
+revision's ``make sweep-phase`` and ``make sweep-amplitude`` give:
 
 =========== ================ ================= ================= ================
 Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep,

@@ -195,11 +195,17 @@ with the core extracted.
 | whole `signoff run signoff/tripler_core.toml`, four cores | 32 s |
 | chain at one corner (`make chain`, with the layout) | 14 s |
 | technique sweep on the whole chain, four workers | 67 s |
-| input-frequency sweep, five corners on three cores (`make response`) | 4 min 23 s |
-| whole `signoff run signoff/tripler.toml`, five cores, beside the crossings on three | 4 min 1 s |
+| model bench at one corner (`make model`), five workers | 47 s |
+| model bench at the five corners (`make model-parameters`), two corners at a time | about 4 min |
+| both model sweeps at the five corners (`make sweep-phase sweep-amplitude`) | 2 s |
+| input-frequency sweep, five corners on three cores (`make response`), beside other runs | 4 min 23 s |
+| whole `signoff run signoff/tripler.toml`, five cores, beside other runs on three | 10 min 43 s |
 | crossings, ten corners, three cores | 2 min 40 s |
-| 300 mismatch samples (`make mismatch300`), four cores | 17 min |
-| whole CI (`bash .ci/run` on a fresh clone, empty HOME) | 4 min 51 s |
+| 300 mismatch samples (`make mismatch300`), three cores, beside other runs | 21 min 36 s |
+| whole CI (`bash .ci/run` on a fresh clone, empty HOME) | 10 min 5 s |
+
+In that CI run the rows of `signoff/tripler.toml` took 318 s and its two
+faults 161 s, most of it in the model bench at ten corner runs.
 
 ## 7 Benches
 
