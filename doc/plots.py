@@ -40,8 +40,8 @@ TECHNIQUE_TABLE = "technique_table.dat"
 PHASE_COLUMNS     = ("input_error_deg", "output_error_deg", "error_ratio", "out_i_mv", "out_q_mv")
 AMPLITUDE_COLUMNS = ("input_imbalance_db", "output_imbalance_db", "output_error_deg", "out_i_mv", "out_q_mv")
 
-# The ratio is output over input error, so the point at zero input error
-# carries no information and is left off the curve.
+# At zero input error the sweep gives the slope over +-0.1 deg, not a ratio,
+# so that point is left off the curve.
 RATIO_FLOOR_DEG = 0.5
 
 
