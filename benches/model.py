@@ -19,8 +19,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, harmonic, print_figures, read_table  # noqa: E402
-from workers import BenchError, chain_fixture, setting  # noqa: E402
+from measure import MeasureError, harmonic, read_table  # noqa: E402
+from workers import BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -515,26 +515,14 @@ def bench(base, header, netlist):
             "error_ratio": model["error_ratio"]}
 
 
+def run(base, header, netlist):
+    workers.check_netlist(netlist, SUBCIRCUITS)
+    check_drive_nets(netlist)
+    return bench(base, header, netlist)
+
+
 def main():
-    try:
-        base = Path(setting("SIGNOFF_DIR")).resolve()
-        header = Path(setting("SIGNOFF_HEADER")).resolve()
-        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-        for path in (header, netlist, TOP, QUAD_LOAD, MODEL, TESTBENCH):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        workers.check_netlist(netlist, SUBCIRCUITS)
-        check_drive_nets(netlist)
-        figures = bench(base, header, netlist)
-    except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"model.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model.py: error: {name} is not finite", file=sys.stderr)
-            return 1
-    print_figures(figures)
-    return 0
+    return workers.main("model.py", run, (TOP, QUAD_LOAD, MODEL, TESTBENCH))
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, harmonic, print_figures, read_table, technique_figures  # noqa: E402
-from workers import INPUTS, LOADS, BenchError, chain_fixture, log_errors, setting  # noqa: E402,F401
+from measure import MeasureError, harmonic, read_table, technique_figures  # noqa: E402
+from workers import INPUTS, LOADS, BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 F0        = 8e9
@@ -171,25 +171,13 @@ def sweep(base, header, netlist, timeout=TIMEOUT_S):
     return technique_figures(phases, h3, h1)
 
 
+def run(base, header, netlist):
+    check_netlist(netlist)
+    return sweep(base, header, netlist)
+
+
 def main():
-    try:
-        base = Path(setting("SIGNOFF_DIR")).resolve()
-        header = Path(setting("SIGNOFF_HEADER")).resolve()
-        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
-        for path in (header, netlist, LOADS, INPUTS):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
-        check_netlist(netlist)
-        figures = sweep(base, header, netlist)
-    except (BenchError, MeasureError, OSError) as error:
-        print(f"technique.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"technique.py: error: {name} is not finite", file=sys.stderr)
-            return 1
-    print_figures(figures)
-    return 0
+    return workers.main("technique.py", run, (LOADS, INPUTS))
 
 
 if __name__ == "__main__":

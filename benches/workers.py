@@ -2,12 +2,16 @@
 # workers.py  side-by-side ngspice runs for command benches
 # =============================================================================
 
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
+
+from measure import MeasureError, print_figures
 
 ROOT   = Path(__file__).resolve().parents[1]
 LOADS  = ROOT / "benches" / "dut_loads.spice"
@@ -112,3 +116,28 @@ def check_log(folder):
         raise BenchError(f"{folder}: no ngspice log") from None
     if found := log_errors(text):
         raise BenchError(f"ngspice: {found[0]}; see {folder}/worker.log")
+
+
+# -----------------------------------------------------------------------------
+# Command bench
+# -----------------------------------------------------------------------------
+
+def main(program, run, files=()):
+    """Run a command bench under signoff; run(base, header, netlist) gives its figures."""
+    try:
+        base = Path(setting("SIGNOFF_DIR")).resolve()
+        header = Path(setting("SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+        for path in (header, netlist, *files):
+            if not Path(path).is_file():
+                raise BenchError(f"{path}: no such file")
+        figures = run(base, header, netlist)
+    except (BenchError, MeasureError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: error: {name} is not finite", file=sys.stderr)
+            return 1
+    print_figures(figures)
+    return 0

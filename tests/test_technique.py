@@ -230,7 +230,7 @@ def run_stand_in(tmp_path, cells):
 def test_deck_includes_resolve_in_ngspice(tmp_path):
     code, log = run_stand_in(tmp_path, STAND_IN_CELLS)
     assert code == 0, log
-    assert technique.log_errors(log) == [], log
+    assert workers.log_errors(log) == [], log
     # vdd through the tap resistor (7 ohm, carrying both sides), half the
     # coil's loss (2.26 ohm), 100 ohm and 1k to ground
     level = float(re.search(r"(?m)^v\(out_i_p\) = (\S+)", log).group(1))
@@ -241,18 +241,18 @@ def test_deck_without_a_cell_is_an_error_in_ngspice(tmp_path):
     cells = STAND_IN_CELLS[:STAND_IN_CELLS.index(".subckt output_buffer")]
     code, log = run_stand_in(tmp_path, cells)
     assert code != 0
-    assert any("unknown subckt" in line for line in technique.log_errors(log)), log
+    assert any("unknown subckt" in line for line in workers.log_errors(log)), log
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xbias vdd 0 bias_mirror", "doAnalyses: TRAN:  Timestep too small",
                                   "ERROR: (internal)", "tran simulation(s) aborted", "Unable to open input file",
                                   "Warning: lower limit of x", "Too few parameters for subcircuit type"])
 def test_log_errors_found(line):
-    assert technique.log_errors(f"Note: No compatibility mode selected!\n{line}\n")
+    assert workers.log_errors(f"Note: No compatibility mode selected!\n{line}\n")
 
 
 def test_log_errors_clean():
-    assert technique.log_errors("Note: No compatibility mode selected!\nNo. of Data Rows : 4009\n") == []
+    assert workers.log_errors("Note: No compatibility mode selected!\nNo. of Data Rows : 4009\n") == []
 
 
 # -----------------------------------------------------------------------------
