@@ -31,6 +31,11 @@ package phasor;
     return degrees - 360.0 * $floor((degrees + 180.0) / 360.0);
   endfunction
 
+  // false for NaN and for either infinity
+  function automatic bit finite(input real value);
+    return value == value && value - value == 0.0;
+  endfunction
+
   function automatic real absolute(input real value);
     return (value < 0.0) ? -value : value;
   endfunction

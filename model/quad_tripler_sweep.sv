@@ -22,10 +22,6 @@ module quad_tripler_sweep;
 
   quad_tripler dut (.*);
 
-  function automatic bit finite(input real value);
-    return value == value && value - value == 0.0;
-  endfunction
-
   task automatic apply(input real i_mv, input real i_deg, input real q_mv, input real q_deg);
     in_i_mv  = i_mv;
     in_i_deg = i_deg;

@@ -19,10 +19,6 @@ module quad_tripler_tb;
 
   quad_tripler dut (.*);
 
-  function automatic bit finite(input real value);
-    return value == value && value - value == 0.0;
-  endfunction
-
   // apply one input pair and check every output
   task automatic apply(input real i_mv, input real i_deg, input real q_mv, input real q_deg);
     in_i_mv  = i_mv;
