@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, harmonic, read_table  # noqa: E402
+from measure import MeasureError, differential_harmonic, read_table  # noqa: E402
 from workers import BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
@@ -76,6 +76,13 @@ def hold(name):
     return f"i(vhold_{name})"
 
 
+def cell_vectors():
+    """What each cell run saves: sources, follower outputs and held-pin currents."""
+    return ([source(f"{c}{s}") for c in INPUTS for s in "pn"]
+            + [drive(f"{c}_{s}") for c in INPUTS for s in "pn"]
+            + [hold(f"{c}{s}") for c in INPUTS for s in "pn"])
+
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
@@ -120,9 +127,7 @@ xload_q out_q_p out_q_n vquad 0 mixer_quad_load
 def cell_deck(name, header, netlist, probe):
     """Tank pins held at vdd, sine inputs of set amplitudes, every Q lag in turn."""
     amplitude_i, amplitude_q = SETS[name]
-    vectors = " ".join([source(f"{c}{s}") for c in INPUTS for s in "pn"]
-                       + [drive(f"{c}_{s}") for c in INPUTS for s in "pn"]
-                       + [hold(f"{c}{s}") for c in INPUTS for s in "pn"])
+    vectors = " ".join(cell_vectors())
     lines = [f"* model cell runs, {name}: tank pins held, I {amplitude_i:.6g} V, Q {amplitude_q:.6g} V",
              probe_fixture(header, netlist, probe),
              f".param f_in={F0:g} q_lag_deg={NORMAL:g} amp_i={amplitude_i:.9g} amp_q={amplitude_q:.9g}",
@@ -196,22 +201,15 @@ def chain_deck(header, netlist):
 # Reading runs
 # -----------------------------------------------------------------------------
 
-def differential(table, positive, negative):
-    return table[positive] - table[negative]
-
-
 def read_cell_point(path, lag):
     """Source, drive and held-pin phasors of one cell run, in V and A."""
-    columns = ([source(f"{c}{s}") for c in INPUTS for s in "pn"]
-               + [drive(f"{c}_{s}") for c in INPUTS for s in "pn"]
-               + [hold(f"{c}{s}") for c in INPUTS for s in "pn"])
-    table = read_table(path, ("time", *columns))
+    table = read_table(path, ("time", *cell_vectors()))
     t = table["time"]
     if t[-1] < STOP_TIME * (1 - 1e-6):
         raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
 
     def phasor(positive, negative, k=1):
-        return harmonic(t, differential(table, positive, negative), F0, k, START, STOP)
+        return differential_harmonic(table, (positive, negative), F0, k, START, STOP)
 
     point = {"lag": lag}
     for c in INPUTS:
@@ -247,7 +245,7 @@ def chain_outputs(path):
     t = table["time"]
     if t[-1] < STOP_TIME * (1 - 1e-6):
         raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
-    return {c: harmonic(t, differential(table, f"v(out_{c}_p)", f"v(out_{c}_n)"), F0, 3, START, STOP)
+    return {c: differential_harmonic(table, (f"v(out_{c}_p)", f"v(out_{c}_n)"), F0, 3, START, STOP)
             for c in INPUTS}
 
 
