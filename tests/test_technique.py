@@ -183,6 +183,9 @@ STAND_IN_KIT = textwrap.dedent("""\
     .subckt cparasitic a b c=1f
     c1 a b {c}
     .ends cparasitic
+    .subckt cap_cmim a b w=1u l=1u
+    c1 a b 1p
+    .ends cap_cmim
     """)
 
 STAND_IN_CELLS = textwrap.dedent("""\
