@@ -8,6 +8,9 @@
 .include ../circuits/quad_tripler.spice
 .include mixer_quad_load.spice
 
+* LO-line load of each quad input
+.param c_line=20f
+
 * bench supplies
 vquad  vquad 0    {vdd}
 iref   vdd   iref 100u
@@ -16,5 +19,5 @@ iref   vdd   iref 100u
 xdut    vdd 0 iref in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n quad_tripler
 
 * mixer quads
-xload_i out_i_p out_i_n vquad 0 mixer_quad_load
-xload_q out_q_p out_q_n vquad 0 mixer_quad_load
+xload_i out_i_p out_i_n vquad 0 mixer_quad_load c_line={c_line}
+xload_q out_q_p out_q_n vquad 0 mixer_quad_load c_line={c_line}

@@ -5,11 +5,11 @@
 * Collectors return to the bench's own vquad, so the quad's current never
 * reaches the IP's supply figure.
 
-.subckt mixer_quad_load lo_p lo_n vquad gnd
+.subckt mixer_quad_load lo_p lo_n vquad gnd c_line=20f
 
 * LO lines
-xline_p  lo_p  gnd cparasitic c=20f
-xline_n  lo_n  gnd cparasitic c=20f
+xline_p  lo_p  gnd cparasitic c={c_line}
+xline_n  lo_n  gnd cparasitic c={c_line}
 
 * switching quad
 xquad1   if_p  lo_p  tail_a gnd npn13G2 Nx=1
