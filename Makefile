@@ -2,17 +2,20 @@
 # Makefile  benches, tests and sign-off of the quadrature tripler
 # =============================================================================
 
-PYTHON     ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIG     ?= signoff/tripler.toml
-CROSSINGS  ?= signoff/crossings.toml
-CORNER     ?= tt
-SIGNOFF    ?= signoff
-JOBS       ?= 2
-CORNERS    ?= tt slow_cold slow_hot fast_hot fast_cold
-PLOTS      ?= build/plots
-RESPONSE   ?= build/signoff/response
-MODEL      ?= build/model
+PYTHON       ?= python3
+PYTHON_EXE   ?= /opt/eda/bin/python3
+CONFIG       ?= signoff/tripler.toml
+CROSSINGS    ?= signoff/crossings.toml
+LOAD_RANGE   ?= signoff/load_range.toml
+CORNER       ?= tt
+SIGNOFF      ?= signoff
+JOBS         ?= 2
+CORNERS      ?= tt slow_cold slow_hot fast_hot fast_cold
+PLOTS        ?= build/plots
+RESPONSE     ?= build/signoff/response
+LOAD_SWEEP   ?= build/signoff/load_sweep
+LOAD_CORNERS ?= slow_hot fasthbt_slowrc_hot_low
+MODEL        ?= build/model
 
 comma := ,
 empty :=
@@ -20,8 +23,8 @@ space := $(empty) $(empty)
 
 BENCHES := chain quadrature flatness breakdown rest technique model
 
-.PHONY: all deps layout layout-image test signoff crossings mismatch300 mismatch300-schematic pending
-.PHONY: model-parameters sweep-phase sweep-amplitude response plot-runs plots model-plots $(BENCHES)
+.PHONY: all deps layout layout-image test signoff crossings load-range mismatch300 mismatch300-schematic pending
+.PHONY: model-parameters sweep-phase sweep-amplitude response load-sweep plot-runs plots load-plot model-plots $(BENCHES)
 
 all: chain
 
@@ -65,6 +68,10 @@ signoff: deps layout
 # The table is left in build/signoff/crossings/spec/table.md, misses included.
 crossings: deps layout
 	$(SIGNOFF) run $(CROSSINGS) -j $(JOBS)
+
+# Every row at 10 and 30 fF LO-line load; table in build/signoff/load_range/spec/table.md.
+load-range: deps layout
+	$(SIGNOFF) run $(LOAD_RANGE) -j $(JOBS)
 
 # 300 fixed-seed mismatch samples of the chain at tt, drawn core and schematic
 mismatch300: deps layout
@@ -110,6 +117,11 @@ sweep-phase sweep-amplitude: sweep-%:
 response: deps layout
 	$(SIGNOFF) sim sweeps/response.toml response --corner $(subst $(space),$(comma),$(strip $(CORNERS))) --samples 0 -j $(JOBS) --out $(RESPONSE)
 
+# LO-line load from 10 to 40 fF at LOAD_CORNERS, drawn core extracted.
+# sweeps/ is not signed off, so this never runs in CI.
+load-sweep: deps layout
+	$(SIGNOFF) sim sweeps/load.toml load --corner $(subst $(space),$(comma),$(strip $(LOAD_CORNERS))) --samples 0 -j $(JOBS) --out $(LOAD_SWEEP)
+
 # The technique bench runs four ngspice workers of its own.
 plot-runs: deps layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 -j 1 --out $(PLOTS)/chain
@@ -122,6 +134,10 @@ plots: deps
 	$(PYTHON) doc/plots.py response $(addprefix $(RESPONSE)/spec/response/,$(CORNERS)) --out doc/frequency_response.png
 	$(PYTHON) doc/plots.py technique $(PLOTS)/technique/spec/technique/tt --out doc/technique_sweep.png
 	$(PYTHON) doc/plots.py mismatch build/signoff/mismatch300 --out doc/mismatch_histogram.png
+
+# Draws from the runs of make load-sweep.
+load-plot: deps
+	$(PYTHON) doc/plots.py load $(addprefix $(LOAD_SWEEP)/spec/load/,$(LOAD_CORNERS)) --out doc/load_range.png
 
 # Draws the model's phase and amplitude sweeps, one table per corner.
 model-plots: deps
