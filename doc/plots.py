@@ -27,6 +27,7 @@ CORNERS     = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
 QUADRATURE  = (90.0, 270.0)
 FLATNESS    = (7.9, 8.1)    # GHz
 LIMITS      = ROOT / "signoff" / "tripler.limits.toml"
+LOAD_RANGE  = ROOT / "signoff" / "load_range.toml"
 
 SIZE      = (6.4, 4.0)
 TALL      = (6.4, 6.0)
@@ -36,6 +37,9 @@ MAX_BYTES = 100_000
 CHAIN_TABLE     = "chain.dat"
 RESPONSE_TABLE  = "response_table.dat"
 TECHNIQUE_TABLE = "technique_table.dat"
+LOAD_TABLE      = "load_table.dat"
+
+LOAD_COLUMNS = ("c_line_ff", "h3_min_mv", "hrr_min_db")
 
 PHASE_COLUMNS     = ("input_error_deg", "output_error_deg", "error_ratio", "out_i_mv", "out_q_mv")
 AMPLITUDE_COLUMNS = ("input_imbalance_db", "output_imbalance_db", "output_error_deg", "out_i_mv", "out_q_mv")
@@ -106,6 +110,46 @@ def shown(path):
         return str(path)
 
 
+def configuration(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{path}: cannot read the configuration ({error})") from None
+
+
+def configured_corner(folder, path=LOAD_RANGE):
+    """The folder's name, which must be a corner of the configuration."""
+    names = [corner.get("name") for corner in configuration(path).get("corner", [])]
+    name = Path(folder).resolve().name
+    if name not in names:
+        raise PlotError(f"{folder}: folder name {name!r} is not a corner of {shown(path)}")
+    return name
+
+
+def femtofarads(value):
+    """A capacitance in fF, from '10f' or from a number in farads."""
+    text = str(value).strip().lower()
+    try:
+        capacitance = float(text[:-1]) if text.endswith("f") else 1e15 * float(text)
+    except ValueError:
+        raise PlotError(f"capacitance {value!r} is neither NNf nor a number of farads") from None
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise PlotError(f"capacitance {value!r} is not positive")
+    return capacitance
+
+
+def specified_loads(path=LOAD_RANGE):
+    """Least and greatest LO-line load of the configuration's rows, in fF."""
+    loads = []
+    for row in configuration(path).get("spec", []):
+        values = row.get("at", {}).get("c_line", [])
+        loads += [femtofarads(value) for value in (values if isinstance(values, list) else [values])]
+    if not loads:
+        raise PlotError(f"{path}: no row sets c_line")
+    return min(loads), max(loads)
+
+
 def corner_of(folder):
     name = Path(folder).resolve().name
     if name not in CORNERS:
@@ -135,6 +179,15 @@ def response(table):
         raise MeasureError("input frequencies must be positive and distinct")
     order = np.argsort(frequency)
     return frequency[order] / 1e9, column(table, "h3_min_mv")[order]
+
+
+def load_curves(table):
+    """Least per-side output in mV and least HRR in dB against LO-line load in fF, by load."""
+    capacitance = column(table, "c_line_ff")
+    if np.any(capacitance <= 0) or len(set(capacitance.tolist())) != capacitance.size:
+        raise MeasureError("LO-line loads must be positive and distinct")
+    order = np.argsort(capacitance)
+    return {name: column(table, name)[order] for name in LOAD_COLUMNS}
 
 
 def sample_folders(folder, bench="chain"):
@@ -288,6 +341,34 @@ def plot_response(folders, out):
     save(figure, out)
 
 
+def plot_load(folders, out):
+    folders = [run_folder(folder, LOAD_TABLE) for folder in folders]
+    source = one_source(folders)
+    curves = {}
+    for folder in folders:
+        corner = configured_corner(folder)
+        if corner in curves:
+            raise PlotError(f"{folder}: corner {corner} given twice")
+        curves[corner] = load_curves(read_table(folder / LOAD_TABLE, LOAD_COLUMNS))
+    low, high = specified_loads()
+    panels = [("h3_min_mv", "Least per-side output (mV peak)", spec_limit("third_harmonic", "min"), "mV"),
+              ("hrr_min_db", "Least HRR (dB)", spec_limit("harmonic_rejection", "min"), "dB")]
+
+    plt = pyplot()
+    figure, axes = plt.subplots(len(panels), 1, figsize=TALL, sharex=True)
+    for panel, (name, label, limit, unit) in zip(axes, panels):
+        panel.axvspan(low, high, color="0.9", label=f"specified load, {low:g} to {high:g} fF")
+        for corner, curve in curves.items():
+            panel.plot(curve["c_line_ff"], curve[name], marker="o", markersize=3, label=corner)
+        panel.axhline(limit, color="k", linestyle="--", linewidth=0.8, label=f"limit {limit:g} {unit}")
+        panel.set_ylabel(label)
+        panel.legend(fontsize=7)
+    axes[-1].set_xlabel("LO-line capacitance per side (fF)")
+    parent = Path(shown(folders[0])).parent
+    axes[0].set_title(f"Output and rejection against LO-line load, {source}\nruns {parent}/CORNER", fontsize=8)
+    save(figure, out)
+
+
 def plot_technique(folder, out):
     folder = run_folder(folder, TECHNIQUE_TABLE)
     source = netlist_source(folder)
@@ -406,6 +487,7 @@ def build_parser():
 
     command("spectrum", "output spectrum from a chain run folder", plot_spectrum)
     command("response", "least output against input frequency from response run folders", plot_response, many=True)
+    command("load", "least output and HRR against LO-line load from load run folders", plot_load, many=True)
     command("technique", "I output against Q lag from a technique run folder", plot_technique)
     command("mismatch", "quadrature error histogram from a signoff sim --out folder", plot_mismatch)
     command("model-phase", "model phase sweep from a folder of sweep_phase_CORNER.txt", plot_model_phase)

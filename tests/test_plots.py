@@ -15,12 +15,15 @@ import measure  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "sweeps"))
-import plots     # noqa: E402
-import response  # noqa: E402
+import plots                # noqa: E402
+import response             # noqa: E402
+import load as load_sweep   # noqa: E402
 
 F0    = 8e9
 START = 2e-9
 STOP  = 4e-9
+
+EXTRACTED = "* tripler_core, extracted by Magic\n.subckt tripler_core a b\n.ends\n"
 
 
 def tone_table(t, tones):
@@ -97,11 +100,129 @@ def test_response_too_few_rows(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Mismatch samples
+# LO-line load
 # -----------------------------------------------------------------------------
 
-EXTRACTED = "* tripler_core, extracted by Magic\n.subckt tripler_core a b\n.ends\n"
+# At load c the I channel's HRR1 is 18 + 0.2 c dB and the Q channel's HRR2 a
+# fixed 25 dB, so the lesser changes channel between 30 and 40 fF.
+LOADS_FF = (30.0, 10.0, 40.0, 20.0)
 
+
+def load_tones(c_line_ff):
+    h3 = 0.7 - 0.01 * c_line_ff
+    h1 = h3 / 10 ** ((18 + 0.2 * c_line_ff) / 20)
+    h2 = h3 / 10 ** (25 / 20)
+    return [[(1, h1, 0), (3, h3, 0)], [(2, h2, 0), (3, h3, 90 + c_line_ff / 10)]]
+
+
+def load_runs(folder):
+    t = np.linspace(0, STOP, 8001)
+    return [(c_line_ff, write_table(folder / f"load_{c_line_ff:g}f.dat", tone_table(t, load_tones(c_line_ff))))
+            for c_line_ff in LOADS_FF]
+
+
+def test_load_rows_known_answer(tmp_path):
+    rows = load_sweep.load_rows(load_runs(tmp_path), F0, START, STOP)
+    capacitance, h3, hrr, error = (list(values) for values in zip(*rows))
+    assert capacitance == [10.0, 20.0, 30.0, 40.0]
+    assert h3 == pytest.approx([300, 250, 200, 150], abs=0.5)
+    assert hrr == pytest.approx([20, 22, 24, 25], abs=0.05)
+    assert error == pytest.approx([1, 2, 3, 4], abs=0.01)
+
+    path = tmp_path / plots.LOAD_TABLE
+    load_sweep.write_table(path, rows)
+    curves = plots.load_curves(measure.read_table(path))
+    assert curves["c_line_ff"].tolist() == [10.0, 20.0, 30.0, 40.0]
+    assert curves["h3_min_mv"] == pytest.approx([300, 250, 200, 150], abs=0.5)
+    assert curves["hrr_min_db"] == pytest.approx([20, 22, 24, 25], abs=0.05)
+
+
+def test_load_figures_printed(tmp_path, capsys):
+    runs = [f"{c_line_ff:g}={path}" for c_line_ff, path in load_runs(tmp_path)]
+    table = tmp_path / plots.LOAD_TABLE
+    assert load_sweep.main(["--f0", "8e9", "--start", "2e-9", "--stop", "4e-9", "--table", str(table), *runs]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(printed) == 12
+    assert float(printed["h3_min_mv_40f"]) == pytest.approx(150, abs=0.5)
+    assert float(printed["hrr_min_db_10f"]) == pytest.approx(20, abs=0.05)
+    assert float(printed["quad_error_deg_30f"]) == pytest.approx(3, abs=0.01)
+
+
+def test_load_rows_missing_and_garbled(tmp_path):
+    runs = load_runs(tmp_path)
+    garbled = runs[1][1]
+    garbled.write_text(garbled.read_text().replace("e-", "x-", 1))
+    with pytest.raises(measure.MeasureError, match="non-numeric"):
+        load_sweep.load_rows(runs, F0, START, STOP)
+    garbled.unlink()
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        load_sweep.load_rows(runs, F0, START, STOP)
+    with pytest.raises(measure.MeasureError, match="distinct"):
+        load_sweep.load_rows([runs[0], runs[0]], F0, START, STOP)
+
+    table = tmp_path / plots.LOAD_TABLE
+    arguments = ["--f0", "8e9", "--start", "2e-9", "--stop", "4e-9", "--table", str(table)]
+    assert load_sweep.main(arguments + [f"{c:g}={path}" for c, path in runs]) == 1
+    assert not table.exists()
+
+
+def test_femtofarads_and_specified_loads(tmp_path):
+    assert plots.femtofarads("10f") == 10.0
+    assert plots.femtofarads("3e-14") == pytest.approx(30.0)
+    for value in ("10p", "-5f", "f"):
+        with pytest.raises(plots.PlotError):
+            plots.femtofarads(value)
+
+    path = tmp_path / "range.toml"
+    path.write_text('[[spec]]\nname = "a"\nat = {c_line = ["30f", "10f"]}\n'
+                    '[[spec]]\nname = "b"\nat = {vdd = 2.7, c_line = "15f"}\n[[spec]]\nname = "c"\n')
+    assert plots.specified_loads(path) == (10.0, 30.0)
+    path.write_text('[[spec]]\nname = "a"\nat = {vdd = 2.7}\n')
+    with pytest.raises(plots.PlotError, match="no row sets c_line"):
+        plots.specified_loads(path)
+
+
+def load_folder(base, corner, table=None):
+    folder = base / corner
+    folder.mkdir(parents=True)
+    rows = [(c, 320 - 2 * c, 24 - 0.1 * c, 0.03) for c in (10, 15, 20, 25, 30, 35, 40)]
+    if table is None:
+        load_sweep.write_table(folder / plots.LOAD_TABLE, rows)
+    else:
+        (folder / plots.LOAD_TABLE).write_text(table)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    return folder
+
+
+def test_load_plot(tmp_path):
+    out = tmp_path / "load_range.png"
+    folders = [load_folder(tmp_path / "runs", corner) for corner in ("slow_hot", "fasthbt_slowrc_hot_low")]
+    result = run_plots("load", *folders, "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert 0 < out.stat().st_size < plots.MAX_BYTES
+
+
+def test_load_plot_missing_garbled_and_unknown_corner(tmp_path):
+    out = tmp_path / "load_range.png"
+    result = run_plots("load", tmp_path / "slow_hot", "--out", out)
+    assert result.returncode != 0
+    assert "no such run folder" in result.stderr
+
+    text = "c_line_ff h3_min_mv hrr_min_db quad_error_deg\n" + "".join(
+        f"{c} {300 - c} 22 0.1\n" for c in (10, 20, 30)) + "40 nan 22 0.1\n"
+    result = run_plots("load", load_folder(tmp_path, "slow_hot", text), "--out", out)
+    assert result.returncode != 0
+    assert "NaN" in result.stderr
+
+    result = run_plots("load", load_folder(tmp_path, "ss_hot"), "--out", out)
+    assert result.returncode != 0
+    assert "is not a corner" in result.stderr
+    assert not out.exists()
+
+
+# -----------------------------------------------------------------------------
+# Mismatch samples
+# -----------------------------------------------------------------------------
 
 def sample_runs(base, errors):
     """A signoff sim folder whose samples give the listed quadrature errors."""
