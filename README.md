@@ -130,16 +130,63 @@ row is met.
 The first cut missed three rows there, each mended at its cause
 (`doc/design_notes.rst`, sections 4.9 to 4.11).
 
+The 20 fF on each LO line of the mixer-quad load is an estimate of the
+integrator's wiring, and the specification's limits must hold from 10 to 30 fF.
+The benches take the line capacitance from the parameter `c_line` (20 fF by
+default), and `signoff/load_range.toml` judges the specification's limits at
+10 and 30 fF on rows of its own, at the five corners and at the three worst
+crossings. The table gives every figure of one `make load-range` run, with the
+drawn core extracted. Harmonic rejection is missed at 30 fF at slow_hot and at
+fasthbt_slowrc_hot_low, and every other row is met.
+
+| Corner | LO line | h3_min_mv (min 150) | hrr_min_db (min 20) | quad_error_deg (within 4) | ring_mv (max 2) | vce_peak_v at 2.7 V (max 1.5) |
+|---|---|---|---|---|---|---|
+| tt | 10 fF | 321.5 | 25.22 | 0.030 | 0.0027 | 1.434 |
+| tt | 30 fF | 289.7 | 22.95 | 0.037 | 0.0027 | 1.444 |
+| slow_cold | 10 fF | 259.2 | 24.12 | 0.042 | 0.0051 | 1.387 |
+| slow_cold | 30 fF | 215.0 | 20.39 | 0.050 | 0.0051 | 1.387 |
+| slow_hot | 10 fF | 179.3 | 21.84 | 0.060 | 0.0024 | 1.367 |
+| slow_hot | 30 fF | 160.9 | 19.58 (missed) | 0.059 | 0.0024 | 1.367 |
+| fast_hot | 10 fF | 258.7 | 21.57 | 0.020 | 0.0009 | 1.380 |
+| fast_hot | 30 fF | 260.4 | 21.59 | 0.020 | 0.0009 | 1.386 |
+| fast_cold | 10 fF | 325.6 | 23.83 | 0.024 | 0.0018 | 1.454 |
+| fast_cold | 30 fF | 323.9 | 23.51 | 0.024 | 0.0018 | 1.454 |
+| fasthbt_slowrc_hot_low | 10 fF | 291.4 | 22.02 | 0.042 | 0.0057 | 1.430 |
+| fasthbt_slowrc_hot_low | 30 fF | 243.9 | 18.70 (missed) | 0.047 | 0.0057 | 1.430 |
+| slowhbt_fastrc_hot_low | 10 fF | 173.2 | 22.45 | 0.044 | 0.0010 | 1.482 |
+| slowhbt_fastrc_hot_low | 30 fF | 172.5 | 22.37 | 0.048 | 0.0010 | 1.482 |
+| fasthbt_slowrc_cold_high | 10 fF | 386.7 | 26.24 | 0.038 | 0.0086 | 1.466 |
+| fasthbt_slowrc_cold_high | 30 fF | 323.4 | 22.71 | 0.041 | 0.0087 | 1.468 |
+
+`make load-sweep` runs the chain from 10 to 40 fF in 5 fF steps at slow_hot
+and fasthbt_slowrc_hot_low (`LOAD_CORNERS`), and `make load-plot` draws
+`doc/load_range.png` from it. The sweep below repeats the rows' figures at 10,
+20 and 30 fF exactly. Of the swept loads, 20 fF is the largest at which both
+corners hold 20 dB of harmonic rejection.
+
+| LO line | slow_hot h3_min_mv | slow_hot hrr_min_db | fasthbt_slowrc_hot_low h3_min_mv | fasthbt_slowrc_hot_low hrr_min_db |
+|---|---|---|---|---|
+| 10 fF | 179.3 | 21.84 | 291.4 | 22.02 |
+| 15 fF | 176.0 | 21.40 | 282.6 | 21.28 |
+| 20 fF | 171.7 | 20.86 | 270.9 | 20.41 |
+| 25 fF | 166.6 | 20.24 | 257.5 | 19.53 |
+| 30 fF | 160.9 | 19.58 | 243.9 | 18.70 |
+| 35 fF | 154.8 | 18.92 | 230.6 | 17.92 |
+| 40 fF | 148.6 | 18.27 | 218.1 | 17.19 |
+
+![output and rejection against LO-line load](doc/load_range.png)
+
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help`). Three configurations are signed off:
+machines (`signoff help`). Four configurations are signed off:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | `signoff/tripler.toml` | models | every locked row of `signoff/tripler.limits.toml` on the whole chain at the five corners and over mismatch, the core extracted, the model against the chain, the project's row on the model's output, and the wiring and coil faults |
 | `signoff/tripler_core.toml` | analog | DRC, LVS and extraction of the drawn core, the locked row of `signoff/tripler_core.limits.toml`, and the layout fault |
 | `signoff/crossings.toml` | models | the specification's limits at the ten crossings of the ranges, on rows of the project's own |
+| `signoff/load_range.toml` | models | the specification's limits at 10 and 30 fF LO-line load, at the five corners and the three worst crossings, on rows of the project's own |
 
 The last line of each run is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, so the
@@ -166,7 +213,8 @@ and likewise flatness, breakdown, rest and technique), the layout alone
 (`make layout`, which writes `build/gds/tripler_core.gds`) and its picture
 (`make layout-image`), the whole sign-off (`make signoff`), the crossings
 (`make crossings`, on `JOBS` cores, 2 by default, table in
-`build/signoff/crossings/spec/table.md`) and the 300-sample mismatch runs
+`build/signoff/crossings/spec/table.md`), the LO-line load range (`make
+load-range`, likewise on `JOBS` cores) and the 300-sample mismatch runs
 (`make mismatch300` with the core extracted, `make mismatch300-schematic`).
 The model bench runs alone with `make model`. `make model-parameters` runs it
 at the five corners (`CORNERS`) and keeps each corner's parameter file as
@@ -179,7 +227,8 @@ the runs of `make plot-runs` (chain and technique at tt), `make response` and
 input from 7.6 to 8.4 GHz in 0.1 GHz steps at every corner. Its configuration,
 `sweeps/response.toml`, lies outside `signoff/`, so CI never runs it.
 `make model-plots` draws the model's phase and amplitude sweeps from the tables
-in `build/model`.
+in `build/model`. The LO-line load sweep, `sweeps/load.toml`, also lies
+outside `signoff/` and is run by `make load-sweep` and drawn by `make load-plot`.
 `.ci/run` installs what it uses, runs `make test`, draws the core, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
@@ -201,6 +250,8 @@ with the core extracted.
 | input-frequency sweep, five corners on three cores (`make response`), beside other runs | 4 min 23 s |
 | whole `signoff run signoff/tripler.toml`, five cores, beside other runs on three | 10 min 43 s |
 | crossings, ten corners, three cores | 2 min 40 s |
+| load range (`make load-range`), eight corners at two loads, three cores, beside other runs | 11 min 46 s |
+| LO-line load sweep (`make load-sweep`), two corners of seven loads each, beside other runs | 3 min 13 s |
 | 300 mismatch samples (`make mismatch300`), three cores, beside other runs | 21 min 36 s |
 | whole CI (`bash .ci/run` on a fresh clone, empty HOME) | 10 min 5 s |
 
