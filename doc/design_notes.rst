@@ -217,15 +217,18 @@ that, so the cause is capacitance on the tank (about 2.7 fF of area-scaled
 collector and substrate capacitance per unit device), not the switching
 offset. The plan's budget assumed about a fifth of that.
 
-The attempts so far:
+The first two attempts cut the upper pairs (tt, schematic):
 
-1. Upper pairs from four to three devices a side: 5.05 deg.
-2. Upper pairs at two devices a side: 4.95 deg, with the fast_hot output down
-   to 179 mV until the tank is retuned. Not kept.
+1. From four to three devices a side: 5.05 deg over the row's 30 samples.
+   Kept (fig-quad-tripler quadrature mismatch, first attempt).
+2. To two devices a side: 4.95 deg, with the fast_hot output down to 179 mV
+   and the tank not retuned. Not kept (fig-quad-tripler quadrature
+   mismatch, second attempt).
 
-The phase spread is w R_p sigma_C, so the remaining lever is a lower-impedance
-tank with more current into it, which the 3.5 mA left in the supply budget
-covers only in part. The row stays on the pending list.
+The phase spread is w R_p sigma_C, so the lever left after these two was a
+lower-impedance tank with more current into it, which the 3.5 mA then left in
+the supply budget covered only in part. The third attempt tried it (section
+6). The row stays on the pending list.
 
 4.9 Common-mode oscillation at fast_cold
 ----------------------------------------

@@ -229,6 +229,7 @@ Each output is loaded by `benches/mixer_quad_load.spice`, a quad of npn13G2 on
 current never enters idd_ma.
 
 Design choices and failures met on the way are in `doc/design_notes.rst`, the
-third attempt at the quadrature spread in `doc/mismatch_attempt3.rst`, and the
+records of the three attempts at the quadrature spread in
+`doc/mismatch_attempt1.rst` to `doc/mismatch_attempt3.rst`, and the
 review of the plan with the test or run that covers each finding in
 `doc/design_review.rst`.
