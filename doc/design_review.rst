@@ -6,7 +6,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, working by hand from the kit's model files. A
 second reading of the plan and the specification added two cases, S1 and S2,
 which nothing had simulated. The first cut's runs added C1 to C5, and the
-review of the revised plan R10 to R14. Each finding below is covered by a
+review of the revised plan R10 to R14. The review of the plan after the
+specification was built added R15 and R16. Each finding below is covered by a
 bench or a run of this project. A result names its run. ``signoff run
 signoff/tripler.toml`` simulates the drawn core from its extraction and the
 other blocks from their schematics.
@@ -208,3 +209,31 @@ the run that covers it.
        targets for both.
      - 300 samples: 6.55 deg schematic and 5.95 deg extracted; the row's
        30 samples read 6.10 deg, extracted.
+   * - R15
+     - Centring is no lever. The tank is already centred so that slow_hot
+       and the crossing of slow transistors with fast passives, hot, which
+       lie at its two sides, read alike. On the first cut the tank peaked
+       at 23.3 GHz at slow_hot and at 25.6 GHz at that crossing (AC runs,
+       schematic, design notes, section 4.10).
+     - serious
+     - Centring dropped as a lever. The weakest corners are named on both
+       sides of the tank (design notes, sections 2.3 and 4.14).
+     - slow_hot at 171.7 mV (same run) against 173.6 mV at
+       slowhbt_fastrc_hot_low (``make crossings``), extracted. Response
+       per corner (``make response``, extracted): slow_hot reads 156.0 mV
+       at 8.1 GHz and 140.8 mV at 8.2 GHz, detuned low.
+   * - R16
+     - The current lever gives nothing. Each buffer side runs 1.8 mA of
+       sinks, and its two followers already peak at about twice their
+       share, so the buffers cannot shrink. The input followers, 6.9 mA in
+       all (design notes, section 1.3, schematic), can free only part of a
+       milliampere, and 0.57 mA is left under 25 mA at tt (same run,
+       extracted).
+     - serious
+     - The current lever dropped. quadrature_mismatch is marked out of
+       reach on its three recorded attempts, and the spread is not traded
+       further away.
+     - Buffer followers at 1.76 to 1.86 mA peak at tt, fast_hot and
+       fast_cold (probes of fig-quad-tripler quadrature mismatch, third
+       attempt, section 5, schematic). ``make mismatch300`` after each
+       change of the design: 5.95 deg (sigma 1.97 deg), extracted.
