@@ -288,7 +288,9 @@ other. The fixes were a higher J (V_J 0.45 V), which takes voltage off the
 lower pair at every corner, the tap resistor's DC drop, and the rsil vupper
 feed, which moves x against temperature. The worst device at the crossings is
 now an input follower, 1.482 V at 0.13 ns into the run at slow transistors with
-fast passives, 85 C, 2.7 V (``make crossings``, extracted core).
+fast passives, 85 C, 2.7 V (``make crossings``, extracted core). That
+figure is a start-up peak of the bench, and the settled peak there is 1.483 V
+(section 4.17).
 
 4.12 Harmonic rejection at 2.3 V against the tap resistor
 ---------------------------------------------------------
@@ -358,6 +360,63 @@ fast_cold, where it still met 150 mV, so the slip would not have failed the
 model row at every corner. The planted slip is now the coil coupling entered
 as 0.05 for 0.5, which detunes both tanks to about 29 GHz. It took the model's
 output to 90.5 mV at fast_cold and 64.9 mV at slow_hot.
+
+4.17 Start-up peak of the breakdown bench
+-----------------------------------------
+
+At slow transistors with fast passives, 85 C, 2.7 V, the breakdown bench
+reads 1.482 V on a unit of the Q+ input follower (x136 of the extracted core,
+collector xfollow_qp_collector, emitter drive_q_p) 0.133 ns into the run.
+That is the first trough of the Q+ input, which starts 31 ps late for its
+90 deg lag. At that instant the collector is at 2.340 V, the base at 1.642 V
+and the emitter at 0.858 V. At the trough near 1.0 ns the collector is 3.0 mV
+lower and the emitter 0.4 mV higher, and over 1 to 4 ns the worst device of
+the IP reads 1.479 V, the I+ follower (``signoff sim signoff/crossings.toml
+breakdown --corner slowhbt_fastrc_hot_high --samples 0``, extracted core). A
+hand copy of that run deck reproduced 1.482 V.
+
+The peak comes from the bench's sources. The run starts from the operating
+point, and the sines start at full amplitude. Each follower's collector node
+(300 ohm of rppd from vdd, 1 pF of cap_cmim to ground) carries the 8 GHz
+current of its load, and its ripple starts off centre when the drive starts
+at once. The offset dies out with the node's time constant of about 0.3 ns,
+and the Q+ follower's peak reads 3.3, 2.3, 1.1 and 0.4 mV above its level at
+1 ns over its first four troughs. With the inputs brought in over a few
+periods the peak is gone. The table gives the worst V_CE of the IP in hand
+copies of the run deck, each changed in its sources or its length alone
+(extracted core, same corner).
+
+.. table::
+
+   ============================================ ======== ================= ==============
+   Run deck                                     Length   Worst of the run  After 1 ns
+   ============================================ ======== ================= ==============
+   bench sources                                4 ns     1.4818 V, 0.13 ns 1.4790 V
+   inputs ramped linearly over 0.5 ns           4 ns     1.4794 V, 0.57 ns 1.4787 V
+   inputs ramped by a raised cosine over 1 ns   4 ns     1.4786 V, 3.98 ns 1.4786 V
+   bench sources                                20 ns    1.4818 V, 0.13 ns 1.4810 V
+   bench sources                                100 ns   1.4829 V, 90 ns   1.4829 V
+   ============================================ ======== ================= ==============
+
+The circuit itself keeps moving after the bench stops. Under drive the bias
+lines and the devices' thermal nodes settle with a time constant of about
+20 ns. From the first nanosecond to 100 ns vsink falls by 2.0 mV and vfollow
+by 2.5 mV, and the follower currents fall and their collectors rise. The
+four input followers' peaks climb together and settle at 1.4829 V after about
+80 ns, the worst of every npn13G2 of the IP over 80 to 100 ns. Of the two
+100 ns runs, one wrote every node from 80 ns and the other the follower and
+bias nodes over the whole run. They do not separate the bias lines from the
+self-heating as the cause of the drift.
+
+The circuit needs no change, because the settled peak leaves 17 mV to the
+1.5 V limit. The bench should change. Its whole-run peak is about 3 mV high
+from its start, and its 4 ns run stops about 4 mV under the settled level.
+At this crossing the two nearly cancel (1.482 against 1.483 V), but they need
+not cancel at other corners. Inputs ramped in over about 1 ns remove the
+start-up term and cost no run time. The settled level needs about 80 ns of
+run, and a 100 ns run took about 22 minutes on one thread beside other runs,
+against about 1 minute for the 4 ns run. The settling was measured at this
+crossing alone.
 
 5 Crossings
 ===========
