@@ -51,10 +51,11 @@ Two devices a side gained 0.10 deg on the first attempt, and the output at
 fast_hot fell to 179 mV with the tank left at the first attempt's tuning.
 The change was not kept, and the design stayed at three devices a side.
 
-The gain is smaller than the 30-sample draw can move between two designs. In the third
-attempt the first cut and candidate A, with the same upper pairs, read 5.05
-and 6.54 deg on their 30 samples against predictions of 5.83 and 5.57 deg
-(fig-quad-tripler quadrature mismatch, third attempt, section 4.2).
+The gain is smaller than the 30-sample draw can move between two designs.
+In the third attempt the first cut and candidate A, with the same upper
+pairs, read 5.05 and 6.54 deg on their 30 samples against predictions of
+5.83 and 5.57 deg (fig-quad-tripler quadrature mismatch, third attempt,
+section 4.2).
 
 Fewer devices also carry more collector current each. At three a side the
 upper devices already peak past the kit's IKF of 2.25 mA (2.31 mA at tt,
