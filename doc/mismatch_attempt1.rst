@@ -33,10 +33,10 @@ notes, section 4.8. The command of these runs was not recorded.
 
 A run with every upper device of one cell 10% larger moved the quadrature
 error by -3.5 deg, and the p side alone by half of that (schematic, the
-corner, device count and command of that run not recorded). The term is therefore
-capacitance on the tank, about 2.7 fF of area-scaled collector and substrate
-capacitance per device, and not the switching offset. Fewer devices a side
-put less of it on the tank.
+corner, device count and command of that run not recorded). The term is
+therefore capacitance on the tank, about 2.7 fF of area-scaled collector and
+substrate capacitance per device, and not the switching offset. Fewer
+devices a side put less of it on the tank.
 
 2 Change
 ========
@@ -117,8 +117,8 @@ schematic. The command of that run was not recorded.
 
 The change brought the row's 30 samples from 6.13 to 5.05 deg, and every
 other row of the table was met. The row stayed 1.05 deg over its limit and
-was put on the pending list. The change was kept, and this design is the first cut of
-fig-quad-tripler quadrature mismatch, third attempt.
+was put on the pending list. The change was kept, and this design is the
+first cut of fig-quad-tripler quadrature mismatch, third attempt.
 
 Part of the step can come from the draw itself, because the same seeds land
 on other devices once the device count changes (fig-quad-tripler quadrature
