@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 5      # upper-pair units a side
-TANK_SIDE   = 6.26   # each tank capacitor half, w = l in um
+TANK_SIDE   = 6.255  # each tank capacitor half, w = l in um
 
 # -----------------------------------------------------------------------------
 # Kit
