@@ -243,16 +243,16 @@ revision, with the core extracted. Every row is met.
 Corner                     Process, hbt,     vdd, temp     h3 per     HRR        V_CE at 2.7 V Ringing
                            res, cap                        side
 ========================== ================= ============= ========== ========== ============= ==========
-slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  262.0 mV   24.07 dB   1.387 V       0.0051 mV
-fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   256.9 mV   21.57 dB   1.383 V       0.0009 mV
-slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  246.0 mV   23.99 dB   1.481 V       0.0010 mV
-slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  249.8 mV   24.12 dB   1.481 V       0.0009 mV
-slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   173.6 mV   22.46 dB   1.482 V       0.0010 mV
-slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   176.7 mV   22.49 dB   1.482 V       0.0009 mV
-fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  314.6 mV   22.60 dB   1.467 V       0.0086 mV
-fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  360.5 mV   24.56 dB   1.467 V       0.0087 mV
-fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   270.9 mV   20.41 dB   1.431 V       0.0057 mV
-fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   295.6 mV   21.87 dB   1.431 V       0.0057 mV
+slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  254.2 mV   32.58 dB   1.386 V       0.0051 mV
+fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   255.4 mV   28.87 dB   1.371 V       0.0010 mV
+slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  244.7 mV   31.94 dB   1.481 V       0.0010 mV
+slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  245.6 mV   31.39 dB   1.481 V       0.0009 mV
+slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   169.0 mV   30.92 dB   1.482 V       0.0010 mV
+slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   170.5 mV   30.22 dB   1.482 V       0.0009 mV
+fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  364.6 mV   33.15 dB   1.448 V       0.0087 mV
+fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  368.5 mV   32.40 dB   1.448 V       0.0087 mV
+fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   280.2 mV   30.34 dB   1.398 V       0.0058 mV
+fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   285.5 mV   29.66 dB   1.398 V       0.0058 mV
 ========================== ================= ============= ========== ========== ============= ==========
 
 9 Model

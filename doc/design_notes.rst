@@ -112,10 +112,10 @@ passives, cold, 2.7 V (schematic, collector probes as in section 1.3).
 --------
 
 The coil is 0.30 nH differential with Q = 10 and k = 0.5, and the tank
-capacitor two anti-parallel cap_cmim halves of 59 fF (6.22 um square). The
-tank is centred on the extracted core, so that the crossing of slow
-transistors with fast passives, hot, and slow_hot, which lie at the two sides
-of the tank, read alike (section 4.14). Each coil's centre tap returns to vdd
+capacitor two anti-parallel cap_cmim halves of 60 fF (6.255 um square). The
+tank is centred on the extracted core with the output traps in place, so that
+the crossing of slow transistors with fast passives, hot, and slow_hot, which
+lie at the two sides of the tank, read alike (sections 4.14 and 4.18). Each coil's centre tap returns to vdd
 through 4 ohm of rsil, which damps the common mode (section 4.9).
 
 3 Output buffer
@@ -124,6 +124,23 @@ through 4 ohm of rsil, which damps the common mode (section 4.9).
 Each follower has a 64 ohm rsil base stopper (section 4.7). Each sink is four
 Nx = 1 units, each with its own 1.46 kohm of rppd, so that each unit has its
 own mismatch draw.
+
+Each output pair carries a fundamental trap at the top level: a 3.0 nH
+centre-tapped coil between two 0.26 pF cap_cmim, series resonant at 8 GHz.
+The coil is an instance of the tank coil's lumped model with its inductance
+and loss scaled for the same Q of 10 at 24 GHz. Its centre tap is tied to
+ground through about 10 kohm of rppd, which only sets the DC level of the
+trap nodes. At 8 GHz the trap's 45 ohm of loss across the outputs works
+against the followers' output impedance and takes about 10 dB off the
+fundamental, whether it came from the tank or from the buffer itself. At
+24 GHz the trap is inductive (2.7 nH across the pair) and cancels about 33 fF
+of each output's load. The trap is differential, so the outputs' common mode
+and its stability loop (section 4.9) do not see it.
+
+The lumped model has no winding capacitance. A 3 nH coil may resonate by
+itself not far above 24 GHz, where it looks larger than 3 nH. The trap was
+also run at 3.5 and 3.6 nH (section 4.18), which gave a little more output and
+1 to 1.5 dB less rejection, so a larger effective inductance costs no row.
 
 4 Design failures
 =================
@@ -304,6 +321,9 @@ corners. 4 ohm keeps the common mode damped (section 4.9) and gives 20.86 dB
 at slow_hot and 20.41 dB at the worst crossing, fast transistors with slow
 passives, 85 C, 2.3 V (extracted).
 
+The tap resistor is no longer what sets the rejection at 2.3 V. The buffer is
+(section 4.18).
+
 4.13 Technique sweep off quadrature on the whole chain
 ------------------------------------------------------
 
@@ -409,14 +429,103 @@ bias nodes over the whole run. They do not separate the bias lines from the
 self-heating as the cause of the drift.
 
 The circuit needs no change, because the settled peak leaves 17 mV to the
-1.5 V limit. The bench should change. Its whole-run peak is about 3 mV high
-from its start, and its 4 ns run stops about 4 mV under the settled level.
-At this crossing the two nearly cancel (1.482 against 1.483 V), but they need
-not cancel at other corners. Inputs ramped in over about 1 ns remove the
-start-up term and cost no run time. The settled level needs about 80 ns of
-run, and a 100 ns run took about 22 minutes on one thread beside other runs,
-against about 1 minute for the 4 ns run. The settling was measured at this
-crossing alone.
+1.5 V limit. The bench is kept as it is. A ramped start would remove its
+3 mV start-up term but would leave it about 4 mV under the settled level, and
+the settled level needs about 80 ns of run, about 22 minutes on one thread
+against about 1 minute for the 4 ns run. At this crossing the 4 ns figure,
+start-up included, reads 1 mV under the settled one (1.482 against 1.483 V),
+and the 100 ns figure above is the one to hold against the limit. The
+settling was measured at this crossing alone.
+
+4.18 Harmonic rejection lost in the buffers at 2.3 V
+----------------------------------------------------
+
+The signed-off design of the previous release met the rejection row with
+20.86 dB at slow_hot and 20.41 dB at fast transistors with slow passives,
+85 C, 2.3 V, and missed 20 dB with LO lines of 30 fF in place of the bench's
+20 fF (19.58 and 18.70 dB, ``signoff run signoff/load_range.toml`` on that
+design). The fundamental was traced with hand copies of the chain run deck
+of each corner (``signoff sim ... chain --samples 0``, extracted core), with
+a 0 V sense on every upper and lower collector of the I cell. The table
+compares the tank and the output at the two corners, and at the same corners
+with the supply alone raised to 2.7 V.
+
+.. table::
+
+   ============================ ========== ========== ========== ==========
+   Figure                       slow_hot   same,      crossing   same,
+                                           2.7 V                 2.7 V
+   ============================ ========== ========== ========== ==========
+   upper collectors, h1 / h3    6.17 dB    6.05 dB    5.74 dB    5.65 dB
+   HRR1 on the tank             22.76 dB   22.91 dB   23.04 dB   23.15 dB
+   HRR1 at the output           20.86 dB   21.86 dB   20.41 dB   21.87 dB
+   buffer gain at 8 GHz         1.15       1.08       1.21       1.11
+   buffer gain at 24 GHz        0.92       0.96       0.89       0.96
+   ============================ ========== ========== ========== ==========
+
+The cells and the tank give the same rejection at both supplies. The buffer
+loses 2 to 2.6 dB of it at 2.3 V and about 1 dB at 2.7 V, and passes more
+fundamental than it receives. Each follower drives about 75 fF of quad, line
+and sink capacitance, which takes about 2 mA peak at 24 GHz, while its sinks
+carry 1.5 mA a side at 2.3 V (the degeneration follows vdd for breakdown at
+2.7 V). The follower is near cut-off on each falling edge, and its V_BE mixes
+the 24 GHz differential swing with the tank's 16 GHz common mode into a
+differential 8 GHz product. At fast_hot the buffer loses nothing, and the
+rejection (21.61 dB) is the tank's own at a tank detuned high.
+
+The candidates, each one change in a hand copy of the slow_hot and crossing
+decks (extracted core), were:
+
+.. table::
+
+   ========================================== ============== ============== ==========================
+   Change                                     slow_hot       crossing       Cost
+   ========================================== ============== ============== ==========================
+   none                                       20.86 dB, 172  20.41 dB, 271  
+   buffer sinks at their 2.7 V current        21.62 dB, 178  21.69 dB, 290  1.1 mA more at slow_hot,
+                                                                            over the supply at tt
+   two sink units a side, same degeneration   21.23 dB, 175  20.90 dB, 278  none
+   lower-pair degeneration 20 to 13 ohm       20.95 dB, 174  20.39 dB, 275  more fourth harmonic
+   two sink units, follower current 15% less  20.80 dB, 179  20.77 dB, 281  lower pairs rebiased
+   buffer base stoppers 64 to 40 ohm          20.94 dB, 173  (not run)      common-mode damping
+   8 GHz trap across each tank, 1.1 nH        22.53 dB, 103  (not run)      4 dB of output
+   same, 2.0 nH                               24.93 dB, 171  17.37 dB, 89   centres the tank high
+   one 0.3 nH trap per output to ground       36.10 dB, 95   34.81 dB, 118  half the output
+   differential output trap, 1.32 nH          36.07 dB, 159  35.82 dB, 264  output
+   differential output trap, 2.0 nH           33.63 dB, 172  32.51 dB, 282  
+   differential output trap, 2.6 nH           32.21 dB, 176  31.23 dB, 288  
+   differential output trap, 3.5 nH           30.69 dB, 179  30.06 dB, 292  coil size
+   ========================================== ============== ============== ==========================
+
+Each entry is HRR1 and the least output per side in mV. The tank-trap rows
+were run on the later tank of 6.26 um, so their slow_hot reference is
+20.51 dB and 164 mV, and their crossing column is the slow-transistor,
+fast-passive crossing (reference 22.80 dB, 180 mV). A trap across the tank
+shorts the fundamental only where its loss is small against the tank's
+17 ohm at 8 GHz, and at 24 GHz it is an inductor across the tank, which moves
+the tank's centre up and takes the output at the fast-passive crossing. A trap
+at the outputs works against the followers' output impedance instead, and
+costs the tank nothing at 8 GHz. Inductive at 24 GHz, it cancels part of the
+followers' capacitive load, so it also takes away the negative resistance that
+a capacitively loaded follower shows its tank. A single-ended 0.3 nH trap
+over-cancels the load, and the follower, with an inductive load, shows its
+tank a positive resistance that halves the output. A differential trap of
+2 nH or more leaves each output slightly capacitive.
+
+The differential trap of 3.0 nH was kept. It raised slow_hot and lowered the
+crossing of slow transistors with fast passives, hot, to 164.0 mV (hand run,
+tank halves at 6.22 um), because the followers' negative resistance had
+propped up that crossing's tank. The tank halves were therefore taken from
+6.22 to 6.255 um, which centres the tank between the two again (170.8 and
+169.0 mV, ``signoff sim`` at each corner, extracted core). With the traps
+the LO-line load hardly matters: with a 2.6 nH trap at 30 fF, slow_hot read
+176.9 mV and 32.3 dB against 176.3 mV and 32.2 dB at 20 fF (hand run).
+
+Moving about 0.9 mA from the buffer sinks (15% less) into the cell tails (8%
+more) raised the two weakest corners by 4.5 mV within the same supply
+current, but took the upper units' peak collector current at fast
+transistors with slow passives, cold, 2.7 V from 2.26 to 2.33 mA by collector
+sense (displacement current included), past IKF. It was not kept.
 
 5 Crossings
 ===========
@@ -431,21 +540,23 @@ peak of any npn13G2 with the supply at 2.7 V.
    ========================= ======== ======== ========== ========
    Corner                    h3, mV   HRR, dB  V_CE, V    ring, mV
    ========================= ======== ======== ========== ========
-   slow_cold_high            262.0    24.07    1.387      0.0051
-   fast_hot_low              256.9    21.57    1.383      0.0009
-   slowhbt_fastrc_cold_low   246.0    23.99    1.481      0.0010
-   slowhbt_fastrc_cold_high  249.8    24.12    1.481      0.0009
-   slowhbt_fastrc_hot_low    173.6    22.46    1.482      0.0010
-   slowhbt_fastrc_hot_high   176.7    22.49    1.482      0.0009
-   fasthbt_slowrc_cold_low   314.6    22.60    1.467      0.0086
-   fasthbt_slowrc_cold_high  360.5    24.56    1.467      0.0087
-   fasthbt_slowrc_hot_low    270.9    20.41    1.431      0.0057
-   fasthbt_slowrc_hot_high   295.6    21.87    1.431      0.0057
+   slow_cold_high            254.2    32.58    1.386      0.0051
+   fast_hot_low              255.4    28.87    1.371      0.0010
+   slowhbt_fastrc_cold_low   244.7    31.94    1.481      0.0010
+   slowhbt_fastrc_cold_high  245.6    31.39    1.481      0.0009
+   slowhbt_fastrc_hot_low    169.0    30.92    1.482      0.0010
+   slowhbt_fastrc_hot_high   170.5    30.22    1.482      0.0009
+   fasthbt_slowrc_cold_low   364.6    33.15    1.448      0.0087
+   fasthbt_slowrc_cold_high  368.5    32.40    1.448      0.0087
+   fasthbt_slowrc_hot_low    280.2    30.34    1.398      0.0058
+   fasthbt_slowrc_hot_high   285.5    29.66    1.398      0.0058
    ========================= ======== ======== ========== ========
 
 Every row is met. The limits are the specification's: at least 150 mV and
 20 dB, at most 1.5 V and 2 mV. The first cut missed three rows here (sections
-4.9 to 4.11).
+4.9 to 4.11). The two margin rows of the project's own, 168 mV and 21 dB, are
+met at every crossing, with 169.0 mV at slowhbt_fastrc_hot_low (1.0 mV to
+spare) and 28.87 dB at fast_hot_low.
 
 
 6 Quadrature mismatch, third attempt

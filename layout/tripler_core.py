@@ -8,7 +8,8 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 5      # upper-pair units a side
-TANK_SIDE   = 6.255  # each tank capacitor half, w = l in um
+TANK_W      = 6.25   # each tank capacitor half, across the cell, um
+TANK_L      = 6.26   # and along it, so that every edge stays on the 5 nm grid
 
 # -----------------------------------------------------------------------------
 # Kit
@@ -104,7 +105,7 @@ cap_input     = pcell("cmim", 25.8, 25.8)
 cap_collector = pcell("cmim", 26, 26)
 cap_series    = pcell("cmim", 14.1, 14.1)
 cap_bypass    = pcell("cmim", 36.5, 36.5)
-cap_tank      = pcell("cmim", TANK_SIDE, TANK_SIDE)
+cap_tank      = pcell("cmim", TANK_W, TANK_L)
 res_base      = pcell("rppd", 0.5, 9.6)
 res_collector = pcell("rppd", 2, 2.1)
 res_sink      = pcell("rppd", 4, 3.3)
@@ -144,7 +145,7 @@ BASE_BUS       = {"n": (27.2, 27.7), "p": (30.3, 30.8)}      # Metal3
 TANK_BUS       = {"n": (35.8, 36.3), "p": (38.3, 38.8)}      # Metal4
 TANK_Y         = 40.0                                        # tank halves
 TANK_STRIP     = (2.1, 3.9)                                  # tank ports
-CELL_TOP       = TANK_Y + TANK_SIDE + 2.0
+CELL_TOP       = TANK_Y + TANK_L + 2.0
 SERIES_Y       = 12.0
 SERIES_X       = 9.55                                        # series capacitor centres
 FEED_Y         = 20.0                                        # base feed resistors
@@ -231,8 +232,8 @@ def draw_cell():
     plate = cap_tank.dbbox_per_layer(layer["TopMetal1"])
     for side, sign in SIDES:
         other = "n" if side == "p" else "p"
-        left = 5.1 if sign > 0 else -5.1 - TANK_SIDE
-        centre = left + TANK_SIDE / 2
+        left = 5.1 if sign > 0 else -5.1 - TANK_W
+        centre = left + TANK_W / 2
         pen.place(cap_tank, left, TANK_Y)
 
         x1, x2 = sorted((sign * TANK_STRIP[0], sign * TANK_STRIP[1]))
