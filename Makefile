@@ -14,7 +14,7 @@ CORNERS      ?= tt slow_cold slow_hot fast_hot fast_cold
 PLOTS        ?= build/plots
 RESPONSE     ?= build/signoff/response
 LOAD_SWEEP   ?= build/signoff/load_sweep
-LOAD_CORNERS ?= slow_hot fasthbt_slowrc_hot_low
+LOAD_CORNERS ?= slow_hot slowhbt_fastrc_hot_low fast_hot
 MODEL        ?= build/model
 
 comma := ,

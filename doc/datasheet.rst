@@ -15,8 +15,10 @@ pair driven by the other input. The lower pair's second harmonic is injected
 into the upper pair's emitters, where it adds to the pair's own third harmonic
 and cancels part of its fundamental. The output phase then tends to
 phi_I + 2 phi_Q, so an input quadrature error reaches the output about once
-rather than three times. There is no trim, so every figure below is
-untrimmed.
+rather than three times. A series trap across each output pair, resonant at
+8 GHz, shorts the fundamental that the tank and the buffer leave, so the
+harmonic rejection holds from 10 to 30 fF of LO wiring per line. There is no
+trim, so every figure below is untrimmed.
 
 Every figure in this datasheet is marked with its source:
 
@@ -40,18 +42,20 @@ layout key in that configuration.
 
 The four input followers are shared by both cells. The drawn core holds the
 followers and both cells with their tails and tank capacitors. The coils,
-their centre-tap resistors, the buffers and the bias mirror stay schematic.
+their centre-tap resistors, the buffers, the output traps and the bias mirror
+stay schematic.
 
 ::
 
-   in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> out_i_p/n
+   in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> TRAP --> out_i_p/n
                                       +-------------> Q cell lower pair   |    (coil, 4 ohm tap to vdd)
-   in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> out_q_p/n
+   in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> TRAP --> out_q_p/n
                                       +-------------> I cell lower pair
    iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
    |<-------------------- drawn core: tripler_core --------------------->|
 
-The blocks are listed below with their files.
+Each TRAP is a 3.0 nH coil between two 0.26 pF capacitors across the output
+pair, series resonant at 8 GHz. The blocks are listed below with their files.
 
 ================ ============================================= ===========================================================
 Block            File                                          Contents
@@ -61,12 +65,14 @@ bias_mirror      circuits/bias_mirror.spice                    reference string 
 input_follower   circuits/input_follower.spice                 1 pF input coupling, four unit followers, four unit sinks
 tripler_cell     circuits/tripler_cell.spice                   300 fF upper drive coupling, upper pair of 5 units a side,
                                                                lower pair of 8 units a side with 20 ohm each, tail,
-                                                               tank capacitor halves of 59 fF
+                                                               tank capacitor halves of 60 fF
 tripler_core     circuits/tripler_core.spice,                  four followers and two cells, cross-connected; drawn
                  layout/tripler_core.py
 output_buffer    circuits/output_buffer.spice                  emitter followers with 64 ohm base stoppers, unit sinks
-center_tap_coil  circuits/center_tap_coil.spice                0.30 nH differential, k = 0.5, Q = 10 at 24 GHz
-quad_tripler     circuits/quad_tripler.spice                   top level, 4 ohm centre-tap resistors, wire loads
+center_tap_coil  circuits/center_tap_coil.spice                lumped coil, k = 0.5, Q = 10 at 24 GHz: 0.30 nH for
+                                                               the tanks, 3.0 nH for the traps
+quad_tripler     circuits/quad_tripler.spice                   top level, 4 ohm centre-tap resistors, output traps
+                                                               (3.0 nH between two 0.26 pF), wire loads
 ================ ============================================= ===========================================================
 
 3 Ports
@@ -101,6 +107,7 @@ Input frequency         7.9 to 8.1 GHz
 Reference               100 uA into iref, counted in the supply current
 Load per channel        four npn13G2 (Nx = 1) of a mixer quad on 1 mA tails, 300 ohm
                         rppd collector loads to a separate supply, 20 fF per LO line
+                        (10 to 30 fF in section 8)
 Measurement window      2 to 4 ns, 16 input periods
 ======================= ===========================================================
 

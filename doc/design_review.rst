@@ -7,7 +7,8 @@ specification and the plan, working by hand from the kit's model files. A
 second reading of the plan and the specification added two cases, S1 and S2,
 which nothing had simulated. The first cut's runs added C1 to C5, and the
 review of the revised plan R10 to R14. The review of the plan after the
-specification was built added R15 and R16. Each finding below is covered by a
+specification was built added R15 and R16, and the review of the margins
+E1 to E3. Each finding below is covered by a
 bench or a run of this project. A result names its run. ``signoff run
 signoff/tripler.toml`` simulates the drawn core from its extraction and the
 other blocks from their schematics.
@@ -237,3 +238,40 @@ the run that covers it.
        fast_cold (probes of fig-quad-tripler quadrature mismatch, third
        attempt, section 5, schematic). ``make mismatch300`` after each
        change of the design: 5.95 deg (sigma 1.97 deg), extracted.
+   * - E1
+     - HRR margin. The signed-off design read 20.86 dB at slow_hot and
+       20.41 dB at fast transistors with slow passives, hot, 2.3 V, and
+       19.58 dB at slow_hot with 30 fF LO lines. HRR1 binds.
+     - serious
+     - The fundamental was traced to the output buffers, which lose 2 to
+       2.6 dB of the tank's rejection at 2.3 V. A differential trap across
+       each output pair, series resonant at 8 GHz (3.0 nH between two
+       0.26 pF), and the tank recentred (design notes, sections 3 and 4.18).
+       A trap across the tank lost up to 4 dB of output and was dropped.
+     - Sign-off run (extracted): harmonic_rejection 28.13 dB worst
+       (fast_hot), third_harmonic 170.8 mV worst (slow_hot), margin rows
+       met. ``make crossings`` (extracted): 28.87 dB and 169.0 mV worst, margin
+       rows met. ``make mismatch300`` (extracted): MM300, at or under 6.0 deg.
+   * - E2
+     - Load range. The LO lines are the integrator's wiring, and with 30 fF
+       in place of the bench's 20 fF the signed-off design missed 20 dB of
+       rejection at slow_hot (19.58 dB) and at fast transistors with slow
+       passives, hot, 2.3 V (18.70 dB).
+     - serious
+     - The benches take the line load from c_line, 20 fF nominal.
+       signoff/load_range.toml holds the specification's limits at 10 and
+       30 fF at the five corners and the three worst crossings, with the
+       chain, rest and breakdown benches. The traps of E1 make the output
+       nearly independent of the load.
+     - ``signoff run signoff/load_range.toml`` (extracted): LOADRANGE.
+       ``make load-sweep``: LOADSWEEP.
+   * - E3
+     - Breakdown margin 18 mV at a crossing, peaking on an input follower
+       0.13 ns into the run, and supply current 0.57 mA under 25 mA.
+     - minor
+     - The start-up peak is the bench's sources starting (about 3 mV), and
+       the settled circuit peaks at 1.483 V after about 80 ns (design notes,
+       section 4.17). The bench is kept. The traps add no current.
+     - ``make crossings``: 1.482 V worst (extracted). Sign-off run:
+       24.42 mA at tt and 1.455 V at fast_cold (extracted).
+
