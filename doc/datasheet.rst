@@ -301,33 +301,35 @@ core extracted:
   lags, and the two step runs give the drive dependence;
 * AC runs with the core at rest put 1 A of differential current into each
   tank in turn and read the tank and the output, with the coils, the
-  buffers and the quads in place, at 8, 16 and 24 GHz.
+  buffers, the output traps and the quads in place, at 8, 16 and 24 GHz.
 
 Both use a copy of the top level whose tank nets are ports, so the wiring
 between the blocks is the top level's own. The bench writes the parameter
 file, runs the model's testbench in Icarus (``iverilog -g2012``), which fails
 on any non-finite output, and runs the whole chain at the same corner to
-compare. The parameter files of the five corners are kept as
-``model/parameters/CORNER.sv`` (``make model-parameters``), and each names the
-run that made it. The main parameters at tt and at slow_hot, the weakest
-corner, are:
+compare. ``make model-parameters`` runs the bench at the five corners with
+the core extracted, which gives the same figures as the model bench of the
+sign-off run, and keeps each corner's file as ``model/parameters/CORNER.sv``
+with the name of the run that made it. The main parameters of that run at tt
+and at slow_hot, the weakest corner, are:
 
 ======================= ================== ==================
-Parameter               tt                 slow_hot
+Parameter (model)       tt                 slow_hot
 ======================= ================== ==================
 follower gain, phase    0.941, -17.1 deg   0.911, -22.9 deg
 conventional product    1.26 mA            0.90 mA
 injected product        2.11 mA            1.41 mA
 fourth-harmonic product 0.27 mA            0.15 mA
 fifth-harmonic product  0.044 mA           0.017 mA
-tank, 24 GHz            164 ohm, 177 deg   141 ohm, 144 deg
-buffer, 24 GHz          0.983, -16.5 deg   0.951, -24.9 deg
-fit residual            1.25 %             1.62 %
+tank, 24 GHz            156 ohm, 175 deg   134 ohm, 144 deg
+buffer, 24 GHz          0.978, -7.1 deg    0.962, -12.3 deg
+fit residual            1.25 %             0.44 %
 ======================= ================== ==================
 
-The tank's phase shows how far each corner detunes it. At the slow corners it
-reads 144 to 146 deg and at the fast corners -149 to -150 deg, against 180 deg
-at resonance.
+The tank's phase shows how far each corner detunes it. In the same run it
+reads 144 to 145 deg at the slow corners and -152 to -153 deg at the fast
+corners, against 180 deg at resonance. The cell products do not depend on
+the traps, because the tank pins are held.
 
 9.3 Agreement
 -------------
@@ -336,37 +338,81 @@ The model's 24 GHz output is compared with the chain's on the differential
 output of each channel. The worse channel is the figure of model_agreement.
 The model also has a row of the project's own, model_third_harmonic, which
 holds its least output per side to the specification's 150 mV, so that a
-circuit slip moves a model figure. Both rows are met at every corner, as the
-sign-off run shows:
+circuit slip moves a model figure. The table gives the I channel from
+``make model-parameters``, where the chain is the bench's own chain run with
+the core extracted. The Q channel's error differs from the I channel's by at
+most 0.005 dB. Both rows are met at every corner:
 
 =========== =========== =========== ========= ============ ============ ============
 Corner      Model, I    Chain, I    Error     Model h3     Model HRR    Model error
             (model)     (extracted)           per side                  ratio
 =========== =========== =========== ========= ============ ============ ============
-tt          565.0 mV    623.0 mV    -0.85 dB  282.5 mV     24.42 dB     0.38
-slow_cold   456.9 mV    478.7 mV    -0.41 dB  228.4 mV     23.75 dB     0.35
-slow_hot    315.2 mV    343.6 mV    -0.75 dB  157.6 mV     21.07 dB     0.53
-fast_hot    489.3 mV    520.5 mV    -0.54 dB  244.7 mV     21.92 dB     0.40
-fast_cold   599.1 mV    652.8 mV    -0.75 dB  299.5 mV     25.40 dB     0.42
+tt          535.8 mV    619.9 mV    -1.27 dB  267.9 mV     31.77 dB     0.38
+slow_cold   436.0 mV    502.3 mV    -1.23 dB  218.0 mV     31.50 dB     0.35
+slow_hot    302.9 mV    341.8 mV    -1.05 dB  151.4 mV     29.91 dB     0.53
+fast_hot    477.2 mV    512.6 mV    -0.62 dB  238.6 mV     28.30 dB     0.40
+fast_cold   591.2 mV    653.1 mV    -0.87 dB  295.6 mV     31.04 dB     0.42
 =========== =========== =========== ========= ============ ============ ============
 
-The model reads 0.4 to 0.85 dB low at every corner. A hand run at tt, with
-the core's tank pins taken through sense sources in the chain, found 668 mV
-of differential tank swing for the 3.45 mA that the held pins deliver, which
-is 194 ohm against the 164 ohm of the AC run at rest, and a buffer that
-passes 0.932 of the tank swing against 0.983 in AC. The tank and the buffer
-are therefore measured at rest, while the switching pairs and the full swing
-in the chain change both. With the coil coupling slip planted, where the
-swing is about 10 dB smaller, the error falls to 0.03 dB (fast_cold) and
--0.14 dB (slow_hot).
+The model reads 0.62 to 1.27 dB low at every corner. That leaves 0.23 dB of
+the 1.5 dB limit at tt, and the model's least output clears 150 mV by only
+1.4 mV at slow_hot, while the chain's own output there is 170.9 mV per side.
+In the sign-off run made before the output traps it read 0.41 to 0.85 dB low.
+
+Hand runs at tt and slow_hot split the error into a tank part and a buffer
+part. They are copies, in ``build/``, of the bench's transfer deck and of its
+chain run with the tank nets saved, on the bench's own header and netlist with
+the core extracted. Each was run once on the top level as it stands and once
+with the eight trap instances taken out of the copy of the top level, whose
+tank halves stay at 6.255 um. The tank part compares the AC tank at rest with
+the chain's differential tank swing over the 24 GHz current that the held pins
+deliver at 90 deg lag in the bench's cell run (3.50 mA at tt, 2.35 mA at
+slow_hot). The buffer part compares the AC buffer gain with the chain's output
+over its tank swing. The error of the table below uses the held-pin current
+directly instead of the fitted products, and it lies within 0.04 dB of the
+bench's. The figures are from those hand runs, with the core extracted:
+
+=========== ======== ========== ============== ========= ========= ========= ========= =========
+Corner      Traps    AC tank    Chain tank     AC buffer Chain     Error     Tank part Buffer
+                     at rest    over held-pin            buffer                        part
+                                current
+=========== ======== ========== ============== ========= ========= ========= ========= =========
+tt          in place 156.2 ohm  181.1 ohm      0.978     0.979     -1.30 dB  -1.28 dB  -0.01 dB
+tt          removed  163.0 ohm  190.7 ohm      0.983     0.933     -0.91 dB  -1.36 dB  +0.45 dB
+slow_hot    in place 133.7 ohm  150.3 ohm      0.962     0.967     -1.06 dB  -1.02 dB  -0.04 dB
+slow_hot    removed  135.6 ohm  151.7 ohm      0.951     0.927     -0.75 dB  -0.98 dB  +0.23 dB
+=========== ======== ========== ============== ========= ========= ========= ========= =========
+
+The tank part is about -1.0 dB at slow_hot and -1.3 dB at tt with or without
+the traps. In the chain the tank swings more per ampere of held-pin current
+than it does at rest. Either the switching cells load it less under the full
+swing than at rest, or they deliver more current into a swinging tank than
+into held pins. These runs do not separate the two, because the tank
+capacitor halves sit inside the core and sense sources at the core's pins
+carry their current as well as the cells'.
+
+Without the traps the chain's buffer passed only 0.93 of the tank swing,
+against 0.95 to 0.98 in AC, which made up 0.2 to 0.45 dB of the tank's
+shortfall. With the traps the chain's buffer passes what the AC run predicts,
+so nothing offsets the tank part and the model reads low by about the tank
+part alone. The traps took the chain's output fundamental at tt from 37.8 to
+13.7 mV (differential) and cancel part of each output's load at 24 GHz, so
+the followers swing less current. That is the likely reason why they no
+longer compress, but it was not isolated further.
+
+With the coil coupling slip planted, where the swing is about 10 dB smaller,
+the error fell to 0.03 dB (fast_cold) and -0.14 dB (slow_hot) in a sign-off
+run made before the traps. That run has not been repeated with the traps.
 
 The model's error ratio (0.35 to 0.53) differs from the chain's quadrature
-bench (0.25 to 0.76). A hand run at tt with the tank pins held and the Q
-input 5 deg early and late gave 0.36 from the pin currents alone, which the
-model reproduces (0.38). The rest of the chain's error arises between the held
-pins and the outputs, where the 24 GHz swing acts back on the cells. It has
-not been isolated further. The model's error ratio and its phase sweep should
-therefore be read as the cells' own, not as the chain's.
+bench, which gives 0.26 (fast_cold) to 0.73 (slow_hot) with the core extracted
+in a ``signoff sim`` run of that bench at the five corners. A hand run at tt
+with the tank pins held and the Q input 5 deg early and late gave 0.36 from
+the pin currents alone, which the model reproduces (0.38). The rest of the
+chain's error arises between the held pins and the outputs, where the 24 GHz
+swing acts back on the cells. It has not been isolated further. The model's
+error ratio and its phase sweep should therefore be read as the cells' own,
+not as the chain's.
 
 9.4 Sweeps
 ----------
@@ -375,28 +421,32 @@ therefore be read as the cells' own, not as the chain's.
 corner from the committed parameter files and write their tables to
 ``build/model/``. They are not part of CI. The input quadrature error is swept
 from -10 to +10 deg in 1 deg steps and the I over Q amplitude error from -1 to
-+1 dB in 0.1 dB steps, split evenly between the inputs. The tables of this
-revision's ``make sweep-phase`` and ``make sweep-amplitude`` give:
++1 dB in 0.1 dB steps, split evenly between the inputs. The model's tables
+from the parameters of ``make model-parameters`` above give:
 
 =========== ================ ================= ================= ================
 Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep,
             largest error    least output      largest output    least output
             ratio            per side          error             per side
 =========== ================ ================= ================= ================
-tt          0.39             272.3 mV          0.21 deg          281.0 mV
-slow_cold   0.36             218.8 mV          0.31 deg          228.0 mV
-slow_hot    0.56             152.0 mV          0.17 deg          157.1 mV
-fast_hot    0.41             237.7 mV          0.29 deg          242.8 mV
-fast_cold   0.43             289.4 mV          0.42 deg          296.5 mV
+tt          0.393            258.2 mV          0.21 deg          266.5 mV
+slow_cold   0.365            208.8 mV          0.31 deg          217.5 mV
+slow_hot    0.558            146.0 mV          0.17 deg          150.9 mV
+fast_hot    0.411            231.8 mV          0.29 deg          236.8 mV
+fast_cold   0.432            285.6 mV          0.42 deg          292.6 mV
 =========== ================ ================= ================= ================
 
-Every point of both sweeps meets the specification's 150 mV and the error
-ratio's 1.5 in the model. The closest point is slow_hot with 10 deg of input
-error, at 152.0 mV per side. The model reads 0.75 dB under the chain there, so
-the transistors are expected to keep more margin, but no transistor run was
-made at those inputs. A 1 dB input imbalance gives 0.19 dB of output
-imbalance of the opposite sign at fast_cold, because the injected product
-follows the other channel's drive.
+Every point of both sweeps meets the error ratio's 1.5 in the model. The
+150 mV output is met at every point of the amplitude sweep, and at every point
+of the phase sweep except at slow_hot beyond 3 deg of input error either way.
+There the model's least output per side is 150.3 mV at 3 deg, 149.8 mV at
+4 deg and 146.0 mV at 10 deg. The model reads 1.05 dB under the chain at
+slow_hot with ideal inputs, so the transistors are expected to keep more
+margin, but no transistor run was made at those inputs. The largest error
+ratio of each corner falls at +1 deg, where the model's own quadrature error
+of 0.01 to 0.04 deg adds to the slope. A 1 dB input imbalance gives 0.19 dB
+of output imbalance of the opposite sign at fast_cold, because the injected
+product follows the other channel's drive.
 
 .. image:: model_phase_sweep.png
    :alt: model output quadrature error and error ratio against input error
