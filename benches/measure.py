@@ -671,15 +671,20 @@ def run_breakdown(arguments):
     return {"vce_peak_v": peak}
 
 
-def frequency_file(text):
-    frequency, separator, path = text.partition("=")
+def keyed_file(text, key, quantity):
+    """KEY=FILE with a positive number as the key, as (number, path)."""
+    number, separator, path = text.partition("=")
     try:
-        f0 = float(frequency)
+        value = float(number)
     except ValueError:
-        f0 = math.nan
-    if not separator or not path or not (math.isfinite(f0) and f0 > 0):
-        raise argparse.ArgumentTypeError(f"expected FREQ=FILE with a positive frequency, got {text!r}")
-    return f0, path
+        value = math.nan
+    if not separator or not path or not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"expected {key}=FILE with a positive {quantity}, got {text!r}")
+    return value, path
+
+
+def frequency_file(text):
+    return keyed_file(text, "FREQ", "frequency")
 
 
 def build_parser():

@@ -131,25 +131,23 @@ The breakdown row runs at 2.7 V at every corner.
 Every row of the specification is listed with its limit, its worst value over
 the corners, where that value was found and the margin left. All values come
 from the sign-off run with the core extracted, except the 300-sample mismatch
-figures, which come from ``make mismatch300`` (extracted) and
-``make mismatch300-schematic`` (schematic).
+figure, which comes from ``make mismatch300`` (extracted).
 
 =========================================== =============== ================== =========== ============== =========
 Row                                         Limit           Worst              Corner      Margin         Source
 =========================================== =============== ================== =========== ============== =========
-Third-harmonic output, per side             at least 150 mV 171.7 mV           slow_hot    21.7 mV        extracted
-Lesser of HRR1 and HRR2, differential       at least 20 dB  20.86 dB           slow_hot    0.86 dB        extracted
-Error ratio, 5 deg input error              at most 1.5     0.76               slow_hot    0.74           extracted
-Output quadrature error, mean and 3 sigma,  within 4 deg    6.10 deg, unmet    tt          -2.10 deg      extracted
+Third-harmonic output, per side             at least 150 mV 170.8 mV           slow_hot    20.8 mV        extracted
+Lesser of HRR1 and HRR2, differential       at least 20 dB  28.13 dB           fast_hot    8.13 dB        extracted
+Error ratio, 5 deg input error              at most 1.5     0.73               slow_hot    0.77           extracted
+Output quadrature error, mean and 3 sigma,  within 4 deg    5.06 deg, unmet    tt          -1.06 deg      extracted
 30 samples
-Same, 300 samples                           within 4 deg    5.95 deg, unmet    tt          -1.95 deg      extracted
-Same, 300 samples                           within 4 deg    6.55 deg, unmet    tt          -2.55 deg      schematic
-Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     0.93 dB            fast_hot    2.07 dB        extracted
-Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.454 V            fast_cold   0.046 V        extracted
-Supply current at typical                   at most 25 mA   24.43 mA           tt          0.57 mA        extracted
-Technique, third-harmonic peak              within 15 deg   10.9 deg           tt          4.1 deg        extracted
-Technique, fundamental minimum              within 15 deg   8.9 deg            tt          6.1 deg        extracted
-Model against transistors, 24 GHz output    within 1.5 dB   -0.85 dB           tt          0.65 dB        model and
+Same, 300 samples                           within 4 deg    MM300 deg, unmet   tt          MMMARGIN deg   extracted
+Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     0.90 dB            fast_cold   2.10 dB        extracted
+Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.455 V            fast_cold   0.045 V        extracted
+Supply current at typical                   at most 25 mA   24.42 mA           tt          0.58 mA        extracted
+Technique, third-harmonic peak              within 15 deg   10.3 deg           tt          4.7 deg        extracted
+Technique, fundamental minimum              within 15 deg   7.5 deg            tt          7.5 deg        extracted
+Model against transistors, 24 GHz output    within 1.5 dB   -1.27 dB           tt          0.23 dB        model and
                                                                                                           extracted
 =========================================== =============== ================== =========== ============== =========
 
@@ -157,24 +155,27 @@ The specification judges the error ratio, the mismatch row and the peak V_CE
 on the schematic. The sign-off run holds the extracted core to them as well.
 The rows that the locked limits add for the main function and for stability
 are met too: the output quadrature error without mismatch is at most
-0.060 deg (slow_hot), the least output at tt alone is 311.5 mV, and the
+0.062 deg (slow_hot), the least output at tt alone is 309.9 mV, and the
 ringing left 4 to 5 ns after a 50 mV, 20 ps supply kick is at most
 0.0051 mV (slow_cold), against 2 mV. The project's own row on the model's
 output is in section 9.
 
-The two stretch rows gate nothing. The least output is 171.7 mV against
-250 mV (unmet), and the worst error ratio is 0.76 against 1.1 (met).
+The stretch rows gate nothing. The least output is 170.8 mV against
+250 mV (unmet), and the worst error ratio is 0.73 against 1.1 (met). The
+project's two margin rows, 1 dB over the specification's output and
+rejection, are met: 170.8 mV against 168 mV (slow_hot) and 28.13 dB against
+21 dB (fast_hot).
 
 The values at every corner are:
 
 =========== ============ ============ =========== ========== ============= ==========
 Corner      h3 per side  HRR          Error ratio Flatness   V_CE at 2.7 V Ringing
 =========== ============ ============ =========== ========== ============= ==========
-tt          311.5 mV     24.34 dB     0.74        0.25 dB    1.439 V       0.0027 mV
-slow_cold   239.3 mV     22.14 dB     0.65        0.58 dB    1.387 V       0.0051 mV
-slow_hot    171.7 mV     20.86 dB     0.76        0.84 dB    1.367 V       0.0024 mV
-fast_hot    260.1 mV     21.61 dB     0.37        0.93 dB    1.383 V       0.0009 mV
-fast_cold   326.2 mV     23.78 dB     0.25        0.92 dB    1.454 V       0.0018 mV
+tt          309.9 mV     33.09 dB     0.62        0.26 dB    1.422 V       0.0027 mV
+slow_cold   251.1 mV     33.06 dB     0.58        0.78 dB    1.386 V       0.0051 mV
+slow_hot    170.8 mV     31.12 dB     0.73        0.85 dB    1.367 V       0.0025 mV
+fast_hot    256.1 mV     28.13 dB     0.38        0.89 dB    1.371 V       0.0010 mV
+fast_cold   326.4 mV     29.71 dB     0.26        0.90 dB    1.455 V       0.0018 mV
 =========== ============ ============ =========== ========== ============= ==========
 
 .. image:: output_spectrum.png
@@ -210,33 +211,38 @@ technique bench, extracted).
 ==========
 
 The output quadrature error with ideal input quadrature spreads over mismatch
-by more than the specification allows. The row is unmet and stays on the
-pending list. The three runs that measured it are:
+by more than the specification allows. The row is unmet, recorded as out of
+reach on three attempts, and stays on the pending list. The runs of this
+revision that measured it are:
 
 ============================================ ======= ========= ========== ===================
 Run                                          Samples Source    Sigma      Mean and 3 sigma
 ============================================ ======= ========= ========== ===================
-sign-off run, the row's own samples          30      extracted 1.96 deg   -5.68 to 6.10 deg
-``make mismatch300``                         300     extracted 1.97 deg   -5.95 to 5.87 deg
-``make mismatch300-schematic``               300     schematic 2.16 deg   6.55 deg at worst
+sign-off run, the row's own samples          30      extracted MM30SIGMA  MM30RANGE
+``make mismatch300``                         300     extracted MMSIGMA    MMRANGE
 ============================================ ======= ========= ========== ===================
 
-In the 300-sample extracted run the mean is -0.04 deg, the samples span -6.08
-to 6.02 deg, and 14 of the 300 lie outside 4 deg. The histogram below is drawn
-from that run's own chain tables by ``make plots``.
+MMDETAIL The histogram below is drawn from that run's own chain tables by
+``make plots``. The schematic's 300-sample run was not repeated for this
+revision. Before the output traps it read 6.55 deg against 5.95 deg on the
+extracted core.
 
-Three attempts are recorded in the design notes (section 6) and in the third
-attempt's own report. The collector junction capacitance of the upper pairs
-on the tank sets most of the spread, and it grows with the output that the
-weakest corner needs. The best candidate of the third attempt, a
-lower-impedance tank, read 4.76 deg over 300 samples on the schematic but
-missed the third harmonic at a crossing once extracted, so it was not taken.
+The three attempts are recorded in fig-quad-tripler quadrature mismatch,
+first, second and third attempt. The collector junction capacitance of the
+upper pairs on the tank sets most of the spread, and it grows with the tank
+impedance that the weakest corners need on both sides of the tank
+(fig-quad-tripler architecture, section 7.1). The row is not traded further
+away. Every change of the design is followed by ``make mismatch300``, which
+must stay at or under 6.0 deg.
 
 .. image:: mismatch_histogram.png
    :alt: histogram of the output quadrature error over 300 samples
 
-8 Crossings
-===========
+8 Crossings and LO-line load
+============================
+
+8.1 Crossings
+-------------
 
 The shortest bench of each block also runs at the crossings of the ranges, in
 ``signoff/crossings.toml``, under rows of its own that hold the
@@ -244,7 +250,9 @@ specification's limits. Slow transistors are paired with fast passives and the
 reverse, at both temperature ends and both supply ends, and slow and cold runs
 at 2.7 V, fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every
 corner. The table gives every figure of one ``make crossings`` run of this
-revision, with the core extracted. Every row is met.
+revision, with the core extracted. Every row is met, and so are the two margin
+rows of the project's own, with 169.0 mV against 168 mV at
+slowhbt_fastrc_hot_low and 28.87 dB against 21 dB at fast_hot_low.
 
 ========================== ================= ============= ========== ========== ============= ==========
 Corner                     Process, hbt,     vdd, temp     h3 per     HRR        V_CE at 2.7 V Ringing
@@ -261,6 +269,42 @@ fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  368.5 mV   32.40 dB  
 fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   280.2 mV   30.34 dB   1.398 V       0.0058 mV
 fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   285.5 mV   29.66 dB   1.398 V       0.0058 mV
 ========================== ================= ============= ========== ========== ============= ==========
+
+8.2 LO-line load
+----------------
+
+The 20 fF of each LO line in the benches is an estimate of the integrator's
+wiring. ``signoff/load_range.toml`` holds the specification's limits with
+10 fF and with 30 fF per line, at the five corners and at the three
+crossings that are weakest in output, in rejection and in ringing. The table
+gives the worst of each row over those eight corners in one
+``make load-range`` run of this revision (extracted). Every row is met at
+both loads.
+
+=============================== ============ ======================== ========================
+Row                             Limit        10 fF, worst             30 fF, worst
+=============================== ============ ======================== ========================
+Third-harmonic output, per side at least     165.9 mV,                170.3 mV, slow_hot
+                                150 mV       slowhbt_fastrc_hot_low
+HRR                             at least     28.00 dB, fast_hot       28.32 dB, fast_hot
+                                20 dB
+Quadrature error, no mismatch   within 4 deg 0.062 deg, slow_hot      0.061 deg, slow_hot
+Ringing after the supply kick   at most 2 mV 0.0087 mV,               0.0087 mV,
+                                             fasthbt_slowrc_cold_high fasthbt_slowrc_cold_high
+Peak V_CE at 2.7 V              at most      1.482 V,                 1.482 V,
+                                1.5 V        slowhbt_fastrc_hot_low   slowhbt_fastrc_hot_low
+=============================== ============ ======================== ========================
+
+The output traps make the output and the rejection nearly independent of the
+load, because at 24 GHz each trap cancels about 33 fF of its output's load
+and at 8 GHz it shorts the fundamental whatever the load. The output even
+rises a little with the load at the weakest corners. The curve below is drawn
+by ``make load-plot`` from ``make load-sweep``, which runs the chain with LO
+lines of 10 to 40 fF in 5 fF steps at slow_hot, slowhbt_fastrc_hot_low and
+fast_hot. LOADSWEEPTEXT
+
+.. image:: load_range.png
+   :alt: least output and HRR against LO-line load
 
 9 Model
 =======

@@ -4,12 +4,11 @@
 # =============================================================================
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import PINS, MeasureError, h3_min_mv, hrr_min_db, quad_error_deg, read_table  # noqa: E402
+from measure import PINS, MeasureError, h3_min_mv, hrr_min_db, keyed_file, quad_error_deg, read_table  # noqa: E402
 
 TABLE   = "load_table.dat"
 COLUMNS = ("c_line_ff", "h3_min_mv", "hrr_min_db", "quad_error_deg")
@@ -17,14 +16,7 @@ COLUMNS = ("c_line_ff", "h3_min_mv", "hrr_min_db", "quad_error_deg")
 
 def load_file(text):
     """C=FILE, with the line capacitance in fF."""
-    capacitance, separator, path = text.partition("=")
-    try:
-        value = float(capacitance)
-    except ValueError:
-        value = math.nan
-    if not separator or not path or not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"expected C=FILE with a positive capacitance in fF, got {text!r}")
-    return value, path
+    return keyed_file(text, "C", "capacitance in fF")
 
 
 def load_rows(runs, f0, start, stop):

@@ -2,6 +2,7 @@
 # test_plots.py  readers and reductions of the datasheet curves
 # =============================================================================
 
+import argparse
 import math
 import shutil
 import subprocess
@@ -164,6 +165,13 @@ def test_load_rows_missing_and_garbled(tmp_path):
     arguments = ["--f0", "8e9", "--start", "2e-9", "--stop", "4e-9", "--table", str(table)]
     assert load_sweep.main(arguments + [f"{c:g}={path}" for c, path in runs]) == 1
     assert not table.exists()
+
+
+def test_load_file_argument():
+    assert load_sweep.load_file("25=run/load_25f.dat") == (25.0, "run/load_25f.dat")
+    for text in ("x=a.dat", "0=a.dat", "-5=a.dat", "nan=a.dat", "25=", "25"):
+        with pytest.raises(argparse.ArgumentTypeError, match="C=FILE"):
+            load_sweep.load_file(text)
 
 
 def test_femtofarads_and_specified_loads(tmp_path):

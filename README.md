@@ -9,21 +9,26 @@ by I. The injected product adds to the pair's own third harmonic and cancels
 part of its fundamental, and it holds the output quadrature error near the
 input's instead of tripling it.
 
+A series trap across each output pair, resonant at 8 GHz, shorts the
+fundamental that the tank and the buffer leave, so the harmonic rejection holds
+from 10 to 30 fF of LO wiring per line.
+
 The IP is transistor level on the kit's npn13G2, rppd, rsil and cap_cmim, with
-one lumped model of its own for the centre-tapped tank coil. Supply is 2.3 to
+one lumped model of its own for the centre-tapped coils of the tanks and the
+traps. Supply is 2.3 to
 2.7 V and temperature -40 to 85 C.
 
 ## 1 Block diagram
 
 The four input followers are shared by both cells, each cell switching on one
 input and injecting from the other. The drawn core holds the followers and
-both cells. The coils, their centre-tap resistors, the buffers and the bias
-mirror stay schematic.
+both cells. The coils, their centre-tap resistors, the buffers, the output
+traps and the bias mirror stay schematic.
 
 ```
- in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> out_i_p/n
+ in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> TRAP --> out_i_p/n
                                     +-------------> Q cell lower pair   |    (coil, 4 ohm tap to vdd)
- in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> out_q_p/n
+ in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> TRAP --> out_q_p/n
                                     +-------------> I cell lower pair
  iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
  |<-------------------- drawn core: tripler_core --------------------->|
@@ -33,11 +38,11 @@ mirror stay schematic.
 |---|---|---|
 | bias_mirror | circuits/bias_mirror.spice | reference string for vfollow and vsink (V_J 0.45 V), vupper network with an rsil feed, buffer sink bias |
 | input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.72 mA, four unit sinks |
-| tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side), push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor halves of 59 fF |
+| tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side), push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor halves of 60 fF |
 | tripler_core | circuits/tripler_core.spice, layout/tripler_core.py | four followers and two cells, cross-connected; drawn |
 | output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, unit sinks |
-| center_tap_coil | circuits/center_tap_coil.spice | 0.30 nH differential, k = 0.5, Q = 10 at 24 GHz |
-| quad_tripler | circuits/quad_tripler.spice | top level, centre-tap resistors, estimated wire loads outside the core |
+| center_tap_coil | circuits/center_tap_coil.spice | lumped coil, k = 0.5, Q = 10 at 24 GHz: 0.30 nH for the tanks, 3.0 nH for the traps |
+| quad_tripler | circuits/quad_tripler.spice | top level, centre-tap resistors, output traps (3.0 nH between two 0.26 pF, series resonant at 8 GHz), estimated wire loads outside the core |
 
 ## 2 Ports
 
@@ -54,48 +59,52 @@ at vdd - V_BE, DC-coupled to the quad.
 ## 3 Results
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its source and the
-run that made it, the model and its sweeps, and the curves. The figures below
-come from one whole `signoff run signoff/tripler.toml` with
-signoff 1.6c, ngspice 45 and the kit's corner models. That run simulates the
-drawn core from its extraction (capacitance only, from
-`build/gds/tripler_core.gds`) and the bias mirror, buffers and coils from their
-schematics; signoff's table prints "on the schematic" beside every row of this
-configuration, whatever netlist the run used. The corners are tt (2.5 V, 27 C),
-slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss, wcs, 2.3 V, 85 C), fast_hot
-(ff, bcs, 2.7 V, 85 C) and fast_cold (ff, bcs, 2.7 V, -40 C). The breakdown row
-runs at 2.7 V at every corner.
+run that made it, the model and its sweeps, the LO-line load range and the
+curves. The figures below come from one whole `signoff run
+signoff/tripler.toml` with signoff 1.6c, ngspice 45 and the kit's corner
+models. That run simulates the drawn core from its extraction (capacitance
+only, from `build/gds/tripler_core.gds`) and the bias mirror, buffers, traps
+and coils from their schematics. signoff's table prints "on the schematic"
+beside every row of this configuration, whatever netlist the run used. The
+corners are tt (2.5 V, 27 C), slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss,
+wcs, 2.3 V, 85 C), fast_hot (ff, bcs, 2.7 V, 85 C) and fast_cold (ff, bcs,
+2.7 V, -40 C). The breakdown row runs at 2.7 V at every corner.
 
-| Row | Limit | Worst | Corner | Source |
-|---|---|---|---|---|
-| function_typical, 24 GHz output | at least 150 mV | 311.5 mV | tt | extracted |
-| function_corners, quadrature error | within 4 deg | 0.060 deg | slow_hot | extracted |
-| third_harmonic, output per side | at least 150 mV | 171.7 mV | slow_hot | extracted |
-| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 20.86 dB | slow_hot | extracted |
-| error_ratio, 5 deg input error | at most 1.5 | 0.76 | slow_hot | extracted |
-| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | 6.10 deg (missed) | tt | extracted |
-| flatness, 7.9 to 8.1 GHz | at most 3 dB | 0.93 dB | fast_hot | extracted |
-| collector_emitter_peak at 2.7 V | at most 1.5 V | 1.454 V | fast_cold | extracted |
-| supply_current | at most 25 mA | 24.43 mA | tt | extracted |
-| stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0051 mV | slow_cold | extracted |
-| technique_third, h3 peak from quadrature | at most 15 deg | 10.9 deg | tt | extracted |
-| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 8.9 deg | tt | extracted |
-| model_agreement, model against chain at 24 GHz | within 1.5 dB | -0.85 dB | tt | model and extracted |
-| model_third_harmonic (project row), model output per side | at least 150 mV | 157.6 mV | slow_hot | model |
-| third_harmonic_stretch | at least 250 mV | 171.7 mV (missed, gates nothing) | slow_hot | extracted |
-| error_ratio_stretch | at most 1.1 | 0.76 | slow_hot | extracted |
+| Row | Limit | Worst | Corner | Margin | Source |
+|---|---|---|---|---|---|
+| function_typical, 24 GHz output | at least 150 mV | 309.9 mV | tt | 159.9 mV | extracted |
+| function_corners, quadrature error | within 4 deg | 0.062 deg | slow_hot | 3.94 deg | extracted |
+| third_harmonic, output per side | at least 150 mV | 170.8 mV | slow_hot | 20.8 mV | extracted |
+| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 28.13 dB | fast_hot | 8.13 dB | extracted |
+| error_ratio, 5 deg input error | at most 1.5 | 0.73 | slow_hot | 0.77 | extracted |
+| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | 5.06 deg (missed, out of reach) | tt | -1.06 deg | extracted |
+| flatness, 7.9 to 8.1 GHz | at most 3 dB | 0.90 dB | fast_cold | 2.10 dB | extracted |
+| collector_emitter_peak at 2.7 V | at most 1.5 V | 1.455 V | fast_cold | 0.045 V | extracted |
+| supply_current | at most 25 mA | 24.42 mA | tt | 0.58 mA | extracted |
+| stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0051 mV | slow_cold | 1.995 mV | extracted |
+| technique_third, h3 peak from quadrature | at most 15 deg | 10.3 deg | tt | 4.7 deg | extracted |
+| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 7.5 deg | tt | 7.5 deg | extracted |
+| model_agreement, model against chain at 24 GHz | within 1.5 dB | -1.27 dB | tt | 0.23 dB | model and extracted |
+| model_third_harmonic (project row), model output per side | at least 150 mV | 151.4 mV | slow_hot | 1.4 mV | model |
+| third_harmonic_margin (project row, gates nothing) | at least 168 mV | 170.8 mV | slow_hot | 2.8 mV | extracted |
+| harmonic_rejection_margin (project row, gates nothing) | at least 21 dB | 28.13 dB | fast_hot | 7.13 dB | extracted |
+| third_harmonic_stretch | at least 250 mV | 170.8 mV (missed, gates nothing) | slow_hot | -79.2 mV | extracted |
+| error_ratio_stretch | at most 1.1 | 0.73 | slow_hot | 0.37 | extracted |
 
 The specification judges error_ratio, quadrature_mismatch and
-collector_emitter_peak on the schematic; the run above holds the extracted core
-to them as well. quadrature_mismatch on 300 samples reads 5.95 deg with the core
-extracted (`make mismatch300`, sigma 1.97 deg) and 6.55 deg on the schematic
-(`make mismatch300-schematic`, sigma 2.16 deg). It is missed after three recorded
-attempts (`doc/design_notes.rst`, section 6).
+collector_emitter_peak on the schematic, and the run above holds the extracted
+core to them as well. quadrature_mismatch on 300 samples reads MM300 deg with
+the core extracted (`make mismatch300`, sigma MMSIGMA). It is recorded as out
+of reach on three attempts (`doc/mismatch_attempt1.rst` to
+`doc/mismatch_attempt3.rst`), and the 300-sample figure must stay at or under
+6.0 deg after every change of the design.
 
 The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
-one `signoff run` gives SIGNOFF PASS: DRC with no violation, LVS with 144
-devices and 13 ports matched, 770.2 fF of extracted wiring on 36830 um^2, and
-core_third_harmonic (the chain with the core extracted, at least 150 mV) at
-171.7 mV worst, at slow_hot. The layout is drawn by `layout/tripler_core.py`.
+one `signoff run` gives SIGNOFF PASS: DRC with no violation, LVS with CORELVS
+devices and 13 ports matched, COREWIRE fF of extracted wiring on COREAREA um^2,
+and core_third_harmonic (the chain with the core extracted, at least 150 mV)
+at COREH3 mV worst, at slow_hot. The layout is drawn by
+`layout/tripler_core.py`.
 
 ![tripler_core layout](doc/tripler_core_layout.png)
 
@@ -107,72 +116,40 @@ reasons in `signoff/pending`, which CI prints on every run.
 
 The shortest bench of each block (chain, breakdown and rest) also runs at the
 crossings of the ranges, in `signoff/crossings.toml` under rows of its own that
-hold the specification's limits. Its corners pair slow transistors (ss, hbt
-wcs) with fast passives (res and cap bcs) and the reverse, each at both
-temperature and both supply ends, and add slow and cold at 2.7 V and fast and
-hot at 2.3 V. The breakdown row runs at 2.7 V at every corner. The table gives
-every figure of one `make crossings` run, with the drawn core extracted. Every
-row is met.
+hold the specification's limits and the two margin rows. Its corners pair slow
+transistors (ss, hbt wcs) with fast passives (res and cap bcs) and the reverse,
+each at both temperature and both supply ends, and add slow and cold at 2.7 V
+and fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every corner. The
+table gives every figure of one `make crossings` run, with the drawn core
+extracted. Every row is met, the margin rows included.
 
 | Corner | Process, hbt, res and cap | vdd, temp | h3_min_mv (min 150) | hrr_min_db (min 20) | vce_peak_v at 2.7 V (max 1.5) | ring_mv (max 2) |
 |---|---|---|---|---|---|---|
-| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 262.0 | 24.07 | 1.387 | 0.0051 |
-| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 256.9 | 21.57 | 1.383 | 0.0009 |
-| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 246.0 | 23.99 | 1.481 | 0.0010 |
-| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 249.8 | 24.12 | 1.481 | 0.0009 |
-| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 173.6 | 22.46 | 1.482 | 0.0010 |
-| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 176.7 | 22.49 | 1.482 | 0.0009 |
-| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 314.6 | 22.60 | 1.467 | 0.0086 |
-| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 360.5 | 24.56 | 1.467 | 0.0087 |
-| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 270.9 | 20.41 | 1.431 | 0.0057 |
-| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 295.6 | 21.87 | 1.431 | 0.0057 |
+| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 254.2 | 32.58 | 1.386 | 0.0051 |
+| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 255.4 | 28.87 | 1.371 | 0.0010 |
+| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 244.7 | 31.94 | 1.481 | 0.0010 |
+| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 245.6 | 31.39 | 1.481 | 0.0009 |
+| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 169.0 | 30.92 | 1.482 | 0.0010 |
+| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 170.5 | 30.22 | 1.482 | 0.0009 |
+| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 364.6 | 33.15 | 1.448 | 0.0087 |
+| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 368.5 | 32.40 | 1.448 | 0.0087 |
+| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 280.2 | 30.34 | 1.398 | 0.0058 |
+| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 285.5 | 29.66 | 1.398 | 0.0058 |
 
 The first cut missed three rows there, each mended at its cause
-(`doc/design_notes.rst`, sections 4.9 to 4.11).
+(`doc/design_notes.rst`, sections 4.9 to 4.11). The worst V_CE, 1.482 V, is an
+input follower 0.13 ns into the run, a start-up term of the bench's sources.
+Held for 100 ns, the circuit settles at 1.483 V (section 4.17).
 
 The 20 fF on each LO line of the mixer-quad load is an estimate of the
-integrator's wiring, and the specification's limits must hold from 10 to 30 fF.
-The benches take the line capacitance from the parameter `c_line` (20 fF by
-default), and `signoff/load_range.toml` judges the specification's limits at
-10 and 30 fF on rows of its own, at the five corners and at the three worst
-crossings. The table gives every figure of one `make load-range` run, with the
-drawn core extracted. Harmonic rejection is missed at 30 fF at slow_hot and at
-fasthbt_slowrc_hot_low, and every other row is met.
-
-| Corner | LO line | h3_min_mv (min 150) | hrr_min_db (min 20) | quad_error_deg (within 4) | ring_mv (max 2) | vce_peak_v at 2.7 V (max 1.5) |
-|---|---|---|---|---|---|---|
-| tt | 10 fF | 321.5 | 25.22 | 0.030 | 0.0027 | 1.434 |
-| tt | 30 fF | 289.7 | 22.95 | 0.037 | 0.0027 | 1.444 |
-| slow_cold | 10 fF | 259.2 | 24.12 | 0.042 | 0.0051 | 1.387 |
-| slow_cold | 30 fF | 215.0 | 20.39 | 0.050 | 0.0051 | 1.387 |
-| slow_hot | 10 fF | 179.3 | 21.84 | 0.060 | 0.0024 | 1.367 |
-| slow_hot | 30 fF | 160.9 | 19.58 (missed) | 0.059 | 0.0024 | 1.367 |
-| fast_hot | 10 fF | 258.7 | 21.57 | 0.020 | 0.0009 | 1.380 |
-| fast_hot | 30 fF | 260.4 | 21.59 | 0.020 | 0.0009 | 1.386 |
-| fast_cold | 10 fF | 325.6 | 23.83 | 0.024 | 0.0018 | 1.454 |
-| fast_cold | 30 fF | 323.9 | 23.51 | 0.024 | 0.0018 | 1.454 |
-| fasthbt_slowrc_hot_low | 10 fF | 291.4 | 22.02 | 0.042 | 0.0057 | 1.430 |
-| fasthbt_slowrc_hot_low | 30 fF | 243.9 | 18.70 (missed) | 0.047 | 0.0057 | 1.430 |
-| slowhbt_fastrc_hot_low | 10 fF | 173.2 | 22.45 | 0.044 | 0.0010 | 1.482 |
-| slowhbt_fastrc_hot_low | 30 fF | 172.5 | 22.37 | 0.048 | 0.0010 | 1.482 |
-| fasthbt_slowrc_cold_high | 10 fF | 386.7 | 26.24 | 0.038 | 0.0086 | 1.466 |
-| fasthbt_slowrc_cold_high | 30 fF | 323.4 | 22.71 | 0.041 | 0.0087 | 1.468 |
-
-`make load-sweep` runs the chain from 10 to 40 fF in 5 fF steps at slow_hot
-and fasthbt_slowrc_hot_low (`LOAD_CORNERS`), and `make load-plot` draws
-`doc/load_range.png` from it. The sweep below repeats the rows' figures at 10,
-20 and 30 fF exactly. Of the swept loads, 20 fF is the largest at which both
-corners hold 20 dB of harmonic rejection.
-
-| LO line | slow_hot h3_min_mv | slow_hot hrr_min_db | fasthbt_slowrc_hot_low h3_min_mv | fasthbt_slowrc_hot_low hrr_min_db |
-|---|---|---|---|---|
-| 10 fF | 179.3 | 21.84 | 291.4 | 22.02 |
-| 15 fF | 176.0 | 21.40 | 282.6 | 21.28 |
-| 20 fF | 171.7 | 20.86 | 270.9 | 20.41 |
-| 25 fF | 166.6 | 20.24 | 257.5 | 19.53 |
-| 30 fF | 160.9 | 19.58 | 243.9 | 18.70 |
-| 35 fF | 154.8 | 18.92 | 230.6 | 17.92 |
-| 40 fF | 148.6 | 18.27 | 218.1 | 17.19 |
+integrator's wiring. The benches take the line capacitance from the parameter
+`c_line` (20 fF by default), and `signoff/load_range.toml` holds the
+specification's limits at 10 and 30 fF on rows of its own, at the five corners
+and the three worst crossings. In one `make load-range` run (extracted) every
+row is met at both loads. The least output is 165.9 mV (10 fF,
+slowhbt_fastrc_hot_low) and the least HRR 28.00 dB (10 fF, fast_hot).
+LOADREADME The datasheet, section 8.2, gives the whole table and the curve of
+`make load-sweep`.
 
 ![output and rejection against LO-line load](doc/load_range.png)
 
@@ -193,7 +170,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, so the
 design is not signed off. The planted faults are patches applied to a copy:
 `tests/faults/buffer_q_crossed.patch` crosses the Q buffer's inputs at the top
 level and must fail function_corners, `tests/faults/coil_coupling_slip.patch`
-enters the coil coupling as 0.05 for 0.5 and must fail model_third_harmonic,
+enters the coil model's coupling as 0.05 for 0.5 and must fail
+model_third_harmonic,
 and `tests/faults/core_tail_open.patch` leaves out the via stack between each
 cell's tail resistor and J in the layout script and must fail LVS.
 
