@@ -315,15 +315,22 @@ def plot_spectrum(folder, out):
     save(figure, out)
 
 
+def curves_by_corner(folders, corner_name, curve):
+    """One curve a corner, each corner given once."""
+    curves = {}
+    for folder in folders:
+        corner = corner_name(folder)
+        if corner in curves:
+            raise PlotError(f"{folder}: corner {corner} given twice")
+        curves[corner] = curve(folder)
+    return curves
+
+
 def plot_response(folders, out):
     folders = [run_folder(folder, RESPONSE_TABLE) for folder in folders]
     source = one_source(folders)
-    curves = {}
-    for folder in folders:
-        corner = corner_of(folder)
-        if corner in curves:
-            raise PlotError(f"{folder}: corner {corner} given twice")
-        curves[corner] = response(read_table(folder / RESPONSE_TABLE, ("f_in_hz", "h3_min_mv")))
+    curves = curves_by_corner(folders, corner_of,
+                              lambda folder: response(read_table(folder / RESPONSE_TABLE, ("f_in_hz", "h3_min_mv"))))
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
@@ -344,12 +351,8 @@ def plot_response(folders, out):
 def plot_load(folders, out):
     folders = [run_folder(folder, LOAD_TABLE) for folder in folders]
     source = one_source(folders)
-    curves = {}
-    for folder in folders:
-        corner = configured_corner(folder)
-        if corner in curves:
-            raise PlotError(f"{folder}: corner {corner} given twice")
-        curves[corner] = load_curves(read_table(folder / LOAD_TABLE, LOAD_COLUMNS))
+    curves = curves_by_corner(folders, configured_corner,
+                              lambda folder: load_curves(read_table(folder / LOAD_TABLE, LOAD_COLUMNS)))
     low, high = specified_loads()
     panels = [("h3_min_mv", "Least per-side output (mV peak)", spec_limit("third_harmonic", "min"), "mV"),
               ("hrr_min_db", "Least HRR (dB)", spec_limit("harmonic_rejection", "min"), "dB")]

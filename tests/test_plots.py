@@ -228,6 +228,14 @@ def test_load_plot_missing_garbled_and_unknown_corner(tmp_path):
     assert not out.exists()
 
 
+def test_curves_by_corner_refuses_a_corner_twice(tmp_path):
+    folder = load_folder(tmp_path / "runs", "slow_hot")
+    curves = plots.curves_by_corner([folder], plots.configured_corner, lambda path: path.name)
+    assert curves == {"slow_hot": "slow_hot"}
+    with pytest.raises(plots.PlotError, match="given twice"):
+        plots.curves_by_corner([folder, folder], plots.configured_corner, lambda path: path.name)
+
+
 # -----------------------------------------------------------------------------
 # Mismatch samples
 # -----------------------------------------------------------------------------
