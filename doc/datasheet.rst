@@ -452,8 +452,8 @@ the followers swing less current. That is the likely reason why they no
 longer compress, but it was not isolated further.
 
 With the coil coupling slip planted, where the swing is about 10 dB smaller,
-the error fell to 0.03 dB (fast_cold) and -0.14 dB (slow_hot) in a sign-off
-run made before the traps. That run has not been repeated with the traps.
+the error falls to 0.02 dB (fast_cold) and -0.17 dB (slow_hot) in the
+sign-off run's fault run.
 
 The model's error ratio (0.35 to 0.53) differs from the chain's quadrature
 bench, which gives 0.26 (fast_cold) to 0.73 (slow_hot) with the core extracted
@@ -508,12 +508,14 @@ product follows the other channel's drive.
 9.5 Planted fault
 -----------------
 
-``tests/faults/coil_coupling_slip.patch`` enters the coil's coupling as 0.05
-instead of 0.5, a slip in a block that stays schematic. The tanks then
-resonate near 29 GHz. It must fail model_third_harmonic at every corner. In
-the sign-off run the model's least output on the patched copy read 64.9 mV
-(slow_hot) to 98.2 mV, under 150 mV at all five corners, so the fault was
-caught.
+``tests/faults/coil_coupling_slip.patch`` enters the coil model's coupling as
+0.05 instead of 0.5, a slip in a block that stays schematic. The tanks then
+resonate near 29 GHz, and the output traps, built from the same model, near
+9.6 GHz. It must fail model_third_harmonic at every corner. In the sign-off
+run the model's least output on the patched copy read 63.1 mV (slow_hot) to
+96.1 mV, under 150 mV at all five corners, so the fault was caught. The
+wiring fault, the Q buffer's inputs crossed, moved the output quadrature
+error to -179.9 to -180.0 deg at every corner and failed function_corners.
 
 10 Layout
 =========
@@ -522,10 +524,11 @@ tripler_core is drawn by ``layout/tripler_core.py`` from the kit's fixed
 npn13G2 cell and its cap_cmim, rppd and rsil PCells. The I and Q cells are
 mirror images about the core's vertical axis, with the four followers between
 them, so every cross connection has a twin of equal length. The core measures
-274.4 by 134.2 um (36830 um^2) and carries 770.2 fF of extracted wiring
-capacitance. DRC is clean and LVS matches 144 devices and 13 ports
+274.4 by 134.3 um (36841 um^2) and carries 770.2 fF of extracted wiring
+capacitance. DRC is clean and LVS matches 152 devices and 13 ports
 (``signoff run signoff/tripler_core.toml``). The locked row of the drawn core,
-core_third_harmonic, reads 171.7 mV at slow_hot against 150 mV.
+core_third_harmonic, reads 170.8 mV at slow_hot against 150 mV. The output
+traps and their coils lie outside the drawn core, like the tank coils.
 
 .. image:: tripler_core_layout.png
    :alt: tripler_core layout
@@ -533,7 +536,7 @@ core_third_harmonic, reads 171.7 mV at slow_hot against 150 mV.
 11 Sign-off status
 ==================
 
-The three configurations end as follows in CI:
+The four configurations end as follows in CI:
 
 ============================ ====================== ======================================
 Configuration                Verdict                Open items
@@ -541,14 +544,16 @@ Configuration                Verdict                Open items
 signoff/tripler.toml         SIGNOFF OPEN           quadrature_mismatch
 signoff/tripler_core.toml    SIGNOFF PASS           none
 signoff/crossings.toml       SIGNOFF PASS           none
+signoff/load_range.toml      SIGNOFF PASS           none
 ============================ ====================== ======================================
 
 SIGNOFF OPEN means that every check that failed is on the pending list, so the
 design is not signed off. The pending list, ``signoff/pending``, holds one row:
 
-* ``tripler:spec:quadrature_mismatch``: 6.10 deg over the row's 30 samples,
-  5.95 deg over 300 (extracted) and 6.55 deg over 300 (schematic), against
-  4 deg, missed after three recorded attempts.
+* ``tripler:spec:quadrature_mismatch``: 5.06 deg over the row's 30 samples
+  and MM300 deg over 300 (extracted), against 4 deg, recorded as out of reach
+  on three attempts. The sign-off run notes the row as unmet and recorded as
+  out of reach.
 
 The planted faults are each caught by their row:
 
@@ -556,6 +561,6 @@ The planted faults are each caught by their row:
 Fault                                       Slip                             Row that fails
 =========================================== ================================ ========================
 tests/faults/buffer_q_crossed.patch         Q buffer inputs crossed          function_corners
-tests/faults/coil_coupling_slip.patch       coil coupling 0.05 for 0.5       model_third_harmonic
+tests/faults/coil_coupling_slip.patch       coil model coupling 0.05 for 0.5 model_third_harmonic
 tests/faults/core_tail_open.patch           via stack left out in the layout lvs
 =========================================== ================================ ========================

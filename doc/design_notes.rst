@@ -71,8 +71,8 @@ under 1.5 V at 2.7 V at every corner and crossing, and out of saturation at
 The table gives the current of each branch at tt, from the levels of section
 1.1 and collector-current probes (schematic), made as in fig-quad-tripler
 quadrature mismatch, third attempt, section 2.3. The total of
-the chain bench is 24.43 mA (``signoff run signoff/tripler.toml``, extracted
-core).
+the chain bench is 24.42 mA (``signoff run signoff/tripler.toml``, extracted
+core). The output traps are passive and draw nothing.
 
 .. table::
 
@@ -613,7 +613,9 @@ writes build/gds/tripler_core.gds. The I and Q cells are mirror images about
 the core's vertical axis, with the four followers between them in the order
 I+ Q+ Q- I-. The upper units of a cell are interdigitated in one row, the
 lower units placed common-centroid about J, and the tank halves symmetric
-about the cell's axis. The four drive nets run in one Metal5 channel between
+about the cell's axis. Each tank half is 6.25 by 6.26 um, the area of a
+6.255 um square, because a square plate of that side puts its centre off the
+5 nm grid. The four drive nets run in one Metal5 channel between
 ground shields, and every drive lead crosses all four of them, so that the
 twin nets have equal area and perimeter on every layer.
 
@@ -626,11 +628,11 @@ chain with the core extracted and the other blocks from their schematics).
    ============================== ==========================
    Figure                         Value
    ============================== ==========================
-   area                           36830 um^2 (270.6 um wide)
+   area                           36841 um^2 (274.4 by 134.3 um)
    DRC                            no violation
-   LVS                            144 devices, 13 ports match
+   LVS                            152 devices, 13 ports match
    wiring capacitance             770.2 fF
-   core_third_harmonic, worst     171.7 mV at slow_hot
+   core_third_harmonic, worst     170.8 mV at slow_hot
    ============================== ==========================
 
 .. image:: tripler_core_layout.png
