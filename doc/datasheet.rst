@@ -301,7 +301,11 @@ and at 8 GHz it shorts the fundamental whatever the load. The output even
 rises a little with the load at the weakest corners. The curve below is drawn
 by ``make load-plot`` from ``make load-sweep``, which runs the chain with LO
 lines of 10 to 40 fF in 5 fF steps at slow_hot, slowhbt_fastrc_hot_low and
-fast_hot. LOADSWEEPTEXT
+fast_hot. Over 10 to 40 fF the least output is 165.9 mV (10 fF,
+slowhbt_fastrc_hot_low) and the least HRR 28.00 dB (10 fF, fast_hot), so the
+chain's rows hold at every swept load, 40 fF included. The largest load at
+which every row, ringing and breakdown included, is shown to hold is 30 fF,
+because the rest and breakdown benches were run at 10 and 30 fF alone.
 
 .. image:: load_range.png
    :alt: least output and HRR against LO-line load

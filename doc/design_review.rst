@@ -263,8 +263,10 @@ the run that covers it.
        30 fF at the five corners and the three worst crossings, with the
        chain, rest and breakdown benches. The traps of E1 make the output
        nearly independent of the load.
-     - ``signoff run signoff/load_range.toml`` (extracted): LOADRANGE.
-       ``make load-sweep``: LOADSWEEP.
+     - ``signoff run signoff/load_range.toml`` (extracted): every row
+       met at 10 and 30 fF, least output 165.9 mV and least HRR 28.00 dB,
+       both at 10 fF. ``make load-sweep`` (extracted): the chain's rows met
+       from 10 to 40 fF at slow_hot, slowhbt_fastrc_hot_low and fast_hot.
    * - E3
      - Breakdown margin 18 mV at a crossing, peaking on an input follower
        0.13 ns into the run, and supply current 0.57 mA under 25 mA.

@@ -100,10 +100,10 @@ of reach on three attempts (`doc/mismatch_attempt1.rst` to
 6.0 deg after every change of the design.
 
 The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
-one `signoff run` gives SIGNOFF PASS: DRC with no violation, LVS with CORELVS
-devices and 13 ports matched, COREWIRE fF of extracted wiring on COREAREA um^2,
+one `signoff run` gives SIGNOFF PASS: DRC with no violation, LVS with 152
+devices and 13 ports matched, 770.2 fF of extracted wiring on 36841 um^2,
 and core_third_harmonic (the chain with the core extracted, at least 150 mV)
-at COREH3 mV worst, at slow_hot. The layout is drawn by
+at 170.8 mV worst, at slow_hot. The layout is drawn by
 `layout/tripler_core.py`.
 
 ![tripler_core layout](doc/tripler_core_layout.png)
@@ -147,8 +147,9 @@ integrator's wiring. The benches take the line capacitance from the parameter
 specification's limits at 10 and 30 fF on rows of its own, at the five corners
 and the three worst crossings. In one `make load-range` run (extracted) every
 row is met at both loads. The least output is 165.9 mV (10 fF,
-slowhbt_fastrc_hot_low) and the least HRR 28.00 dB (10 fF, fast_hot).
-LOADREADME The datasheet, section 8.2, gives the whole table and the curve of
+slowhbt_fastrc_hot_low) and the least HRR 28.00 dB (10 fF, fast_hot). The
+output traps make both nearly independent of the load: `make load-sweep` finds
+the chain's rows met up to 40 fF, the largest load swept. The datasheet, section 8.2, gives the whole table and the curve of
 `make load-sweep`.
 
 ![output and rejection against LO-line load](doc/load_range.png)
