@@ -200,9 +200,11 @@ band.
 
 The technique is confirmed on the whole chain at tt. The Q input lag is swept
 over 24 points, 15 deg apart, and the I output is read. The third harmonic
-peaks 10.9 deg from quadrature and the fundamental reaches its minimum 8.9 deg
+peaks 10.3 deg from quadrature and the fundamental reaches its minimum 7.5 deg
 from quadrature, both within the specification's 15 deg (sign-off run,
-technique bench, extracted).
+technique bench, extracted). The output traps hold the fundamental at the
+output to 14 to 28 mV over the whole sweep, against 38 to 70 mV before them,
+and leave its minimum where the cells put it.
 
 .. image:: technique_sweep.png
    :alt: third harmonic and fundamental against lower-pair drive phase

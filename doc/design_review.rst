@@ -219,10 +219,14 @@ the run that covers it.
      - serious
      - Centring dropped as a lever. The weakest corners are named on both
        sides of the tank (design notes, sections 2.3 and 4.14).
-     - slow_hot at 171.7 mV (same run) against 173.6 mV at
-       slowhbt_fastrc_hot_low (``make crossings``), extracted. Response
-       per corner (``make response``, extracted): slow_hot reads 156.0 mV
-       at 8.1 GHz and 140.8 mV at 8.2 GHz, detuned low.
+     - Before the output traps, slow_hot at 171.7 mV (sign-off run)
+       against 173.6 mV at slowhbt_fastrc_hot_low (``make crossings``),
+       extracted. With the traps the tank was recentred to balance the two
+       again, 170.8 mV against 169.0 mV (same runs of this revision). Moving
+       the tank halves by 0.04 um moved the two by -7.8 and +5.7 mV
+       (``signoff sim`` at each corner, extracted, design notes, section
+       4.18). Response per corner (``make response``, extracted):
+       RESPONSETEXT
    * - R16
      - The current lever gives nothing. Each buffer side runs 1.8 mA of
        sinks, and its two followers already peak at about twice their
