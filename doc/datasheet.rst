@@ -189,9 +189,9 @@ sign-off run over its 2 to 4 ns window (extracted).
 
 The output against input frequency comes from ``make response`` (extracted),
 which runs the chain from 7.6 to 8.4 GHz in 0.1 GHz steps at every corner,
-outside CI. Within the specified 7.9 to 8.1 GHz the least output is 156.0 mV
+outside CI. Within the specified 7.9 to 8.1 GHz the least output is 155.0 mV
 (slow_hot, 8.1 GHz). Above the specified band the slow_hot output falls under
-150 mV from 8.2 GHz (140.8 mV) and reaches 115.0 mV at 8.4 GHz, because the
+150 mV from 8.2 GHz (140.0 mV) and reaches 114.7 mV at 8.4 GHz, because the
 tank is detuned low at that corner. No row of the specification covers that
 band.
 

@@ -226,7 +226,8 @@ the run that covers it.
        the tank halves by 0.04 um moved the two by -7.8 and +5.7 mV
        (``signoff sim`` at each corner, extracted, design notes, section
        4.18). Response per corner (``make response``, extracted):
-       RESPONSETEXT
+       slow_hot reads 155.0 mV
+       at 8.1 GHz and 140.0 mV at 8.2 GHz, detuned low.
    * - R16
      - The current lever gives nothing. Each buffer side runs 1.8 mA of
        sinks, and its two followers already peak at about twice their
