@@ -141,7 +141,7 @@ Lesser of HRR1 and HRR2, differential       at least 20 dB  28.13 dB           f
 Error ratio, 5 deg input error              at most 1.5     0.73               slow_hot    0.77           extracted
 Output quadrature error, mean and 3 sigma,  within 4 deg    5.06 deg, unmet    tt          -1.06 deg      extracted
 30 samples
-Same, 300 samples                           within 4 deg    MM300 deg, unmet   tt          MMMARGIN deg   extracted
+Same, 300 samples                           within 4 deg    5.19 deg, unmet    tt          -1.19 deg      extracted
 Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     0.90 dB            fast_cold   2.10 dB        extracted
 Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.455 V            fast_cold   0.045 V        extracted
 Supply current at typical                   at most 25 mA   24.42 mA           tt          0.58 mA        extracted
@@ -220,12 +220,15 @@ revision that measured it are:
 ============================================ ======= ========= ========== ===================
 Run                                          Samples Source    Sigma      Mean and 3 sigma
 ============================================ ======= ========= ========== ===================
-sign-off run, the row's own samples          30      extracted MM30SIGMA  MM30RANGE
-``make mismatch300``                         300     extracted MMSIGMA    MMRANGE
+sign-off run, the row's own samples          30      extracted 1.64 deg   -4.77 to 5.06 deg
+``make mismatch300``                         300     extracted 1.71 deg   -5.19 to 5.08 deg
 ============================================ ======= ========= ========== ===================
 
-MMDETAIL The histogram below is drawn from that run's own chain tables by
-``make plots``. The schematic's 300-sample run was not repeated for this
+In the 300-sample run the mean is -0.05 deg, the samples span -5.44 to
+5.39 deg, and 5 of the 300 lie outside 4 deg. The output traps lowered the
+spread from the 5.95 deg of the revision before them, and the cause was not
+split by device group. The histogram below is drawn from that run's own chain
+tables by ``make plots``. The schematic's 300-sample run was not repeated for this
 revision. Before the output traps it read 6.55 deg against 5.95 deg on the
 extracted core.
 
@@ -557,7 +560,7 @@ SIGNOFF OPEN means that every check that failed is on the pending list, so the
 design is not signed off. The pending list, ``signoff/pending``, holds one row:
 
 * ``tripler:spec:quadrature_mismatch``: 5.06 deg over the row's 30 samples
-  and MM300 deg over 300 (extracted), against 4 deg, recorded as out of reach
+  and 5.19 deg over 300 (extracted), against 4 deg, recorded as out of reach
   on three attempts. The sign-off run notes the row as unmet and recorded as
   out of reach.
 

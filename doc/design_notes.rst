@@ -587,18 +587,24 @@ table gives the row's figures for the design as signed off.
 
 .. table::
 
-   ===================================== ============ ===========
-   Run                                   Three sigma  Sigma
-   ===================================== ============ ===========
-   row's 30 samples, extracted core      6.10 deg     (not given)
-   300 samples, extracted core           5.95 deg     1.97 deg
-   300 samples, schematic                6.55 deg     2.16 deg
-   ===================================== ============ ===========
+   ===================================== ============ =========== ============
+   Run                                   Three sigma  Sigma       Output traps
+   ===================================== ============ =========== ============
+   row's 30 samples, extracted core      6.10 deg     (not given) without
+   300 samples, extracted core           5.95 deg     1.97 deg    without
+   300 samples, schematic                6.55 deg     2.16 deg    without
+   row's 30 samples, extracted core      5.06 deg     1.64 deg    with
+   300 samples, extracted core           5.19 deg     1.71 deg    with
+   ===================================== ============ =========== ============
 
 The runs were ``signoff run signoff/tripler.toml`` for the row, ``make
 mismatch300`` and ``make mismatch300-schematic`` (``signoff sim ... chain
---corner tt --samples 300``). The row stays pending after three recorded
-attempts. Against the first attempt's 30-sample 5.05 deg the spread grew,
+--corner tt --samples 300``). The schematic run was not repeated with the
+traps. The row is recorded as out of reach on the three attempts
+(fig-quad-tripler quadrature mismatch, first, second and third attempt) and
+the analysis of fig-quad-tripler architecture, section 7.1, and stays
+pending. It is not traded further away: ``make mismatch300`` must stay at or
+under 6.0 deg after every change of the design. Against the first attempt's 30-sample 5.05 deg the spread grew,
 because the output that slow_hot needs after extraction holds the tank
 impedance up. A tank capacitor of four times the area at the same value
 (each half two capacitors in series) would halve the tank cap_cmim term and

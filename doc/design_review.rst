@@ -256,7 +256,7 @@ the run that covers it.
      - Sign-off run (extracted): harmonic_rejection 28.13 dB worst
        (fast_hot), third_harmonic 170.8 mV worst (slow_hot), margin rows
        met. ``make crossings`` (extracted): 28.87 dB and 169.0 mV worst, margin
-       rows met. ``make mismatch300`` (extracted): MM300, at or under 6.0 deg.
+       rows met. ``make mismatch300`` (extracted): 5.19 deg, at or under 6.0 deg.
    * - E2
      - Load range. The LO lines are the integrator's wiring, and with 30 fF
        in place of the bench's 20 fF the signed-off design missed 20 dB of

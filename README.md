@@ -93,8 +93,8 @@ wcs, 2.3 V, 85 C), fast_hot (ff, bcs, 2.7 V, 85 C) and fast_cold (ff, bcs,
 
 The specification judges error_ratio, quadrature_mismatch and
 collector_emitter_peak on the schematic, and the run above holds the extracted
-core to them as well. quadrature_mismatch on 300 samples reads MM300 deg with
-the core extracted (`make mismatch300`, sigma MMSIGMA). It is recorded as out
+core to them as well. quadrature_mismatch on 300 samples reads 5.19 deg with
+the core extracted (`make mismatch300`, sigma 1.71 deg). It is recorded as out
 of reach on three attempts (`doc/mismatch_attempt1.rst` to
 `doc/mismatch_attempt3.rst`), and the 300-sample figure must stay at or under
 6.0 deg after every change of the design.
