@@ -607,8 +607,95 @@ pending. It is not traded further away: ``make mismatch300`` must stay at or
 under 6.0 deg after every change of the design. Against the first attempt's 30-sample 5.05 deg the spread grew,
 because the output that slow_hot needs after extraction holds the tank
 impedance up. A tank capacitor of four times the area at the same value
-(each half two capacitors in series) would halve the tank cap_cmim term and
-was not tried.
+(each half two capacitors in series) halves the tank cap_cmim term, and
+section 6.1 gives its trial.
+
+6.1 Tank capacitor at four times the area
+-----------------------------------------
+
+In the trial each tank half is two cap_cmim of 8.83 um square (118 fF) in
+series, so the tank capacitor keeps its value on four times the plate area and
+the tank cap_cmim term of the spread is halved. Half a starts with a top plate
+on tank_p on the p side and half b mirrors it, so each tank node still carries
+one top and one bottom plate. The middle node of each pair is a virtual
+ground. It is held at vdd through 5 kohm of rppd, drawn under the pad between
+the two plates, and a Metal3 vdd rail runs over the cells to reach it. The
+I and Q cells stay mirror images, and the drive nets are unchanged.
+
+The plate side was chosen so that slow_hot and the crossing of slow
+transistors with fast passives, hot (slowhbt_fastrc_hot_low) read alike. The
+table gives the least output per side at each side tried, from ``signoff sim
+signoff/tripler.toml chain --corner slow_hot --samples 0 -j 1`` and ``signoff
+sim signoff/crossings.toml chain --corner slowhbt_fastrc_hot_low --samples 0
+-j 1``, extracted core.
+
+.. table::
+
+   ============ ================= ===============================
+   Plate side   slow_hot, mV      slowhbt_fastrc_hot_low, mV
+   ============ ================= ===============================
+   8.80 um      174.04            166.43
+   8.83 um      169.93            169.40
+   8.84 um      168.56            170.39
+   8.88 um      163.11            174.27
+   ============ ================= ===============================
+
+The next table compares the trial at 8.83 um with the design of this
+revision as it stood with 6.26 um halves, each run from the same tree before
+and after the change.
+The chain figures are from ``signoff sim ... chain --samples 0 -j 1`` at the
+corner named, the three-sigma figure from ``make mismatch300 JOBS=3`` (300
+samples at tt), and the layout figures from ``signoff run
+signoff/tripler_core.toml`` (whole and with ``-j 2`` for the trial, ``--only
+lvs,pex`` for the 6.26 um halves). Every figure is extracted.
+
+.. table::
+
+   ================================================ ============ ============
+   Figure                                           6.26 um      Trial
+   ================================================ ============ ============
+   h3_min_mv at tt                                  309.75       308.82
+   h3_min_mv at slow_hot                            169.85       169.93
+   h3_min_mv at slowhbt_fastrc_hot_low              169.68       169.40
+   hrr_min_db at tt                                 33.10        33.07
+   hrr_min_db at slow_hot                           31.06        31.06
+   hrr_min_db at slowhbt_fastrc_hot_low             30.96        30.95
+   quadrature_mismatch, three sigma of 300 samples  5.32 deg     4.56 deg
+   quadrature_mismatch, sigma of 300 samples        1.76 deg     1.50 deg
+   area                                             36841 um^2   37675 um^2
+   LVS devices, 13 ports each                       152          160
+   wiring capacitance of the core                   770.2 fF     827.1 fF
+   wiring on tank_i_p and tank_i_n, fF              13.7, 14.2   18.2, 17.8
+   of which to the middle nodes                     none         5.6, 4.7
+   ================================================ ============ ============
+
+The trial passes DRC with no violation and LVS, and core_third_harmonic reads
+169.93 mV worst, at slow_hot (``signoff run signoff/tripler_core.toml -j 2``,
+SIGNOFF PASS). Recentred, the trial loses 0.3 mV at the weaker side and 0.9
+mV at tt, so it costs no output that matters. The wiring on each tank node grows by
+about 4 fF, most of it between the tank nets and the middle nodes, where it
+adds to the plates and is taken back by the smaller side. The cells grow by
+3.0 um in height for the feed resistors' rail, 834 um^2 in all. The tank
+nets differ by 0.4 fF (tank_i_p the heavier), against 0.5 fF the other way
+before, because the nearer Metal4 tank bus is tank_p in both halves and now
+faces the middle nodes' bottom plates.
+
+Over 300 samples the three-sigma quadrature error fell from 5.32 to 4.56
+deg, so the trial stays under 6.0 deg and still misses the row's 4 deg. The
+design as signed off, with 6.25 by 6.26 um halves, read 5.19 deg on the same
+target. Halving the tank
+term of the third attempt's sensitivity table (2.22 deg, schematic, first
+cut) predicts about 4.96 deg, so part of the fall is the draw. The trial adds
+eight devices to the core, so the same seeds land on other devices, and a
+three-sigma figure over 300 independent samples carries a spread of about 4%
+of its own (0.2 deg).
+
+The trial is not in this revision. It was measured after the sign-off runs of
+this revision were made, and taking it means redrawing the core, recentring
+it against the model row (151.4 mV against 150 mV at slow_hot, which the
+trial's 0.9 mV lower slow_hot output would thin further) and running every
+configuration again. It leaves the row out of reach either way. It is the
+next change of the core, and these figures are its record.
 
 7 Drawn core
 ============
