@@ -424,7 +424,8 @@ part. They are copies, in ``build/``, of the bench's transfer deck and of its
 chain run with the tank nets saved, on the bench's own header and netlist with
 the core extracted. Each was run once on the top level as it stands and once
 with the eight trap instances taken out of the copy of the top level, whose
-tank halves stay at 6.255 um. The tank part compares the AC tank at rest with
+tank halves stay at 6.255 um square, the area of this revision's 6.25 by
+6.26 um. The tank part compares the AC tank at rest with
 the chain's differential tank swing over the 24 GHz current that the held pins
 deliver at 90 deg lag in the bench's cell run (3.50 mA at tt, 2.35 mA at
 slow_hot). The buffer part compares the AC buffer gain with the chain's output

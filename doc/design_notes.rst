@@ -112,7 +112,7 @@ passives, cold, 2.7 V (schematic, collector probes as in section 1.3).
 --------
 
 The coil is 0.30 nH differential with Q = 10 and k = 0.5, and the tank
-capacitor two anti-parallel cap_cmim halves of 60 fF (6.255 um square). The
+capacitor two anti-parallel cap_cmim halves of 60 fF (6.25 by 6.26 um). The
 tank is centred on the extracted core with the output traps in place, so that
 the crossing of slow transistors with fast passives, hot, and slow_hot, which
 lie at the two sides of the tank, read alike (sections 4.14 and 4.18). Each coil's centre tap returns to vdd
@@ -516,8 +516,9 @@ The differential trap of 3.0 nH was kept. It raised slow_hot and lowered the
 crossing of slow transistors with fast passives, hot, to 164.0 mV (hand run,
 tank halves at 6.22 um), because the followers' negative resistance had
 propped up that crossing's tank. The tank halves were therefore taken from
-6.22 to 6.255 um, which centres the tank between the two again (170.8 and
-169.0 mV, ``signoff sim`` at each corner, extracted core). With the traps
+6.22 um square to the area of a 6.255 um square, which centres the tank
+between the two again (170.8 and 169.0 mV, ``signoff sim`` at each corner,
+extracted core). With the traps
 the LO-line load hardly matters: with a 2.6 nH trap at 30 fF, slow_hot read
 176.9 mV and 32.3 dB against 176.3 mV and 32.2 dB at 20 fF (hand run).
 
