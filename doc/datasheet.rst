@@ -220,7 +220,7 @@ revision that measured it are:
 ============================================ ======= ========= ========== ===================
 Run                                          Samples Source    Sigma      Mean and 3 sigma
 ============================================ ======= ========= ========== ===================
-sign-off run, the row's own samples          30      extracted 1.64 deg   -4.77 to 5.06 deg
+sign-off run, the row's own samples          30      extracted 1.65 deg   -4.86 to 5.06 deg
 ``make mismatch300``                         300     extracted 1.71 deg   -5.19 to 5.08 deg
 ============================================ ======= ========= ========== ===================
 

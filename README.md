@@ -219,23 +219,24 @@ with the core extracted.
 | Run | Wall time |
 |---|---|
 | layout script (`make layout`) | 0.5 s |
-| DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 6 s, 1 s and 1 s |
-| whole `signoff run signoff/tripler_core.toml`, four cores | 32 s |
+| DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` in CI | 10 s, 2 s and 2 s |
+| whole `signoff run signoff/tripler_core.toml`, one core, beside other runs | 6 min 14 s |
 | chain at one corner (`make chain`, with the layout) | 14 s |
-| technique sweep on the whole chain, four workers | 67 s |
+| technique sweep and chain at tt (`make plot-runs`), beside other runs | 7 min 22 s |
 | model bench at one corner (`make model`), five workers | 47 s |
-| model bench at the five corners (`make model-parameters`), two corners at a time | about 4 min |
+| model bench at the five corners (`make model-parameters`), two corners at a time, beside other runs | 13 min 18 s |
 | both model sweeps at the five corners (`make sweep-phase sweep-amplitude`) | 2 s |
-| input-frequency sweep, five corners on three cores (`make response`), beside other runs | 4 min 23 s |
-| whole `signoff run signoff/tripler.toml`, five cores, beside other runs on three | 10 min 43 s |
-| crossings, ten corners, three cores | 2 min 40 s |
-| load range (`make load-range`), eight corners at two loads, three cores, beside other runs | 11 min 46 s |
-| LO-line load sweep (`make load-sweep`), two corners of seven loads each, beside other runs | 3 min 13 s |
-| 300 mismatch samples (`make mismatch300`), three cores, beside other runs | 21 min 36 s |
-| whole CI (`bash .ci/run` on a fresh clone, empty HOME) | 10 min 5 s |
+| input-frequency sweep, five corners on two cores (`make response`), beside other runs | 19 min 0 s |
+| crossings, ten corners, two cores, beside other runs | 8 min 21 s |
+| load range (`make load-range`), eight corners at two loads, two cores, beside other runs | 26 min 30 s |
+| LO-line load sweep (`make load-sweep`), three corners of seven loads each, three cores, beside other runs | 8 min 55 s |
+| 300 mismatch samples (`make mismatch300`), three cores, beside other runs | 57 min 48 s |
+| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 28 min 0 s |
 
-In that CI run the rows of `signoff/tripler.toml` took 318 s and its two
-faults 161 s, most of it in the model bench at ten corner runs.
+In that CI run the rows of `signoff/tripler.toml` took 697 s and its two
+faults 384 s, `signoff/load_range.toml` 312 s and `signoff/crossings.toml`
+218 s. The runs marked "beside other runs" shared the machine with up to ten
+other ngspice runs, so they are slower than the same run alone.
 
 ## 7 Benches
 
