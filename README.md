@@ -139,7 +139,8 @@ extracted. Every row is met, the margin rows included.
 The first cut missed three rows there, each mended at its cause
 (`doc/design_notes.rst`, sections 4.9 to 4.11). The worst V_CE, 1.482 V, is an
 input follower 0.13 ns into the run, a start-up term of the bench's sources.
-Held for 100 ns, the circuit settles at 1.483 V (section 4.17).
+Held for 100 ns, the circuit settles at 1.483 V (`doc/design_notes.rst`,
+section 4.17).
 
 The 20 fF on each LO line of the mixer-quad load is an estimate of the
 integrator's wiring. The benches take the line capacitance from the parameter
@@ -148,9 +149,9 @@ specification's limits at 10 and 30 fF on rows of its own, at the five corners
 and the three worst crossings. In one `make load-range` run (extracted) every
 row is met at both loads. The least output is 165.9 mV (10 fF,
 slowhbt_fastrc_hot_low) and the least HRR 28.00 dB (10 fF, fast_hot). The
-output traps make both nearly independent of the load: `make load-sweep` finds
-the chain's rows met up to 40 fF, the largest load swept. The datasheet, section 8.2, gives the whole table and the curve of
-`make load-sweep`.
+output traps make both nearly independent of the load, and `make load-sweep`
+finds the chain's rows met up to 40 fF, the largest load swept. The datasheet,
+section 8.2, gives the whole table and the curve of `make load-sweep`.
 
 ![output and rejection against LO-line load](doc/load_range.png)
 
