@@ -83,12 +83,7 @@ def netlist_source(folder):
 
 def spec_limit(row, bound, path=LIMITS):
     """A bound of one specification row of the limits file."""
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PlotError(f"{path}: cannot read the limits ({error})") from None
-    for entry in rows:
+    for entry in configuration(path).get("spec", []):
         if entry.get("name") == row and bound in entry:
             return float(entry[bound])
     raise PlotError(f"{path}: no {bound} on row {row}")

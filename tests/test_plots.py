@@ -318,6 +318,11 @@ def test_spec_limit(tmp_path):
     assert plots.spec_limit("b", "min", path) == 150.0
     with pytest.raises(plots.PlotError, match="no max on row b"):
         plots.spec_limit("b", "max", path)
+    for broken in (tmp_path / "absent.toml", tmp_path / "garbled.toml"):
+        if broken.name == "garbled.toml":
+            broken.write_text("[[spec]\nname = \"a\"\n")
+        with pytest.raises(plots.PlotError, match="cannot read the configuration"):
+            plots.spec_limit("a", "max", broken)
 
 
 def test_model_sweep_missing_column(tmp_path):
