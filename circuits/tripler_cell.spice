@@ -74,8 +74,15 @@ xdeg_n8    elow_n8 j       gnd rsil w=1u l=1.6u       ; as p1
 xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.0 mA under drive
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
-* tank capacitor, two anti-parallel halves
-ctank_a    tank_p  tank_n  cap_cmim w=6.25u l=6.26u         ; 60 fF, centres the tank with the drawn wiring and traps
-ctank_b    tank_n  tank_p  cap_cmim w=6.25u l=6.26u         ; 60 fF, mirror half
+* tank capacitor, two anti-parallel halves, each two in series
+* Each half keeps its value on four times the plate area, which halves the
+* cap_cmim mismatch on the tank. The middle nodes are differential virtual
+* grounds, so their feeds carry common mode only.
+ctank_a1   tank_p   middle_a cap_cmim w=8.85u l=8.85u       ; 118.5 fF, half a of 59 fF centres the tank with the drawn wiring and traps
+ctank_a2   middle_a tank_n   cap_cmim w=8.85u l=8.85u       ; as a1, same facing as the half
+ctank_b1   tank_n   middle_b cap_cmim w=8.85u l=8.85u       ; as a1, mirror half
+ctank_b2   middle_b tank_p   cap_cmim w=8.85u l=8.85u       ; as a1
+xmiddle_a  vdd      middle_a gnd rppd w=0.5u l=9.6u         ; 5 kohm, no DC across the plates, 1.2 ns against them
+xmiddle_b  vdd      middle_b gnd rppd w=0.5u l=9.6u         ; as a
 
 .ends tripler_cell

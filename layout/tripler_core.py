@@ -8,8 +8,7 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 5      # upper-pair units a side
-TANK_W      = 6.25   # each tank capacitor half, across the cell, um
-TANK_L      = 6.26   # and along it, so that every edge stays on the 5 nm grid
+TANK_SIDE   = 8.85   # each series tank capacitor, square, um, on the 5 nm grid
 
 # -----------------------------------------------------------------------------
 # Kit
@@ -105,7 +104,7 @@ cap_input     = pcell("cmim", 25.8, 25.8)
 cap_collector = pcell("cmim", 26, 26)
 cap_series    = pcell("cmim", 14.1, 14.1)
 cap_bypass    = pcell("cmim", 36.5, 36.5)
-cap_tank      = pcell("cmim", TANK_W, TANK_L)
+cap_tank      = pcell("cmim", TANK_SIDE, TANK_SIDE)
 res_base      = pcell("rppd", 0.5, 9.6)
 res_collector = pcell("rppd", 2, 2.1)
 res_sink      = pcell("rppd", 4, 3.3)
@@ -143,9 +142,11 @@ CORE_BOTTOM    = -86.0
 ROW_Y          = 34.5                                        # upper pair
 BASE_BUS       = {"n": (27.2, 27.7), "p": (30.3, 30.8)}      # Metal3
 TANK_BUS       = {"n": (35.8, 36.3), "p": (38.3, 38.8)}      # Metal4
-TANK_Y         = 40.0                                        # tank halves
+TANK_Y         = 40.0                                        # tank capacitors
 TANK_STRIP     = (2.1, 3.9)                                  # tank ports
-CELL_TOP       = TANK_Y + TANK_L + 2.0
+TANK_INNER     = 5.1                                         # inner capacitor of each pair
+MIDDLE_RAIL    = (TANK_Y + 10.4, TANK_Y + 11.2)              # vdd for the middle-node feeds
+CELL_TOP       = MIDDLE_RAIL[1]
 SERIES_Y       = 12.0
 SERIES_X       = 9.55                                        # series capacitor centres
 FEED_Y         = 20.0                                        # base feed resistors
@@ -224,29 +225,50 @@ def draw_cell():
     pen.rect("Metal4", -0.3, X_ARRAY - 0.3, 0.3, ROW_Y)
 
     # -------------------------------------------------------------------------
-    # Tank capacitor halves and ports
+    # Tank capacitor, two series pairs, and ports
     # -------------------------------------------------------------------------
 
-    # Half a, top plate on tank_p, sits on the p side and half b mirrors it.
-    # Each bottom plate drops to the other side's bus.
+    # Pair a, inner top plate on tank_p, is drawn on the n side's frame
+    # mirrored onto the p side, and pair b is the same frame unmirrored. The
+    # inner bottom plate and the outer top plate meet on the middle node in the
+    # gap, whose feed from vdd runs under the gap.
     plate = cap_tank.dbbox_per_layer(layer["TopMetal1"])
+    pad = TANK_INNER + plate.right + 1.65                    # TopMetal1 space to the inner plate
+    tab = pad + 1.05                                         # inner bottom plate reaches the via
+    outer = tab + 0.9
     for side, sign in SIDES:
         other = "n" if side == "p" else "p"
-        left = 5.1 if sign > 0 else -5.1 - TANK_W
-        centre = left + TANK_W / 2
-        pen.place(cap_tank, left, TANK_Y)
+        frame = pen if sign > 0 else pen.moved(db.DTrans.M90)
+        frame.place(cap_tank, TANK_INNER, TANK_Y)
+        frame.place(cap_tank, outer, TANK_Y)
 
-        x1, x2 = sorted((sign * TANK_STRIP[0], sign * TANK_STRIP[1]))
-        pen.rect("TopMetal1", x1, TANK_Y - 1.0, x2, CELL_TOP)
-        pen.stack(x1, TANK_Y - 1.0, x2, TANK_Y + 0.4, "Metal5", "TopMetal1")
-        pen.rect("Metal5", x1, TANK_BUS["n"][0], x2, TANK_Y)
-        pen.stack(x1, TANK_BUS[side][0], x2, TANK_BUS[side][1], "Metal4", "Metal5")
-        edge = left + (plate.right - 1.0 if sign < 0 else plate.left + 1.0)
-        x1, x2 = sorted((edge, sign * TANK_STRIP[0]))
-        pen.rect("TopMetal1", x1, TANK_Y + plate.bottom, x2, TANK_Y + plate.top)
+        # port strip to this side's bus, inner top plate onto it
+        x1, x2 = TANK_STRIP
+        frame.rect("TopMetal1", x1, TANK_Y - 1.0, x2, CELL_TOP)
+        frame.stack(x1, TANK_Y - 1.0, x2, TANK_Y + 0.4, "Metal5", "TopMetal1")
+        frame.rect("Metal5", x1, TANK_BUS["n"][0], x2, TANK_Y)
+        frame.stack(x1, TANK_BUS[side][0], x2, TANK_BUS[side][1], "Metal4", "Metal5")
+        frame.rect("TopMetal1", x1, TANK_Y + plate.bottom, TANK_INNER + plate.left + 1.0, TANK_Y + plate.top)
 
-        pen.rect("Metal5", centre - 0.7, TANK_BUS["n"][0], centre + 0.7, TANK_Y - 0.6)
-        pen.stack(centre - 0.7, TANK_BUS[other][0], centre + 0.7, TANK_BUS[other][1], "Metal4", "Metal5")
+        # outer bottom plate down to the other side's bus
+        centre = round((outer + TANK_SIDE / 2) * 200) / 200
+        frame.rect("Metal5", centre - 0.7, TANK_BUS["n"][0], centre + 0.7, TANK_Y - 0.6)
+        frame.stack(centre - 0.7, TANK_BUS[other][0], centre + 0.7, TANK_BUS[other][1], "Metal4", "Metal5")
+
+        # middle node
+        frame.rect("Metal5", TANK_INNER + TANK_SIDE, TANK_Y - 0.6, tab, TANK_Y + 2.0)
+        frame.rect("TopMetal1", pad, TANK_Y, outer + 1.0, TANK_Y + 2.0)
+        frame.cuts("TopVia1", pad, TANK_Y, pad + 1.26, TANK_Y + 2.0)
+
+        # feed from vdd
+        frame.place(res_base, pad, TANK_Y)
+        frame.rect("Metal1", pad + 0.02, TANK_Y - 0.6, pad + 0.48, TANK_Y - 0.13)
+        frame.stack(pad + 0.02, TANK_Y - 0.6, pad + 0.48, TANK_Y - 0.13, "Metal1", "Metal5")
+        frame.rect("Metal1", pad + 0.02, TANK_Y + 9.73, pad + 0.48, MIDDLE_RAIL[1])
+        frame.stack(pad + 0.02, MIDDLE_RAIL[0], pad + 0.48, MIDDLE_RAIL[1], "Metal1", "Metal3")
+
+    rail_end = UPPER_UNITS * PITCH_X + 2.6
+    pen.rect("Metal3", -rail_end, MIDDLE_RAIL[0], rail_end, MIDDLE_RAIL[1])
 
     # -------------------------------------------------------------------------
     # Upper drive: series capacitors and base feeds
@@ -486,6 +508,11 @@ follow_end = FOLLOWER_X["i_n"] + 13.6
 pen.rect("Metal3", -feed_end, VUPPER_RAIL[0], feed_end, VUPPER_RAIL[1])
 for y1, y2 in (VDD_RAIL, VSINK_RAIL, VFOLLOW_RAIL):
     pen.rect("Metal3", -follow_end, y1, follow_end, y2)
+
+# vdd up to each cell's middle-node rail, at its end nearest the followers
+for trans in cells.values():
+    x = (trans * db.DPoint(UPPER_UNITS * PITCH_X + 1.6, 0)).x
+    pen.rect("Metal3", x - 1.0, VDD_RAIL[0], x + 1.0, MIDDLE_RAIL[1])
 
 # -----------------------------------------------------------------------------
 # Ports
