@@ -3,6 +3,7 @@
 * =============================================================================
 
 .include center_tap_coil.spice
+.include tank_coil.spice
 
 .subckt quad_tripler vdd gnd iref in_i_p in_i_n in_q_p in_q_n
 + out_i_p out_i_n out_q_p out_q_n
@@ -12,14 +13,16 @@ xbias   vdd gnd iref vsink vupper vfollow vsink_buffer bias_mirror
 
 * core
 xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
-+       vupper vfollow vsink tripler_core
++       collector_i_p collector_i_n collector_q_p collector_q_n vupper vfollow vsink tripler_core
 
-* tanks, coil taps to vdd
-* The tap resistors damp the tanks' common mode near 130 GHz, where the
-* capacitively loaded followers show negative conductance. The differential
-* current of an ideal centre tap never crosses them.
-xcoil_i tank_i_p tank_i_n tap_i center_tap_coil
-xcoil_q tank_q_p tank_q_n tap_q center_tap_coil
+* tanks, coil centre taps to vdd
+* The upper collectors sit on taps at 0.55 of each half, so their junction
+* capacitance and its mismatch reach the tank scaled by n^2. The centre-tap
+* resistors damp the tanks' common mode near 130 GHz, where the capacitively
+* loaded followers show negative conductance. The differential current of an
+* ideal centre tap never crosses them.
+xcoil_i tank_i_p tank_i_n collector_i_p collector_i_n tap_i tank_coil
+xcoil_q tank_q_p tank_q_n collector_q_p collector_q_n tap_q tank_coil
 xtap_i  tap_i    vdd      gnd rsil w=10u l=4.4u       ; 4 ohm, more costs HRR1 at 2.3 V
 xtap_q  tap_q    vdd      gnd rsil w=10u l=4.4u       ; as xtap_i
 
@@ -46,6 +49,10 @@ xwire_tip tank_i_p gnd cparasitic c=8f      ; core edge to coil and buffer, abou
 xwire_tin tank_i_n gnd cparasitic c=8f      ; as tank_i_p
 xwire_tqp tank_q_p gnd cparasitic c=8f      ; as tank_i_p
 xwire_tqn tank_q_n gnd cparasitic c=8f      ; as tank_i_p
+xwire_cip collector_i_p gnd cparasitic c=8f ; core edge to coil tap, about 80 um
+xwire_cin collector_i_n gnd cparasitic c=8f ; as collector_i_p
+xwire_cqp collector_q_p gnd cparasitic c=8f ; as collector_i_p
+xwire_cqn collector_q_n gnd cparasitic c=8f ; as collector_i_p
 xwire_oip out_i_p  gnd cparasitic c=5f      ; buffer to pin, about 50 um
 xwire_oin out_i_n  gnd cparasitic c=5f      ; as out_i_p
 xwire_oqp out_q_p  gnd cparasitic c=5f      ; as out_i_p

@@ -7,7 +7,7 @@
 * upper pair multiplies that by its switching function, so the injected
 * product lands at 24 GHz in phase with the pair's own third harmonic.
 
-.subckt tripler_cell vdd gnd up_p up_n low_p low_n tank_p tank_n vupper
+.subckt tripler_cell vdd gnd up_p up_n low_p low_n collector_p collector_n tank_p tank_n vupper
 
 * upper drive coupling
 * The pair's own input capacitance is the divider's shunt arm. An added shunt
@@ -21,16 +21,16 @@ xbias_n    vupper  base_n  gnd rppd w=0.5u l=5.8u          ; as p side
 * Five a side keeps every unit's peak under IKF (2.25 mA) at every corner.
 * Each unit adds its own area-scaled junction capacitance to the tank, which
 * sets most of the quadrature spread, so no more are used.
-xupper_p1  tank_p  base_p  x gnd npn13G2 Nx=1              ; 0.5 mA mean, 2.0 mA peak at fast_cold
-xupper_p2  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
-xupper_p3  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
-xupper_p4  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
-xupper_p5  tank_p  base_p  x gnd npn13G2 Nx=1              ; as p1
-xupper_n1  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
-xupper_n2  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
-xupper_n3  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
-xupper_n4  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
-xupper_n5  tank_n  base_n  x gnd npn13G2 Nx=1              ; as p1
+xupper_p1  collector_p base_p x gnd npn13G2 Nx=1      ; 0.5 mA mean, 2.0 mA peak at fast_cold
+xupper_p2  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
+xupper_p3  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
+xupper_p4  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
+xupper_p5  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
+xupper_n1  collector_n base_n x gnd npn13G2 Nx=1      ; as p1
+xupper_n2  collector_n base_n x gnd npn13G2 Nx=1      ; as p1
+xupper_n3  collector_n base_n x gnd npn13G2 Nx=1      ; as p1
+xupper_n4  collector_n base_n x gnd npn13G2 Nx=1      ; as p1
+xupper_n5  collector_n base_n x gnd npn13G2 Nx=1      ; as p1
 
 * lower pair, push-push, degenerated
 * Eight units a side, not sixteen: the lighter base load lags less at 8 GHz and

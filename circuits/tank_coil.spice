@@ -1,0 +1,37 @@
+* =============================================================================
+* tank_coil.spice  lumped tapped centre-tapped tank coil
+* =============================================================================
+
+* The kit has no inductor model. Each half runs from its end through a
+* collector tap to the centre tap, as two coupled segments with series loss for
+* Q = 10 at 24 GHz. n is the open-circuit voltage ratio of tap to end, taken
+* from the centre tap.
+
+.subckt tank_coil end_p end_n tap_p tap_n centre l_half=183p n=0.55 k_tap=0.8 k=0.5
+
+* segments of a half, inner (centre to tap) and outer (tap to end)
+.param root  = {(k_tap*(2*n - 1) + sqrt(k_tap*k_tap*(2*n - 1)**2 + 4*n*(1 - n))) / (2*(1 - n))}
+.param norm  = {root*root + 1 + 2*k_tap*root}
+.param l_in  = {l_half*root*root/norm}
+.param l_out = {l_half/norm}
+.param r_half = {2*3.14159265*24e9*l_half*(1 + k)/10}
+
+* half a, end to centre
+lout_a  end_p  tap_p   {l_out}
+lin_a   tap_p  loss_a  {l_in}
+rloss_a loss_a centre  {r_half}
+
+* half b, centre to end
+rloss_b centre loss_b  {r_half}
+lin_b   loss_b tap_n   {l_in}
+lout_b  tap_n  end_n   {l_out}
+
+* couplings
+ktap_a  lout_a lin_a   {k_tap}          ; segments of one winding
+ktap_b  lin_b  lout_b  {k_tap}
+kin     lin_a  lin_b   {k}              ; halves, as the untapped coil
+kout    lout_a lout_b  {k}
+kcross1 lin_a  lout_b  {k}
+kcross2 lout_a lin_b   {k}
+
+.ends tank_coil
