@@ -3,10 +3,11 @@
 # model.py  model parameters from block runs, model against chain
 # =============================================================================
 
-# The cells run with their tank pins held at vdd, so the harmonic currents
-# into the pins are the cells' own. The tanks and buffers run apart, in AC with
-# the core at rest. Both use a copy of quad_tripler whose tank nets are ports,
-# so the wiring between the blocks is the top level's own.
+# The cells run with their collector pins held at vdd, so the harmonic
+# currents into the pins are the cells' own. The tanks and buffers run apart,
+# in AC with the core at rest, driven at the coil taps where the collectors sit.
+# Both use a copy of quad_tripler whose collector nets are ports, so the wiring
+# between the blocks is the top level's own.
 
 import math
 import os
@@ -28,6 +29,7 @@ TOP        = ROOT / "circuits" / "quad_tripler.spice"
 QUAD_LOAD  = ROOT / "benches" / "mixer_quad_load.spice"
 MODEL      = ROOT / "model" / "quad_tripler.sv"
 TESTBENCH  = ROOT / "model" / "quad_tripler_tb.sv"
+PROBES     = ("collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n")
 
 F0         = 8e9
 AMPLITUDE  = 0.15         # V peak per side, as in benches/chain.spice
@@ -88,25 +90,25 @@ def cell_vectors():
 # -----------------------------------------------------------------------------
 
 def probe_top(text):
-    """quad_tripler as quad_tripler_probe, its tank nets brought out as ports."""
+    """quad_tripler as quad_tripler_probe, its collector nets brought out as ports."""
     header = re.search(r"(?ims)^\.subckt\s+quad_tripler\b[^\n]*(\n\+[^\n]*)*", text)
     ends = re.search(r"(?im)^\.ends\s+quad_tripler[ \t]*$", text)
     if not header or not ends:
         raise BenchError(f"{TOP}: no .subckt quad_tripler ... .ends quad_tripler")
     body = text[header.end():ends.start()]
-    if missing := [net for net in ("tank_i_p", "tank_i_n", "tank_q_p", "tank_q_n")
+    if missing := [net for net in PROBES
                    if not re.search(rf"(?m)\s{net}\b", body)]:
         raise BenchError(f"{TOP}: quad_tripler has no net {', '.join(missing)}")
     ports = " ".join(header.group(0).replace("\n+", " ").split()[2:])
-    coil = (TOP.parent / "center_tap_coil.spice").resolve()
-    preamble = re.sub(r'(?im)^\.include\s+"?center_tap_coil\.spice"?[ \t]*$', f'.include "{coil}"',
+    preamble = re.sub(r'(?im)^\.include\s+"?([\w.]+\.spice)"?[ \t]*$',
+                      lambda match: f'.include "{(TOP.parent / match.group(1)).resolve()}"',
                       text[:header.start()])
-    return (f"{preamble}.subckt quad_tripler_probe {ports} tank_i_p tank_i_n tank_q_p tank_q_n\n"
+    return (f"{preamble}.subckt quad_tripler_probe {ports} {' '.join(PROBES)}\n"
             f"{body}.ends quad_tripler_probe\n")
 
 
 def probe_fixture(header, netlist, probe):
-    """The top level into its quads, tank nets reachable."""
+    """The top level into its quads, collector nets reachable."""
     return f"""\
 .include "{header}"
 .include "{netlist}"
@@ -118,25 +120,25 @@ vquad  vquad 0    {{vdd}}
 iref   vdd   iref 100u
 
 xdut    vdd 0 iref in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
-+       tank_i_p tank_i_n tank_q_p tank_q_n quad_tripler_probe
++       collector_i_p collector_i_n collector_q_p collector_q_n quad_tripler_probe
 xload_i out_i_p out_i_n vquad 0 mixer_quad_load
 xload_q out_q_p out_q_n vquad 0 mixer_quad_load
 """
 
 
 def cell_deck(name, header, netlist, probe):
-    """Tank pins held at vdd, sine inputs of set amplitudes, every Q lag in turn."""
+    """Collector pins held at vdd, sine inputs of set amplitudes, every Q lag in turn."""
     amplitude_i, amplitude_q = SETS[name]
     vectors = " ".join(cell_vectors())
-    lines = [f"* model cell runs, {name}: tank pins held, I {amplitude_i:.6g} V, Q {amplitude_q:.6g} V",
+    lines = [f"* model cell runs, {name}: collector pins held, I {amplitude_i:.6g} V, Q {amplitude_q:.6g} V",
              probe_fixture(header, netlist, probe),
              f".param f_in={F0:g} q_lag_deg={NORMAL:g} amp_i={amplitude_i:.9g} amp_q={amplitude_q:.9g}",
              "",
-             "* tank pins held",
-             "vhold_ip vdd tank_i_p 0",
-             "vhold_in vdd tank_i_n 0",
-             "vhold_qp vdd tank_q_p 0",
-             "vhold_qn vdd tank_q_n 0",
+             "* collector pins held",
+             "vhold_ip vdd collector_i_p 0",
+             "vhold_in vdd collector_i_n 0",
+             "vhold_qp vdd collector_q_p 0",
+             "vhold_qn vdd collector_q_n 0",
              "",
              "* inputs through 50 ohm",
              "vin_ip src_ip 0 sin(0  {amp_i} {f_in} 0)",
@@ -161,8 +163,8 @@ def cell_file(lag):
 
 
 def transfer_deck(header, netlist, probe):
-    """Core at rest, 1 A of AC differential current into one tank at a time."""
-    lines = ["* model tank and buffer runs: core at rest, AC current into each tank",
+    """Core at rest, 1 A of AC differential current into one tank's taps at a time."""
+    lines = ["* model tank and buffer runs: core at rest, AC current into each tank's taps",
              probe_fixture(header, netlist, probe),
              "* inputs at rest",
              "rsrc_ip in_i_p 0 50",
@@ -170,9 +172,9 @@ def transfer_deck(header, netlist, probe):
              "rsrc_qp in_q_p 0 50",
              "rsrc_qn in_q_n 0 50",
              "",
-             "* test currents, the tank drawn from its p pin like the cell's",
-             "iac_i tank_i_p tank_i_n dc 0 ac 1",
-             "iac_q tank_q_p tank_q_n dc 0 ac 0",
+             "* test currents, drawn from the p tap like the cell's",
+             "iac_i collector_i_p collector_i_n dc 0 ac 1",
+             "iac_q collector_q_p collector_q_n dc 0 ac 0",
              "",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for channel in INPUTS:
@@ -181,8 +183,8 @@ def transfer_deck(header, netlist, probe):
                   "ac lin 4 8g 32g",
                   f"let out_re = real(v(out_{channel}_p) - v(out_{channel}_n))",
                   f"let out_im = imag(v(out_{channel}_p) - v(out_{channel}_n))",
-                  f"let tank_re = real(v(tank_{channel}_p) - v(tank_{channel}_n))",
-                  f"let tank_im = imag(v(tank_{channel}_p) - v(tank_{channel}_n))",
+                  f"let tank_re = real(v(collector_{channel}_p) - v(collector_{channel}_n))",
+                  f"let tank_im = imag(v(collector_{channel}_p) - v(collector_{channel}_n))",
                   f"wrdata transfer_{channel}.dat out_re out_im tank_re tank_im",
                   "destroy all"]
     lines += ["quit", ".endc", "", ".end", ""]
@@ -392,7 +394,7 @@ def parameter_file(entries, run, residuals):
              "",
              f"// Generated by benches/model.py from {run['folder']}, corner {run['corner']}",
              f"// (process {run['process']}, {run['vdd']} V, {run['temp']} C), tripler_core {run['core']}.",
-             "// Followers and products: cell runs with the tank pins held at vdd, Q lag",
+             "// Followers and products: cell runs with the collector pins held at vdd, Q lag",
              f"// {', '.join(f'{lag:g}' for lag in LAGS_DEG)} deg, in nominal/, i_step/ and q_step/ (I or Q source",
              f"// {STEP_DB:g} dB up). Tank and buffer: AC runs in transfer/ with the core at rest.",
              f"// Fit residual of the 24 GHz products: I {100 * residuals['i']:.2f} %, Q {100 * residuals['q']:.2f} %.",

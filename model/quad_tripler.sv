@@ -3,7 +3,7 @@
 // =============================================================================
 
 // Amplitudes are differential peak values: inputs at the 50 ohm sources' EMF,
-// drives at the followers' outputs, cell currents at the tank pins and outputs
+// drives at the followers' outputs, cell currents at the collector taps and outputs
 // at the buffers into their quads. Phases are in degrees, cosine reference.
 
 package phasor;

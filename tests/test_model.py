@@ -266,16 +266,17 @@ def test_read_transfer_needs_every_harmonic(tmp_path):
 # Decks
 # -----------------------------------------------------------------------------
 
-def test_probe_top_brings_out_the_tanks():
+def test_probe_top_brings_out_the_collectors():
     text = model.TOP.read_text()
     probe = model.probe_top(text)
     header = re.search(r"(?m)^\.subckt quad_tripler_probe (.*)$", probe).group(1).split()
     original = re.search(r"(?ms)^\.subckt quad_tripler (.*?)\n(?!\+)", text).group(1).replace("\n+", " ").split()
-    assert header == original + ["tank_i_p", "tank_i_n", "tank_q_p", "tank_q_n"]
+    assert header == original + ["collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n"]
     assert probe.rstrip().endswith(".ends quad_tripler_probe")
     body = lambda deck, name: deck[deck.index("* bias"):deck.index(f".ends {name}")]  # noqa: E731
     assert body(probe, "quad_tripler_probe") == body(text, "quad_tripler")
-    assert f'.include "{(ROOT / "circuits" / "center_tap_coil.spice").resolve()}"' in probe
+    for coil in ("center_tap_coil.spice", "tank_coil.spice"):
+        assert f'.include "{(ROOT / "circuits" / coil).resolve()}"' in probe
 
 
 def test_probe_top_refuses_another_top():
@@ -283,9 +284,9 @@ def test_probe_top_refuses_another_top():
         model.probe_top(".subckt other a b\nr1 a b 1\n.ends other\n")
 
 
-def test_cell_deck_holds_the_tanks_and_sets_the_amplitudes():
+def test_cell_deck_holds_the_collectors_and_sets_the_amplitudes():
     deck = model.cell_deck("q_step", "/h.spice", "/n.spice", Path("/p/probe.spice"))
-    for pin in ("tank_i_p", "tank_i_n", "tank_q_p", "tank_q_n"):
+    for pin in ("collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n"):
         assert re.search(rf"(?m)^vhold_\w+ vdd {pin} 0$", deck)
     assert "amp_i=0.15 " in deck
     assert f"amp_q={0.15 * 10 ** 0.05:.9g}" in deck
@@ -295,7 +296,7 @@ def test_cell_deck_holds_the_tanks_and_sets_the_amplitudes():
 
 def test_transfer_deck_drives_one_tank_at_a_time():
     deck = model.transfer_deck("/h.spice", "/n.spice", Path("/p/probe.spice"))
-    assert "iac_i tank_i_p tank_i_n dc 0 ac 1" in deck
+    assert "iac_i collector_i_p collector_i_n dc 0 ac 1" in deck
     first, second = deck.split("ac lin 4 8g 32g")[:2], deck.split("ac lin 4 8g 32g")[1]
     assert "alter @iac_i[acmag] = 1" in first[0] and "alter @iac_q[acmag] = 0" in first[0]
     assert "alter @iac_q[acmag] = 1" in second and "alter @iac_i[acmag] = 0" in second
