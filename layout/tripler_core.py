@@ -141,11 +141,13 @@ CORE_BOTTOM    = -86.0
 # tripler_cell, x = 0 on its axis, +x toward the followers
 ROW_Y          = 34.5                                        # upper pair
 BASE_BUS       = {"n": (27.2, 27.7), "p": (30.3, 30.8)}      # Metal3
-TANK_BUS       = {"n": (35.8, 36.3), "p": (38.3, 38.8)}      # Metal4
-TANK_Y         = 40.0                                        # tank capacitors
+COLLECTOR_BUS  = {"n": (35.8, 36.3), "p": (38.3, 38.8)}      # Metal4
+COLLECTOR_PORT = (28.85, 30.65)                              # collector ports
+TANK_Y         = 42.0                                        # tank capacitors, 3 um clear of the collector buses
+TANK_BUS       = {"n": (53.2, 53.7), "p": (55.2, 55.7)}      # Metal4, above the capacitors
 TANK_STRIP     = (2.1, 3.9)                                  # tank ports
 TANK_INNER     = 5.1                                         # inner capacitor of each pair
-MIDDLE_RAIL    = (TANK_Y + 10.4, TANK_Y + 11.2)              # vdd for the middle-node feeds
+MIDDLE_RAIL    = (57.2, 58.0)                                # vdd for the middle-node feeds
 CELL_TOP       = MIDDLE_RAIL[1]
 SERIES_Y       = 12.0
 SERIES_X       = 9.55                                        # series capacitor centres
@@ -204,20 +206,32 @@ def draw_cell():
     pen = Pen(cell)
 
     # -------------------------------------------------------------------------
-    # Upper pair, p and n interleaved
+    # Upper pair, p and n interleaved, and collector ports
     # -------------------------------------------------------------------------
 
     xs = [(k - UPPER_UNITS + 0.5) * PITCH_X for k in range(2 * UPPER_UNITS)]
     for k, x in enumerate(xs):
         side = "pn"[k % 2]
         pen.place(npn, x, ROW_Y)
-        pen.rect("Metal1", x - 0.25, ROW_Y + 1.01, x + 0.25, TANK_BUS["p"][1])
-        pen.stack(x - 0.25, TANK_BUS[side][0], x + 0.25, TANK_BUS[side][1], "Metal1", "Metal4")
+        pen.rect("Metal1", x - 0.25, ROW_Y + 1.01, x + 0.25, COLLECTOR_BUS["p"][1])
+        pen.stack(x - 0.25, COLLECTOR_BUS[side][0], x + 0.25, COLLECTOR_BUS[side][1], "Metal1", "Metal4")
         pen.rect("Metal1", x - 0.25, BASE_BUS["n"][0], x + 0.25, ROW_Y - 1.02)
         pen.stack(x - 0.25, BASE_BUS[side][0], x + 0.25, BASE_BUS[side][1], "Metal1", "Metal3")
 
-    for y1, y2 in TANK_BUS.values():
+    for y1, y2 in COLLECTOR_BUS.values():
         pen.rect("Metal4", xs[0] - 0.5, y1, xs[-1] + 0.5, y2)
+
+    # The collector strips rise outboard of the tank capacitors, away from
+    # both tank strips, because collector to tank capacitance couples the
+    # coil's taps to its ends.
+    for side, sign in SIDES:
+        frame = pen if sign > 0 else pen.moved(db.DTrans.M90)
+        x1, x2 = COLLECTOR_PORT
+        bottom, top = COLLECTOR_BUS["n"][0], COLLECTOR_BUS["p"][1]
+        frame.rect("Metal5", x1, bottom, x2, top)
+        frame.stack(x1, COLLECTOR_BUS[side][0], x2, COLLECTOR_BUS[side][1], "Metal4", "Metal5")
+        frame.cuts("TopVia1", x1, bottom, x2, top)
+        frame.rect("TopMetal1", x1, bottom, x2, CELL_TOP)
 
     # emitters, down the axis to the lower pair
     pen.rect("Metal2", xs[0] - 0.925, ROW_Y - 0.3, xs[-1] + 0.925, ROW_Y + 0.3)
@@ -244,15 +258,16 @@ def draw_cell():
 
         # port strip to this side's bus, inner top plate onto it
         x1, x2 = TANK_STRIP
-        frame.rect("TopMetal1", x1, TANK_Y - 1.0, x2, CELL_TOP)
-        frame.stack(x1, TANK_Y - 1.0, x2, TANK_Y + 0.4, "Metal5", "TopMetal1")
-        frame.rect("Metal5", x1, TANK_BUS["n"][0], x2, TANK_Y)
+        bottom, top = TANK_BUS["n"][0], TANK_BUS["p"][1]
+        frame.rect("TopMetal1", x1, TANK_Y + plate.bottom, x2, CELL_TOP)
+        frame.rect("Metal5", x1, bottom, x2, top)
         frame.stack(x1, TANK_BUS[side][0], x2, TANK_BUS[side][1], "Metal4", "Metal5")
+        frame.cuts("TopVia1", x1, bottom, x2, top)
         frame.rect("TopMetal1", x1, TANK_Y + plate.bottom, TANK_INNER + plate.left + 1.0, TANK_Y + plate.top)
 
-        # outer bottom plate down to the other side's bus
+        # outer bottom plate up to the other side's bus
         centre = round((outer + TANK_SIDE / 2) * 200) / 200
-        frame.rect("Metal5", centre - 0.7, TANK_BUS["n"][0], centre + 0.7, TANK_Y - 0.6)
+        frame.rect("Metal5", centre - 0.7, TANK_Y + 9.0, centre + 0.7, top)
         frame.stack(centre - 0.7, TANK_BUS[other][0], centre + 0.7, TANK_BUS[other][1], "Metal4", "Metal5")
 
         # middle node
@@ -266,6 +281,9 @@ def draw_cell():
         frame.stack(pad + 0.02, TANK_Y - 0.6, pad + 0.48, TANK_Y - 0.13, "Metal1", "Metal5")
         frame.rect("Metal1", pad + 0.02, TANK_Y + 9.73, pad + 0.48, MIDDLE_RAIL[1])
         frame.stack(pad + 0.02, MIDDLE_RAIL[0], pad + 0.48, MIDDLE_RAIL[1], "Metal1", "Metal3")
+
+    for y1, y2 in TANK_BUS.values():
+        pen.rect("Metal4", -centre - 0.7, y1, centre + 0.7, y2)
 
     rail_end = UPPER_UNITS * PITCH_X + 2.6
     pen.rect("Metal3", -rail_end, MIDDLE_RAIL[0], rail_end, MIDDLE_RAIL[1])
@@ -522,6 +540,8 @@ for cell, trans in cells.items():
     for side, sign in SIDES:
         point = trans * db.DPoint(sign * sum(TANK_STRIP) / 2, CELL_TOP - 2.5 - 1.5 * sign)
         port(f"tank_{cell}_{side}", "TopMetal1", point.x, point.y)
+        point = trans * db.DPoint(sign * sum(COLLECTOR_PORT) / 2, CELL_TOP - 2.5 - 1.5 * sign)
+        port(f"collector_{cell}_{side}", "TopMetal1", point.x, point.y)
 for name, x in FOLLOWER_X.items():
     port("in_" + name, "TopMetal1", x, CORE_BOTTOM + 1.0)
 port("vdd", "Metal3", 0, sum(VDD_RAIL) / 2)
