@@ -21,8 +21,8 @@ xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
 * resistors damp the tanks' common mode near 130 GHz, where the capacitively
 * loaded followers show negative conductance. The differential current of an
 * ideal centre tap never crosses them.
-xcoil_i tank_i_p tank_i_n collector_i_p collector_i_n tap_i tank_coil
-xcoil_q tank_q_p tank_q_n collector_q_p collector_q_n tap_q tank_coil
+xcoil_i tank_i_p tank_i_n collector_i_p collector_i_n tap_i gnd tank_coil
+xcoil_q tank_q_p tank_q_n collector_q_p collector_q_n tap_q gnd tank_coil
 xtap_i  tap_i    vdd      gnd rsil w=10u l=4.4u       ; 4 ohm, more costs HRR1 at 2.3 V
 xtap_q  tap_q    vdd      gnd rsil w=10u l=4.4u       ; as xtap_i
 

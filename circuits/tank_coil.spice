@@ -7,7 +7,13 @@
 * Q = 10 at 24 GHz. n is the open-circuit voltage ratio of tap to end, taken
 * from the centre tap.
 
-.subckt tank_coil end_p end_n tap_p tap_n centre l_half=183p n=0.55 k_tap=0.8 k=0.5
+.subckt tank_coil end_p end_n tap_p tap_n centre gnd l_half=168p n=0.55 k_tap=0.8 k=0.5
++ c_end=12f c_across=4f
+
+* own capacitance, lumped at the ends
+xend_p    end_p  gnd     cparasitic c={c_end}
+xend_n    end_n  gnd     cparasitic c={c_end}
+xacross   end_p  end_n   cparasitic c={c_across}
 
 * segments of a half, inner (centre to tap) and outer (tap to end)
 .param root  = {(k_tap*(2*n - 1) + sqrt(k_tap*k_tap*(2*n - 1)**2 + 4*n*(1 - n))) / (2*(1 - n))}

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 5      # upper-pair units a side
-TANK_SIDE   = 8.85   # each series tank capacitor, square, um, on the 5 nm grid
+TANK_SIDE   = 5.97  # each series tank capacitor, square, um, on the 5 nm grid
 
 # -----------------------------------------------------------------------------
 # Kit
@@ -247,6 +247,7 @@ def draw_cell():
     # inner bottom plate and the outer top plate meet on the middle node in the
     # gap, whose feed from vdd runs under the gap.
     plate = cap_tank.dbbox_per_layer(layer["TopMetal1"])
+    bottom_plate = cap_tank.dbbox_per_layer(layer["Metal5"])
     pad = TANK_INNER + plate.right + 1.65                    # TopMetal1 space to the inner plate
     tab = pad + 1.05                                         # inner bottom plate reaches the via
     outer = tab + 0.9
@@ -267,7 +268,7 @@ def draw_cell():
 
         # outer bottom plate up to the other side's bus
         centre = round((outer + TANK_SIDE / 2) * 200) / 200
-        frame.rect("Metal5", centre - 0.7, TANK_Y + 9.0, centre + 0.7, top)
+        frame.rect("Metal5", centre - 0.7, TANK_Y + bottom_plate.top - 0.45, centre + 0.7, top)
         frame.stack(centre - 0.7, TANK_BUS[other][0], centre + 0.7, TANK_BUS[other][1], "Metal4", "Metal5")
 
         # middle node
