@@ -15,6 +15,8 @@ PLOTS        ?= build/plots
 RESPONSE     ?= build/signoff/response
 LOAD_SWEEP   ?= build/signoff/load_sweep
 LOAD_CORNERS ?= slow_hot slowhbt_fastrc_hot_low fast_hot
+COIL_SWEEP   ?= build/signoff/coil_sweep
+COIL_CORNERS ?= slow_hot slowhbt_fastrc_hot_low fast_hot
 MODEL        ?= build/model
 
 comma := ,
@@ -24,7 +26,7 @@ space := $(empty) $(empty)
 BENCHES := chain quadrature flatness breakdown rest technique model
 
 .PHONY: all deps layout layout-image test signoff crossings load-range mismatch300 mismatch300-schematic pending
-.PHONY: model-parameters sweep-phase sweep-amplitude response load-sweep plot-runs plots load-plot model-plots $(BENCHES)
+.PHONY: model-parameters sweep-phase sweep-amplitude response load-sweep coil-sweep plot-runs plots load-plot model-plots $(BENCHES)
 
 all: chain
 
@@ -121,6 +123,11 @@ response: deps layout
 # sweeps/ is not signed off, so this never runs in CI.
 load-sweep: deps layout
 	$(SIGNOFF) sim sweeps/load.toml load --corner $(subst $(space),$(comma),$(strip $(LOAD_CORNERS))) --samples 0 -j $(JOBS) --out $(LOAD_SWEEP)
+
+# Each coil's own capacitance from 0 to 2 times its estimate at COIL_CORNERS,
+# drawn core extracted. sweeps/ is not signed off, so this never runs in CI.
+coil-sweep: deps layout
+	$(SIGNOFF) sim sweeps/coil.toml coil --corner $(subst $(space),$(comma),$(strip $(COIL_CORNERS))) --samples 0 -j $(JOBS) --out $(COIL_SWEEP)
 
 # The technique bench runs four ngspice workers of its own.
 plot-runs: deps layout

@@ -18,8 +18,8 @@ xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
 * The tap resistors damp the tanks' common mode near 130 GHz, where the
 * capacitively loaded followers show negative conductance. The differential
 * current of an ideal centre tap never crosses them.
-xcoil_i tank_i_p tank_i_n tap_i center_tap_coil
-xcoil_q tank_q_p tank_q_n tap_q center_tap_coil
+xcoil_i tank_i_p tank_i_n tap_i gnd center_tap_coil
+xcoil_q tank_q_p tank_q_n tap_q gnd center_tap_coil
 xtap_i  tap_i    vdd      gnd rsil w=10u l=4.4u       ; 4 ohm, more costs HRR1 at 2.3 V
 xtap_q  tap_q    vdd      gnd rsil w=10u l=4.4u       ; as xtap_i
 
@@ -30,15 +30,17 @@ xbuffer_q vdd gnd tank_q_p tank_q_n out_q_p out_q_n vsink_buffer output_buffer
 * fundamental traps across the outputs
 * Each trap is series resonant at 8 GHz and shorts the fundamental that the
 * tank leaves and the buffer adds by mixing 24 and 16 GHz. At 24 GHz it is
-* inductive and cancels about 33 fF of each output's load, so the followers
+* inductive and cancels about 28 fF of each output's load, so the followers
 * swing less current. The tap tie only sets the DC level of the trap nodes.
-xtrap_i     trap_i_p  trap_i_n  trap_tap_i center_tap_coil l_half=1n r_half=22.6 ; 3.0 nH, Q 10 at 24 GHz
-xtrap_cip   out_i_p   trap_i_p  cap_cmim w=13.2u l=13.2u      ; 0.26 pF, with its twin 8 GHz on 3.0 nH
-xtrap_cin   trap_i_n  out_i_n   cap_cmim w=13.2u l=13.2u      ; as xtrap_cip
+xtrap_i     trap_i_p  trap_i_n  trap_tap_i gnd center_tap_coil l_half=600p r_half=13.6
++           c_end=12.9f c_across=4.9f                             ; 1.8 nH, three turns, self-resonant at 35 GHz
+xtrap_cip   out_i_p   trap_i_p  cap_cmim w=16.6u l=16.6u      ; 0.42 pF, with its twin 8 GHz on the coil's 1.9 nH there
+xtrap_cin   trap_i_n  out_i_n   cap_cmim w=16.6u l=16.6u      ; as xtrap_cip
 xtrap_tie_i trap_tap_i gnd      gnd rppd w=0.5u l=19.4u       ; about 10 kohm
-xtrap_q     trap_q_p  trap_q_n  trap_tap_q center_tap_coil l_half=1n r_half=22.6 ; as xtrap_i
-xtrap_cqp   out_q_p   trap_q_p  cap_cmim w=13.2u l=13.2u      ; as xtrap_cip
-xtrap_cqn   trap_q_n  out_q_n   cap_cmim w=13.2u l=13.2u      ; as xtrap_cip
+xtrap_q     trap_q_p  trap_q_n  trap_tap_q gnd center_tap_coil l_half=600p r_half=13.6
++           c_end=12.9f c_across=4.9f                             ; as xtrap_i
+xtrap_cqp   out_q_p   trap_q_p  cap_cmim w=16.6u l=16.6u      ; as xtrap_cip
+xtrap_cqn   trap_q_n  out_q_n   cap_cmim w=16.6u l=16.6u      ; as xtrap_cip
 xtrap_tie_q trap_tap_q gnd      gnd rppd w=0.5u l=19.4u       ; as xtrap_tie_i
 
 * estimated wire loads

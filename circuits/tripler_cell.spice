@@ -75,7 +75,7 @@ xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.0 mA unde
 cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves
-ctank_a    tank_p  tank_n  cap_cmim w=6.25u l=6.26u         ; 60 fF, centres the tank with the drawn wiring and traps
-ctank_b    tank_n  tank_p  cap_cmim w=6.25u l=6.26u         ; 60 fF, mirror half
+ctank_a    tank_p  tank_n  cap_cmim w=6.15u l=6.18u         ; 58 fF, centres the tank with the wiring, traps and coil capacitance
+ctank_b    tank_n  tank_p  cap_cmim w=6.15u l=6.18u         ; 58 fF, mirror half
 
 .ends tripler_cell

@@ -8,8 +8,8 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 5      # upper-pair units a side
-TANK_W      = 6.25   # each tank capacitor half, across the cell, um
-TANK_L      = 6.26   # and along it, so that every edge stays on the 5 nm grid
+TANK_W      = 6.15   # each tank capacitor half, across the cell, um
+TANK_L      = 6.18   # and along it, so that every edge stays on the 5 nm grid
 
 # -----------------------------------------------------------------------------
 # Kit

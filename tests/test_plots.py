@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "sweeps"))
 import plots                # noqa: E402
 import response             # noqa: E402
 import load as load_sweep   # noqa: E402
+import coil as coil_sweep   # noqa: E402
 
 F0    = 8e9
 START = 2e-9
@@ -234,6 +235,77 @@ def test_curves_by_corner_refuses_a_corner_twice(tmp_path):
     assert curves == {"slow_hot": "slow_hot"}
     with pytest.raises(plots.PlotError, match="given twice"):
         plots.curves_by_corner([folder, folder], plots.configured_corner, lambda path: path.name)
+
+
+# -----------------------------------------------------------------------------
+# Coil capacitance
+# -----------------------------------------------------------------------------
+
+# The tank coil costs 1 mV of output a percent of its estimate and the trap
+# coil 0.5 mV. The I channel's HRR1 falls from 30 dB by 0.05 dB a percent, so
+# it becomes the lesser past the Q channel's fixed 25 dB HRR2 at 100%.
+def coil_tones(name, percent):
+    h3 = 0.7 - (0.002 if name == "tank" else 0.001) * percent
+    hrr1 = 30 - 0.05 * percent
+    h1 = h3 / 10 ** (hrr1 / 20)
+    h2 = h3 / 10 ** (25 / 20)
+    return [[(1, h1, 0), (3, h3, 0)], [(2, h2, 0), (3, h3, 90 + percent / 100)]]
+
+
+def coil_runs(folder, percents=(100, 0, 200)):
+    t = np.linspace(0, STOP, 8001)
+    return [(name, percent, write_table(folder / f"coil_{name}_{percent:g}.dat", tone_table(t, coil_tones(name, percent))))
+            for name in ("trap", "tank") for percent in percents]
+
+
+def test_coil_rows_known_answer(tmp_path):
+    rows = coil_sweep.coil_rows(coil_runs(tmp_path), F0, START, STOP)
+    index, percent, h3, hrr, error = (list(values) for values in zip(*rows))
+    assert index == [0, 0, 0, 1, 1, 1]
+    assert percent == [0, 100, 200, 0, 100, 200]
+    assert h3 == pytest.approx([350, 250, 150, 350, 300, 250], abs=0.5)
+    assert hrr == pytest.approx([25, 25, 20, 25, 25, 20], abs=0.05)
+    assert error == pytest.approx([0, 1, 2, 0, 1, 2], abs=0.01)
+
+
+def test_coil_figures_printed(tmp_path, capsys):
+    runs = [f"{name}:{percent:g}={path}" for name, percent, path in coil_runs(tmp_path)]
+    table = tmp_path / coil_sweep.TABLE
+    assert coil_sweep.main(["--f0", "8e9", "--start", "2e-9", "--stop", "4e-9", "--table", str(table), *runs]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(printed) == 18
+    assert float(printed["h3_min_mv_tank_200pct"]) == pytest.approx(150, abs=0.5)
+    assert float(printed["h3_min_mv_trap_200pct"]) == pytest.approx(250, abs=0.5)
+    assert float(printed["hrr_min_db_tank_200pct"]) == pytest.approx(20, abs=0.05)
+    assert measure.read_table(table)["scale_pct"].tolist() == [0, 100, 200, 0, 100, 200]
+
+
+def test_coil_rows_missing_and_garbled(tmp_path):
+    runs = coil_runs(tmp_path)
+    garbled = runs[1][2]
+    garbled.write_text(garbled.read_text().replace("e-", "x-", 1))
+    with pytest.raises(measure.MeasureError, match="non-numeric"):
+        coil_sweep.coil_rows(runs, F0, START, STOP)
+    garbled.unlink()
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        coil_sweep.coil_rows(runs, F0, START, STOP)
+    with pytest.raises(measure.MeasureError, match="tank coil"):
+        coil_sweep.coil_rows(runs[:3] + [runs[3], runs[3]], F0, START, STOP)
+    with pytest.raises(measure.MeasureError, match="trap coil"):
+        coil_sweep.coil_rows(runs[3:], F0, START, STOP)
+
+    table = tmp_path / coil_sweep.TABLE
+    arguments = ["--f0", "8e9", "--start", "2e-9", "--stop", "4e-9", "--table", str(table)]
+    assert coil_sweep.main(arguments + [f"{name}:{percent:g}={path}" for name, percent, path in runs]) == 1
+    assert not table.exists()
+
+
+def test_coil_file_argument():
+    assert coil_sweep.coil_file("tank:0=run/coil_tank_0.dat") == ("tank", 0.0, "run/coil_tank_0.dat")
+    assert coil_sweep.coil_file("trap:150=a.dat") == ("trap", 150.0, "a.dat")
+    for text in ("coil:50=a.dat", "tank=a.dat", "tank:-5=a.dat", "tank:x=a.dat", "tank:nan=a.dat", "tank:50=", "50=a.dat"):
+        with pytest.raises(argparse.ArgumentTypeError, match="COIL:PERCENT=FILE"):
+            coil_sweep.coil_file(text)
 
 
 # -----------------------------------------------------------------------------
