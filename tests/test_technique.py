@@ -197,7 +197,7 @@ STAND_IN_CELLS = textwrap.dedent("""\
     r5 vdd vsink_buffer 10k
     .ends bias_mirror
     .subckt tripler_core vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
-    + vupper vfollow vsink
+    + collector_i_p collector_i_n collector_q_p collector_q_n vupper vfollow vsink
     r1 in_i_p gnd 10k
     r2 in_i_n gnd 10k
     r3 in_q_p gnd 10k
@@ -234,10 +234,12 @@ def test_deck_includes_resolve_in_ngspice(tmp_path):
     code, log = run_stand_in(tmp_path, STAND_IN_CELLS)
     assert code == 0, log
     assert workers.log_errors(log) == [], log
-    # vdd through the tap resistor (7 ohm, carrying both sides), half the
-    # coil's loss (2.26 ohm), 100 ohm and 1k to ground
+    # vdd through the centre-tap resistor (7 ohm, carrying both sides), half
+    # the tank coil's loss (w L / Q of a 168 pH half with k = 0.5), 100 ohm
+    # and 1k to ground
     level = float(re.search(r"(?m)^v\(out_i_p\) = (\S+)", log).group(1))
-    assert level == pytest.approx(2.5 * 1000 / (1102.26 + 2 * 7), rel=1e-4)
+    half_loss = 2 * 3.14159265 * 24e9 * 168e-12 * 1.5 / 10
+    assert level == pytest.approx(2.5 * 1000 / (1100 + half_loss + 2 * 7), rel=1e-4)
 
 
 def test_deck_without_a_cell_is_an_error_in_ngspice(tmp_path):
