@@ -7,8 +7,8 @@
 * Q = 10 at 24 GHz. n is the open-circuit voltage ratio of tap to end, taken
 * from the centre tap.
 
-.subckt tank_coil end_p end_n tap_p tap_n centre gnd l_half=168p n=0.55 k_tap=0.8 k=0.5
-+ c_end=10.8f c_across=0.5f
+.subckt tank_coil end_p end_n tap_p tap_n centre gnd l_half=162p n=0.55 k_tap=0.65 k=0.5
++ c_end=8.5f c_across=3.2f
 
 * own capacitance, lumped at the ends
 xend_p    end_p  gnd     cparasitic c={c_end}

@@ -78,10 +78,10 @@ cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 G
 * Each half keeps its value on four times the plate area, which halves the
 * cap_cmim mismatch on the tank. The middle nodes are differential virtual
 * grounds, so their feeds carry common mode only.
-ctank_a1   tank_p   middle_a cap_cmim w=6.17u l=6.17u       ; 118.5 fF, half a of 59 fF centres the tank with the drawn wiring and traps
-ctank_a2   middle_a tank_n   cap_cmim w=6.17u l=6.17u       ; as a1, same facing as the half
-ctank_b1   tank_n   middle_b cap_cmim w=6.17u l=6.17u       ; as a1, mirror half
-ctank_b2   middle_b tank_p   cap_cmim w=6.17u l=6.17u       ; as a1
+ctank_a1   tank_p   middle_a cap_cmim w=6.12u l=6.12u       ; 118.5 fF, half a of 59 fF centres the tank with the drawn wiring and traps
+ctank_a2   middle_a tank_n   cap_cmim w=6.12u l=6.12u       ; as a1, same facing as the half
+ctank_b1   tank_n   middle_b cap_cmim w=6.12u l=6.12u       ; as a1, mirror half
+ctank_b2   middle_b tank_p   cap_cmim w=6.12u l=6.12u       ; as a1
 xmiddle_a  vdd      middle_a gnd rppd w=0.5u l=9.6u         ; 5 kohm, no DC across the plates, 1.2 ns against them
 xmiddle_b  vdd      middle_b gnd rppd w=0.5u l=9.6u         ; as a
 

@@ -15,7 +15,7 @@ set wr_vecnames
 save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
 
 * estimates, as the corner scales them
-let tank_end    = @c.xdut.xcoil_i.xend_a.c1[capacitance]
+let tank_end    = @c.xdut.xcoil_i.xend_p.c1[capacitance]
 let tank_across = @c.xdut.xcoil_i.xacross.c1[capacitance]
 let trap_end    = @c.xdut.xtrap_i.xend_a.c1[capacitance]
 let trap_across = @c.xdut.xtrap_i.xacross.c1[capacitance]
@@ -27,11 +27,11 @@ let trap_across = @c.xdut.xtrap_i.xacross.c1[capacitance]
 foreach percent 0 50 100 150 200
   reset
   let scale = $percent / 100
-  alter c.xdut.xcoil_i.xend_a.c1  = tank_end * scale
-  alter c.xdut.xcoil_i.xend_b.c1  = tank_end * scale
+  alter c.xdut.xcoil_i.xend_p.c1  = tank_end * scale
+  alter c.xdut.xcoil_i.xend_n.c1  = tank_end * scale
   alter c.xdut.xcoil_i.xacross.c1 = tank_across * scale
-  alter c.xdut.xcoil_q.xend_a.c1  = tank_end * scale
-  alter c.xdut.xcoil_q.xend_b.c1  = tank_end * scale
+  alter c.xdut.xcoil_q.xend_p.c1  = tank_end * scale
+  alter c.xdut.xcoil_q.xend_n.c1  = tank_end * scale
   alter c.xdut.xcoil_q.xacross.c1 = tank_across * scale
   tran 0.5p 4n 0 1p
   wrdata coil_tank_{$percent}.dat v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
