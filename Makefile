@@ -18,6 +18,8 @@ LOAD_CORNERS ?= slow_hot slowhbt_fastrc_hot_low fast_hot
 COIL_SWEEP   ?= build/signoff/coil_sweep
 COIL_CORNERS ?= slow_hot slowhbt_fastrc_hot_low fast_hot
 MODEL        ?= build/model
+SEED         ?= 1
+MISMATCH     ?= build/signoff/mismatch300_seed$(SEED)
 
 comma := ,
 empty :=
@@ -75,12 +77,12 @@ crossings: deps layout
 load-range: deps layout
 	$(SIGNOFF) run $(LOAD_RANGE) -j $(JOBS)
 
-# 300 fixed-seed mismatch samples of the chain at tt, drawn core and schematic
+# 300 mismatch samples of the chain at tt from seed SEED, drawn core and schematic
 mismatch300: deps layout
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 -j $(JOBS) --out build/signoff/mismatch300
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --seed $(SEED) -j $(JOBS) --out $(MISMATCH)
 
 mismatch300-schematic: deps
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --schematic -j $(JOBS) --out build/signoff/mismatch300_schematic
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --seed $(SEED) --schematic -j $(JOBS) --out build/signoff/mismatch300_schematic
 
 pending:
 	@cat signoff/pending
@@ -140,7 +142,7 @@ plots: deps
 	$(PYTHON) doc/plots.py spectrum $(PLOTS)/chain/spec/chain/tt --out doc/output_spectrum.png
 	$(PYTHON) doc/plots.py response $(addprefix $(RESPONSE)/spec/response/,$(CORNERS)) --out doc/frequency_response.png
 	$(PYTHON) doc/plots.py technique $(PLOTS)/technique/spec/technique/tt --out doc/technique_sweep.png
-	$(PYTHON) doc/plots.py mismatch build/signoff/mismatch300 --out doc/mismatch_histogram.png
+	$(PYTHON) doc/plots.py mismatch $(MISMATCH) --out doc/mismatch_histogram.png
 
 # Draws from the runs of make load-sweep.
 load-plot: deps

@@ -199,8 +199,9 @@ def sample_folders(folder, bench="chain"):
         raise PlotError(f"{runs}: samples of more than one corner ({', '.join(sorted(corners))})")
     if len(samples) < 2:
         raise PlotError(f"{runs}: {len(samples)} sample run folders, two or more needed")
-    if sorted(samples) != list(range(1, len(samples) + 1)):
-        raise PlotError(f"{runs}: sample numbers are not 1 to {len(samples)}")
+    first = min(samples)
+    if sorted(samples) != list(range(first, first + len(samples))):
+        raise PlotError(f"{runs}: sample numbers are not consecutive from {first}")
     return [samples[number] for number in sorted(samples)]
 
 
@@ -215,13 +216,20 @@ def mismatch_errors(folders, f0=F0, start=START, stop=STOP):
 
 
 def statistics(values):
-    """Mean, sample standard deviation and the three-sigma bounds."""
+    """Mean, sample standard deviation, the three-sigma bounds, the larger of
+    their magnitudes and its standard error."""
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise PlotError("statistics need two or more finite values")
+    count = values.size
     mean = float(np.mean(values))
     sigma = float(np.std(values, ddof=1))
-    return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+    low, high = mean - 3 * sigma, mean + 3 * sigma
+
+    # The mean's error and three times the deviation's, for a normal draw.
+    error = sigma * math.sqrt(1 / count + 9 / (2 * (count - 1)))
+    return {"mean": mean, "sigma": sigma, "low": low, "high": high,
+            "worst": max(abs(low), abs(high)), "worst_error": error}
 
 
 def read_sweep(path, columns):
@@ -410,7 +418,8 @@ def plot_mismatch(folder, out):
     axes.set_xlabel("Output quadrature error at 24 GHz (deg)")
     axes.set_ylabel("Samples")
     corner = samples[0].name.split("_sample_")[0]
-    axes.set_title(f"Quadrature error over {errors.size} mismatch samples at {corner}, sigma {figures['sigma']:.2f} deg, "
+    axes.set_title(f"Quadrature error over {errors.size} mismatch samples at {corner}, "
+                   f"{figures['worst']:.2f} +/- {figures['worst_error']:.2f} deg, sigma {figures['sigma']:.2f} deg, "
                    f"{source}\nrun {shown(folder)}", fontsize=8)
     axes.legend(fontsize=7, loc="upper left")
     save(figure, out)

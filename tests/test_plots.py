@@ -327,7 +327,10 @@ def sample_runs(base, errors):
 def test_statistics_known_answer():
     figures = plots.statistics([-2.0, 0.0, 1.0, 3.0])
     sigma = math.sqrt(13 / 3)
-    assert figures == pytest.approx({"mean": 0.5, "sigma": sigma, "low": 0.5 - 3 * sigma, "high": 0.5 + 3 * sigma})
+    assert figures == pytest.approx({"mean": 0.5, "sigma": sigma, "low": 0.5 - 3 * sigma, "high": 0.5 + 3 * sigma,
+                                     "worst": 0.5 + 3 * sigma, "worst_error": sigma * math.sqrt(1 / 4 + 9 / 6)})
+    # the worst bound is the larger magnitude, whichever side it lies on
+    assert plots.statistics([2.0, 0.0, -1.0, -3.0])["worst"] == pytest.approx(0.5 + 3 * sigma)
     with pytest.raises(plots.PlotError):
         plots.statistics([1.0])
 
@@ -350,8 +353,17 @@ def test_mismatch_missing_and_garbled(tmp_path):
     with pytest.raises(plots.PlotError, match="no chain.dat"):
         plots.mismatch_errors(plots.sample_folders(base))
     shutil.rmtree(table.parent)
-    with pytest.raises(plots.PlotError, match="not 1 to 2"):
+    with pytest.raises(plots.PlotError, match="not consecutive from 1"):
         plots.sample_folders(base)
+
+
+def test_mismatch_samples_of_a_seed(tmp_path):
+    base = sample_runs(tmp_path, [1.0, 2.0])
+    runs = base / "spec" / "chain"
+    for index in (1, 2):
+        (runs / f"tt_sample_{index}").rename(runs / f"tt_sample_{20000 + index}")
+    folders = plots.sample_folders(base)
+    assert [folder.name for folder in folders] == ["tt_sample_20001", "tt_sample_20002"]
 
 
 # -----------------------------------------------------------------------------
