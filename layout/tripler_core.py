@@ -273,7 +273,7 @@ def draw_cell():
 
         # middle node
         frame.rect("Metal5", TANK_INNER + TANK_SIDE, TANK_Y - 0.6, tab, TANK_Y + 2.0)
-        frame.rect("TopMetal1", pad, TANK_Y, outer + 1.0, TANK_Y + 2.0)
+        frame.rect("TopMetal1", pad, TANK_Y, outer + plate.left + 1.7, TANK_Y + 2.0)
         frame.cuts("TopVia1", pad, TANK_Y, pad + 1.26, TANK_Y + 2.0)
 
         # feed from vdd
