@@ -103,20 +103,104 @@ the technique sweep away from quadrature (section 4.13). Each unit peaks at
 The upper bases are driven through 300 fF of cap_cmim, with the pair's own
 input capacitance as the shunt arm of the divider, and are fed from vupper
 through 3 kohm of rppd. The feed's lead at 8 GHz is 1.2 deg. The upper pair
-has five Nx = 1 units a side, the least count that keeps every unit's peak
-collector current under IKF (2.25 mA) at every corner: 1.74 mA at tt, 1.98 mA
-at fast_cold and 2.05 mA at the crossing of fast transistors with slow
-passives, cold, 2.7 V (schematic, collector probes as in section 1.3).
+has five Nx = 1 units a side, the least count that kept every unit's peak
+collector current under IKF (2.25 mA) at every corner on the untapped coil.
+With the collectors on the coil's taps (section 2.3) the units peak at 1.44 mA
+at tt, 1.84 mA at fast_cold and 1.77 mA at the crossing of fast transistors
+with slow passives, cold, 2.7 V, against 1.74, 1.98 and 2.05 mA before
+(extracted core, 0 V collector senses in hand copies of the chain run decks
+of ``signoff run signoff/tripler.toml`` and ``signoff run
+signoff/crossings.toml``).
 
 2.3 Tank
 --------
 
-The coil is 0.30 nH differential with Q = 10 and k = 0.5, and the tank
-capacitor two anti-parallel cap_cmim halves of 60 fF (6.25 by 6.26 um). The
-tank is centred on the extracted core with the output traps in place, so that
-the crossing of slow transistors with fast passives, hot, and slow_hot, which
-lie at the two sides of the tank, read alike (sections 4.14 and 4.18). Each coil's centre tap returns to vdd
+The tank coil is tapped. Each half runs from its end, where the tank
+capacitor and the output buffer sit, to a tap where the five upper collectors
+of that side sit, and on to the centre tap at the supply. The tap's
+open-circuit voltage is n = 0.55 of the end's. At a fixed output the
+collectors' junction capacitance and its mismatch reach the tank scaled by n,
+and the end's by 1/n, so n is set where the two parts of the quadrature
+spread are alike (fig-quad-tripler quadrature mismatch, fourth attempt,
+section 3.2). The collectors also swing only n times the tank, which keeps
+the upper pair out of soft saturation at the trough and raised the output at
+the weakest corners by about 0.6 dB. 0.3 dB of it was taken back by a
+smaller coil, as a lower tank impedance.
+
+The coil model (circuits/tank_coil.spice) gives each half as two coupled
+segments, tap side and end side, with series loss for Q = 10 at 24 GHz. The
+table gives its values.
+
+.. table::
+
+   ================= ========== ==============================================
+   Parameter         Value      Basis
+   ================= ========== ==============================================
+   L, end to end     0.49 nH    l_half 162 pH, k 0.5, centres the tank
+   n                 0.55       collector and end terms of the spread alike
+   k_tap             0.65       estimate for two concentric turns
+   k, between halves 0.5        common-mode inductance kept low (section 4.9)
+   Q at 24 GHz       10         the specification's coil
+   c_end             8.5 fF     section 2.4
+   c_across          3.2 fF     section 2.4
+   ================= ========== ==============================================
+
+The tank capacitor is two anti-parallel halves, each two cap_cmim of 6.12 um
+square in series, so the capacitor keeps its value on four times the plate
+area of one half and its mismatch term is halved. Each pair faces as the half
+it replaces, so each tank node carries one top and one bottom plate. The
+middle node of each pair is a differential virtual ground, held at vdd
+through 5 kohm of rppd. The tank is centred on the extracted core, so that
+slow_hot and the crossing of slow transistors with fast passives, hot, which
+lie at the two sides of the tank, read alike (174.0 and 172.5 mV,
+``signoff sim`` of each configuration). The coil's centre tap returns to vdd
 through 4 ohm of rsil, which damps the common mode (section 4.9).
+
+2.4 Coil capacitance
+--------------------
+
+Both coil models carry their own capacitance to ground at each end (c_end)
+and across (c_across), drawn with cparasitic so that it follows the
+capacitance corner. The values are estimated on coils of the same inductance
+made with the kit's inductor PCells in KLayout. TopMetal2 area and
+perimeter, facing turn-to-turn runs and underpass overlaps are measured from
+the shapes and multiplied by the nominal coefficients of the kit's Magic
+extraction rules: 3.233 aF/um^2 and 31.175 aF/um to the substrate,
+227.323 / (s + 1.893) aF/um between turns and 12.965 aF/um^2 of TopMetal2
+over TopMetal1. The inductance is from the modified Wheeler formula with
+octagonal coefficients, which gives 215 pH for the inductor3 defaults against
+the PCell's own 221.5 pH. Each half's substrate capacitance is lumped at its
+end, weighted by the mean square of its voltage along the winding, since the
+centre tap is at AC ground. Turn-to-turn and crossing capacitance counts
+across the coil, weighted by the square of the voltage between the turns.
+The leads outside each coil's footprint are route and are counted in the
+wire loads.
+
+The table gives the estimate of each coil.
+
+.. table::
+
+   ===================== ============ ============ ========== ========== ===========
+   Coil                  Geometry     Substrate    c_end      c_across   Resonance
+   ===================== ============ ============ ========== ========== ===========
+   tank, 0.50 nH         2 turns,     40 fF        8.5 fF     3.2 fF     82 GHz
+                         w 6, s 2.1
+   trap, 1.8 nH          3 turns,     74 fF        12.9 fF    4.9 fF     35 GHz
+                         w 2, s 6
+   trap, 3.0 nH (not     3 turns,     110 fF       18.9 fF    7.7 fF     22 GHz
+   kept)                 w 2, s 6
+   ===================== ============ ============ ========== ========== ===========
+
+For the 1.8 nH trap the arithmetic is: (2203 - 62) um^2 x 3.233 = 6.9 fF and
+(2211 - 62) um x 31.175 = 67.0 fF to the substrate, 11.1 fF of it at each end
+after the voltage weighting, with 1.6 fF of TopMetal1 leads and 0.2 fF of
+underpass, 12.9 fF an end; 638 um of facing turns at 28.8 aF/um is 18.4 fF,
+4.9 fF across after the weighting. Its differential capacitance is 4.9 + 12.9
+/ 2 = 11.3 fF, self-resonant at 35.2 GHz, above 1.4 times 24 GHz. No 2.0 nH
+coil on TopMetal2 reaches that (33.0 GHz at best, three turns of w 2 um,
+s 8 um). ``make coil-sweep`` scales each coil's capacitance from 0 to 2 times
+its estimate at slow_hot, slowhbt_fastrc_hot_low and fast_hot, and the
+datasheet gives the range over which the rows hold.
 
 3 Output buffer
 ===============
@@ -125,22 +209,22 @@ Each follower has a 64 ohm rsil base stopper (section 4.7). Each sink is four
 Nx = 1 units, each with its own 1.46 kohm of rppd, so that each unit has its
 own mismatch draw.
 
-Each output pair carries a fundamental trap at the top level: a 3.0 nH
-centre-tapped coil between two 0.26 pF cap_cmim, series resonant at 8 GHz.
-The coil is an instance of the tank coil's lumped model with its inductance
-and loss scaled for the same Q of 10 at 24 GHz. Its centre tap is tied to
-ground through about 10 kohm of rppd, which only sets the DC level of the
-trap nodes. At 8 GHz the trap's 45 ohm of loss across the outputs works
-against the followers' output impedance and takes about 10 dB off the
-fundamental, whether it came from the tank or from the buffer itself. At
-24 GHz the trap is inductive (2.7 nH across the pair) and cancels about 33 fF
-of each output's load. The trap is differential, so the outputs' common mode
-and its stability loop (section 4.9) do not see it.
+Each output pair carries a fundamental trap at the top level: a 1.8 nH
+centre-tapped coil between two 0.42 pF cap_cmim (16.6 um square), series
+resonant at 8 GHz on the coil's effective 1.9 nH there. The coil
+(circuits/center_tap_coil.spice) is the lumped model of two coupled halves
+with loss for the same Q of 10 at 24 GHz and its own capacitance (section
+2.4). Its centre tap is tied to ground through about 10 kohm of rppd, which
+only sets the DC level of the trap nodes. At 8 GHz the trap's loss across the
+outputs works against the followers' output impedance and takes about 10 dB
+off the fundamental, whether it came from the tank or from the buffer itself.
+At 24 GHz the trap is inductive and cancels about 28 fF of each output's load.
+The trap is differential, so the outputs' common mode and its stability loop
+(section 4.9) do not see it.
 
-The lumped model has no winding capacitance. A 3 nH coil may resonate by
-itself not far above 24 GHz, where it looks larger than 3 nH. The trap was
-also run at 3.5 and 3.6 nH (section 4.18), which gave a little more output and
-1 to 1.5 dB less rejection, so a larger effective inductance costs no row.
+The first trap was 3.0 nH. With its own capacitance it self-resonates near
+22 GHz, where it cancels little load, and it read 12 mV and 4 dB less at
+slow_hot than the 1.8 nH coil (section 4.19).
 
 4 Design failures
 =================
@@ -528,6 +612,59 @@ current, but took the upper units' peak collector current at fast
 transistors with slow passives, cold, 2.7 V from 2.26 to 2.33 mA by collector
 sense (displacement current included), past IKF. It was not kept.
 
+4.19 Trap coil resonating by itself
+-----------------------------------
+
+With its own capacitance estimated (section 2.4), the 3.0 nH trap coil
+self-resonates near 22 GHz, below the 24 GHz that it must look inductive at.
+On patched copies of the extracted chain with the tank at 6.15 by 6.16 um,
+the 3.0 nH coil with 12.3 um capacitors read 155.8 mV and 29.0 dB at
+slow_hot, against 168.3 mV and 33.4 dB with a 1.8 nH coil of three turns,
+self-resonant at 35.2 GHz. The trap is now 1.8 nH with 0.42 pF capacitors.
+
+4.20 Tank coil capacitance at the weakest corner
+------------------------------------------------
+
+The tank coil's own capacitance detunes the tank low. Added to the design as
+it stood (6.25 by 6.26 um halves), it took slow_hot from 170.8 to 149.7 mV
+(``signoff sim``, extracted core). The tank halves were made smaller until
+slow_hot and the slow-transistor, fast-passive hot crossing read alike, and
+the tank was centred again on every later change of the coil.
+
+4.21 Series halves at a smaller plate
+-------------------------------------
+
+At 6.0 um plates the extracted core left each outer series capacitor's bottom
+plate unconnected, and LVS found four extra nets. The drop from that plate to
+the tank bus started at a fixed 9.0 um above the plate's origin, inside the
+8.85 um plate that it was drawn for. It now starts 0.45 um inside the plate's
+own Metal5 edge. At 6.12 um the middle-node pad on TopMetal1 overlapped the
+outer top plate by 0.46 um, and the corner between the two failed the kit's
+1.64 um TopMetal1 width rule at eight places. The pad now reaches 1.7 um into
+the plate at every side.
+
+4.22 Drive from the followers
+-----------------------------
+
+From the 50 ohm sources the follower base reads -0.20 dB, the drive nets
+-0.83 dB (-22.5 deg) and the upper bases -2.01 dB at slow_hot (hand copies
+of the chain run deck, extracted core). The follower's output resistance of
+about 42 ohm against about 150 fF of load costs most of it. A 2 pF input
+coupling gained 0.09 dB at slow_hot, and halving the drive wiring would gain
+0.17 dB, but the drive buses cannot shorten while the drive nets stay twins.
+More follower current lost output: its base current drops across the 5 kohm
+base feed and lowers the drive level, J and the tail current (+10% read 168.3
+mV at slow_hot against 170.8 mV). A series resistor ahead of the input
+coupling gave only loss (100 ohm, 166.2 mV). None of these was kept.
+
+4.23 Coil sweep after alter
+---------------------------
+
+The first coil sweep altered the coils' capacitors between transients, and
+every transient after the first failed at its first time point. Each point of
+``make coil-sweep`` now starts from reset, which also puts back the other
+coil's estimate.
+
 5 Crossings
 ===========
 
@@ -541,23 +678,23 @@ peak of any npn13G2 with the supply at 2.7 V.
    ========================= ======== ======== ========== ========
    Corner                    h3, mV   HRR, dB  V_CE, V    ring, mV
    ========================= ======== ======== ========== ========
-   slow_cold_high            254.2    32.58    1.386      0.0051
-   fast_hot_low              255.4    28.87    1.371      0.0010
-   slowhbt_fastrc_cold_low   244.7    31.94    1.481      0.0010
-   slowhbt_fastrc_cold_high  245.6    31.39    1.481      0.0009
-   slowhbt_fastrc_hot_low    169.0    30.92    1.482      0.0010
-   slowhbt_fastrc_hot_high   170.5    30.22    1.482      0.0009
-   fasthbt_slowrc_cold_low   364.6    33.15    1.448      0.0087
-   fasthbt_slowrc_cold_high  368.5    32.40    1.448      0.0087
-   fasthbt_slowrc_hot_low    280.2    30.34    1.398      0.0058
-   fasthbt_slowrc_hot_high   285.5    29.66    1.398      0.0058
+   slow_cold_high            266.0    34.62    1.380      0.0086
+   fast_hot_low              258.3    31.15    1.377      0.0017
+   slowhbt_fastrc_cold_low   250.3    34.39    1.480      0.0015
+   slowhbt_fastrc_cold_high  251.5    33.74    1.480      0.0014
+   slowhbt_fastrc_hot_low    172.5    33.23    1.481      0.0010
+   slowhbt_fastrc_hot_high   174.2    32.44    1.481      0.0009
+   fasthbt_slowrc_cold_low   372.8    36.03    1.425      0.0146
+   fasthbt_slowrc_cold_high  378.8    34.55    1.425      0.0145
+   fasthbt_slowrc_hot_low    287.5    32.84    1.404      0.0097
+   fasthbt_slowrc_hot_high   293.8    31.80    1.404      0.0097
    ========================= ======== ======== ========== ========
 
 Every row is met. The limits are the specification's: at least 150 mV and
 20 dB, at most 1.5 V and 2 mV. The first cut missed three rows here (sections
 4.9 to 4.11). The two margin rows of the project's own, 168 mV and 21 dB, are
-met at every crossing, with 169.0 mV at slowhbt_fastrc_hot_low (1.0 mV to
-spare) and 28.87 dB at fast_hot_low.
+met at every crossing, with 172.5 mV at slowhbt_fastrc_hot_low and 31.15 dB
+at fast_hot_low (``signoff run signoff/crossings.toml -j 2``, SIGNOFF PASS).
 
 
 6 Quadrature mismatch, third attempt
@@ -603,9 +740,9 @@ mismatch300`` and ``make mismatch300-schematic`` (``signoff sim ... chain
 --corner tt --samples 300``). The schematic run was not repeated with the
 traps. The row is recorded as out of reach on the three attempts
 (fig-quad-tripler quadrature mismatch, first, second and third attempt) and
-the analysis of fig-quad-tripler architecture, section 7.1, and stays
-pending. It is not traded further away: ``make mismatch300`` must stay at or
-under 6.0 deg after every change of the design. Against the first attempt's 30-sample 5.05 deg the spread grew,
+the analysis of fig-quad-tripler architecture, section 7.1, and stayed
+pending until the fourth attempt (section 6.2). Against the first attempt's
+30-sample 5.05 deg the spread grew,
 because the output that slow_hot needs after extraction holds the tank
 impedance up. A tank capacitor of four times the area at the same value
 (each half two capacitors in series) halves the tank cap_cmim term, and
@@ -691,12 +828,27 @@ eight devices to the core, so the same seeds land on other devices, and a
 three-sigma figure over 300 independent samples carries a spread of about 4%
 of its own (0.2 deg).
 
-The trial is not in this revision. It was measured after the sign-off runs of
-this revision were made, and taking it means redrawing the core, recentring
-it against the model row (151.4 mV against 150 mV at slow_hot, which the
-trial's 0.9 mV lower slow_hot output would thin further) and running every
-configuration again. It leaves the row out of reach either way. It is the
-next change of the core, and these figures are its record.
+The trial was not taken into that revision, and the fourth attempt took the
+series halves into the design (section 2.3).
+
+6.2 Fourth attempt
+------------------
+
+The fourth attempt gave both coils their own capacitance, measured a
+sensitivity table of that revision on the extracted core (4.91 deg
+predicted), and ranked the levers on it. The kept design puts the upper
+collectors on taps at n = 0.55 of the tank coil and the tank capacitor in
+series halves, and takes 0.3 dB of the output that the taps gave as a lower
+tank impedance. Its table predicts 3.68 deg. Over 300 samples it reads
+3.82 deg (seed 1) and 3.96 deg (seed 2), each with a standard error of
+0.17 deg, and the row's own 30 samples read 3.51 deg (``make mismatch300
+SEED=N`` and ``signoff run signoff/tripler.toml``, extracted core). The row
+is met, and its pending row is removed. The 30-sample figure lies 0.01 deg
+over the project's own 3.5 deg bar, and seed 2 leaves 0.04 deg to the limit,
+so the margin is thin. The output buffers' followers are now the second term
+(2.16 deg), through their base-collector capacitance on the tank ends. The
+table, the predictions against the runs and the candidates are in
+fig-quad-tripler quadrature mismatch, fourth attempt.
 
 7 Drawn core
 ============
@@ -706,10 +858,14 @@ cell and the SG13_dev PCells for cap_cmim, rppd and rsil, and ``make layout``
 writes build/gds/tripler_core.gds. The I and Q cells are mirror images about
 the core's vertical axis, with the four followers between them in the order
 I+ Q+ Q- I-. The upper units of a cell are interdigitated in one row, the
-lower units placed common-centroid about J, and the tank halves symmetric
-about the cell's axis. Each tank half is 6.25 by 6.26 um, the area of a
-6.255 um square, because a square plate of that side puts its centre off the
-5 nm grid. The four drive nets run in one Metal5 channel between
+lower units placed common-centroid about J, and the tank capacitor's two
+series pairs symmetric about the cell's axis. Each series capacitor is a
+6.12 um square plate (TANK_SIDE), and each middle node sits in the gap
+between the pair's plates over its 5 kohm feed. The upper collectors of each
+side have their own Metal4 bus over the upper row and rise to their ports on
+TopMetal1, outboard of the tank capacitors. The tank buses join only the
+capacitor pairs and run above the plates, 3 um clear of the collector buses,
+so that the collector and tank nets of one side couple by less than 0.4 fF. The four drive nets run in one Metal5 channel between
 ground shields, and every drive lead crosses all four of them, so that the
 twin nets have equal area and perimeter on every layer.
 

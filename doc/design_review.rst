@@ -8,10 +8,15 @@ second reading of the plan and the specification added two cases, S1 and S2,
 which nothing had simulated. The first cut's runs added C1 to C5, and the
 review of the revised plan R10 to R14. The review of the plan after the
 specification was built added R15 and R16, and the review of the margins
-E1 to E3. Each finding below is covered by a
-bench or a run of this project. A result names its run. ``signoff run
-signoff/tripler.toml`` simulates the drawn core from its extraction and the
-other blocks from their schematics.
+E1 to E3, and the review of the fourth attempt's plan E4 to E11. Each
+finding below is covered by a bench or a run of this project. Every result
+is from the runs of this revision (tapped tank coil, series tank halves, the
+coils' own capacitance) unless it names an earlier one: ``signoff run
+signoff/tripler.toml -j 2`` (the sign-off run), ``signoff run
+signoff/crossings.toml -j 2`` (the crossings run), ``signoff run
+signoff/load_range.toml -j 2`` and ``make mismatch300 SEED=N``. They
+simulate the drawn core from its extraction and the other blocks from their
+schematics.
 
 1 Findings
 ==========
@@ -35,9 +40,9 @@ the run that covers it.
      - serious
      - Sized on the kit model: upper drive through 300 fF, lower pair of
        eight Nx = 1 units a side, five upper units a side under IKF.
-     - chain at every corner (``signoff run signoff/tripler.toml``,
-       extracted): third_harmonic 171.7 mV worst (slow_hot),
-       harmonic_rejection 20.86 dB worst (slow_hot), both met.
+     - chain at every corner (sign-off run, extracted): third_harmonic
+       174.0 mV worst (slow_hot), harmonic_rejection 30.28 dB worst
+       (fast_hot), both met.
    * - R2
      - The fourth-harmonic product is in antiphase with the injection and
        adds to the conventional error, so a stiff lower pair makes quadrature
@@ -46,31 +51,31 @@ the run that covers it.
      - The mix is judged on the rows. The lower units carry 20 ohm of
        degeneration each, which holds the fourth harmonic down (design notes,
        section 4.13).
-     - technique at tt: peak 10.9 deg and minimum 8.9 deg from quadrature,
-       met. quadrature at every corner: error_ratio 0.76 worst, met (same
-       run, extracted).
+     - technique at tt: peak 7.3 deg and minimum 5.8 deg from quadrature,
+       met. quadrature at every corner: error_ratio 0.64 worst (slow_hot),
+       met (sign-off run, extracted).
    * - R3
      - The amplitude budget left no margin at slow_hot (136 to 145 mV).
      - serious
      - Typical at 311 mV at the load, slow_hot tracked by name, the tank
        recentred on the extracted core.
-     - chain at slow_hot and slow_cold: 171.7 and 239.3 mV, met (same run).
-       crossings: 173.6 mV worst, met (``make crossings``, extracted).
+     - chain at slow_hot and slow_cold: 174.0 and 261.8 mV, met (sign-off
+       run). crossings: 172.5 mV worst, met (crossings run, extracted).
    * - R4
      - The mismatch budget missed terms and the lever, 4.6 to 5.3 deg against
        4.
      - serious
      - Split measured by group, then the sensitivity table of the third
        attempt (design notes, section 6).
-     - quadrature_mismatch: 6.10 deg over the row's 30 samples (same run)
-       and 5.95 deg over 300 (``make mismatch300``), extracted, missed and
-       pending.
+     - quadrature_mismatch: 3.51 deg over the row's 30 samples (sign-off
+       run), 3.82 and 3.96 deg over 300 (``make mismatch300`` with seeds 1
+       and 2), extracted, met. The fourth attempt's record holds the table.
    * - R5
      - idd_ma counted the bench's mixer quads, 25.6 mA against 25.
      - serious
      - The quads return to their own supply vquad, and idd_ma reads only the
        vdd source, which also feeds the 100 uA reference.
-     - chain at tt: 24.43 mA, met (same run). tests/test_measure.py holds a
+     - chain at tt: 24.42 mA, met (sign-off run). tests/test_measure.py holds a
        table with both supplies and checks that only i(vdd) is counted.
    * - R6
      - A signed error ratio lets -1.54 pass a lone maximum of 1.5.
@@ -92,16 +97,16 @@ the run that covers it.
      - Levels rebuilt on simulation. The follower needs no bleeder. vupper
        has a slope of three quarters and an rsil feed, and V_J a positive
        temperature coefficient (design notes, sections 1.2 and 4.11).
-     - breakdown at 2.7 V: 1.454 V worst at the corners (same run) and 1.482
-       V at the crossings (``make crossings``), extracted, met.
+     - breakdown at 2.7 V: 1.454 V worst at the corners (sign-off run) and
+       1.481 V at the crossings (crossings run), extracted, met.
    * - R9
      - With the coil halves uncoupled the common mode resonates near 80 GHz
        and the capacitively loaded buffers oscillate.
      - minor
      - k = 0.5 in the coil model, 64 ohm base stoppers, and 4 ohm centre-tap
        resistors (design notes, sections 4.7 and 4.9).
-     - rest at every corner: 0.0051 mV worst (same run), and 0.0087 mV at
-       the crossings, met.
+     - rest at every corner: 0.0086 mV worst (sign-off run), and 0.0146 mV
+       at the crossings (crossings run), met.
    * - S1
      - A supply kick with the inputs at rest never excites the differential
        mode, so a differential oscillation of tank and buffer could pass.
@@ -132,40 +137,41 @@ the run that covers it.
        loss. A resistor in each coil's centre tap damps the common mode
        alone (design notes, section 4.9).
      - rest at fast_cold: 0.0008 mV at step ceilings of 1 ps and 0.25 ps
-       (hand reruns of the rest deck, schematic, 10 ohm taps). With 4 ohm:
-       0.0018 mV at fast_cold (same run) and 0.0087 mV worst at the
-       crossings, extracted.
+       (hand reruns of the rest deck, schematic, 10 ohm taps). With 4 ohm
+       and the tapped coil: 0.0032 mV at fast_cold (sign-off run) and
+       0.0146 mV worst at the crossings (crossings run), extracted.
    * - C2
      - hbt wcs, res and cap bcs, 2.3 V, 85 C: 141 mV against 150.
      - serious
      - More cell current, the tank recentred on the extracted core, a
        0.30 nH coil and five upper units a side (design notes, sections
        4.10 and 4.14).
-     - crossing slowhbt_fastrc_hot_low: 173.6 mV (``make crossings``,
+     - crossing slowhbt_fastrc_hot_low: 172.5 mV (crossings run,
        extracted), met.
    * - C3
      - hbt bcs, res and cap wcs, 2.7 V, -40 C: peak V_CE 1.535 V against 1.5.
      - serious
      - Higher J, the tap resistors' DC drop and an rsil vupper feed that
        moves x against temperature (design notes, section 4.11).
-     - crossing fasthbt_slowrc_cold_high: 1.467 V; worst of every crossing
-       1.482 V (``make crossings``, extracted), met.
+     - crossing fasthbt_slowrc_cold_high: 1.425 V; worst of every crossing
+       1.481 V (crossings run, extracted), met.
    * - C4
      - quadrature_mismatch over 300 samples at tt gives 5.9 deg (sigma 1.92
        deg), above the row's 30-sample 5.05 deg.
      - serious
      - The third attempt is designed and judged on 300 samples (design notes,
        section 6).
-     - 300 samples: 5.95 deg extracted (``make mismatch300``) and 6.55 deg
-       schematic (``make mismatch300-schematic``), missed and pending.
+     - 300 samples on the extracted core: 3.82 and 3.96 deg (``make
+       mismatch300`` with seeds 1 and 2), met. The schematic run (6.55 deg,
+       ``make mismatch300-schematic``) was made on the first cut only.
    * - C5
      - The technique bench builds its fixture from subcircuits that no longer
        exist once the core is extracted flat.
      - minor
      - The bench sweeps the Q input lag on the whole chain and reads the I
        output; it uses no subcircuit below tripler_core.
-     - technique at tt on the extracted core: 10.9 and 8.9 deg, met (same
-       run). tests/test_technique.py runs the deck on stand-in cells,
+     - technique at tt on the extracted core: 7.3 and 5.8 deg, met
+       (sign-off run). tests/test_technique.py runs the deck on stand-in cells,
        a flat core among them.
    * - R10
      - The simulation-time budget was not redone for five corners, Nx = 1
@@ -180,36 +186,40 @@ the run that covers it.
      - serious
      - The schematic has the two anti-parallel halves, and the layout keeps
        every cap_cmim's plate orientation.
-     - lvs of tripler_core (``signoff run signoff/tripler_core.toml``): 144
-       devices and 13 ports match.
+     - lvs of tripler_core (``signoff run signoff/tripler_core.toml``): 160
+       devices and 17 ports match, with the series halves as four cap_cmim
+       a cell.
    * - R12
      - Once tripler_core has its layout key, a fault that patches the core's
        SPICE reaches no run.
      - serious
      - The wiring fault crosses the Q buffer's inputs in quad_tripler, which
-       stays schematic. The model fault enters the coil coupling as 0.05 in
-       center_tap_coil, which stays schematic. The layout fault patches the
+       stays schematic. The model fault enters the tank coil's coupling as 0.05
+       in tank_coil, which stays schematic. The layout fault patches the
        layout script.
      - faults check of both configurations: buffer_q_crossed caught by
-       function_corners, coil_coupling_slip caught by model_third_harmonic at
-       all five corners (64.9 to 98.2 mV), core_tail_open caught by lvs.
+       function_corners, coil_coupling_slip caught by model_third_harmonic,
+       core_tail_open caught by lvs (sign-off run: faults 2 of 2).
    * - R13
      - The mismatch levers do not close inside 25 mA, and the upper devices
        already peak near IKF.
      - serious
      - Sensitivity table first, then eight candidates under the IKF bound
        (fig-quad-tripler quadrature mismatch, third attempt).
-     - Best candidate 4.76 deg over 300 samples (schematic), which misses
-       the third harmonic at a crossing. Design as signed off: 5.95 deg
-       (extracted), pending.
+     - Third attempt: best candidate 4.76 deg over 300 samples (schematic),
+       which missed the third harmonic at a crossing. This revision: every
+       upper unit under IKF (1.84 mA at fast_cold, 1.77 mA at the
+       fast-transistor, slow-passive cold crossing, collector senses),
+       3.82 and 3.96 deg over 300 samples, extracted, met.
    * - R14
      - The fixed-seed draw lands on other devices once the core is
        extracted.
      - moderate
      - The row is judged on 300 samples, schematic and extracted, with make
        targets for both.
-     - 300 samples: 6.55 deg schematic and 5.95 deg extracted; the row's
-       30 samples read 6.10 deg, extracted.
+     - This revision, extracted: 3.82 and 3.96 deg over 300 samples of two
+       seeds, 3.51 deg over the row's 30. No schematic run of this
+       revision.
    * - R15
      - Centring is no lever. The tank is already centred so that slow_hot
        and the crossing of slow transistors with fast passives, hot, which
@@ -222,7 +232,8 @@ the run that covers it.
      - Before the output traps, slow_hot at 171.7 mV (sign-off run)
        against 173.6 mV at slowhbt_fastrc_hot_low (``make crossings``),
        extracted. With the traps the tank was recentred to balance the two
-       again, 170.8 mV against 169.0 mV (same runs of this revision). Moving
+       again, 170.8 mV against 169.0 mV. With the tapped coil they read
+       174.0 and 172.5 mV (sign-off and crossings runs). Moving
        the tank halves by 0.04 um moved the two by -7.8 and +5.7 mV
        (``signoff sim`` at each corner, extracted, design notes, section
        4.18). Response per corner (``make response``, extracted):
@@ -242,7 +253,9 @@ the run that covers it.
      - Buffer followers at 1.76 to 1.86 mA peak at tt, fast_hot and
        fast_cold (probes of fig-quad-tripler quadrature mismatch, third
        attempt, section 5, schematic). ``make mismatch300`` after each
-       change of the design: 5.95 deg (sigma 1.97 deg), extracted.
+       change of the design: 3.82 and 3.96 deg (seeds 1 and 2, sigma 1.23
+       and 1.26 deg), extracted. The fourth attempt found a lever that
+       this finding did not: the tapped coil (E5, E10).
    * - E1
      - HRR margin. The signed-off design read 20.86 dB at slow_hot and
        20.41 dB at fast transistors with slow passives, hot, 2.3 V, and
@@ -253,10 +266,11 @@ the run that covers it.
        each output pair, series resonant at 8 GHz (3.0 nH between two
        0.26 pF), and the tank recentred (design notes, sections 3 and 4.18).
        A trap across the tank lost up to 4 dB of output and was dropped.
-     - Sign-off run (extracted): harmonic_rejection 28.13 dB worst
-       (fast_hot), third_harmonic 170.8 mV worst (slow_hot), margin rows
-       met. ``make crossings`` (extracted): 28.87 dB and 169.0 mV worst, margin
-       rows met. ``make mismatch300`` (extracted): 5.19 deg, at or under 6.0 deg.
+     - Revision with the traps, extracted: harmonic_rejection 28.13 dB
+       worst (fast_hot), third_harmonic 170.8 mV (slow_hot), crossings
+       28.87 dB and 169.0 mV, ``make mismatch300`` 5.19 deg. This revision:
+       30.28 dB and 174.0 mV (sign-off run), 31.15 dB and 172.5 mV
+       (crossings run), margin rows met.
    * - E2
      - Load range. The LO lines are the integrator's wiring, and with 30 fF
        in place of the bench's 20 fF the signed-off design missed 20 dB of
@@ -269,8 +283,9 @@ the run that covers it.
        chain, rest and breakdown benches. The traps of E1 make the output
        nearly independent of the load.
      - ``signoff run signoff/load_range.toml`` (extracted): every row
-       met at 10 and 30 fF, least output 165.9 mV and least HRR 28.00 dB,
-       both at 10 fF. ``make load-sweep`` (extracted): the chain's rows met
+       met at 10 and 30 fF, least output 167.3 mV (slowhbt_fastrc_hot_low)
+       and least HRR 30.05 dB (fast_hot), both at 10 fF, SIGNOFF PASS
+       (165.9 mV and 28.00 dB on the revision with the traps). ``make load-sweep`` (extracted): the chain's rows met
        from 10 to 40 fF at slow_hot, slowhbt_fastrc_hot_low and fast_hot.
    * - E3
      - Breakdown margin 18 mV at a crossing, peaking on an input follower
@@ -279,6 +294,89 @@ the run that covers it.
      - The start-up peak is the bench's sources starting (about 3 mV), and
        the settled circuit peaks at 1.483 V after about 80 ns (design notes,
        section 4.17). The bench is kept. The traps add no current.
-     - ``make crossings``: 1.482 V worst (extracted). Sign-off run:
-       24.42 mA at tt and 1.455 V at fast_cold (extracted).
-
+     - This revision, extracted: 1.481 V worst at the crossings
+       (crossings run), 24.42 mA at tt and 1.454 V at fast_cold (sign-off
+       run).
+   * - E4
+     - The trap coils (3.0 nH) and tank coils carried no capacitance. With
+       capacitors added on each trap coil of a copy, 10 fF across and 30 fF
+       an end read 145.1 mV at slow_hot.
+     - serious
+     - Both coil models carry a capacitance estimated on coils drawn with
+       the kit's inductor PCells (design notes, section 2.4). The 3.0 nH
+       trap self-resonated near 22 GHz and became a 1.8 nH coil with
+       0.42 pF capacitors, self-resonant at 35.2 GHz.
+     - Every row at every corner and crossing with the coils' capacitance
+       (sign-off and crossings runs, extracted, met). ``make coil-sweep``
+       from 0 to 2 times each estimate at slow_hot,
+       slowhbt_fastrc_hot_low and fast_hot (datasheet, coil table).
+   * - E5
+     - quadrature_mismatch was recorded out of reach on "no lever", but the
+       traps and the series halves had moved the spread.
+     - serious
+     - Fourth attempt: sensitivity table of the revision with the coils'
+       capacitance, then the series halves and the tapped coil, ranked on
+       the table (fig-quad-tripler quadrature mismatch, fourth attempt).
+     - 3.82 and 3.96 deg over 300 samples (seeds 1 and 2), 3.51 deg over
+       the row's 30 (sign-off run), extracted. The row is met and its
+       pending row removed; the 30-sample figure lies 0.01 deg over the
+       project's 3.5 deg bar.
+   * - E6
+     - The review table gave figures of the revision before the traps.
+     - moderate
+     - Every result names its run, and the rows above give this revision's
+       figures beside any earlier ones, each named.
+     - This table, read against the sign-off, crossings, load-range and
+       mismatch runs of this revision.
+   * - E7
+     - The coil capacitance as first planned left out fringe,
+       turn-to-turn and underpass parts and any rule for lumping. 1 fF
+       across and 3 fF an end on the tank coil read 159.3 mV at slow_hot.
+     - serious
+     - Area and fringe to the substrate, turn-to-turn sidewall and
+       underpass overlap, each weighted by the square of its voltage and
+       lumped at the ends or across (design notes, section 2.4). The tank
+       was recentred on it after every change.
+     - Tank coil 8.5 fF an end and 3.2 fF across, trap 12.9 and 4.9 fF.
+       Least output 174.0 mV (sign-off run) and 172.5 mV (crossings run),
+       extracted. ``make coil-sweep`` gives the range over which the rows
+       hold (datasheet, coil table).
+   * - E8
+     - Current from the buffer sinks is no lever, and the followers may
+       swing past their sinks once the coils carry capacitance.
+     - serious
+     - Current was not moved. The drive was measured instead (fourth
+       attempt, section 2.2), and the taps took output from the upper
+       pairs' headroom, not from current.
+     - Buffer followers at fast_cold: 1.78 mA peak a unit, never under
+       0.57 mA, each side's pair 3.56 mA peak against 2.28 mA of sinks
+       (0 V senses in a hand copy of the chain run deck, extracted). Supply
+       24.42 mA at tt (sign-off run).
+   * - E9
+     - model_agreement read -1.27 dB at tt and model_third_harmonic 151.4 mV
+       at slow_hot, and every lever changes the path that the model lacks.
+     - serious
+     - The model bench holds and drives the collector taps, where the cells'
+       currents flow, and its parameters were made again
+       (``make model-parameters``).
+     - model_agreement -0.45 to -0.83 dB and model_third_harmonic 163.1 mV
+       worst (slow_hot) at every corner (sign-off run), met. The
+       swinging-tank path was not needed.
+   * - E10
+     - The tapped coil trades the collector term against the end terms, and
+       its centre-tap damping of the common mode falls about as n^2.
+     - serious
+     - n = 0.55 from the table (fourth attempt, section 3.2), the 4 ohm
+       centre-tap resistors kept.
+     - Common-mode admittance at rest, fast_cold (hand AC deck on the rest
+       run deck, 1 to 400 GHz): least conductance 12.2 mS driven at the tank
+       ends and 8.2 mS at the collector taps, never negative (9.6 mS at the
+       ends before). rest: 0.0086 mV worst at the corners (sign-off run),
+       0.0146 mV at the crossings (crossings run).
+   * - E11
+     - One 300-sample run a lever cannot rank levers of 0.1 to 0.5 deg.
+     - moderate
+     - Levers ranked on the deterministic table; the kept design alone run
+       over 300 samples, with two seeds and standard errors.
+     - Prediction 3.68 deg against 3.82 +/- 0.17 and 3.96 +/- 0.17 deg
+       (``make mismatch300 SEED=1`` and ``SEED=2``, extracted).
