@@ -878,11 +878,11 @@ chain with the core extracted and the other blocks from their schematics).
    ============================== ==========================
    Figure                         Value
    ============================== ==========================
-   area                           36841 um^2 (274.4 by 134.3 um)
+   area                           39514 um^2 (274.4 by 144.0 um)
    DRC                            no violation
-   LVS                            152 devices, 13 ports match
-   wiring capacitance             770.2 fF
-   core_third_harmonic, worst     170.8 mV at slow_hot
+   LVS                            160 devices, 17 ports match
+   wiring capacitance             823.6 fF
+   core_third_harmonic, worst     174.0 mV at slow_hot
    ============================== ==========================
 
 .. image:: tripler_core_layout.png
