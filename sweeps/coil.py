@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import PINS, MeasureError, h3_min_mv, hrr_min_db, quad_error_deg, read_table  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from load import chain_row, write_table  # noqa: E402
 
 COILS   = ("tank", "trap")
 TABLE   = "coil_table.dat"
@@ -35,20 +36,8 @@ def coil_rows(runs, f0, start, stop):
         percents = [percent for name, percent, _ in runs if name == coil]
         if len(percents) < 2 or len(set(percents)) != len(percents):
             raise MeasureError(f"the {coil} coil needs two or more runs at distinct capacitances")
-    rows = []
-    for coil, percent, path in sorted(runs, key=lambda run: (COILS.index(run[0]), run[1])):
-        table = read_table(path, ("time", *PINS))
-        rows.append((COILS.index(coil), percent,
-                     h3_min_mv(table, f0, start, stop),
-                     hrr_min_db(table, f0, start, stop),
-                     quad_error_deg(table, f0, start, stop)))
-    return rows
-
-
-def write_table(path, rows):
-    lines = ["  ".join(f"{name:>14}" for name in COLUMNS)]
-    lines += ["  ".join(f"{value:14.6f}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
+    return [(COILS.index(coil), percent, *chain_row(path, f0, start, stop))
+            for coil, percent, path in sorted(runs, key=lambda run: (COILS.index(run[0]), run[1]))]
 
 
 def main(argv=None):
@@ -62,7 +51,7 @@ def main(argv=None):
 
     try:
         rows = coil_rows(arguments.runs, arguments.f0, arguments.start, arguments.stop)
-        write_table(arguments.table, rows)
+        write_table(arguments.table, rows, COLUMNS)
     except (MeasureError, OSError) as error:
         print(f"coil.py: error: {error}", file=sys.stderr)
         return 1

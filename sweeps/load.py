@@ -24,22 +24,23 @@ def load_rows(runs, f0, start, stop):
     loads = [capacitance for capacitance, _ in runs]
     if len(runs) < 2 or len(set(loads)) != len(loads):
         raise MeasureError("the load sweep needs two or more runs at distinct capacitances")
-    rows = []
-    for capacitance, path in sorted(runs):
-        table = read_table(path, ("time", *PINS))
-        rows.append((capacitance,
-                     h3_min_mv(table, f0, start, stop),
-                     hrr_min_db(table, f0, start, stop),
-                     quad_error_deg(table, f0, start, stop)))
-    return rows
+    return [(capacitance, *chain_row(path, f0, start, stop)) for capacitance, path in sorted(runs)]
+
+
+def chain_row(path, f0, start, stop):
+    """(h3_min_mv, hrr_min_db, quad_error_deg) of one chain table."""
+    table = read_table(path, ("time", *PINS))
+    return (h3_min_mv(table, f0, start, stop),
+            hrr_min_db(table, f0, start, stop),
+            quad_error_deg(table, f0, start, stop))
 
 
 def label(capacitance):
     return f"{capacitance:g}f".replace(".", "p")
 
 
-def write_table(path, rows):
-    lines = ["  ".join(f"{name:>14}" for name in COLUMNS)]
+def write_table(path, rows, columns=COLUMNS):
+    lines = ["  ".join(f"{name:>14}" for name in columns)]
     lines += ["  ".join(f"{value:14.6f}" for value in row) for row in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
