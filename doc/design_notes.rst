@@ -200,7 +200,13 @@ underpass, 12.9 fF an end; 638 um of facing turns at 28.8 aF/um is 18.4 fF,
 coil on TopMetal2 reaches that (33.0 GHz at best, three turns of w 2 um,
 s 8 um). ``make coil-sweep`` scales each coil's capacitance from 0 to 2 times
 its estimate at slow_hot, slowhbt_fastrc_hot_low and fast_hot, and the
-datasheet gives the range over which the rows hold.
+datasheet gives the range over which the rows hold. The trap holds 150 mV
+and 20 dB over the whole range. The tapped tank does not: slow_hot falls
+under 150 mV above about 1.34 times the tank coil's estimate and the
+slow-transistor, fast-passive hot crossing below about 0.59 times (linear
+between the sweep's points), and the 168 mV margin holds only from about
+0.92 to 1.08 times. The tank's centre therefore rests on the estimate, and
+the tank capacitor must be set again once the coil is drawn and extracted.
 
 3 Output buffer
 ===============

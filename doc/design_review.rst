@@ -309,7 +309,10 @@ the run that covers it.
      - Every row at every corner and crossing with the coils' capacitance
        (sign-off and crossings runs, extracted, met). ``make coil-sweep``
        from 0 to 2 times each estimate at slow_hot,
-       slowhbt_fastrc_hot_low and fast_hot (datasheet, coil table).
+       slowhbt_fastrc_hot_low and fast_hot: the trap holds 150 mV over the
+       whole range, the tapped tank coil only from about 0.59 to 1.34 times
+       its estimate (0.92 to 1.08 times for 168 mV), so its centre rests on
+       the estimate.
    * - E5
      - quadrature_mismatch was recorded out of reach on "no lever", but the
        traps and the series halves had moved the spread.
