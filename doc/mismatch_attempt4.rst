@@ -460,6 +460,12 @@ corners and the ten crossings. The upper units peak at 1.44 mA at tt, 1.84 mA
 at fast_cold and 1.77 mA at the fast-transistor, slow-passive cold crossing at
 2.7 V, all under IKF (collector senses in scratch copies of the chain runs).
 
+The taps cost tolerance to the tank coil's own capacitance. ``make
+coil-sweep`` holds 150 mV at slow_hot and at the slow-transistor, fast-passive
+hot crossing only from about 0.59 to 1.34 times the tank coil's estimate,
+where the untapped tank held from 0 to 1.94 times, because the tank's loaded
+Q rose with the taps. The trap coil holds over 0 to 2 times.
+
 6 Runs not made
 ===============
 
