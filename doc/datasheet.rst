@@ -15,10 +15,13 @@ pair driven by the other input. The lower pair's second harmonic is injected
 into the upper pair's emitters, where it adds to the pair's own third harmonic
 and cancels part of its fundamental. The output phase then tends to
 phi_I + 2 phi_Q, so an input quadrature error reaches the output about once
-rather than three times. A series trap across each output pair, resonant at
-8 GHz, shorts the fundamental that the tank and the buffer leave, so the
-harmonic rejection holds from 10 to 30 fF of LO wiring per line. There is no
-trim, so every figure below is untrimmed.
+rather than three times. The upper collectors sit on taps of the tank coil,
+so their junction capacitance and its mismatch reach the tank scaled down,
+while the tank capacitor and the output buffer sit at the coil's ends. A
+series trap across each output pair, resonant at 8 GHz, shorts the
+fundamental that the tank and the buffer leave, so the harmonic rejection
+holds from 10 to 30 fF of LO wiring per line. There is no trim, so every
+figure below is untrimmed.
 
 Every figure in this datasheet is marked with its source:
 
@@ -32,30 +35,37 @@ model       the real-number SystemVerilog model in Icarus Verilog
 =========== =====================================================================
 
 The runs are named in each section. "The sign-off run" is one whole
-``signoff run signoff/tripler.toml`` of this revision (signoff 1.6c, ngspice
-45, the kit's corner models). Its table prints "on the schematic" beside every
-row, but the run simulates the extracted core, because tripler_core has its
-layout key in that configuration.
+``signoff run signoff/tripler.toml -j 2`` of this revision (signoff 1.6c,
+ngspice 45, the kit's corner models). Its table prints "on the schematic"
+beside every row, but the run simulates the extracted core, because
+tripler_core has its layout key in that configuration. The sign-off run and
+the crossings and load-range runs were made before the last change of the
+drawn core, which moved the middle-node pads of the tank capacitors clear of
+the TopMetal1 width rule. After that change the core's own chain run reads
+173.98 mV at slow_hot against the sign-off run's 174.01 mV, and the chain at
+tt reads 329.06 mV in both.
 
 2 Block diagram
 ===============
 
 The four input followers are shared by both cells. The drawn core holds the
-followers and both cells with their tails and tank capacitors. The coils,
+followers and both cells with their tails and tank capacitors. The tank coils,
 their centre-tap resistors, the buffers, the output traps and the bias mirror
 stay schematic.
 
 ::
 
-   in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --+--> tank_i --> BUFFER --> TRAP --> out_i_p/n
-                                      +-------------> Q cell lower pair   |    (coil, 4 ohm tap to vdd)
-   in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --+--> tank_q --> BUFFER --> TRAP --> out_q_p/n
-                                      +-------------> I cell lower pair
+   in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --> collector_i --> taps of TANK COIL I
+                                      +-------------> Q cell lower pair     tank_i -------> ends of TANK COIL I --> BUFFER --> TRAP --> out_i_p/n
+   in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --> collector_q --> taps of TANK COIL Q
+                                      +-------------> I cell lower pair     tank_q -------> ends of TANK COIL Q --> BUFFER --> TRAP --> out_q_p/n
    iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
-   |<-------------------- drawn core: tripler_core --------------------->|
+   |<-------------------- drawn core: tripler_core ------------------------------->|
 
-Each TRAP is a 3.0 nH coil between two 0.26 pF capacitors across the output
-pair, series resonant at 8 GHz. The blocks are listed below with their files.
+Each cell's tank capacitor lies between its tank_p and tank_n, at the coil's
+ends. Each tank coil's centre tap returns to vdd through 4 ohm. Each TRAP is a
+1.8 nH coil between two 0.42 pF capacitors across the output pair, series
+resonant at 8 GHz. The blocks are listed below with their files.
 
 ================ ============================================= ===========================================================
 Block            File                                          Contents
@@ -63,17 +73,49 @@ Block            File                                          Contents
 bias_mirror      circuits/bias_mirror.spice                    reference string for vfollow and vsink, vupper network,
                                                                buffer sink bias
 input_follower   circuits/input_follower.spice                 1 pF input coupling, four unit followers, four unit sinks
-tripler_cell     circuits/tripler_cell.spice                   300 fF upper drive coupling, upper pair of 5 units a side,
-                                                               lower pair of 8 units a side with 20 ohm each, tail,
-                                                               tank capacitor halves of 60 fF
+tripler_cell     circuits/tripler_cell.spice                   300 fF upper drive coupling, upper pair of 5 units a side
+                                                               on the collector pins, lower pair of 8 units a side with
+                                                               20 ohm each, tail, tank capacitor of two anti-parallel
+                                                               halves, each two 6.12 um cap_cmim in series (about
+                                                               59 fF a half), middle nodes fed from vdd through 5 kohm
 tripler_core     circuits/tripler_core.spice,                  four followers and two cells, cross-connected; drawn
                  layout/tripler_core.py
 output_buffer    circuits/output_buffer.spice                  emitter followers with 64 ohm base stoppers, unit sinks
-center_tap_coil  circuits/center_tap_coil.spice                lumped coil, k = 0.5, Q = 10 at 24 GHz: 0.30 nH for
-                                                               the tanks, 3.0 nH for the traps
-quad_tripler     circuits/quad_tripler.spice                   top level, 4 ohm centre-tap resistors, output traps
-                                                               (3.0 nH between two 0.26 pF), wire loads
+tank_coil        circuits/tank_coil.spice                      lumped tapped tank coil, 0.49 nH, collector taps at
+                                                               n = 0.55, its own capacitance
+center_tap_coil  circuits/center_tap_coil.spice                lumped trap coil, 1.8 nH, its own capacitance
+quad_tripler     circuits/quad_tripler.spice                   top level, tank coils, 4 ohm centre-tap resistors, output
+                                                               traps (1.8 nH between two 0.42 pF), wire loads
 ================ ============================================= ===========================================================
+
+Neither coil has a model in the kit, so both are lumped estimates of coils
+drawn with the kit's inductor3 PCell. Each carries its own capacitance to
+ground at each end (c_end) and across (c_across), which follows the
+capacitance corner. The tap ratio n is the tap's open-circuit voltage over the
+end's, both taken from the centre tap. The coils are:
+
+============================== ======================= =======================
+Parameter                      Tank coil               Trap coil
+============================== ======================= =======================
+Geometry of the estimate       2 turns, w 6 um,        3 turns, w 2 um,
+                               s 2.1 um, inner         s 6 um, inner
+                               distance about 60 um    distance 93.4 um
+Inductance, differential       0.49 nH                 1.8 nH
+Q at 24 GHz                    10                      10
+Coupling between halves, k     0.5                     0.5
+Taps                           upper collectors at     none
+                               n = 0.55, k_tap 0.65
+                               between the segments
+                               of a half
+c_end, each end                8.5 fF                  12.9 fF
+c_across                       3.2 fF                  4.9 fF
+Substrate capacitance of the   40 fF                   74 fF
+estimate
+Self-resonance                 about 82 GHz            about 35 GHz
+Capacitance over which every   about 0.6 to 1.3 times  0 to 2 times the
+swept row holds (section 8.3)  the estimate, by        estimate, the whole
+                               interpolation           range swept
+============================== ======================= =======================
 
 3 Ports
 =======
@@ -89,6 +131,19 @@ iref                                input     100 uA reference current into the 
 in_i_p, in_i_n, in_q_p, in_q_n      input     8 GHz, 300 mV peak differential per pair, 50 ohm source
 out_i_p, out_i_n, out_q_p, out_q_n  output    24 GHz LO into the mixer quad bases
 =================================== ========= =====================================================
+
+The drawn core, ``tripler_core``, has the 17 ports below, in the order of its
+subcircuit.
+
+============================================================ ========= ===================================================
+Port                                                         Direction Description
+============================================================ ========= ===================================================
+vdd, gnd                                                     supply    from the top level
+in_i_p, in_i_n, in_q_p, in_q_n                               input     the IP's inputs, through the 1 pF couplings inside
+tank_i_p, tank_i_n, tank_q_p, tank_q_n                       output    tank capacitor nodes, to the coil ends and buffers
+collector_i_p, collector_i_n, collector_q_p, collector_q_n   output    upper-pair collectors, to the coil taps
+vupper, vfollow, vsink                                       input     bias lines from the bias mirror
+============================================================ ========= ===================================================
 
 4 Operating conditions
 ======================
@@ -131,23 +186,25 @@ The breakdown row runs at 2.7 V at every corner.
 Every row of the specification is listed with its limit, its worst value over
 the corners, where that value was found and the margin left. All values come
 from the sign-off run with the core extracted, except the 300-sample mismatch
-figure, which comes from ``make mismatch300`` (extracted).
+figures, which come from ``make mismatch300 SEED=1`` and ``SEED=2``
+(extracted).
 
 =========================================== =============== ================== =========== ============== =========
 Row                                         Limit           Worst              Corner      Margin         Source
 =========================================== =============== ================== =========== ============== =========
-Third-harmonic output, per side             at least 150 mV 170.8 mV           slow_hot    20.8 mV        extracted
-Lesser of HRR1 and HRR2, differential       at least 20 dB  28.13 dB           fast_hot    8.13 dB        extracted
-Error ratio, 5 deg input error              at most 1.5     0.73               slow_hot    0.77           extracted
-Output quadrature error, mean and 3 sigma,  within 4 deg    5.06 deg, unmet    tt          -1.06 deg      extracted
+Third-harmonic output, per side             at least 150 mV 174.0 mV           slow_hot    24.0 mV        extracted
+Lesser of HRR1 and HRR2, differential       at least 20 dB  30.28 dB           fast_hot    10.28 dB       extracted
+Error ratio, 5 deg input error              at most 1.5     0.64               slow_hot    0.86           extracted
+Output quadrature error, mean and 3 sigma,  within 4 deg    3.51 deg           tt          0.49 deg       extracted
 30 samples
-Same, 300 samples                           within 4 deg    5.19 deg, unmet    tt          -1.19 deg      extracted
-Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     0.90 dB            fast_cold   2.10 dB        extracted
-Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.455 V            fast_cold   0.045 V        extracted
+Same, 300 samples, seed 1                   within 4 deg    3.82 +/- 0.17 deg  tt          0.18 deg       extracted
+Same, 300 samples, seed 2                   within 4 deg    3.96 +/- 0.17 deg  tt          0.04 deg       extracted
+Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     1.00 dB            fast_cold   2.00 dB        extracted
+Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.454 V            fast_cold   0.046 V        extracted
 Supply current at typical                   at most 25 mA   24.42 mA           tt          0.58 mA        extracted
-Technique, third-harmonic peak              within 15 deg   10.3 deg           tt          4.7 deg        extracted
-Technique, fundamental minimum              within 15 deg   7.5 deg            tt          7.5 deg        extracted
-Model against transistors, 24 GHz output    within 1.5 dB   -1.27 dB           tt          0.23 dB        model and
+Technique, third-harmonic peak              within 15 deg   7.3 deg            tt          7.7 deg        extracted
+Technique, fundamental minimum              within 15 deg   5.8 deg            tt          9.2 deg        extracted
+Model against transistors, 24 GHz output    within 1.5 dB   -0.83 dB           tt          0.67 dB        model and
                                                                                                           extracted
 =========================================== =============== ================== =========== ============== =========
 
@@ -155,15 +212,15 @@ The specification judges the error ratio, the mismatch row and the peak V_CE
 on the schematic. The sign-off run holds the extracted core to them as well.
 The rows that the locked limits add for the main function and for stability
 are met too: the output quadrature error without mismatch is at most
-0.062 deg (slow_hot), the least output at tt alone is 309.9 mV, and the
+0.063 deg (slow_hot), the least output at tt alone is 329.1 mV, and the
 ringing left 4 to 5 ns after a 50 mV, 20 ps supply kick is at most
-0.0051 mV (slow_cold), against 2 mV. The project's own row on the model's
+0.0086 mV (slow_cold), against 2 mV. The project's own row on the model's
 output is in section 9.
 
-The stretch rows gate nothing. The least output is 170.8 mV against
-250 mV (unmet), and the worst error ratio is 0.73 against 1.1 (met). The
+The stretch rows gate nothing. The least output is 174.0 mV against
+250 mV (unmet), and the worst error ratio is 0.64 against 1.1 (met). The
 project's two margin rows, 1 dB over the specification's output and
-rejection, are met: 170.8 mV against 168 mV (slow_hot) and 28.13 dB against
+rejection, are met: 174.0 mV against 168 mV (slow_hot) and 30.28 dB against
 21 dB (fast_hot).
 
 The values at every corner are:
@@ -171,40 +228,42 @@ The values at every corner are:
 =========== ============ ============ =========== ========== ============= ==========
 Corner      h3 per side  HRR          Error ratio Flatness   V_CE at 2.7 V Ringing
 =========== ============ ============ =========== ========== ============= ==========
-tt          309.9 mV     33.09 dB     0.62        0.26 dB    1.422 V       0.0027 mV
-slow_cold   251.1 mV     33.06 dB     0.58        0.78 dB    1.386 V       0.0051 mV
-slow_hot    170.8 mV     31.12 dB     0.73        0.85 dB    1.367 V       0.0025 mV
-fast_hot    256.1 mV     28.13 dB     0.38        0.89 dB    1.371 V       0.0010 mV
-fast_cold   326.4 mV     29.71 dB     0.26        0.90 dB    1.455 V       0.0018 mV
+tt          329.1 mV     35.70 dB     0.53        0.39 dB    1.415 V       0.0046 mV
+slow_cold   261.8 mV     35.43 dB     0.47        0.90 dB    1.380 V       0.0086 mV
+slow_hot    174.0 mV     33.31 dB     0.64        0.98 dB    1.361 V       0.0042 mV
+fast_hot    259.6 mV     30.28 dB     0.41        1.00 dB    1.377 V       0.0017 mV
+fast_cold   329.0 mV     32.01 dB     0.34        1.00 dB    1.454 V       0.0032 mV
 =========== ============ ============ =========== ========== ============= ==========
 
 .. image:: output_spectrum.png
    :alt: output spectrum at tt
 
-The output spectrum at tt is taken from the chain bench's table of the
-sign-off run over its 2 to 4 ns window (extracted).
+The output spectrum at tt is taken from the chain run of ``make plot-runs``
+over its 2 to 4 ns window (extracted). That run reads 329.06 mV per side and
+35.70 dB, as the sign-off run does.
 
 .. image:: frequency_response.png
    :alt: output amplitude against input frequency
 
 The output against input frequency comes from ``make response`` (extracted),
 which runs the chain from 7.6 to 8.4 GHz in 0.1 GHz steps at every corner,
-outside CI. Within the specified 7.9 to 8.1 GHz the least output is 155.0 mV
-(slow_hot, 8.1 GHz). Above the specified band the slow_hot output falls under
-150 mV from 8.2 GHz (140.0 mV) and reaches 114.7 mV at 8.4 GHz, because the
-tank is detuned low at that corner. No row of the specification covers that
-band.
+outside CI. Within the specified 7.9 to 8.1 GHz the least output is 155.4 mV
+(slow_hot, 8.1 GHz). The slow corners peak near 7.7 GHz and the fast corners
+at or above 8.4 GHz, so the tank lies between them. Above the specified band the
+slow_hot output falls under 150 mV from 8.2 GHz (138.4 mV) and reaches
+111.1 mV at 8.4 GHz. No row of the specification covers that band.
 
 6 Technique
 ===========
 
 The technique is confirmed on the whole chain at tt. The Q input lag is swept
 over 24 points, 15 deg apart, and the I output is read. The third harmonic
-peaks 10.3 deg from quadrature and the fundamental reaches its minimum 7.5 deg
+peaks 7.3 deg from quadrature and the fundamental reaches its minimum 5.8 deg
 from quadrature, both within the specification's 15 deg (sign-off run,
-technique bench, extracted). The output traps hold the fundamental at the
-output to 14 to 28 mV over the whole sweep, against 38 to 70 mV before them,
-and leave its minimum where the cells put it.
+technique bench, extracted). The curve below is drawn from the technique run
+of ``make plot-runs``, which reads the same two offsets. Over the whole sweep
+the output traps hold the differential fundamental at the output to 10.8 to
+21.7 mV, against 658 mV of third harmonic at quadrature.
 
 .. image:: technique_sweep.png
    :alt: third harmonic and fundamental against lower-pair drive phase
@@ -213,38 +272,37 @@ and leave its minimum where the cells put it.
 ==========
 
 The output quadrature error with ideal input quadrature spreads over mismatch
-by more than the specification allows. The row is unmet, recorded as out of
-reach on three attempts, and stays on the pending list. The runs of this
-revision that measured it are:
+at tt. The row holds mean plus and minus three sigma within 4 deg and is met.
+The runs of this revision that measured it are listed below. The standard
+error of the three-sigma bound is sigma sqrt(1 / N + 9 / (2 (N - 1))) for a
+normal draw.
 
-============================================ ======= ========= ========== ===================
-Run                                          Samples Source    Sigma      Mean and 3 sigma
-============================================ ======= ========= ========== ===================
-sign-off run, the row's own samples          30      extracted 1.65 deg   -4.86 to 5.06 deg
-``make mismatch300``                         300     extracted 1.71 deg   -5.19 to 5.08 deg
-============================================ ======= ========= ========== ===================
+============================================ ======= ========= ========== ========= =================== ================
+Run                                          Samples Source    Mean       Sigma     Mean and 3 sigma    Figure
+============================================ ======= ========= ========== ========= =================== ================
+sign-off run, the row's own samples          30      extracted -0.03 deg  1.16 deg  -3.51 to 3.45 deg   3.51 +/- 0.50
+``make mismatch300 SEED=1``                  300     extracted 0.15 deg   1.225 deg -3.53 to 3.82 deg   3.82 +/- 0.17
+``make mismatch300 SEED=2``                  300     extracted -0.19 deg  1.257 deg -3.96 to 3.58 deg   3.96 +/- 0.17
+============================================ ======= ========= ========== ========= =================== ================
 
-In the 300-sample run the mean is -0.05 deg, the samples span -5.44 to
-5.39 deg, and 5 of the 300 lie outside 4 deg. The output traps lowered the
-spread from the 5.95 deg of the revision before them, and the cause was not
-split by device group. The histogram below is drawn from that run's own chain
-tables by ``make plots``. The schematic's 300-sample run was not repeated for this
-revision. Before the output traps it read 6.55 deg against 5.95 deg on the
-extracted core.
+None of the 300 samples of seed 1 and one of the 300 of seed 2 lie outside
+4 deg. The sensitivity table of this design predicts 3.68 deg, and the two
+seeds read 4 % and 8 % over it. The margin is thin: seed 2 lies 0.04 deg
+under the limit, within one standard error, and the row's 30 samples read
+3.51 deg against the project's own bar of 3.5 deg for that figure. The
+revision before the tapped coil read 5.19 deg over 300 samples and 5.06 deg
+over the row's 30. The schematic's 300-sample run was not repeated for this
+revision. The method, the sensitivity table and the levers are recorded in
+fig-quad-tripler quadrature mismatch, fourth attempt.
 
-The three attempts are recorded in fig-quad-tripler quadrature mismatch,
-first, second and third attempt. The collector junction capacitance of the
-upper pairs on the tank sets most of the spread, and it grows with the tank
-impedance that the weakest corners need on both sides of the tank
-(fig-quad-tripler architecture, section 7.1). The row is not traded further
-away. Every change of the design is followed by ``make mismatch300``, which
-must stay at or under 6.0 deg.
+The histogram below is drawn by ``make plots SEED=1`` from the chain tables
+of ``make mismatch300 SEED=1``.
 
 .. image:: mismatch_histogram.png
    :alt: histogram of the output quadrature error over 300 samples
 
-8 Crossings and LO-line load
-============================
+8 Crossings, LO-line load and coil capacitance
+==============================================
 
 8.1 Crossings
 -------------
@@ -254,26 +312,30 @@ The shortest bench of each block also runs at the crossings of the ranges, in
 specification's limits. Slow transistors are paired with fast passives and the
 reverse, at both temperature ends and both supply ends, and slow and cold runs
 at 2.7 V, fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every
-corner. The table gives every figure of one ``make crossings`` run of this
-revision, with the core extracted. Every row is met, and so are the two margin
-rows of the project's own, with 169.0 mV against 168 mV at
-slowhbt_fastrc_hot_low and 28.87 dB against 21 dB at fast_hot_low.
+corner. The table gives every figure of one ``signoff run
+signoff/crossings.toml -j 2`` of this revision (SIGNOFF PASS), with the core
+extracted. Every row is met, and so are the two margin rows of the project's
+own, with 172.5 mV against 168 mV at slowhbt_fastrc_hot_low and 31.15 dB
+against 21 dB at fast_hot_low.
 
 ========================== ================= ============= ========== ========== ============= ==========
 Corner                     Process, hbt,     vdd, temp     h3 per     HRR        V_CE at 2.7 V Ringing
                            res, cap                        side
 ========================== ================= ============= ========== ========== ============= ==========
-slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  254.2 mV   32.58 dB   1.386 V       0.0051 mV
-fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   255.4 mV   28.87 dB   1.371 V       0.0010 mV
-slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  244.7 mV   31.94 dB   1.481 V       0.0010 mV
-slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  245.6 mV   31.39 dB   1.481 V       0.0009 mV
-slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   169.0 mV   30.92 dB   1.482 V       0.0010 mV
-slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   170.5 mV   30.22 dB   1.482 V       0.0009 mV
-fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  364.6 mV   33.15 dB   1.448 V       0.0087 mV
-fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  368.5 mV   32.40 dB   1.448 V       0.0087 mV
-fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   280.2 mV   30.34 dB   1.398 V       0.0058 mV
-fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   285.5 mV   29.66 dB   1.398 V       0.0058 mV
+slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  266.0 mV   34.62 dB   1.380 V       0.0086 mV
+fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   258.3 mV   31.15 dB   1.377 V       0.0017 mV
+slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  250.3 mV   34.39 dB   1.480 V       0.0015 mV
+slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  251.5 mV   33.74 dB   1.480 V       0.0014 mV
+slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   172.5 mV   33.23 dB   1.481 V       0.0010 mV
+slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   174.2 mV   32.44 dB   1.481 V       0.0009 mV
+fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  372.8 mV   36.03 dB   1.425 V       0.0146 mV
+fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  378.8 mV   34.55 dB   1.425 V       0.0145 mV
+fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   287.5 mV   32.84 dB   1.404 V       0.0097 mV
+fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   293.8 mV   31.80 dB   1.404 V       0.0097 mV
 ========================== ================= ============= ========== ========== ============= ==========
+
+The tank is centred so that slow_hot and slowhbt_fastrc_hot_low, which lie at
+its two sides, read alike (174.0 and 172.5 mV).
 
 8.2 LO-line load
 ----------------
@@ -282,38 +344,81 @@ The 20 fF of each LO line in the benches is an estimate of the integrator's
 wiring. ``signoff/load_range.toml`` holds the specification's limits with
 10 fF and with 30 fF per line, at the five corners and at the three
 crossings that are weakest in output, in rejection and in ringing. The table
-gives the worst of each row over those eight corners in one
-``make load-range`` run of this revision (extracted). Every row is met at
-both loads.
+gives the worst of each row over those eight corners in one ``signoff run
+signoff/load_range.toml -j 2`` of this revision (SIGNOFF PASS, extracted).
+Every row is met at both loads.
 
 =============================== ============ ======================== ========================
 Row                             Limit        10 fF, worst             30 fF, worst
 =============================== ============ ======================== ========================
-Third-harmonic output, per side at least     165.9 mV,                170.3 mV, slow_hot
+Third-harmonic output, per side at least     167.3 mV,                171.8 mV, slow_hot
                                 150 mV       slowhbt_fastrc_hot_low
-HRR                             at least     28.00 dB, fast_hot       28.32 dB, fast_hot
+HRR                             at least     30.05 dB, fast_hot       30.60 dB, fast_hot
                                 20 dB
-Quadrature error, no mismatch   within 4 deg 0.062 deg, slow_hot      0.061 deg, slow_hot
-Ringing after the supply kick   at most 2 mV 0.0087 mV,               0.0087 mV,
+Quadrature error, no mismatch   within 4 deg 0.064 deg, slow_hot      0.061 deg, slow_hot
+Ringing after the supply kick   at most 2 mV 0.0145 mV,               0.0146 mV,
                                              fasthbt_slowrc_cold_high fasthbt_slowrc_cold_high
-Peak V_CE at 2.7 V              at most      1.482 V,                 1.482 V,
+Peak V_CE at 2.7 V              at most      1.481 V,                 1.481 V,
                                 1.5 V        slowhbt_fastrc_hot_low   slowhbt_fastrc_hot_low
 =============================== ============ ======================== ========================
 
-The output traps make the output and the rejection nearly independent of the
-load, because at 24 GHz each trap cancels about 33 fF of its output's load
-and at 8 GHz it shorts the fundamental whatever the load. The output even
-rises a little with the load at the weakest corners. The curve below is drawn
-by ``make load-plot`` from ``make load-sweep``, which runs the chain with LO
-lines of 10 to 40 fF in 5 fF steps at slow_hot, slowhbt_fastrc_hot_low and
-fast_hot. Over 10 to 40 fF the least output is 165.9 mV (10 fF,
-slowhbt_fastrc_hot_low) and the least HRR 28.00 dB (10 fF, fast_hot), so the
-chain's rows hold at every swept load, 40 fF included. The largest load at
-which every row, ringing and breakdown included, is shown to hold is 30 fF,
-because the rest and breakdown benches were run at 10 and 30 fF alone.
+At 24 GHz each trap is inductive and cancels about 28 fF of its output's
+load, and at 8 GHz it shorts the fundamental whatever the load, so the
+output and the rejection change little with the load. The curve below is
+drawn by ``make load-plot`` from ``make load-sweep``, which runs the chain
+with LO lines of 10 to 40 fF in 5 fF steps at slow_hot,
+slowhbt_fastrc_hot_low and fast_hot (extracted). The output rises with the
+load at slowhbt_fastrc_hot_low (167.3 to 182.2 mV) and at fast_hot (254.4 to
+269.5 mV). At slow_hot it peaks at 174.0 mV at 20 fF and falls to 165.9 mV at
+40 fF. Over 10 to 40 fF the least output is 165.9 mV (40 fF, slow_hot) and
+the least HRR 30.05 dB (10 fF, fast_hot), so the chain's rows hold at every
+swept load, 40 fF included. The largest load at which every row, ringing and
+breakdown included, is shown to hold is 30 fF, because the rest and breakdown
+benches were run at 10 and 30 fF alone.
 
 .. image:: load_range.png
    :alt: least output and HRR against LO-line load
+
+8.3 Coil capacitance
+--------------------
+
+Each coil's own capacitance is an estimate, so ``make coil-sweep`` scales
+c_end and c_across of both coils of one kind together from 0 to 2 times the
+estimate, as the corner scales it, in steps of 0.5, with the other coil at
+its estimate. It runs the chain at slow_hot, slowhbt_fastrc_hot_low and
+fast_hot, the corners of the load sweep, with 20 fF per LO line and the core
+extracted, outside CI. It reads the output per side, the HRR and the
+quadrature error without mismatch. The other rows (error ratio, mismatch,
+flatness, breakdown, ringing and supply current) were not swept. The table
+gives the output at each corner and the least HRR.
+
+===== ====== =========== ========================= =========== ===================
+Coil  Scale  h3,         h3,                       h3,         Least HRR
+             slow_hot    slowhbt_fastrc_hot_low    fast_hot
+===== ====== =========== ========================= =========== ===================
+tank  0      228.6 mV    121.7 mV                  184.2 mV    27.25 dB, fast_hot
+tank  0.5    212.2 mV    145.0 mV                  218.3 mV    28.73 dB, fast_hot
+tank  1      174.0 mV    172.6 mV                  259.6 mV    30.29 dB, fast_hot
+tank  1.5    139.0 mV    198.0 mV                  301.3 mV    31.03 dB, slow_hot
+tank  2      112.8 mV    207.1 mV                  324.3 mV    29.02 dB, slow_hot
+trap  0      165.6 mV    157.2 mV                  244.4 mV    29.78 dB, fast_hot
+trap  0.5    171.8 mV    165.1 mV                  252.3 mV    30.00 dB, fast_hot
+trap  1      174.0 mV    172.6 mV                  259.6 mV    30.29 dB, fast_hot
+trap  1.5    171.1 mV    179.3 mV                  266.4 mV    30.63 dB, fast_hot
+trap  2      163.0 mV    184.9 mV                  272.4 mV    31.06 dB, fast_hot
+===== ====== =========== ========================= =========== ===================
+
+The HRR holds at every point, and the quadrature error without mismatch is at
+most 0.065 deg. The trap coil's capacitance changes the output by at most
+16 mV, and every swept row holds from 0 to 2 times its estimate (c_end 0 to
+25.8 fF). The tank coil's capacitance detunes the tank, which lies between
+slow_hot and slowhbt_fastrc_hot_low. Among the swept points the output holds
+at the estimate alone: at 0.5 times slowhbt_fastrc_hot_low reads 145.0 mV,
+and at 1.5 times slow_hot reads 139.0 mV. Linear interpolation between the
+points puts the 150 mV crossings at about 0.59 and 1.34 times the estimate,
+so every swept row holds for a tank coil c_end of about 5.0 to 11.4 fF
+(c_across 1.9 to 4.3 fF). The tank coil's capacitance must therefore be
+known to within about -40 % and +30 % before the tank is committed.
 
 9 Model
 =======
@@ -341,11 +446,12 @@ fifth harmonic     5 phi_u - 2 phi_l     upper pair's fifth harmonic times the l
 ================== ===================== =================================================
 
 Each product has its own magnitude and phase at the fitted drive, and its own
-change in dB and in degrees per dB of upper and of lower drive. The sum passes
-through the tank and the buffer, each with its own gain and phase at 24 GHz.
-The fundamental leak has a term at phi_u and one at 2 phi_l - phi_u. The
-second-harmonic leak is a constant current. The error ratio, the quadrature
-error and the amplitude therefore follow from the same parameters.
+change in dB and in degrees per dB of upper and of lower drive. The sum enters
+the tank at the collector taps and passes through the tank and the buffer,
+each with its own gain and phase at 24 GHz. The fundamental leak has a term
+at phi_u and one at 2 phi_l - phi_u. The second-harmonic leak is a constant
+current. The error ratio, the quadrature error and the amplitude therefore
+follow from the same parameters.
 
 9.2 Parameters
 --------------
@@ -354,24 +460,28 @@ The model bench, ``benches/model.py``, makes the parameters at each corner
 from block runs of its own, through the corner's header and netlist, with the
 core extracted:
 
-* cell runs, with the tank pins held at vdd by zero-volt sources, read the
-  harmonic currents into the pins and the follower outputs at five Q lags
+* cell runs, with the collector pins held at vdd by zero-volt sources, read
+  the harmonic currents into the pins and the follower outputs at five Q lags
   (18 to 162 deg, 36 deg apart), once with both inputs at 150 mV, once with
   I 1 dB up and once with Q 1 dB up. The products are fitted over the five
   lags, and the two step runs give the drive dependence;
 * AC runs with the core at rest put 1 A of differential current into each
-  tank in turn and read the tank and the output, with the coils, the
-  buffers, the output traps and the quads in place, at 8, 16 and 24 GHz.
+  tank coil's collector taps in turn and read the taps and the output, with
+  the coils, the buffers, the output traps and the quads in place, at 8, 16
+  and 24 GHz.
 
-Both use a copy of the top level whose tank nets are ports, so the wiring
-between the blocks is the top level's own. The bench writes the parameter
-file, runs the model's testbench in Icarus (``iverilog -g2012``), which fails
-on any non-finite output, and runs the whole chain at the same corner to
-compare. ``make model-parameters`` runs the bench at the five corners with
-the core extracted, which gives the same figures as the model bench of the
-sign-off run, and keeps each corner's file as ``model/parameters/CORNER.sv``
-with the name of the run that made it. The main parameters of that run at tt
-and at slow_hot, the weakest corner, are:
+The tank parameter is therefore the impedance that the collectors see at the
+taps, and the buffer parameter the gain from the taps to the output, which
+includes the coil's step-up from tap to end. Both runs use a copy of the top
+level whose collector nets are ports, so the wiring between the blocks is the
+top level's own. The bench writes the parameter file, runs the model's
+testbench in Icarus (``iverilog -g2012``), which fails on any non-finite
+output, and runs the whole chain at the same corner to compare.
+``make model-parameters`` runs the bench at the five corners with the core
+extracted, which gives the same figures as the model bench of the sign-off
+run, and keeps each corner's file as ``model/parameters/CORNER.sv`` with the
+name of the run that made it. The main parameters of that run at tt and at
+slow_hot, the weakest corner, are:
 
 ======================= ================== ==================
 Parameter (model)       tt                 slow_hot
@@ -381,15 +491,17 @@ conventional product    1.26 mA            0.90 mA
 injected product        2.11 mA            1.41 mA
 fourth-harmonic product 0.27 mA            0.15 mA
 fifth-harmonic product  0.044 mA           0.017 mA
-tank, 24 GHz            156 ohm, 175 deg   134 ohm, 144 deg
-buffer, 24 GHz          0.978, -7.1 deg    0.962, -12.3 deg
+tank at the taps,       98.4 ohm, 170 deg  80.9 ohm, 133 deg
+24 GHz
+buffer from the taps,   1.73, -4.7 deg     1.71, -11.4 deg
+24 GHz
 fit residual            1.25 %             0.44 %
 ======================= ================== ==================
 
 The tank's phase shows how far each corner detunes it. In the same run it
-reads 144 to 145 deg at the slow corners and -152 to -153 deg at the fast
-corners, against 180 deg at resonance. The cell products do not depend on
-the traps, because the tank pins are held.
+reads 133 to 136 deg at the slow corners and -155 deg at the fast corners,
+against 180 deg at resonance. The cell products do not depend on the traps,
+because the collector pins are held.
 
 9.3 Agreement
 -------------
@@ -401,79 +513,31 @@ holds its least output per side to the specification's 150 mV, so that a
 circuit slip moves a model figure. The table gives the I channel from
 ``make model-parameters``, where the chain is the bench's own chain run with
 the core extracted. The Q channel's error differs from the I channel's by at
-most 0.005 dB. Both rows are met at every corner:
+most 0.003 dB. Both rows are met at every corner:
 
 =========== =========== =========== ========= ============ ============ ============
 Corner      Model, I    Chain, I    Error     Model h3     Model HRR    Model error
             (model)     (extracted)           per side                  ratio
 =========== =========== =========== ========= ============ ============ ============
-tt          535.8 mV    619.9 mV    -1.27 dB  267.9 mV     31.77 dB     0.38
-slow_cold   436.0 mV    502.3 mV    -1.23 dB  218.0 mV     31.50 dB     0.35
-slow_hot    302.9 mV    341.8 mV    -1.05 dB  151.4 mV     29.91 dB     0.53
-fast_hot    477.2 mV    512.6 mV    -0.62 dB  238.6 mV     28.30 dB     0.40
-fast_cold   591.2 mV    653.1 mV    -0.87 dB  295.6 mV     31.04 dB     0.42
+tt          598.0 mV    658.3 mV    -0.83 dB  299.0 mV     34.78 dB     0.38
+slow_cold   485.4 mV    523.8 mV    -0.66 dB  242.7 mV     34.57 dB     0.35
+slow_hot    326.2 mV    348.2 mV    -0.56 dB  163.1 mV     32.83 dB     0.53
+fast_hot    493.1 mV    519.3 mV    -0.45 dB  246.6 mV     30.48 dB     0.40
+fast_cold   612.4 mV    658.3 mV    -0.63 dB  306.2 mV     33.08 dB     0.42
 =========== =========== =========== ========= ============ ============ ============
 
-The model reads 0.62 to 1.27 dB low at every corner. That leaves 0.23 dB of
-the 1.5 dB limit at tt, and the model's least output clears 150 mV by only
-1.4 mV at slow_hot, while the chain's own output there is 170.9 mV per side.
-In the sign-off run made before the output traps it read 0.41 to 0.85 dB low.
-
-Hand runs at tt and slow_hot split the error into a tank part and a buffer
-part. They are copies, in ``build/``, of the bench's transfer deck and of its
-chain run with the tank nets saved, on the bench's own header and netlist with
-the core extracted. Each was run once on the top level as it stands and once
-with the eight trap instances taken out of the copy of the top level, whose
-tank halves stay at 6.255 um square, the area of this revision's 6.25 by
-6.26 um. The tank part compares the AC tank at rest with
-the chain's differential tank swing over the 24 GHz current that the held pins
-deliver at 90 deg lag in the bench's cell run (3.50 mA at tt, 2.35 mA at
-slow_hot). The buffer part compares the AC buffer gain with the chain's output
-over its tank swing. The error of the table below uses the held-pin current
-directly instead of the fitted products, and it lies within 0.04 dB of the
-bench's. The figures are from those hand runs, with the core extracted:
-
-=========== ======== ========== ============== ========= ========= ========= ========= =========
-Corner      Traps    AC tank    Chain tank     AC buffer Chain     Error     Tank part Buffer
-                     at rest    over held-pin            buffer                        part
-                                current
-=========== ======== ========== ============== ========= ========= ========= ========= =========
-tt          in place 156.2 ohm  181.1 ohm      0.978     0.979     -1.30 dB  -1.28 dB  -0.01 dB
-tt          removed  163.0 ohm  190.7 ohm      0.983     0.933     -0.91 dB  -1.36 dB  +0.45 dB
-slow_hot    in place 133.7 ohm  150.3 ohm      0.962     0.967     -1.06 dB  -1.02 dB  -0.04 dB
-slow_hot    removed  135.6 ohm  151.7 ohm      0.951     0.927     -0.75 dB  -0.98 dB  +0.23 dB
-=========== ======== ========== ============== ========= ========= ========= ========= =========
-
-The tank part is about -1.0 dB at slow_hot and -1.3 dB at tt with or without
-the traps. In the chain the tank swings more per ampere of held-pin current
-than it does at rest. Either the switching cells load it less under the full
-swing than at rest, or they deliver more current into a swinging tank than
-into held pins. These runs do not separate the two, because the tank
-capacitor halves sit inside the core and sense sources at the core's pins
-carry their current as well as the cells'.
-
-Without the traps the chain's buffer passed only 0.93 of the tank swing,
-against 0.95 to 0.98 in AC, which made up 0.2 to 0.45 dB of the tank's
-shortfall. With the traps the chain's buffer passes what the AC run predicts,
-so nothing offsets the tank part and the model reads low by about the tank
-part alone. The traps took the chain's output fundamental at tt from 37.8 to
-13.7 mV (differential) and cancel part of each output's load at 24 GHz, so
-the followers swing less current. That is the likely reason why they no
-longer compress, but it was not isolated further.
-
-With the coil coupling slip planted, where the swing is about 10 dB smaller,
-the error falls to 0.02 dB (fast_cold) and -0.17 dB (slow_hot) in the
-sign-off run's fault run.
+The model reads 0.45 to 0.83 dB low at every corner. That leaves 0.67 dB of
+the 1.5 dB limit at tt, and the model's least output clears 150 mV by
+13.1 mV at slow_hot, where the chain's own output is 174.0 mV per side. On
+the revision before the tapped coil, hand runs put most of the shortfall in
+the tank, which swings more per ampere in the chain than at rest. That split
+was not repeated for this revision.
 
 The model's error ratio (0.35 to 0.53) differs from the chain's quadrature
-bench, which gives 0.26 (fast_cold) to 0.73 (slow_hot) with the core extracted
-in a ``signoff sim`` run of that bench at the five corners. A hand run at tt
-with the tank pins held and the Q input 5 deg early and late gave 0.36 from
-the pin currents alone, which the model reproduces (0.38). The rest of the
-chain's error arises between the held pins and the outputs, where the 24 GHz
-swing acts back on the cells. It has not been isolated further. The model's
-error ratio and its phase sweep should therefore be read as the cells' own,
-not as the chain's.
+bench in the sign-off run, which gives 0.34 (fast_cold) to 0.64 (slow_hot)
+with the core extracted. The model is built from held collector pins, so it
+leaves out the 24 GHz swing acting back on the cells. Its error ratio and its
+phase sweep should therefore be read as the cells' own, not as the chain's.
 
 9.4 Sweeps
 ----------
@@ -490,24 +554,20 @@ Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep
             largest error    least output      largest output    least output
             ratio            per side          error             per side
 =========== ================ ================= ================= ================
-tt          0.393            258.2 mV          0.21 deg          266.5 mV
-slow_cold   0.365            208.8 mV          0.31 deg          217.5 mV
-slow_hot    0.558            146.0 mV          0.17 deg          150.9 mV
-fast_hot    0.411            231.8 mV          0.29 deg          236.8 mV
-fast_cold   0.432            285.6 mV          0.42 deg          292.6 mV
+tt          0.398            288.2 mV          0.21 deg          297.4 mV
+slow_cold   0.370            232.5 mV          0.31 deg          242.2 mV
+slow_hot    0.563            157.3 mV          0.18 deg          162.6 mV
+fast_hot    0.413            239.5 mV          0.29 deg          244.7 mV
+fast_cold   0.433            295.9 mV          0.42 deg          303.1 mV
 =========== ================ ================= ================= ================
 
-Every point of both sweeps meets the error ratio's 1.5 in the model. The
-150 mV output is met at every point of the amplitude sweep, and at every point
-of the phase sweep except at slow_hot beyond 3 deg of input error either way.
-There the model's least output per side is 150.3 mV at 3 deg, 149.8 mV at
-4 deg and 146.0 mV at 10 deg. The model reads 1.05 dB under the chain at
-slow_hot with ideal inputs, so the transistors are expected to keep more
-margin, but no transistor run was made at those inputs. The largest error
-ratio of each corner falls at +1 deg, where the model's own quadrature error
-of 0.01 to 0.04 deg adds to the slope. A 1 dB input imbalance gives 0.19 dB
-of output imbalance of the opposite sign at fast_cold, because the injected
-product follows the other channel's drive.
+Every point of both sweeps meets the error ratio's 1.5 and the 150 mV output
+in the model. The least point is 157.3 mV per side at slow_hot with 10 deg of
+input error. The largest error ratio of each corner falls at +1 deg, where
+the model's own quadrature error of 0.016 to 0.045 deg adds to the slope. A
+1 dB input imbalance gives 0.19 dB of output imbalance of the opposite sign
+at fast_cold, because the injected product follows the other channel's
+drive.
 
 .. image:: model_phase_sweep.png
    :alt: model output quadrature error and error ratio against input error
@@ -518,14 +578,15 @@ product follows the other channel's drive.
 9.5 Planted fault
 -----------------
 
-``tests/faults/coil_coupling_slip.patch`` enters the coil model's coupling as
-0.05 instead of 0.5, a slip in a block that stays schematic. The tanks then
-resonate near 29 GHz, and the output traps, built from the same model, near
-9.6 GHz. It must fail model_third_harmonic at every corner. In the sign-off
-run the model's least output on the patched copy read 63.1 mV (slow_hot) to
-96.1 mV, under 150 mV at all five corners, so the fault was caught. The
-wiring fault, the Q buffer's inputs crossed, moved the output quadrature
-error to -179.9 to -180.0 deg at every corner and failed function_corners.
+``tests/faults/coil_coupling_slip.patch`` enters the tank coil's coupling
+between its halves as 0.05 instead of 0.5, a slip in a block that stays
+schematic. The coil's differential inductance falls to 0.7 of its value, the
+tanks resonate near 29 GHz and the 24 GHz output falls by about 10 dB. It
+must fail model_third_harmonic at every corner. In the sign-off run the
+model's least output on the patched copy read 54.5 mV (slow_hot) to 82.3 mV,
+under 150 mV at all five corners, so the fault was caught. The wiring fault,
+the Q buffer's inputs crossed, moved the output quadrature error to -179.94
+to -179.98 deg at every corner and failed function_corners.
 
 10 Layout
 =========
@@ -533,44 +594,50 @@ error to -179.9 to -180.0 deg at every corner and failed function_corners.
 tripler_core is drawn by ``layout/tripler_core.py`` from the kit's fixed
 npn13G2 cell and its cap_cmim, rppd and rsil PCells. The I and Q cells are
 mirror images about the core's vertical axis, with the four followers between
-them, so every cross connection has a twin of equal length. The core measures
-274.4 by 134.3 um (36841 um^2) and carries 770.2 fF of extracted wiring
-capacitance. DRC is clean and LVS matches 152 devices and 13 ports
-(``signoff run signoff/tripler_core.toml``). The locked row of the drawn core,
-core_third_harmonic, reads 170.8 mV at slow_hot against 150 mV. The output
-traps and their coils lie outside the drawn core, like the tank coils.
+them, so every cross connection has a twin of equal length. Each cell's tank
+capacitor is four cap_cmim of 6.12 um square, and the collector strips rise
+outboard of the tank capacitors, away from both tank strips, because
+capacitance from collector to tank couples the coil's taps to its ends. The
+core measures 274.4 by 144.0 um (39514 um^2) and carries 823.6 fF of
+extracted wiring capacitance. DRC is clean and LVS matches 160 devices and
+17 ports (``signoff run signoff/tripler_core.toml`` of this revision, SIGNOFF
+PASS). The locked row of the drawn core, core_third_harmonic, reads 174.0 mV
+at slow_hot against 150 mV. The tank coils, the output traps and their coils
+lie outside the drawn core.
 
 .. image:: tripler_core_layout.png
    :alt: tripler_core layout
 
+The picture is drawn from the built GDS by ``make layout-image``.
+
 11 Sign-off status
 ==================
 
-The four configurations end as follows in CI:
+The four configurations ended as follows in their last whole runs:
 
 ============================ ====================== ======================================
 Configuration                Verdict                Open items
 ============================ ====================== ======================================
-signoff/tripler.toml         SIGNOFF OPEN           quadrature_mismatch
+signoff/tripler.toml         SIGNOFF FAIL, see      none of the design
+                             below
 signoff/tripler_core.toml    SIGNOFF PASS           none
 signoff/crossings.toml       SIGNOFF PASS           none
 signoff/load_range.toml      SIGNOFF PASS           none
 ============================ ====================== ======================================
 
-SIGNOFF OPEN means that every check that failed is on the pending list, so the
-design is not signed off. The pending list, ``signoff/pending``, holds one row:
-
-* ``tripler:spec:quadrature_mismatch``: 5.06 deg over the row's 30 samples
-  and 5.19 deg over 300 (extracted), against 4 deg, recorded as out of reach
-  on three attempts. The sign-off run notes the row as unmet and recorded as
-  out of reach.
+Every row of ``signoff/tripler.toml`` and both of its faults passed in the
+sign-off run. The run still failed, because the pending list held the
+quadrature_mismatch row while nothing failed under it. That row was then
+taken off the list, which is now empty, and no whole run of
+``signoff/tripler.toml`` has been made since. Only SIGNOFF PASS is signed
+off.
 
 The planted faults are each caught by their row:
 
-=========================================== ================================ ========================
-Fault                                       Slip                             Row that fails
-=========================================== ================================ ========================
-tests/faults/buffer_q_crossed.patch         Q buffer inputs crossed          function_corners
-tests/faults/coil_coupling_slip.patch       coil model coupling 0.05 for 0.5 model_third_harmonic
-tests/faults/core_tail_open.patch           via stack left out in the layout lvs
-=========================================== ================================ ========================
+=========================================== ================================== ========================
+Fault                                       Slip                               Row that fails
+=========================================== ================================== ========================
+tests/faults/buffer_q_crossed.patch         Q buffer inputs crossed            function_corners
+tests/faults/coil_coupling_slip.patch       tank coil coupling 0.05 for 0.5    model_third_harmonic
+tests/faults/core_tail_open.patch           via stack left out in the layout   lvs
+=========================================== ================================== ========================
