@@ -17,11 +17,12 @@ xbias_p    vupper  base_p  gnd rppd w=0.5u l=5.8u          ; 3 kohm, 1.2 deg of 
 cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
 xbias_n    vupper  base_n  gnd rppd w=0.5u l=5.8u          ; as p side
 
-* upper pair, unit devices on the tank
+* upper pair, unit devices on the coil taps
 * Five a side keeps every unit's peak under IKF (2.25 mA) at every corner.
-* Each unit adds its own area-scaled junction capacitance to the tank, which
-* sets most of the quadrature spread, so no more are used.
-xupper_p1  collector_p base_p x gnd npn13G2 Nx=1      ; 0.5 mA mean, 2.0 mA peak at fast_cold
+* Each unit's area-scaled junction capacitance reaches the tank through the
+* tap, and it is still the largest term of the quadrature spread, so no more
+* are used.
+xupper_p1  collector_p base_p x gnd npn13G2 Nx=1      ; 0.5 mA mean, 1.84 mA peak at fast_cold
 xupper_p2  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
 xupper_p3  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
 xupper_p4  collector_p base_p x gnd npn13G2 Nx=1      ; as p1
@@ -78,7 +79,7 @@ cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 G
 * Each half keeps its value on four times the plate area, which halves the
 * cap_cmim mismatch on the tank. The middle nodes are differential virtual
 * grounds, so their feeds carry common mode only.
-ctank_a1   tank_p   middle_a cap_cmim w=6.12u l=6.12u       ; 118.5 fF, half a of 59 fF centres the tank with the drawn wiring and traps
+ctank_a1   tank_p   middle_a cap_cmim w=6.12u l=6.12u       ; 56.7 fF, half a of 28 fF centres the tapped tank with its coil's capacitance
 ctank_a2   middle_a tank_n   cap_cmim w=6.12u l=6.12u       ; as a1, same facing as the half
 ctank_b1   tank_n   middle_b cap_cmim w=6.12u l=6.12u       ; as a1, mirror half
 ctank_b2   middle_b tank_p   cap_cmim w=6.12u l=6.12u       ; as a1
