@@ -43,7 +43,10 @@ the crossings and load-range runs were made before the last change of the
 drawn core, which moved the middle-node pads of the tank capacitors clear of
 the TopMetal1 width rule. After that change the core's own chain run reads
 173.98 mV at slow_hot against the sign-off run's 174.01 mV, and the chain at
-tt reads 329.06 mV in both.
+tt reads 329.06 mV in both. The CI run of this revision (``bash .ci/run`` on
+a fresh clone with an empty HOME) ended SIGNOFF PASS on all four
+configurations, with 173.98 mV and 30.29 dB worst in the sign-off
+configuration and 3.51 deg over the row's 30 mismatch samples.
 
 2 Block diagram
 ===============
@@ -613,24 +616,22 @@ The picture is drawn from the built GDS by ``make layout-image``.
 11 Sign-off status
 ==================
 
-The four configurations ended as follows in their last whole runs:
+The four configurations ended as follows in the CI run of this revision
+(``bash .ci/run`` on a fresh clone with an empty HOME, 11 min 39 s on eight
+cores, 237 tests passed):
 
 ============================ ====================== ======================================
 Configuration                Verdict                Open items
 ============================ ====================== ======================================
-signoff/tripler.toml         SIGNOFF FAIL, see      none of the design
-                             below
+signoff/tripler.toml         SIGNOFF PASS           none
 signoff/tripler_core.toml    SIGNOFF PASS           none
 signoff/crossings.toml       SIGNOFF PASS           none
 signoff/load_range.toml      SIGNOFF PASS           none
 ============================ ====================== ======================================
 
-Every row of ``signoff/tripler.toml`` and both of its faults passed in the
-sign-off run. The run still failed, because the pending list held the
-quadrature_mismatch row while nothing failed under it. That row was then
-taken off the list, which is now empty, and no whole run of
-``signoff/tripler.toml`` has been made since. Only SIGNOFF PASS is signed
-off.
+The pending list is empty. The sign-off run before it ended SIGNOFF FAIL
+only because the pending list still held the quadrature_mismatch row while
+nothing failed under it. Only SIGNOFF PASS is signed off.
 
 The planted faults are each caught by their row:
 

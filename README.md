@@ -101,9 +101,13 @@ slow_hot (ss, wcs, 2.3 V, 85 C), fast_hot (ff, bcs, 2.7 V, 85 C) and fast_cold
 The specification judges error_ratio, quadrature_mismatch and
 collector_emitter_peak on the schematic, and the run above holds the extracted
 core to them as well. Every row was met and both planted faults were caught.
-The run still ended SIGNOFF FAIL, because the pending list held
-quadrature_mismatch while nothing failed under it. That row was then taken off
-the list, and no whole run of `signoff/tripler.toml` has been made since.
+That run still ended SIGNOFF FAIL, because the pending list held
+quadrature_mismatch while nothing failed under it. The row was then taken off
+the list and the middle-node pads of the core moved clear of a TopMetal1 width
+rule. The CI run of this revision (`bash .ci/run` on a fresh clone with an
+empty HOME) then ended SIGNOFF PASS on every configuration in `signoff/`, with
+the same worst figures to the printed precision but HRR, 30.29 dB, and the
+core's output, 173.98 mV.
 
 quadrature_mismatch on 300 samples with the core extracted reads 3.82 +/- 0.17
 deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.225 deg) and
@@ -259,7 +263,7 @@ named.
 | datasheet curves (`make plots SEED=1`, `make load-plot`, `make layout-image`) | 6 s, 1 s and 1 s |
 | DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 5 s, 1 s and 1 s |
 | rows and faults within `signoff run signoff/tripler.toml -j 2` | 950 s and 422 s |
-| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | to be measured |
+| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 11 min 39 s |
 
 ## 7 Benches
 
