@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 UPPER_UNITS = 5      # upper-pair units a side
-TANK_SIDE   = 6.12  # each series tank capacitor, square, um, on the 5 nm grid
+TANK_SIDE   = 6.12   # each series tank capacitor, square, um, on the 5 nm grid
 
 # -----------------------------------------------------------------------------
 # Kit
