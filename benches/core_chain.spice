@@ -12,6 +12,7 @@ vdd vdd 0 {vdd}
 .include ../circuits/bias_mirror.spice
 .include ../circuits/output_buffer.spice
 .include dut_loads.spice
+.include en_high.spice
 .include sine_inputs.spice
 
 .control

@@ -3,7 +3,7 @@
 * =============================================================================
 
 * The quads run from their own vquad, so that their current stays out of the
-* IP's supply figure. The deck supplies vdd and the inputs in_*.
+* IP's supply figure. The deck supplies vdd, en and the inputs in_*.
 
 .include ../circuits/quad_tripler.spice
 .include mixer_quad_load.spice
@@ -12,11 +12,15 @@
 .param c_line=20f
 
 * bench supplies
-vquad  vquad 0    {vdd}
-iref   vdd   iref 100u
+* The 100 uA reference is fed from vdd and cannot drive its pin above vdd: its
+* current falls to zero over the last few tens of millivolts, as a PMOS
+* mirror's would. vref_meter reads the current into the pin.
+vquad      vquad    0    {vdd}
+bref       vdd      iref_src i = 100u*(1 - exp(-max(v(vdd) - v(iref_src), 0)/10m))
+vref_meter iref_src iref 0
 
 * device under test
-xdut    vdd 0 iref in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n quad_tripler
+xdut    vdd 0 iref en in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n quad_tripler
 
 * mixer quads
 xload_i out_i_p out_i_n vquad 0 mixer_quad_load c_line={c_line}

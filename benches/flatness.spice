@@ -7,6 +7,7 @@
 
 vdd vdd 0 {vdd}
 .include dut_loads.spice
+.include en_high.spice
 .include sine_inputs.spice
 
 .control

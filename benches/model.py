@@ -21,7 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, differential_harmonic, read_table  # noqa: E402
-from workers import BenchError, chain_fixture  # noqa: E402
+from workers import EN_HIGH, BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -114,12 +114,14 @@ def probe_fixture(header, netlist, probe):
 .include "{netlist}"
 .include "{probe}"
 .include "{QUAD_LOAD}"
+.include "{EN_HIGH}"
 
-vdd    vdd   0    {{vdd}}
-vquad  vquad 0    {{vdd}}
-iref   vdd   iref 100u
+vdd        vdd      0        {{vdd}}
+vquad      vquad    0        {{vdd}}
+bref       vdd      iref_src i = 100u*(1 - exp(-max(v(vdd) - v(iref_src), 0)/10m))
+vref_meter iref_src iref     0
 
-xdut    vdd 0 iref in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
+xdut    vdd 0 iref en in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
 +       collector_i_p collector_i_n collector_q_p collector_q_n quad_tripler_probe
 xload_i out_i_p out_i_n vquad 0 mixer_quad_load
 xload_q out_q_p out_q_n vquad 0 mixer_quad_load

@@ -11,6 +11,7 @@
 
 vdd vdd 0 pwl(0 {vdd} {t_kick} {vdd} {t_kick+5p} {vdd+0.05} {t_kick+20p} {vdd+0.05} {t_kick+25p} {vdd})
 .include dut_loads.spice
+.include en_high.spice
 
 * inputs at rest but for the pulse
 vin_ip src_ip 0 pwl(0 0 {t_kick} 0 {t_kick+5p}  0.1 {t_kick+20p}  0.1 {t_kick+25p} 0)

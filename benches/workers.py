@@ -16,6 +16,7 @@ from measure import MeasureError, print_figures
 ROOT   = Path(__file__).resolve().parents[1]
 LOADS  = ROOT / "benches" / "dut_loads.spice"
 INPUTS = ROOT / "benches" / "sine_inputs.spice"
+EN_HIGH = ROOT / "benches" / "en_high.spice"
 
 NGSPICE = ["ngspice", "-b"]
 
@@ -57,6 +58,7 @@ def chain_fixture(header, netlist, f0, q_lag_deg, amplitude):
 
 vdd vdd 0 {{vdd}}
 .include "{LOADS}"
+.include "{EN_HIGH}"
 .include "{INPUTS}"
 """
 

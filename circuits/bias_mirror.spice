@@ -1,5 +1,5 @@
 * =============================================================================
-* bias_mirror.spice  reference string and bias lines
+* bias_mirror.spice  reference string, bias lines and power-down switches
 * =============================================================================
 
 * The 100 uA reference runs down a string of two diodes and a resistor that
@@ -12,16 +12,59 @@
 * vupper and vsink_buffer follow vdd on purpose. The first splits a supply
 * step between the upper and lower pairs, the second grows the buffer sink's
 * degeneration with vdd for breakdown at 2.7 V and headroom at 2.3 V.
+*
+* en, from 1.2 V logic, turns the IP on and off. While en is low, the
+* reference is blocked at the pin, the two vdd-fed bias branches are cut at
+* their tops, and every bias line is held at ground, so that no npn13G2 of
+* the IP has an open base. The MOS devices are the kit's thick-oxide ones,
+* since every node here may reach vdd; the kit's wrapper computes their
+* junction areas from w and ng.
 
-.subckt bias_mirror vdd gnd iref vsink vupper vfollow vsink_buffer
+.subckt bias_mirror vdd gnd iref en vsink vupper vfollow vsink_buffer
+
+* en level translation
+* The input device must pull en_raw low from 0.9 V of gate drive at slow_cold,
+* against a pull-up that costs nothing while off and sets how fast en_raw
+* rises when en falls.
+xen_in        en_raw       en           gnd     gnd sg13_hv_nmos w=10u l=0.45u  ; 50 uA at 0.9 V, slow_cold
+xen_load      en_raw       gnd          vdd     vdd sg13_hv_pmos w=0.5u l=2.5u  ; about 10 uA pull-up while on
+xon_n         on           en_raw       gnd     gnd sg13_hv_nmos w=1u l=0.45u   ; inverter, on = en at vdd level
+xon_p         on           en_raw       vdd     vdd sg13_hv_pmos w=2u l=0.45u   ; as xon_n
+xoff_n        off          on           gnd     gnd sg13_hv_nmos w=2u l=0.45u   ; inverter, drives the switch gates
+xoff_p        off          on           vdd     vdd sg13_hv_pmos w=4u l=0.45u   ; as xoff_n
+
+* wake timing
+* on, delayed by an RC, releases vupper; until then the precharge runs, so the
+* tails are up before the upper pairs get their bases. Both NANDs see on
+* itself, so that turning off is immediate.
+xdelay_r      on           delayed      gnd rppd w=0.5u l=38u    ; 20 kohm
+xdelay_c      delayed      gnd          cap_cmim w=23u l=23u     ; 0.7 pF, 10 ns to the NAND's threshold
+xwait_pa      wait         on           vdd     vdd sg13_hv_pmos w=2u l=0.45u ; wait = NAND(on, delayed): high while off or waking
+xwait_pb      wait         delayed      vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xwait_pa
+xwait_na      wait         on           wait_s  gnd sg13_hv_nmos w=2u l=0.45u ; as xwait_pa
+xwait_nb      wait_s       delayed      gnd     gnd sg13_hv_nmos w=2u l=0.45u ; as xwait_pa
+xcharge_pa    charge_b     on           vdd     vdd sg13_hv_pmos w=2u l=0.45u ; charge_b = NAND(on, wait): low while waking
+xcharge_pb    charge_b     wait         vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xcharge_pa
+xcharge_na    charge_b     on           charge_s gnd sg13_hv_nmos w=2u l=0.45u ; as xcharge_pa
+xcharge_nb    charge_s     wait         gnd     gnd sg13_hv_nmos w=2u l=0.45u ; as xcharge_pa
+
+* reference blocked at the pin
+xiref_sw      iref         off          top     vdd sg13_hv_pmos w=40u l=0.45u ng=4 ; about 150 ohm, 15 mV at 100 uA
 
 * reference string
-xdiode_top    iref         iref         vsink   gnd npn13G2 Nx=1 ; follower V_BE replica
+xdiode_top    top          top          vsink   gnd npn13G2 Nx=1 ; follower V_BE replica
 xdiode_low    vsink        vsink        jrep    gnd npn13G2 Nx=1 ; lower-pair and sink V_BE replica
 xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 4.5 kohm, V_J = 0.45 V at 27 C
-xfollow_feed  iref         vfollow      gnd rppd w=1u l=3.6u     ; 1 kohm, keeps the decoupler off the string
+xfollow_feed  top          vfollow      gnd rppd w=1u l=3.6u     ; 1 kohm, keeps the decoupler off the string
 xcfollow      vfollow      gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 xcsink        vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
+
+* precharge while waking
+* About 10 pC of input couplings and decouplers would take 100 ns from the
+* reference alone. The precharge puts most of it on vfollow from vdd; the
+* string then settles the last part, and drains any excess.
+xcharge_sw    charge_top   charge_b     vdd     vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 350 ohm
+xcharge_r     charge_top   vfollow      gnd rppd w=1u l=5.4u     ; 1.5 kohm, sets the precharge current
 
 * upper-pair bias
 * The pull-down runs through two diodes, so vupper = (vdd + 0.64 V_BE) / 1.32.
@@ -29,16 +72,24 @@ xcsink        vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 oh
 * pairs, and neither passes 1.5 V at 2.7 V nor saturates at 2.3 V. The feed is
 * rsil, whose positive temperature coefficient lifts x when cold, where the
 * upper pair peaks, and lowers it when hot, where the lower pair does.
-xupper_feed   vdd          vupper       gnd rsil w=0.5u l=90u    ; 1.28 kohm, vupper 2.28 V at 2.5 V
+xupper_sw     upper_top    wait         vdd     vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; about 60 ohm, cuts the feed while off or waking
+xupper_feed   upper_top    vupper       gnd rsil w=0.5u l=90u    ; 1.28 kohm, vupper 2.28 V at 2.5 V
 xupper_pull   vupper       udiode       gnd rppd w=1u l=15.3u    ; 4 kohm, 176 uA at 2.5 V
 xupper_d1     udiode       udiode       umid    gnd npn13G2 Nx=1 ; V_BE for the temperature slope
 xupper_d2     umid         umid         gnd     gnd npn13G2 Nx=1 ; second V_BE
 xcupper       vupper       gnd          cap_cmim w=26u l=26u     ; 1 pF, AC ground for the upper base feeds
 
 * buffer sink bias, degeneration grows with vdd
-xbuffer_feed  vdd          vsink_buffer gnd rppd w=1u l=35.5u    ; 9.2 kohm, 100 uA at 2.5 V
+xbuffer_sw    buffer_top   off          vdd     vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 300 ohm, cuts the feed while off
+xbuffer_feed  buffer_top   vsink_buffer gnd rppd w=1u l=35.5u    ; 9.2 kohm, 100 uA at 2.5 V
 xbuffer_diode vsink_buffer vsink_buffer ebuffer gnd npn13G2 Nx=1 ; sink V_BE replica
 xbuffer_deg   ebuffer      gnd          gnd rppd w=1u l=27u      ; 7 kohm, 0.7 V at 2.5 V
 xcbuffer      vsink_buffer gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
+
+* bias lines held at ground while off
+xhold_follow  vfollow      off          gnd     gnd sg13_hv_nmos w=4u l=0.45u ; follower bases, and the string through its feed
+xhold_sink    vsink        off          gnd     gnd sg13_hv_nmos w=4u l=0.45u ; input-follower sink bases
+xhold_upper   vupper       wait         gnd     gnd sg13_hv_nmos w=4u l=0.45u ; upper-pair bases, until the tails are up
+xhold_buffer  vsink_buffer off          gnd     gnd sg13_hv_nmos w=4u l=0.45u ; buffer sink bases
 
 .ends bias_mirror

@@ -5,11 +5,11 @@
 .include center_tap_coil.spice
 .include tank_coil.spice
 
-.subckt quad_tripler vdd gnd iref in_i_p in_i_n in_q_p in_q_n
+.subckt quad_tripler vdd gnd iref en in_i_p in_i_n in_q_p in_q_n
 + out_i_p out_i_n out_q_p out_q_n
 
 * bias
-xbias   vdd gnd iref vsink vupper vfollow vsink_buffer bias_mirror
+xbias   vdd gnd iref en vsink vupper vfollow vsink_buffer bias_mirror
 
 * core
 xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n

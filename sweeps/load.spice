@@ -7,6 +7,7 @@
 
 vdd vdd 0 {vdd}
 .include ../benches/dut_loads.spice
+.include ../benches/en_high.spice
 .include ../benches/sine_inputs.spice
 
 .control
