@@ -20,15 +20,15 @@
 * since every node here may reach vdd; the kit's wrapper computes their
 * junction areas from w and ng.
 
-.subckt bias_mirror vdd gnd iref en vsink vupper vfollow vsink_buffer
+.subckt bias_mirror vdd gnd iref en vsink vupper vfollow vsink_buffer on
 
 * en level translation
 * The input device must pull en_raw low from 0.9 V of gate drive at slow_cold,
 * against a pull-up that costs nothing while off and sets how fast en_raw
 * rises when en falls.
 xen_in        en_raw       en           gnd     gnd sg13_hv_nmos w=10u l=0.45u  ; 50 uA at 0.9 V, slow_cold
-xen_load      en_raw       gnd          vdd     vdd sg13_hv_pmos w=0.5u l=2.5u  ; about 10 uA pull-up while on
-xon_n         on           en_raw       gnd     gnd sg13_hv_nmos w=1u l=0.45u   ; inverter, on = en at vdd level
+xen_load      en_raw       gnd          vdd     vdd sg13_hv_pmos w=0.5u l=1.2u  ; about 20 uA pull-up while on
+xon_n         on           en_raw       gnd     gnd sg13_hv_nmos w=1u l=0.45u   ; inverter, on = en at vdd level, also to the output pull-ups
 xon_p         on           en_raw       vdd     vdd sg13_hv_pmos w=2u l=0.45u   ; as xon_n
 xoff_n        off          on           gnd     gnd sg13_hv_nmos w=2u l=0.45u   ; inverter, drives the switch gates
 xoff_p        off          on           vdd     vdd sg13_hv_pmos w=4u l=0.45u   ; as xoff_n
@@ -37,8 +37,8 @@ xoff_p        off          on           vdd     vdd sg13_hv_pmos w=4u l=0.45u   
 * on, delayed by an RC, releases vupper; until then the precharge runs, so the
 * tails are up before the upper pairs get their bases. Both NANDs see on
 * itself, so that turning off is immediate.
-xdelay_r      on           delayed      gnd rppd w=0.5u l=38u    ; 20 kohm
-xdelay_c      delayed      gnd          cap_cmim w=23u l=23u     ; 0.7 pF, 10 ns to the NAND's threshold
+xdelay_r      on           delayed      gnd rppd w=0.5u l=76u    ; 40 kohm
+xdelay_c      delayed      gnd          cap_cmim w=26u l=26u     ; 1 pF, 28 ns to the NAND's threshold, three base time constants
 xwait_pa      wait         on           vdd     vdd sg13_hv_pmos w=2u l=0.45u ; wait = NAND(on, delayed): high while off or waking
 xwait_pb      wait         delayed      vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xwait_pa
 xwait_na      wait         on           wait_s  gnd sg13_hv_nmos w=2u l=0.45u ; as xwait_pa
@@ -47,6 +47,8 @@ xcharge_pa    charge_b     on           vdd     vdd sg13_hv_pmos w=2u l=0.45u ; 
 xcharge_pb    charge_b     wait         vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xcharge_pa
 xcharge_na    charge_b     on           charge_s gnd sg13_hv_nmos w=2u l=0.45u ; as xcharge_pa
 xcharge_nb    charge_s     wait         gnd     gnd sg13_hv_nmos w=2u l=0.45u ; as xcharge_pa
+xcharge_n     charge       charge_b     gnd     gnd sg13_hv_nmos w=1u l=0.45u ; charge = high while waking
+xcharge_p     charge       charge_b     vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xcharge_n
 
 * reference blocked at the pin
 xiref_sw      iref         off          top     vdd sg13_hv_pmos w=40u l=0.45u ng=4 ; about 150 ohm, 15 mV at 100 uA
@@ -55,16 +57,25 @@ xiref_sw      iref         off          top     vdd sg13_hv_pmos w=40u l=0.45u n
 xdiode_top    top          top          vsink   gnd npn13G2 Nx=1 ; follower V_BE replica
 xdiode_low    vsink        vsink        jrep    gnd npn13G2 Nx=1 ; lower-pair and sink V_BE replica
 xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 4.5 kohm, V_J = 0.45 V at 27 C
-xfollow_feed  top          vfollow      gnd rppd w=1u l=3.6u     ; 1 kohm, keeps the decoupler off the string
+xfeed_sw      top          charge       feed    vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 350 ohm, opens the feed while waking
+xfollow_feed  feed         vfollow      gnd rppd w=1u l=2.3u     ; 650 ohm, 1 kohm with the switch, keeps the decoupler off the string
 xcfollow      vfollow      gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 xcsink        vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 
 * precharge while waking
 * About 10 pC of input couplings and decouplers would take 100 ns from the
-* reference alone. The precharge puts most of it on vfollow from vdd; the
-* string then settles the last part, and drains any excess.
-xcharge_sw    charge_top   charge_b     vdd     vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 350 ohm
-xcharge_r     charge_top   vfollow      gnd rppd w=1u l=5.4u     ; 1.5 kohm, sets the precharge current
+* reference alone, and the string's own 4.5 kohm makes its last part slow. So
+* while waking the feed is opened, the string settles alone in nanoseconds,
+* and a comparator charges vfollow from vdd up to the string's top. The base
+* couplings lag vfollow by 5 ns, so the comparator toggles until they are full.
+xcmp_top      cmp_out      top          cmp_tail gnd sg13_hv_nmos w=4u l=0.45u ; pair, top against vfollow
+xcmp_follow   cmp_mirror   vfollow      cmp_tail gnd sg13_hv_nmos w=4u l=0.45u ; as xcmp_top
+xcmp_load_in  cmp_mirror   cmp_mirror   vdd     vdd sg13_hv_pmos w=2u l=0.45u ; mirror load
+xcmp_load_out cmp_out      cmp_mirror   vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xcmp_load_in
+xcmp_tail     cmp_tail     charge       gnd     gnd sg13_hv_nmos w=0.5u l=4u  ; about 30 uA, only while waking
+xcmp_idle     cmp_out      charge       vdd     vdd sg13_hv_pmos w=1u l=0.45u ; holds the output high, so the precharge off, when idle
+xcharge_sw    charge_mid   cmp_out      vdd     vdd sg13_hv_pmos w=40u l=0.45u ng=4 ; on while waking and vfollow is below the top
+xcharge_r     charge_mid   vfollow      gnd rppd w=2u l=1.8u     ; 250 ohm, 0.4 mA still at slow_cold, 0.17 V under vdd
 
 * upper-pair bias
 * The pull-down runs through two diodes, so vupper = (vdd + 0.64 V_BE) / 1.32.

@@ -2,7 +2,7 @@
 * output_buffer.spice  differential emitter-follower LO buffer
 * =============================================================================
 
-.subckt output_buffer vdd gnd in_p in_n out_p out_n vsink
+.subckt output_buffer vdd gnd in_p in_n out_p out_n vsink on
 
 * base stoppers
 * A follower into the quad's capacitive bases shows negative conductance to
@@ -37,5 +37,12 @@ xdeg_n1    esink_n1  gnd     gnd rppd w=1u l=5.4u          ; as p1
 xdeg_n2    esink_n2  gnd     gnd rppd w=1u l=5.4u          ; as p1
 xdeg_n3    esink_n3  gnd     gnd rppd w=1u l=5.4u          ; as p1
 xdeg_n4    esink_n4  gnd     gnd rppd w=1u l=5.4u          ; as p1
+
+* output pull-ups while off
+* With their sinks off, the followers would charge the outputs toward vdd in
+* weak conduction, a current that falls only as 1/t for tens of nanoseconds.
+* The pull-ups take the outputs to vdd at once, so the followers stop.
+xpull_p    out_p   on      vdd     vdd sg13_hv_pmos w=2u l=0.45u ; about 3.5 kohm, a few fF on the output
+xpull_n    out_n   on      vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as p
 
 .ends output_buffer

@@ -9,7 +9,7 @@
 + out_i_p out_i_n out_q_p out_q_n
 
 * bias
-xbias   vdd gnd iref en vsink vupper vfollow vsink_buffer bias_mirror
+xbias   vdd gnd iref en vsink vupper vfollow vsink_buffer on bias_mirror
 
 * core
 xcore   vdd gnd in_i_p in_i_n in_q_p in_q_n tank_i_p tank_i_n tank_q_p tank_q_n
@@ -27,8 +27,8 @@ xtap_i  tap_i    vdd      gnd rsil w=10u l=4.4u       ; 4 ohm, more costs HRR1 a
 xtap_q  tap_q    vdd      gnd rsil w=10u l=4.4u       ; as xtap_i
 
 * buffers
-xbuffer_i vdd gnd tank_i_p tank_i_n out_i_p out_i_n vsink_buffer output_buffer
-xbuffer_q vdd gnd tank_q_p tank_q_n out_q_p out_q_n vsink_buffer output_buffer
+xbuffer_i vdd gnd tank_i_p tank_i_n out_i_p out_i_n vsink_buffer on output_buffer
+xbuffer_q vdd gnd tank_q_p tank_q_n out_q_p out_q_n vsink_buffer on output_buffer
 
 * fundamental traps across the outputs
 * Each trap is series resonant at 8 GHz and shorts the fundamental that the
@@ -39,12 +39,12 @@ xtrap_i     trap_i_p  trap_i_n  trap_tap_i gnd center_tap_coil l_half=600p r_hal
 +           c_end=12.9f c_across=4.9f                             ; 1.8 nH, three turns, self-resonant at 35 GHz
 xtrap_cip   out_i_p   trap_i_p  cap_cmim w=16.6u l=16.6u      ; 0.42 pF, with its twin 8 GHz on the coil's 1.9 nH there
 xtrap_cin   trap_i_n  out_i_n   cap_cmim w=16.6u l=16.6u      ; as xtrap_cip
-xtrap_tie_i trap_tap_i gnd      gnd rppd w=0.5u l=19.4u       ; about 10 kohm
+xtrap_tie_i trap_tap_i gnd      gnd rppd w=0.5u l=3.8u        ; about 2 kohm, recharges the trap capacitors in 2 ns when the outputs step
 xtrap_q     trap_q_p  trap_q_n  trap_tap_q gnd center_tap_coil l_half=600p r_half=13.6
 +           c_end=12.9f c_across=4.9f                             ; as xtrap_i
 xtrap_cqp   out_q_p   trap_q_p  cap_cmim w=16.6u l=16.6u      ; as xtrap_cip
 xtrap_cqn   trap_q_n  out_q_n   cap_cmim w=16.6u l=16.6u      ; as xtrap_cip
-xtrap_tie_q trap_tap_q gnd      gnd rppd w=0.5u l=19.4u       ; as xtrap_tie_i
+xtrap_tie_q trap_tap_q gnd      gnd rppd w=0.5u l=3.8u        ; as xtrap_tie_i
 
 * estimated wire loads
 xwire_tip tank_i_p gnd cparasitic c=8f      ; core edge to coil and buffer, about 80 um
