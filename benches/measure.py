@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# measure.py  harmonic, quadrature and ringing figures
+# measure.py  harmonic, quadrature, ringing, wake and current figures
 # =============================================================================
 
 import argparse
@@ -12,9 +12,11 @@ from typing import NamedTuple
 
 import numpy as np
 
-PINS     = ("v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)")
-CHANNELS = (("v(out_i_p)", "v(out_i_n)"), ("v(out_q_p)", "v(out_q_n)"))
-SUPPLY   = "i(vdd)"
+PINS      = ("v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)")
+CHANNELS  = (("v(out_i_p)", "v(out_i_n)"), ("v(out_q_p)", "v(out_q_n)"))
+SUPPLY    = "i(vdd)"
+REFERENCE = "i(vref_meter)"
+EN_SOURCE = "i(ven)"
 
 MIN_ROWS          = 4
 POINTS_PER_PERIOD = 256
@@ -27,6 +29,16 @@ QUADRATURE_DEG    = 90.0
 # Below 1 uV the third-harmonic phase is numerical noise, so a dead output
 # must fail rather than report a random quadrature error.
 PHASE_FLOOR_V = 1e-6
+
+# An npn13G2 counts as conducting from this V_BE up.
+VBE_ON = 0.5
+
+# wake band and settled-window limits
+WAKE_AMPLITUDE_DB   = 1.0
+WAKE_QUADRATURE_DEG = 2.0
+SETTLED_SPREAD_DB   = 0.25
+SETTLED_SPREAD_DEG  = 0.5
+SETTLED_WINDOWS     = 3
 
 
 class MeasureError(ValueError):
@@ -334,7 +346,8 @@ def technique_figures(phases_deg, h3, h1):
 # -----------------------------------------------------------------------------
 
 DEVICE    = "npn13g2"
-KIT_CELLS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic")
+KIT_CELLS = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic",
+             "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GROUNDS   = ("0", "gnd")
 DUT       = "xdut"
 
@@ -378,6 +391,7 @@ class Device(NamedTuple):
     name: str
     collector: str
     emitter: str
+    base: str
 
 
 def split_fields(text, where):
@@ -559,7 +573,7 @@ def npn_devices(netlist, dut=DUT):
         if target == DEVICE:
             if len(nodes) != 4:
                 raise MeasureError(f"{element.where}: {element.name} has {len(nodes)} nodes, npn13G2 has 4")
-            devices.append(Device(path, nodes[0], nodes[2]))
+            devices.append(Device(path, nodes[0], nodes[2], nodes[1]))
             return
         if target not in netlist.subcircuits:
             if target in KIT_CELLS:
@@ -599,9 +613,8 @@ def node_voltage(table, node):
     raise MeasureError(f"node voltage v({node}) absent from the table")
 
 
-def vce_peaks(table, devices):
-    """Highest v(c) - v(e) of each device over the whole table, as (peak, time, device)."""
-    nodes = {node for device in devices for node in (device.collector, device.emitter)}
+def check_nodes(table, nodes):
+    """Fail, naming every one, unless each node voltage is in the table."""
     missing = []
     for node in sorted(nodes):
         try:
@@ -610,6 +623,11 @@ def vce_peaks(table, devices):
             missing.append(f"v({node})")
     if missing:
         raise MeasureError(f"{len(missing)} node voltages absent from the table: {' '.join(missing)}")
+
+
+def vce_peaks(table, devices):
+    """Highest v(c) - v(e) of each device over the whole table, as (peak, time, device)."""
+    check_nodes(table, {node for device in devices for node in (device.collector, device.emitter)})
 
     t = column(table, "time")
     peaks = []
@@ -623,6 +641,135 @@ def vce_peaks(table, devices):
 def worst_vce(table, devices):
     """Peak, time and device of the highest collector-emitter voltage, the first of a tie."""
     return max(vce_peaks(table, devices), key=lambda peak: peak[0])
+
+
+def vce_on_peaks(table, devices, vbe_on=VBE_ON):
+    """Highest v(c) - v(e) of each device at the points where v(b) - v(e) is vbe_on or more.
+
+    Each peak is (vce, vbe, time, device). A device that never conducts has none."""
+    check_nodes(table, {node for device in devices for node in (device.collector, device.base, device.emitter)})
+
+    t = column(table, "time")
+    peaks = []
+    for device in devices:
+        emitter = node_voltage(table, device.emitter)
+        vce = node_voltage(table, device.collector) - emitter
+        vbe = node_voltage(table, device.base) - emitter
+        on = np.flatnonzero(vbe >= vbe_on)
+        if on.size == 0:
+            continue
+        index = int(on[np.argmax(vce[on])])
+        peaks.append((float(vce[index]), float(vbe[index]), float(t[index]), device))
+    return peaks
+
+
+def worst_vce_on(table, devices, vbe_on=VBE_ON):
+    """Highest V_CE of any conducting device, as (vce, vbe, time, device), the first of a tie."""
+    peaks = vce_on_peaks(table, devices, vbe_on)
+    if not peaks:
+        raise MeasureError(f"none of {len(devices)} npn13G2 reaches a V_BE of {vbe_on:g} V, nothing to judge")
+    return max(peaks, key=lambda peak: peak[0])
+
+
+# -----------------------------------------------------------------------------
+# Wake time
+# -----------------------------------------------------------------------------
+
+class Wake(NamedTuple):
+    time: float
+    amplitude_i: float
+    amplitude_q: float
+    quadrature_deg: float
+
+
+def period_harmonics(t, v, f0, k, start, count):
+    """k*f0 phasor of each of count consecutive input periods from start, as harmonic() gives it."""
+    t, v = check_waveform(t, v)
+    if not (math.isfinite(f0) and f0 > 0):
+        raise MeasureError(f"fundamental {f0:g} Hz is not a positive frequency")
+    if count < 1:
+        raise MeasureError("no whole input period to analyse")
+    check_window(t, start, start + count / f0)
+
+    points = max(POINTS_PER_PERIOD, 32 * k)
+    grid = start + (np.arange(count)[:, None] + np.arange(points)[None, :] / points) / f0
+    samples = np.interp(grid, t, v)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * k * f0 * grid), axis=1)
+
+
+def wake_time(table, f0, t_en, settle_start, settle_stop):
+    """Time from t_en to the end of the last input period whose third harmonic is off its settled value."""
+    t = column(table, "time")
+    if not (math.isfinite(f0) and f0 > 0):
+        raise MeasureError(f"fundamental {f0:g} Hz is not a positive frequency")
+    if not (math.isfinite(t_en) and t_en <= settle_start < settle_stop):
+        raise MeasureError(f"settled window [{settle_start:g}, {settle_stop:g}] must follow en at {t_en:g} s")
+
+    # windows of one input period from t_en up to the end of the settled window
+    period = 1.0 / f0
+    tolerance = PERIOD_TOLERANCE * period
+    count = math.floor((settle_stop - t_en) * f0 + PERIOD_TOLERANCE)
+    starts = t_en + np.arange(count) * period
+    phasors = [period_harmonics(t, column(table, positive) - column(table, negative), f0, 3, t_en, count)
+               for positive, negative in CHANNELS]
+    settled = (starts >= settle_start - tolerance) & (starts + period <= settle_stop + tolerance)
+    if np.count_nonzero(settled) < SETTLED_WINDOWS:
+        raise MeasureError(f"{np.count_nonzero(settled)} input periods in the settled window "
+                           f"[{settle_start:g}, {settle_stop:g}], at least {SETTLED_WINDOWS} needed")
+
+    # settled levels
+    amplitudes = [np.abs(phasor) for phasor in phasors]
+    levels = [float(np.mean(amplitude[settled])) for amplitude in amplitudes]
+    if min(levels) < PHASE_FLOOR_V:
+        raise MeasureError("settled third harmonic below 1 uV on a differential output, the output is dead")
+    with np.errstate(divide="ignore"):
+        gains_db = [20.0 * np.log10(amplitude / level) for amplitude, level in zip(amplitudes, levels)]
+
+    quadrature = np.degrees(np.angle(phasors[1] * np.conj(phasors[0])))
+    reference = quadrature[settled][0]
+    settled_deg = wrap_deg(reference + float(np.mean(wrap_deg(quadrature[settled] - reference))))
+    offsets_deg = wrap_deg(quadrature - settled_deg)
+
+    for name, gain in zip(("I", "Q"), gains_db):
+        if np.ptp(gain[settled]) > SETTLED_SPREAD_DB:
+            raise MeasureError(f"{name} output spreads by {np.ptp(gain[settled]):.3g} dB over the settled window, "
+                               f"more than {SETTLED_SPREAD_DB:g} dB: it never settled")
+    if np.ptp(offsets_deg[settled]) > SETTLED_SPREAD_DEG:
+        raise MeasureError(f"quadrature spreads by {np.ptp(offsets_deg[settled]):.3g} deg over the settled window, "
+                           f"more than {SETTLED_SPREAD_DEG:g} deg: it never settled")
+
+    # last window off its settled value
+    waking = ((np.abs(gains_db[0]) > WAKE_AMPLITUDE_DB) | (np.abs(gains_db[1]) > WAKE_AMPLITUDE_DB)
+              | (np.abs(offsets_deg) > WAKE_QUADRATURE_DEG))
+    late = np.flatnonzero(waking)
+    end = float(starts[late[-1]] + period) if late.size else t_en
+    if end > settle_start + tolerance:
+        raise MeasureError(f"an output is off its settled value until {end:g} s, after the settled window "
+                           f"starts at {settle_start:g} s")
+    return Wake(end - t_en, levels[0], levels[1], settled_deg)
+
+
+# -----------------------------------------------------------------------------
+# Power-down currents
+# -----------------------------------------------------------------------------
+
+def power_down_figures(table, on, low, zero):
+    """Supply, reference and en currents of the windows (start, stop) with en high, at 0.3 V and at 0 V, in uA."""
+    for earlier, later in ((on, low), (low, zero)):
+        if earlier[1] > later[0]:
+            raise MeasureError(f"window [{earlier[0]:g}, {earlier[1]:g}] overlaps or follows "
+                               f"[{later[0]:g}, {later[1]:g}]: the windows must be in time order")
+
+    t = column(table, "time")
+    supply = column(table, SUPPLY)
+    reference = column(table, REFERENCE)
+    en = column(table, EN_SOURCE)
+    return {
+        "en_low_current_ua": -1e6 * window_mean(t, supply, *low),
+        "off_current_ua":    -1e6 * window_mean(t, supply, *zero),
+        "off_reference_ua":   1e6 * window_mean(t, reference, *zero),
+        "en_current_ua":      1e6 * max(abs(window_mean(t, en, *window)) for window in (on, low, zero)),
+    }
 
 
 # -----------------------------------------------------------------------------
@@ -669,6 +816,13 @@ def run_breakdown(arguments):
     print(f"measure.py: worst of {len(devices)} npn13G2 is {device.name} "
           f"(c {device.collector}, e {device.emitter}), {peak:.6g} V at {time:.6g} s", file=sys.stderr)
     return {"vce_peak_v": peak}
+
+
+def run_power_down(arguments):
+    table = read_table(arguments.file, ("time", SUPPLY, REFERENCE, EN_SOURCE))
+    return power_down_figures(table, (arguments.on_start, arguments.on_stop),
+                              (arguments.low_start, arguments.low_stop),
+                              (arguments.zero_start, arguments.zero_stop))
 
 
 def keyed_file(text, key, quantity):
@@ -730,6 +884,16 @@ def build_parser():
     breakdown.add_argument("--netlist", required=True)
     breakdown.add_argument("--dut", default=DUT)
     breakdown.set_defaults(run=run_breakdown)
+
+    power_down = commands.add_parser("power_down", help="supply, reference and en currents with en low")
+    power_down.add_argument("file")
+    power_down.add_argument("--on-start", type=float, default=0.2e-9)
+    power_down.add_argument("--on-stop", type=float, default=0.9e-9)
+    power_down.add_argument("--low-start", type=float, required=True)
+    power_down.add_argument("--low-stop", type=float, required=True)
+    power_down.add_argument("--zero-start", type=float, required=True)
+    power_down.add_argument("--zero-stop", type=float, required=True)
+    power_down.set_defaults(run=run_power_down)
     return parser
 
 

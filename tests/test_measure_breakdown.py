@@ -19,12 +19,13 @@ CELLS = CASES / "breakdown_cells.spice"
 F0  = 2e9
 VDD = 2.7
 
+# name, collector, emitter and base
 DEVICES = [
-    ("xdut.xstage_a.xfollow", "vdd",       "xdut.mid"),
-    ("xdut.xstage_a.xsink",   "xdut.mid",  "xdut.xstage_a.tail"),
-    ("xdut.xstage_b.xfollow", "vdd",       "out"),
-    ("xdut.xstage_b.xsink",   "out",       "xdut.xstage_b.tail"),
-    ("xdut.xdiode",           "xdut.bias", "0"),
+    ("xdut.xstage_a.xfollow", "vdd",       "xdut.mid",           "in"),
+    ("xdut.xstage_a.xsink",   "xdut.mid",  "xdut.xstage_a.tail", "xdut.xstage_a.bias"),
+    ("xdut.xstage_b.xfollow", "vdd",       "out",                "xdut.mid"),
+    ("xdut.xstage_b.xsink",   "out",       "xdut.xstage_b.tail", "xdut.xstage_b.bias"),
+    ("xdut.xdiode",           "xdut.bias", "0",                  "xdut.bias"),
 ]
 
 # Base, amplitude and phase of each device's VCE, in device order. The second
@@ -111,14 +112,14 @@ def test_flattening_skips_bench_devices(devices):
 
 def test_flattening_other_dut():
     devices = measure.npn_devices(measure.read_netlist(RUN), "xload")
-    assert [tuple(device) for device in devices] == [("xload.xquad", "vdd", "xload.tail")]
+    assert [tuple(device) for device in devices] == [("xload.xquad", "vdd", "xload.tail", "out")]
 
 
 def test_global_nodes_keep_their_name(tmp_path):
     run = edited_netlist(tmp_path, RUN, ".include breakdown_cells.spice",
                           ".global bias\n.include breakdown_cells.spice")
     devices = measure.npn_devices(measure.read_netlist(run))
-    assert tuple(devices[-1]) == ("xdut.xdiode", "bias", "0")
+    assert tuple(devices[-1]) == ("xdut.xdiode", "bias", "0", "bias")
 
 
 def test_deck_writes_every_node_of_the_drawn_chain(tmp_path):

@@ -131,7 +131,8 @@ def test_deck_builds_the_whole_chain():
     assert deck.startswith("* technique worker 1")
     assert deck.rstrip().endswith(".end")
     includes = re.findall(r'(?m)^\.include "(.*)"$', deck)
-    assert includes == ["/h/header.spice", "/n/cells.spice", str(technique.LOADS), str(technique.INPUTS)]
+    assert includes == ["/h/header.spice", "/n/cells.spice", str(technique.LOADS), str(workers.EN_HIGH),
+                        str(technique.INPUTS)]
     assert all(Path(path).is_absolute() for path in includes)
     assert technique.LOADS == BENCHES / "dut_loads.spice"
     assert technique.INPUTS == BENCHES / "sine_inputs.spice"
@@ -189,8 +190,9 @@ STAND_IN_KIT = textwrap.dedent("""\
     """)
 
 STAND_IN_CELLS = textwrap.dedent("""\
-    .subckt bias_mirror vdd gnd iref vsink vupper vfollow vsink_buffer
+    .subckt bias_mirror vdd gnd iref en vsink vupper vfollow vsink_buffer
     r1 iref gnd 10k
+    r6 en gnd 100k
     r2 vdd vsink 10k
     r3 vdd vupper 10k
     r4 vdd vfollow 10k
