@@ -12,11 +12,13 @@
 .param c_line=20f
 
 * bench supplies
-* The 100 uA reference is fed from vdd and cannot drive its pin above vdd: its
-* current falls to zero over the last few tens of millivolts, as a PMOS
-* mirror's would. vref_meter reads the current into the pin.
+* The 100 uA reference is fed from vdd and cannot drive its pin above vdd.
+* Within a few tens of millivolts of vdd it behaves as a PMOS mirror's output
+* near zero drain voltage, about 100 ohm to vdd, so with the pin blocked it
+* still carries whatever the IP leaks. vref_meter reads the current into the
+* pin.
 vquad      vquad    0    {vdd}
-bref       vdd      iref_src i = 100u*(1 - exp(-max(v(vdd) - v(iref_src), 0)/10m))
+bref       vdd      iref_src i = 100u*tanh((v(vdd) - v(iref_src))/10m)
 vref_meter iref_src iref 0
 
 * device under test

@@ -118,7 +118,7 @@ def probe_fixture(header, netlist, probe):
 
 vdd        vdd      0        {{vdd}}
 vquad      vquad    0        {{vdd}}
-bref       vdd      iref_src i = 100u*(1 - exp(-max(v(vdd) - v(iref_src), 0)/10m))
+bref       vdd      iref_src i = 100u*tanh((v(vdd) - v(iref_src))/10m)
 vref_meter iref_src iref     0
 
 xdut    vdd 0 iref en in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
