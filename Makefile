@@ -43,14 +43,16 @@ build/deps.stamp: requirements.txt
 	mkdir -p build && touch $@
 
 # -----------------------------------------------------------------------------
-# Drawn core, GDS and its picture
+# Drawn blocks, GDS and their pictures
 # -----------------------------------------------------------------------------
 
 layout:
 	$(PYTHON_EXE) layout/tripler_core.py build/gds/tripler_core.gds
+	$(PYTHON_EXE) layout/bias_mirror.py build/gds/bias_mirror.gds
 
 layout-image: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/tripler_core.gds doc/tripler_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/bias_mirror.gds doc/bias_mirror_layout.png
 
 # -----------------------------------------------------------------------------
 # One bench at one corner, no mismatch

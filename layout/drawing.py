@@ -24,6 +24,8 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 
 LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -35,6 +37,7 @@ VIAS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # cut size, cut space, enclosure by either metal
 CUT = {name: (0.19, 0.29, 0.10) for name in VIAS[:4]}
 CUT["TopVia1"] = (0.42, 0.42, 0.42)
+CUT["Cont"] = (0.16, 0.18, 0.07)
 
 PITCH_X = 6.7     # npn13G2 cells abut in x
 PITCH_Y = 7.56    # and in y with the upper row mirrored
@@ -93,9 +96,20 @@ npn.copy_tree(library.cell("npn13G2"))
 
 
 # PCells are made one at a time and frozen under plain names, so that no
-# library proxy or "$" name reaches the GDS.
-# Other parameters, such as ng for a MOS device's gates, are given as numbers.
+# library proxy or "$" name reaches the GDS; a size asked for again gets the
+# same cell. Other parameters, such as ng for a MOS device's gates, are
+# given as numbers.
+made = {}
+
+
 def pcell(kind, w=None, l=None, **more):
+    key = (kind, w, l, tuple(sorted(more.items())))
+    if key not in made:
+        made[key] = make_pcell(kind, w, l, more)
+    return made[key]
+
+
+def make_pcell(kind, w, l, more):
     params = {} if w is None else {"w": f"{w:g}u", "l": f"{l:g}u"}
     params.update({key: f"{value:g}" for key, value in more.items()})
     variant = layout.create_cell(kind, "SG13_dev", params)

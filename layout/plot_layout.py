@@ -1,5 +1,5 @@
 # =============================================================================
-# plot_layout.py  PNG of the drawn core for the documents
+# plot_layout.py  PNG of a drawn block for the documents
 # =============================================================================
 
 import os

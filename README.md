@@ -39,7 +39,7 @@ resistors, the buffers, the output traps and the bias mirror stay schematic.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_mirror | circuits/bias_mirror.spice | reference string for vfollow and vsink (V_J 0.45 V), vupper network with an rsil feed, buffer sink bias |
+| bias_mirror | circuits/bias_mirror.spice, layout/bias_mirror.py | reference string for vfollow and vsink (V_J 0.45 V), vupper network with an rsil feed, buffer sink bias |
 | input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.72 mA, four unit sinks |
 | tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side) on the collector pins, push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor of two anti-parallel halves, each two 6.12 um cap_cmim in series with its middle node fed from vdd through 5 kohm |
 | tripler_core | circuits/tripler_core.spice, layout/tripler_core.py | four followers and two cells, cross-connected, 17 ports; drawn |
@@ -215,12 +215,13 @@ make test       # installs the Python packages, runs the measurement tests
 ```
 
 Other targets run one bench at one corner (`make quadrature CORNER=slow_hot`,
-and likewise flatness, breakdown, rest and technique), the layout alone
-(`make layout`, which writes `build/gds/tripler_core.gds`) and its picture
-(`make layout-image`), the whole sign-off (`make signoff`), the crossings
-(`make crossings`, on `JOBS` cores, 2 by default, table in
-`build/signoff/crossings/spec/table.md`), the LO-line load range (`make
-load-range`, likewise on `JOBS` cores) and the 300-sample mismatch runs.
+and likewise flatness, breakdown, rest and technique), the layouts alone
+(`make layout`, which writes `build/gds/tripler_core.gds` and
+`build/gds/bias_mirror.gds`) and their pictures (`make layout-image`), the
+whole sign-off (`make signoff`), the crossings (`make crossings`, on `JOBS`
+cores, 2 by default, table in `build/signoff/crossings/spec/table.md`), the
+LO-line load range (`make load-range`, likewise on `JOBS` cores) and the
+300-sample mismatch runs.
 `make mismatch300 SEED=N` runs 300 samples from seed N with the core extracted
 and leaves them in `build/signoff/mismatch300_seedN`, and
 `make mismatch300-schematic` does the same on the schematic.
@@ -251,7 +252,7 @@ named.
 
 | Run | Wall time |
 |---|---|
-| layout script (`make layout`) | 1 s |
+| layout scripts (`make layout`), core and bias mirror | 2 s |
 | chain at one corner (`make chain`, with the layout) | 13 s |
 | model bench at one corner (`make model`), five workers | 59 s |
 | both model sweeps at the five corners (`make sweep-phase sweep-amplitude`) | 0.2 s |
