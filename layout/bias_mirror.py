@@ -80,7 +80,7 @@ NPNS = {
 # =============================================================================
 
 # From the bottom: the device row on its supply rails, the channel of Metal3
-# tracks, one for each net, the resistor lines and the capacitor row. Leads
+# tracks, one for each net, the resistor lines and the capacitor row. Wires
 # rise from the devices to the tracks on Metal2 and fall from the resistors on
 # Metal4, so that the two sets never meet; the capacitors' top plates come
 # down on TopMetal1.
@@ -103,17 +103,17 @@ TRACKS      = ["iref", "en", "en_raw", "off", "wait", "charge_b", "umid", "on", 
 WIDE_NETS   = ("delayed", "vfollow", "vsink", "vupper", "vsink_buffer", "gnd")
 
 # Resistor lines from the channel up; a resistor in segments takes one line
-# for each, turning at alternate ends. The leads from the upper lines pass
+# for each, turning at alternate ends. The falls from the upper lines pass
 # down beside the lower lines' ends, so a resistor moves along its line until
-# its ends are LEAD_CLEAR from every lower one.
+# its ends are WIRE_CLEAR from every lower one.
 LINES       = [["xdelay_r", "xbuffer_feed", "xupper_pull", "xcharge_r", "xfollow_feed"],
                ["xbuffer_deg", "xupper_feed"],
                ["xtail_rep"]]
 LINE_START  = [X0 + 6.0, X0 + 3.0, X0 + 0.5]
 LINE_PITCH  = 2.5
 RES_GAP     = 3.0                      # body to body along a line
-LEAD_CLEAR  = 1.5
-GND_LEAD    = 2.0                      # Metal5 from the capacitors' bottom plates, wide
+WIRE_CLEAR  = 1.5
+GND_WIRE    = 2.0                      # Metal5 from the capacitors' bottom plates, wide
 
 # =============================================================================
 # Devices
@@ -131,7 +131,7 @@ def columns(cell, name):
     return sorted((s.dbbox().left, s.dbbox().right) for s in cell.each_shape(layer[name]))
 
 
-def mos(pen, cell, x, drain, gate, source, rail, leads, local):
+def mos(pen, cell, x, drain, gate, source, rail, risers, local):
     """One MOS device at x with its gate and signal strips led up, its rail strips down."""
     t = ROW_Y + cell.dbbox_per_layer(activ).top
     strips, gates = columns(cell, "Metal1"), columns(cell, "GatPoly")
@@ -143,7 +143,7 @@ def mos(pen, cell, x, drain, gate, source, rail, leads, local):
     pen.rect("Metal1", *box)
     pen.cuts("Cont", *box)
     pen.cuts("Via1", *box)
-    leads.append((gate, box[0], box[2], box[1]))
+    risers.append((gate, box[0], box[2], box[1]))
 
     def down(net, group):
         for x1, x2 in group:
@@ -164,7 +164,7 @@ def mos(pen, cell, x, drain, gate, source, rail, leads, local):
         left = min(x + drains[0][0], centre - PAD / 2)
         pen.rect("Metal1", left, t + 1.4, centre + PAD / 2, t + 1.8)
         pen.cuts("Via1", centre - PAD / 2, t + 1.4, centre + PAD / 2, t + 1.8)
-        leads.append((drain, centre - PAD / 2, centre + PAD / 2, t + 1.4))
+        risers.append((drain, centre - PAD / 2, centre + PAD / 2, t + 1.4))
 
     if source == rail or source in LOCAL_NETS:
         down(source, sources)
@@ -177,29 +177,29 @@ def mos(pen, cell, x, drain, gate, source, rail, leads, local):
             pen.rect("Metal1", middle - PAD / 2, t + 0.7, middle + PAD / 2, t + 1.1)
             pen.cuts("Via1", middle - PAD / 2, t + 0.7, middle + PAD / 2, t + 1.1)
         pen.rect("Metal2", x + sum(sources[0]) / 2 - PAD / 2, t + 0.7, right, t + 1.1)
-        leads.append((source, right - PAD, right, t + 0.7))
+        risers.append((source, right - PAD, right, t + 0.7))
 
 
-def mos_row(pen, devices, kind, x, rail, leads, local):
+def mos_row(pen, devices, kind, x, rail, risers, local):
     """A row of MOS devices from x; returns the row's right end and its tallest Activ."""
     tallest = 0
     for name, (w, l, ng, drain, gate, source) in devices.items():
         cell = mos_cell(kind, w, l, ng)
         box = cell.dbbox_per_layer(activ)
-        mos(pen, cell, x, drain, gate, source, rail, leads, local)
+        mos(pen, cell, x, drain, gate, source, rail, risers, local)
         tallest = max(tallest, box.top)
         x += box.width() + MOS_GAP
     return x - MOS_GAP, tallest
 
 
-def diode(pen, x, y, base, emitter, leads):
+def diode(pen, x, y, base, emitter, risers):
     """One npn13G2, base joined to collector beside the emitter."""
     pen.place(npn, x, y)
     pen.rect("Metal1", x + 0.6, y - 1.26, x + 0.925, y + 1.25)
     pen.rect("Metal1", x + 0.5, y + 1.0, x + 0.9, y + 1.9)
     pen.cuts("Via1", x + 0.5, y + 1.5, x + 0.9, y + 1.9)
-    leads.append((base, x + 0.5, x + 0.9, y + 1.5))
-    leads.append((emitter, x - 0.9, x - 0.5, y + 0.3))
+    risers.append((base, x + 0.5, x + 0.9, y + 1.5))
+    risers.append((emitter, x - 0.9, x - 0.5, y + 0.3))
 
 
 def heads(cell, x, y, w):
@@ -210,7 +210,7 @@ def heads(cell, x, y, w):
 
 
 def end_pad(head, y, outward):
-    """Metal1 landing beyond a resistor head, for the via stack to the lead."""
+    """Metal1 landing beyond a resistor head, for the via stack to its fall."""
     if outward < 0:
         return (head.left - 0.3, y - 0.25, head.right, y + 0.25)
     return (head.left, y - 0.25, head.right + 0.3, y + 0.25)
@@ -222,7 +222,7 @@ def end_pad(head, y, outward):
 
 top = layout.create_cell("bias_mirror")
 pen = Pen(top)
-leads = []          # (net, x1, x2, y): Metal2 up from the devices
+risers = []         # (net, x1, x2, y): Metal2 up from the devices
 falls = []          # (net, x1, x2, y): Metal4 down from the resistors, y None where a stack lands
 local = {}
 
@@ -231,7 +231,7 @@ local = {}
 # -----------------------------------------------------------------------------
 
 for k, (name, (base, emitter)) in enumerate(NPNS.items()):
-    diode(pen, X0 + (k + 0.5) * PITCH_X, NPN_Y, base, emitter, leads)
+    diode(pen, X0 + (k + 0.5) * PITCH_X, NPN_Y, base, emitter, risers)
 npn_end = X0 + len(NPNS) * PITCH_X
 
 # -----------------------------------------------------------------------------
@@ -239,9 +239,9 @@ npn_end = X0 + len(NPNS) * PITCH_X
 # -----------------------------------------------------------------------------
 
 nmos_x = npn_end + GROUP_GAP + 1.1
-nmos_end, nmos_top = mos_row(pen, NMOS, "nmosHV", nmos_x, "gnd", leads, local)
+nmos_end, nmos_top = mos_row(pen, NMOS, "nmosHV", nmos_x, "gnd", risers, local)
 pmos_x = nmos_end + GROUP_GAP + 1.1
-pmos_end, pmos_top = mos_row(pen, PMOS, "pmosHV", pmos_x, "vdd", leads, local)
+pmos_end, pmos_top = mos_row(pen, PMOS, "pmosHV", pmos_x, "vdd", risers, local)
 
 for net, xs in local.items():
     pen.rect("Metal1", min(xs) - 0.08, LOCAL[0], max(xs) + 0.08, LOCAL[1])
@@ -268,7 +268,7 @@ rail(*vdd_rail, "ntap1")
 x = npn_end + GROUP_GAP / 2
 pen.rect("Metal1", x - PAD / 2, RAIL[0], x + PAD / 2, RAIL[1])
 pen.cuts("Via1", x - PAD / 2, RAIL[0], x + PAD / 2, RAIL[1])
-leads.append(("gnd", x - PAD / 2, x + PAD / 2, RAIL[0]))
+risers.append(("gnd", x - PAD / 2, x + PAD / 2, RAIL[0]))
 
 # vdd on Metal3 at the rail's right end
 x = vdd_rail[1]
@@ -293,11 +293,11 @@ channel_top = y - TRACK_SPACE
 
 res_y = channel_top + 2.5
 line = 0
-ends = []           # (x1, x2, line) of every lead's landing
+ends = []           # (x1, x2, line) of every fall's landing
 
 
 def landings(cell, x, w, first, last):
-    """Where a resistor from x, its segments from line first to last, lands its two leads."""
+    """Where a resistor from x, its segments from line first to last, lands its two falls."""
     y1, y2 = res_y + first * LINE_PITCH, res_y + last * LINE_PITCH
     side = (last - first) % 2 == 0
     return [(end_pad(heads(cell, x, y1, w)[0], y1 + w / 2, -1), first),
@@ -305,8 +305,8 @@ def landings(cell, x, w, first, last):
 
 
 def clear(pads):
-    """Whether landings keep LEAD_CLEAR from the landings on the lines below theirs."""
-    return all(u2 + LEAD_CLEAR <= box[0] or box[2] + LEAD_CLEAR <= u1
+    """Whether landings keep WIRE_CLEAR from the landings on the lines below theirs."""
+    return all(u2 + WIRE_CLEAR <= box[0] or box[2] + WIRE_CLEAR <= u1
                for box, row in pads for u1, u2, lower in ends if lower < row)
 
 
@@ -317,7 +317,7 @@ for k, names in enumerate(LINES):
         length = round(l / segments * 200) / 200
         cell = pcell(kind, w, length)
 
-        # along the line, clear of the lower lines' leads
+        # along the line, clear of the lower lines' falls
         while not clear(landings(cell, x, w, line, line + segments - 1)):
             x += 0.5
         rows = [res_y + (line + s) * LINE_PITCH for s in range(segments)]
@@ -346,12 +346,12 @@ busy = [(x1, x2) for _, x1, x2, _ in falls]
 
 
 def free_spot(low, high, width, middle):
-    """The place for a lead of this width nearest the middle, clear of every fall."""
+    """The place for a wire of this width nearest the middle, clear of every fall."""
     spots = [low + 0.05 * i for i in range(int((high - low - width) / 0.05) + 1)]
     spots = [s for s in spots
-             if all(s + width + LEAD_CLEAR < x1 or x2 + LEAD_CLEAR < s for x1, x2 in busy)]
+             if all(s + width + WIRE_CLEAR < x1 or x2 + WIRE_CLEAR < s for x1, x2 in busy)]
     if not spots:
-        raise SystemExit(f"no room for a lead between x = {low:.2f} and {high:.2f}")
+        raise SystemExit(f"no room for a wire between x = {low:.2f} and {high:.2f}")
     spot = min(spots, key=lambda s: abs(s + width / 2 - middle))
     busy.append((spot, spot + width))
     return spot
@@ -372,18 +372,18 @@ for name, (side, net) in CAPS.items():
 caps_end = x
 
 # bottom plates down to the gnd track
-spot = free_spot(X0, caps_end, GND_LEAD, X0)
+spot = free_spot(X0, caps_end, GND_WIRE, X0)
 y1, y2 = track["gnd"]
-pen.rect("Metal5", spot, y1, spot + GND_LEAD, cap_y + 0.6)
-pen.stack(spot, y1, spot + GND_LEAD, y2, "Metal3", "Metal5")
-falls.append(("gnd", spot, spot + GND_LEAD, None))
+pen.rect("Metal5", spot, y1, spot + GND_WIRE, cap_y + 0.6)
+pen.stack(spot, y1, spot + GND_WIRE, y2, "Metal3", "Metal5")
+falls.append(("gnd", spot, spot + GND_WIRE, None))
 
 # -----------------------------------------------------------------------------
-# Leads and tracks
+# Risers, falls and tracks
 # -----------------------------------------------------------------------------
 
 span = {}
-for net, x1, x2, y in leads:
+for net, x1, x2, y in risers:
     y1, y2 = track[net]
     pen.rect("Metal2", x1, y, x2, y2)
     pen.cuts("Via2", x1, y1, x2, y2)
