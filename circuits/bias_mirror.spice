@@ -56,15 +56,15 @@ xiref_sw      iref         off          top     vdd sg13_hv_pmos w=40u l=0.45u n
 * reference string
 xdiode_top    top          top          vsink   gnd npn13G2 Nx=1 ; follower V_BE replica
 xdiode_low    vsink        vsink        jrep    gnd npn13G2 Nx=1 ; lower-pair and sink V_BE replica
-xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 4.5 kohm, V_J = 0.45 V at 27 C
-xfeed_sw      top          charge       feed    vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 350 ohm, opens the feed while waking
+xtail_rep     jrep         gnd          gnd rsil w=0.5u l=408u   ; 5 kohm, V_J = 0.45 V at 27 C with the string's 90 uA
+xfeed_sw      top          charge       feed    vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 350 ohm, open while waking
 xfollow_feed  feed         vfollow      gnd rppd w=1u l=2.3u     ; 650 ohm, 1 kohm with the switch, keeps the decoupler off the string
 xcfollow      vfollow      gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 xcsink        vsink        gnd          cap_cmim w=20u l=20u     ; 600 fF, 33 ohm at 8 GHz
 
 * precharge while waking
 * About 10 pC of input couplings and decouplers would take 100 ns from the
-* reference alone, and the string's own 4.5 kohm makes its last part slow. So
+* reference alone, and the string's own 5 kohm makes its last part slow. So
 * while waking the feed is opened, the string settles alone in nanoseconds,
 * and a comparator charges vfollow from vdd up to the string's top. The base
 * couplings lag vfollow by 5 ns, so the comparator toggles until they are full.
@@ -72,7 +72,7 @@ xcmp_top      cmp_out      top          cmp_tail gnd sg13_hv_nmos w=4u l=0.45u ;
 xcmp_follow   cmp_mirror   vfollow      cmp_tail gnd sg13_hv_nmos w=4u l=0.45u ; as xcmp_top
 xcmp_load_in  cmp_mirror   cmp_mirror   vdd     vdd sg13_hv_pmos w=2u l=0.45u ; mirror load
 xcmp_load_out cmp_out      cmp_mirror   vdd     vdd sg13_hv_pmos w=2u l=0.45u ; as xcmp_load_in
-xcmp_tail     cmp_tail     charge       gnd     gnd sg13_hv_nmos w=0.5u l=4u  ; about 30 uA, only while waking
+xcmp_tail     cmp_tail     charge       gnd     gnd sg13_hv_nmos w=0.5u l=4u  ; tail, only while waking
 xcmp_idle     cmp_out      charge       vdd     vdd sg13_hv_pmos w=1u l=0.45u ; holds the output high, so the precharge off, when idle
 xcharge_sw    charge_mid   cmp_out      vdd     vdd sg13_hv_pmos w=40u l=0.45u ng=4 ; on while waking and vfollow is below the top
 xcharge_r     charge_mid   vfollow      gnd rppd w=2u l=1.8u     ; 250 ohm, 0.4 mA still at slow_cold, 0.17 V under vdd
@@ -83,15 +83,15 @@ xcharge_r     charge_mid   vfollow      gnd rppd w=2u l=1.8u     ; 250 ohm, 0.4 
 * pairs, and neither passes 1.5 V at 2.7 V nor saturates at 2.3 V. The feed is
 * rsil, whose positive temperature coefficient lifts x when cold, where the
 * upper pair peaks, and lowers it when hot, where the lower pair does.
-xupper_sw     upper_top    wait         vdd     vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; about 60 ohm, cuts the feed while off or waking
-xupper_feed   upper_top    vupper       gnd rsil w=0.5u l=90u    ; 1.28 kohm, vupper 2.28 V at 2.5 V
+xupper_sw     upper_top    wait         vdd     vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; 70 ohm, cuts the feed while off or waking
+xupper_feed   upper_top    vupper       gnd rsil w=0.5u l=90u    ; 1.23 kohm, vupper 2.27 V at 2.5 V
 xupper_pull   vupper       udiode       gnd rppd w=1u l=15.3u    ; 4 kohm, 176 uA at 2.5 V
 xupper_d1     udiode       udiode       umid    gnd npn13G2 Nx=1 ; V_BE for the temperature slope
 xupper_d2     umid         umid         gnd     gnd npn13G2 Nx=1 ; second V_BE
 xcupper       vupper       gnd          cap_cmim w=26u l=26u     ; 1 pF, AC ground for the upper base feeds
 
 * buffer sink bias, degeneration grows with vdd
-xbuffer_sw    buffer_top   off          vdd     vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; about 300 ohm, cuts the feed while off
+xbuffer_sw    buffer_top   off          vdd     vdd sg13_hv_pmos w=20u l=0.45u ng=2 ; 360 ohm, cuts the feed while off
 xbuffer_feed  buffer_top   vsink_buffer gnd rppd w=1u l=35.5u    ; 9.2 kohm, 100 uA at 2.5 V
 xbuffer_diode vsink_buffer vsink_buffer ebuffer gnd npn13G2 Nx=1 ; sink V_BE replica
 xbuffer_deg   ebuffer      gnd          gnd rppd w=1u l=27u      ; 7 kohm, 0.7 V at 2.5 V

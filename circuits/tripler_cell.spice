@@ -12,9 +12,9 @@
 * upper drive coupling
 * The pair's own input capacitance is the divider's shunt arm. An added shunt
 * cost 2 dB of third harmonic at slow_hot, where the pair switches softest.
-cseries_p  up_p    base_p  cap_cmim w=14.1u l=14.1u       ; 300 fF, 0.92 of the follower swing
+xcseries_p up_p    base_p  cap_cmim w=14.1u l=14.1u       ; 300 fF, 0.92 of the follower swing
 xbias_p    vupper  base_p  gnd rppd w=0.5u l=5.8u          ; 3 kohm, 1.2 deg of lead at 8 GHz
-cseries_n  up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
+xcseries_n up_n    base_n  cap_cmim w=14.1u l=14.1u       ; as p side
 xbias_n    vupper  base_n  gnd rppd w=0.5u l=5.8u          ; as p side
 
 * upper pair, unit devices on the coil taps
@@ -73,16 +73,16 @@ xdeg_n8    elow_n8 j       gnd rsil w=1u l=1.6u       ; as p1
 
 * tail, bypassed at 16 GHz
 xtail      j       gnd     gnd rppd w=10u l=2.74u          ; 77 ohm, 5.0 mA under drive
-cbypass    j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
+xcbypass   j       gnd     cap_cmim w=36.5u l=36.5u        ; 2 pF, 5 ohm at 16 GHz
 
 * tank capacitor, two anti-parallel halves, each two in series
 * Each half keeps its value on four times the plate area, which halves the
 * cap_cmim mismatch on the tank. The middle nodes are differential virtual
 * grounds, so their feeds carry common mode only.
-ctank_a1   tank_p   middle_a cap_cmim w=6.12u l=6.12u       ; 56.7 fF, half a of 28 fF centres the tapped tank with its coil's capacitance
-ctank_a2   middle_a tank_n   cap_cmim w=6.12u l=6.12u       ; as a1, same facing as the half
-ctank_b1   tank_n   middle_b cap_cmim w=6.12u l=6.12u       ; as a1, mirror half
-ctank_b2   middle_b tank_p   cap_cmim w=6.12u l=6.12u       ; as a1
+xctank_a1  tank_p   middle_a cap_cmim w=6.12u l=6.12u       ; 56.7 fF, half a of 28 fF centres the tapped tank with its coil's capacitance
+xctank_a2  middle_a tank_n   cap_cmim w=6.12u l=6.12u       ; as a1, same facing as the half
+xctank_b1  tank_n   middle_b cap_cmim w=6.12u l=6.12u       ; as a1, mirror half
+xctank_b2  middle_b tank_p   cap_cmim w=6.12u l=6.12u       ; as a1
 xmiddle_a  vdd      middle_a gnd rppd w=0.5u l=9.6u         ; 5 kohm, no DC across the plates, 1.2 ns against them
 xmiddle_b  vdd      middle_b gnd rppd w=0.5u l=9.6u         ; as a
 
