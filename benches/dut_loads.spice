@@ -8,8 +8,8 @@
 .include ../circuits/quad_tripler.spice
 .include mixer_quad_load.spice
 
-* LO-line load of each quad input
-.param c_line=20f
+* LO-line load of each quad input, and the time the quads switch off
+.param c_line=20f t_quad_off=1
 
 * bench supplies
 * The 100 uA reference is fed from vdd and cannot drive its pin above vdd.
@@ -25,5 +25,5 @@ vref_meter iref_src iref 0
 xdut    vdd 0 iref en in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n quad_tripler
 
 * mixer quads
-xload_i out_i_p out_i_n vquad 0 mixer_quad_load c_line={c_line}
-xload_q out_q_p out_q_n vquad 0 mixer_quad_load c_line={c_line}
+xload_i out_i_p out_i_n vquad 0 mixer_quad_load c_line={c_line} t_quad_off={t_quad_off}
+xload_q out_q_p out_q_n vquad 0 mixer_quad_load c_line={c_line} t_quad_off={t_quad_off}

@@ -3,7 +3,9 @@
 * =============================================================================
 
 * en falls from 0.9 V, the least high level, to 0.3 V, the most low level, and
-* 30 ns later to 0 V. Each current is read from 20 ns after its step.
+* 30 ns later to 0 V. Each current is read from 20 ns after its step. The
+* mixer quads switch off with en, as the receiver does between frames: left
+* on, they would draw their base current from the IP's outputs.
 
 .param t_low=1n t_zero=31n t_edge=100p
 
@@ -18,6 +20,8 @@ rsrc_qn in_q_n 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+alterparam t_quad_off=1n
+reset
 save i(vdd) i(vref_meter) i(ven)
 tran 20p 61n 0 50p
 wrdata power_down.dat i(vdd) i(vref_meter) i(ven)

@@ -19,27 +19,36 @@ NMOS = {
     "xwait_na":     (2,   0.45, 1,  "wait",         "on",       "wait_s"),
     "xcharge_nb":   (2,   0.45, 1,  "charge_s",     "wait",     "gnd"),
     "xcharge_na":   (2,   0.45, 1,  "charge_b",     "on",       "charge_s"),
+    "xcharge_n":    (1,   0.45, 1,  "charge",       "charge_b", "gnd"),
+    "xcmp_tail":    (0.5, 4,    1,  "cmp_tail",     "charge",   "gnd"),
+    "xcmp_top":     (4,   0.45, 1,  "cmp_out",      "top",      "cmp_tail"),
+    "xcmp_follow":  (4,   0.45, 1,  "cmp_mirror",   "vfollow",  "cmp_tail"),
     "xhold_follow": (4,   0.45, 1,  "vfollow",      "off",      "gnd"),
     "xhold_sink":   (4,   0.45, 1,  "vsink",        "off",      "gnd"),
     "xhold_upper":  (4,   0.45, 1,  "vupper",       "wait",     "gnd"),
     "xhold_buffer": (4,   0.45, 1,  "vsink_buffer", "off",      "gnd"),
 }
 PMOS = {
-    "xen_load":     (0.5, 2.5,  1,  "en_raw",       "gnd",      "vdd"),
-    "xon_p":        (2,   0.45, 1,  "on",           "en_raw",   "vdd"),
-    "xoff_p":       (4,   0.45, 1,  "off",          "on",       "vdd"),
-    "xwait_pa":     (2,   0.45, 1,  "wait",         "on",       "vdd"),
-    "xwait_pb":     (2,   0.45, 1,  "wait",         "delayed",  "vdd"),
-    "xcharge_pa":   (2,   0.45, 1,  "charge_b",     "on",       "vdd"),
-    "xcharge_pb":   (2,   0.45, 1,  "charge_b",     "wait",     "vdd"),
-    "xbuffer_sw":   (20,  0.45, 2,  "buffer_top",   "off",      "vdd"),
-    "xcharge_sw":   (20,  0.45, 2,  "charge_top",   "charge_b", "vdd"),
-    "xupper_sw":    (100, 0.45, 10, "upper_top",    "wait",     "vdd"),
-    "xiref_sw":     (40,  0.45, 4,  "iref",         "off",      "top"),
+    "xen_load":      (0.5, 1.2,  1,  "en_raw",       "gnd",        "vdd"),
+    "xon_p":         (2,   0.45, 1,  "on",           "en_raw",     "vdd"),
+    "xoff_p":        (4,   0.45, 1,  "off",          "on",         "vdd"),
+    "xwait_pa":      (2,   0.45, 1,  "wait",         "on",         "vdd"),
+    "xwait_pb":      (2,   0.45, 1,  "wait",         "delayed",    "vdd"),
+    "xcharge_pa":    (2,   0.45, 1,  "charge_b",     "on",         "vdd"),
+    "xcharge_pb":    (2,   0.45, 1,  "charge_b",     "wait",       "vdd"),
+    "xcharge_p":     (2,   0.45, 1,  "charge",       "charge_b",   "vdd"),
+    "xcmp_load_in":  (2,   0.45, 1,  "cmp_mirror",   "cmp_mirror", "vdd"),
+    "xcmp_load_out": (2,   0.45, 1,  "cmp_out",      "cmp_mirror", "vdd"),
+    "xcmp_idle":     (1,   0.45, 1,  "cmp_out",      "charge",     "vdd"),
+    "xbuffer_sw":    (20,  0.45, 2,  "buffer_top",   "off",        "vdd"),
+    "xcharge_sw":    (40,  0.45, 4,  "charge_mid",   "cmp_out",    "vdd"),
+    "xupper_sw":     (100, 0.45, 10, "upper_top",    "wait",       "vdd"),
+    "xfeed_sw":      (20,  0.45, 2,  "top",          "charge",     "feed"),
+    "xiref_sw":      (40,  0.45, 4,  "iref",         "off",        "top"),
 }
 
-# The NAND stacks' inner nodes, joined under the row
-LOCAL_NETS = ("wait_s", "charge_s")
+# The NAND stacks' inner nodes and the comparator's tail, joined under the row
+LOCAL_NETS = ("wait_s", "charge_s", "cmp_tail")
 
 # Resistors: kind, w, l, straight segments in series, ends. Each segment past
 # the first adds two contact heads to the extracted value, 2 x 9 ohm on an
@@ -48,11 +57,11 @@ RESISTORS = {
     "xtail_rep":    ("rsil", 0.5, 408,  3, "jrep",       "gnd"),
     "xupper_feed":  ("rsil", 0.5, 90,   1, "upper_top",  "vupper"),
     "xbuffer_deg":  ("rppd", 1,   27,   1, "ebuffer",    "gnd"),
-    "xdelay_r":     ("rppd", 0.5, 38,   1, "on",         "delayed"),
+    "xdelay_r":     ("rppd", 0.5, 76,   1, "on",         "delayed"),
     "xbuffer_feed": ("rppd", 1,   35.5, 1, "buffer_top", "vsink_buffer"),
     "xupper_pull":  ("rppd", 1,   15.3, 1, "vupper",     "udiode"),
-    "xcharge_r":    ("rppd", 1,   5.4,  1, "charge_top", "vfollow"),
-    "xfollow_feed": ("rppd", 1,   3.6,  1, "top",        "vfollow"),
+    "xcharge_r":    ("rppd", 2,   1.8,  1, "charge_mid", "vfollow"),
+    "xfollow_feed": ("rppd", 1,   2.3,  1, "feed",       "vfollow"),
 }
 
 # MIM capacitors, square: side, top plate. The bottom plates, all on gnd, join
@@ -63,7 +72,7 @@ CAPS = {
     "xcsink":   (20, "vsink"),
     "xcupper":  (26, "vupper"),
     "xcbuffer": (20, "vsink_buffer"),
-    "xdelay_c": (23, "delayed"),
+    "xdelay_c": (26, "delayed"),
 }
 
 # V_BE replicas, diode-connected, in their row's order: base and collector, emitter
@@ -97,9 +106,10 @@ PAD         = 0.4                      # contact and via landings, square
 NARROW      = 0.4                      # a track
 WIDE        = 1.3                      # a track that a TopVia1 stack lands on
 TRACK_SPACE = 0.5
-TRACKS      = ["iref", "en", "en_raw", "off", "wait", "charge_b", "umid", "on", "top",
-               "jrep", "udiode", "ebuffer", "upper_top", "buffer_top", "charge_top",
-               "delayed", "vfollow", "vsink", "vupper", "vsink_buffer", "gnd"]
+TRACKS      = ["iref", "en", "en_raw", "off", "wait", "charge_b", "charge", "cmp_out",
+               "cmp_mirror", "umid", "on", "top", "feed", "jrep", "udiode", "ebuffer",
+               "upper_top", "buffer_top", "charge_mid", "delayed", "vfollow", "vsink",
+               "vupper", "vsink_buffer", "gnd"]
 WIDE_NETS   = ("delayed", "vfollow", "vsink", "vupper", "vsink_buffer", "gnd")
 
 # Resistor lines from the channel up; a resistor in segments takes one line
@@ -402,7 +412,7 @@ for net, xs in span.items():
 # Ports
 # -----------------------------------------------------------------------------
 
-for net in ("gnd", "iref", "en", "vsink", "vupper", "vfollow", "vsink_buffer"):
+for net in ("gnd", "iref", "en", "vsink", "vupper", "vfollow", "vsink_buffer", "on"):
     y1, y2 = track[net]
     x = (min(span[net]) + max(span[net])) / 2
     pen.port(net, "Metal3", x, (y1 + y2) / 2)
