@@ -25,7 +25,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-BENCHES := chain quadrature flatness breakdown rest technique model
+BENCHES := chain quadrature flatness breakdown rest technique model power_down wake
 
 .PHONY: all deps layout layout-image test signoff crossings load-range mismatch300 mismatch300-schematic pending
 .PHONY: model-parameters sweep-phase sweep-amplitude response load-sweep coil-sweep plot-runs plots load-plot model-plots $(BENCHES)
@@ -137,14 +137,16 @@ coil-sweep: deps layout
 plot-runs: deps layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0 -j 1 --out $(PLOTS)/chain
 	$(SIGNOFF) sim $(CONFIG) technique --corner tt --samples 0 -j 1 --out $(PLOTS)/technique
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(PLOTS)/wake
 
-# Draws from the runs of make plot-runs (chain and technique at tt), make
+# Draws from the runs of make plot-runs (chain, technique and wake at tt), make
 # response (every corner) and make mismatch300, all with the core extracted.
 plots: deps
 	$(PYTHON) doc/plots.py spectrum $(PLOTS)/chain/spec/chain/tt --out doc/output_spectrum.png
 	$(PYTHON) doc/plots.py response $(addprefix $(RESPONSE)/spec/response/,$(CORNERS)) --out doc/frequency_response.png
 	$(PYTHON) doc/plots.py technique $(PLOTS)/technique/spec/technique/tt --out doc/technique_sweep.png
 	$(PYTHON) doc/plots.py mismatch $(MISMATCH) --out doc/mismatch_histogram.png
+	$(PYTHON) doc/plots.py wake $(PLOTS)/wake/spec/wake/tt --out doc/wake.png
 
 # Draws from the runs of make load-sweep.
 load-plot: deps

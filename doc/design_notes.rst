@@ -671,6 +671,87 @@ every transient after the first failed at its first time point. Each point of
 ``make coil-sweep`` now starts from reset, which also puts back the other
 coil's estimate.
 
+4.24 Wake from the reference alone
+----------------------------------
+
+The first cut of the mode had only the switches. In a hand wake run at tt
+(the wake bench's deck, extracted core, bias mirror schematic) the outputs
+were still 1.3 dB under their level 95 ns after en rose. About 10 pC of input
+couplings and decouplers charge from the 100 uA reference, and the string
+takes most of that current as it nears its level. A precharge was added
+(sections 4.26 and 8.2).
+
+4.25 vupper before the tails
+----------------------------
+
+In the same run vupper rose within 5 ns, long before the tails. The upper
+pairs then drove about 20 mA through the lower pairs' two junctions, which
+were saturated with their bases low. vupper is now held at ground until a
+delay of about 28 ns after en, while the precharge runs.
+
+4.26 Timed precharge
+--------------------
+
+A precharge from vdd through 1.5 kohm for the first 10 ns gave 51 ns of wake
+at tt and 72 ns at slow_cold, where the outputs still crept up at 100 ns
+(hand wake runs, extracted core). The precharge stopped short of the level,
+and the rest came from the reference with the time constant of the string's
+5 kohm and about 5 pF, some 26 ns. The precharge now compares vfollow with
+the top of the string and charges until they meet, with the feed between
+them opened, so the string settles alone.
+
+4.27 Precharge short of headroom
+--------------------------------
+
+With 1 kohm in the precharge path the current fell to 0.25 mA as vfollow
+neared its 2.1 V at slow_cold, 0.2 V under vdd, and the wake took 66 ns. The
+path is now 250 ohm with a 40 um switch, and the same run gives 39 ns.
+
+4.28 Operating point lost
+-------------------------
+
+The first comparator precharge had two switches in series, one gated by the
+wake timing and one by the comparator. With both off, the node between them
+floated, and the operating point failed at every corner with en high. One
+switch now does both, and the comparator's output is held high when idle.
+
+4.29 Slow turn-off
+------------------
+
+The supply read 10.3 uA, 20 ns after en fell to 0.3 V at fast_hot (hand
+power_down run, extracted core). With their sinks off, the buffer followers
+charged the outputs toward vdd in weak conduction, a current that falls only
+as 1/t, and the trap capacitors recharged through their 10 kohm tie. The
+outputs now have 2 um pull-ups to vdd, gated by on, and the trap tie is
+2 kohm. The same run reads 5.1 uA.
+
+4.30 Mixer base current in the off figure
+-----------------------------------------
+
+With the mixer quads left on, the IP supplied their base current through its
+outputs. off_current read 14.0 uA at slow_hot and 5.6 uA at tt (``signoff
+sim`` of the power_down bench, extracted core). No design of the IP can
+remove that current while the quads stay biased, so the bench switches the
+quads off with en, as the receiver is between frames. The datasheet gives
+both figures.
+
+4.31 Reference current zero by construction
+-------------------------------------------
+
+The first bench reference fell to exactly zero at vdd and could not sink.
+The blocked pin then floated 0.12 V over vdd, kicked up by the switch's gate,
+and off_reference read exactly 0 uA. The reference now looks like a PMOS
+mirror's output near zero drain voltage, about 100 ohm to vdd, and carries
+the IP's leakage at the pin.
+
+4.32 Core capacitors as plain capacitors
+----------------------------------------
+
+The drawn bias mirror's bench includes the core's schematic, and ngspice
+stopped on its first cap_cmim, which was named with a c prefix and so read
+as a plain capacitor. Every cap_cmim of the core's blocks is now an x
+instance.
+
 5 Crossings
 ===========
 
@@ -892,3 +973,95 @@ chain with the core extracted and the other blocks from their schematics).
    ============================== ==========================
 
 .. image:: tripler_core_layout.png
+
+8 Power-down mode
+=================
+
+8.1 Switches and holds
+----------------------
+
+en comes from 1.2 V logic. A 10 um thick-oxide NMOS pulls en_raw low against
+a 20 uA pull-up, and two inverters make on and off at vdd level. The input
+device still sinks 50 uA at 0.9 V of gate drive at slow_cold, so en at 0.9 V
+switches the IP fully on, and at 0.3 V it leaks under 0.1 uA at fast_hot.
+While en is low, the reference is blocked at the pin by a PMOS, the vupper and
+vsink_buffer feeds are cut at their tops by PMOS switches, every bias line is
+held at ground by an NMOS, and the outputs are pulled to vdd. Every switch is
+in the bias mirror except the output pull-ups, which are in the output buffer
+beside the pins that they hold.
+
+The table gives what holds each npn13G2 while off, read at 60 ns in a hand
+power_down run at fast_hot (extracted core, bench quads on). No device above
+1.5 V of V_CE has an open base.
+
+.. table::
+
+   =========================== ================================= =========== ==========
+   Device                      Base held by                      V_BE        V_CE
+   =========================== ================================= =========== ==========
+   input followers             5 kohm to vfollow, held at ground -0.09 V     2.61 V
+   input-follower sinks        vsink, held at ground             0 V         0.09 V
+   lower pairs                 input followers' emitters         0.09 V      0.24 V
+   upper pairs                 3 kohm to vupper, held at ground  -0.24 V     2.46 V
+   buffer followers            tank, on vdd through the coil     0 V         0 V
+   buffer sinks                vsink_buffer, held at ground      0 V         2.70 V
+   bias mirror diodes          their own collectors, at ground   0.13 V      0.13 V
+   =========================== ================================= =========== ==========
+
+The lower pairs' bases are held only by the off input followers and sinks,
+but the pairs' collectors, at x, sit at 0.24 V, so no lower pair stands over
+1.5 V.
+
+8.2 Wake
+--------
+
+When en rises the buffer sink bias returns through its feed in a few
+nanoseconds. The rest waits for the reference string. About 10 pC must go
+onto the four 1 pF input couplings, through their 5 kohm base feeds, and onto
+the 0.6 pF decouplers of vfollow and vsink, which would take about 100 ns
+from the 100 uA reference alone.
+
+For about 28 ns after en (an RC of 40 kohm and 1 pF into a NAND), the feed
+from the string's top to vfollow is opened, and a comparator, an NMOS pair
+with a PMOS mirror load, charges vfollow from vdd through 250 ohm until it
+reaches the string's top. The string carries the whole reference alone then
+and settles in a few nanoseconds. The base couplings lag vfollow by 5 ns, so
+the comparator switches on and off until they are full. At the end of the
+delay the feed closes, the comparator stops, and vupper is released, so the
+tails are up before the upper pairs have their bases. vfollow then sits over
+its level by the followers' base current times the string's 5 kohm, 50 to
+70 mV, and settles to it with a time constant of about 26 ns.
+
+8.3 Turn-off
+------------
+
+The level shift and the bias lines fall within a few nanoseconds of en. The
+output pull-ups take the outputs to vdd, so the buffer followers stop at
+once, and the 2 kohm trap tie recharges the trap capacitors in about 2 ns.
+The input bases discharge through their 5 kohm feeds, and the last of the
+supply current falls with their 5 ns time constant.
+
+8.4 Breakdown through the transitions
+-------------------------------------
+
+mode_breakdown is not met. The wake bench reads about 2.5 V of V_CE on
+conducting npn13G2 at every corner against 1.5 V (section 8.5 gives the
+figures). Any device whose base swings through V_BE = 0.5 V while its
+collector sits near vdd and its emitter near ground counts, however small
+its current:
+
+- the input followers, collectors at vdd through 300 ohm, while their bases
+  rise from ground on wake and fall on turn-off;
+- the buffer sinks, whose collectors are the outputs near vdd, while
+  vsink_buffer passes 0.5 V with their emitters still at ground;
+- the upper pairs, whenever vupper and the tails do not rise together.
+
+At V_BE = 0.5 V an npn13G2 of Nx = 1 carries well under a microamp, but the
+row counts it as conducting. The switches in the bias mirror cannot change
+this, because they act on bases, and the device's base must pass 0.5 V with
+its collector at vdd. The lever is on the supply side: switches at the top of
+each stack (the input followers' collector feeds, the tank centre taps and
+the buffer followers' collectors) that raise the stacks' supply only after
+their bases are up, so that every V_CE grows with the supply and never
+exceeds its value in operation. That is a change of the drawn core and of the
+output buffer, and it is the next attempt.

@@ -17,7 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import (CHANNELS, MeasureError, column, differential_harmonic,  # noqa: E402
-                     quad_error_deg, read_table, technique_points)
+                     period_harmonics, quad_error_deg, read_table, technique_points, wake_time,
+                     wrap_deg)
 
 F0          = 8e9
 START       = 2e-9
@@ -38,6 +39,12 @@ CHAIN_TABLE     = "chain.dat"
 RESPONSE_TABLE  = "response_table.dat"
 TECHNIQUE_TABLE = "technique_table.dat"
 LOAD_TABLE      = "load_table.dat"
+WAKE_TABLE      = "wake.dat"
+
+# en steps and settled window of benches/wake.py
+WAKE_EN      = 1e-9
+WAKE_OFF     = 111e-9
+WAKE_SETTLED = (106e-9, 111e-9)
 
 LOAD_COLUMNS = ("c_line_ff", "h3_min_mv", "hrr_min_db")
 
@@ -478,6 +485,39 @@ def plot_model_amplitude(folder, out):
     save(figure, out)
 
 
+def plot_wake(folder, out):
+    folder = run_folder(folder, WAKE_TABLE)
+    source = netlist_source(folder)
+    table = read_table(folder / WAKE_TABLE, ("time", *(pin for channel in CHANNELS for pin in channel)))
+    wake = wake_time(table, F0, WAKE_EN, *WAKE_SETTLED)
+
+    # one point an input period, from en rising until en falls
+    count = int(round((WAKE_OFF - WAKE_EN) * F0))
+    times = (WAKE_EN + (np.arange(count) + 0.5) / F0) * 1e9
+    phasors = [period_harmonics(column(table, "time"), column(table, positive) - column(table, negative),
+                                F0, 3, WAKE_EN, count) for positive, negative in CHANNELS]
+    quadrature = np.degrees(np.angle(phasors[1] * np.conj(phasors[0])))
+
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=TALL, sharex=True)
+    for phasor, name, colour in zip(phasors, ("I", "Q"), ("C0", "C1")):
+        upper.plot(times, 1e3 * np.abs(phasor) / 2, colour, linewidth=1, label=f"out_{name.lower()}, per side")
+    end = (WAKE_EN + wake.time) * 1e9
+    for axes in (upper, lower):
+        axes.axvline(end, color="k", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("24 GHz amplitude (mV)")
+    upper.legend(loc="lower right", fontsize=8)
+    upper.set_title(f"Wake, en rising at {WAKE_EN * 1e9:g} ns, inputs running, {source}, {corner_of(folder)}\n"
+                    f"wake time {wake.time * 1e9:.1f} ns (dashed), run {shown(folder)}", fontsize=8)
+    # the phase of an output still near zero is noise
+    shown_points = (np.abs(phasors[0]) > 0.1 * wake.amplitude_i) & (np.abs(phasors[1]) > 0.1 * wake.amplitude_q)
+    lower.plot(times[shown_points], wrap_deg(quadrature[shown_points] - wake.quadrature_deg), "C2", linewidth=1)
+    lower.set_ylim(-10, 10)
+    lower.set_ylabel("Quadrature from settled (deg)")
+    lower.set_xlabel("Time (ns)")
+    save(figure, out)
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -500,6 +540,7 @@ def build_parser():
     command("model-phase", "model phase sweep from a folder of sweep_phase_CORNER.txt", plot_model_phase)
     command("model-amplitude", "model amplitude sweep from a folder of sweep_amplitude_CORNER.txt",
             plot_model_amplitude)
+    command("wake", "output amplitude and quadrature through a wake, from a wake run folder", plot_wake)
     return parser
 
 

@@ -444,7 +444,7 @@ def test_deck_fixture(composed, tmp_path):
     assert "vdd vdd 0 {vdd}" in lines
     assert ".param f_in=8g q_lag_deg=90 in_amp=0.15" in lines
     assert "ven en 0 pwl(0 0 1n 0 1.1n 0.9 111n 0.9 111.1n 0)" in lines
-    assert "tran 2p 126n 0 2p" in control_lines(text)
+    assert "tran 3p 126n 0 3p" in control_lines(text)
     assert lines[-1] == ".end"
     # the deck read back is the one left in the run folder
     assert (tmp_path / wake.DECK).read_text() == wake.deck(HEADER, CELLS)
@@ -455,7 +455,7 @@ def test_bench_windows_match_the_en_steps():
     assert times[0] == pytest.approx(wake.T_EN) and times[2] == pytest.approx(wake.SETTLE_STOP)
     assert wake.T_EN < wake.SETTLE_START < wake.SETTLE_STOP < wake.STOP_TIME
     assert ((wake.SETTLE_START - wake.T_EN) * wake.F0) == pytest.approx(round((wake.SETTLE_START - wake.T_EN) * wake.F0))
-    assert wake.TIMEOUT_S < 20 * 60
+    assert wake.TIMEOUT_S < 30 * 60
 
 
 def test_deck_without_the_cells_fails(tmp_path):

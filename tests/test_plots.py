@@ -445,3 +445,40 @@ def test_model_phase_plot_from_example(tmp_path):
     result = run_plots("model-phase", tmp_path, "--out", out)
     assert result.returncode == 0, result.stderr
     assert 0 < out.stat().st_size < plots.MAX_BYTES
+
+
+# -----------------------------------------------------------------------------
+# Wake
+# -----------------------------------------------------------------------------
+
+def wake_folder(base, tau=5e-9):
+    """A wake run whose third harmonic rises as 1 - exp(-(t - t_en) / tau) from en."""
+    folder = base / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(EXTRACTED)
+    t = np.arange(0.0, 126e-9, 2e-12)
+    envelope = np.clip(1.0 - np.exp(-(t - plots.WAKE_EN) / tau), 0.0, None)
+    table = {"time": t}
+    for (positive, negative), phase in zip(measure.CHANNELS, (0.0, 270.0)):
+        wave = 0.3 * envelope * np.cos(2 * np.pi * 3 * F0 * t + np.radians(phase))
+        table[positive] = 1.8 + wave
+        table[negative] = 1.8 - wave
+    write_table(folder / plots.WAKE_TABLE, table)
+    return folder
+
+
+def test_wake_plot(tmp_path):
+    folder = wake_folder(tmp_path)
+    result = run_plots("wake", folder, "--out", tmp_path / "wake.png")
+    assert result.returncode == 0, result.stderr
+    assert 0 < (tmp_path / "wake.png").stat().st_size < plots.MAX_BYTES
+
+
+def test_wake_plot_missing_and_garbled(tmp_path):
+    folder = wake_folder(tmp_path)
+    (folder / plots.WAKE_TABLE).write_text("time v(out_i_p)\n0 1\n1e-9 oops\n")
+    result = run_plots("wake", folder, "--out", tmp_path / "wake.png")
+    assert result.returncode == 1 and not (tmp_path / "wake.png").exists()
+    (folder / plots.WAKE_TABLE).unlink()
+    result = run_plots("wake", folder, "--out", tmp_path / "wake.png")
+    assert result.returncode == 1 and "no wake.dat" in result.stderr

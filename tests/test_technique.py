@@ -190,7 +190,7 @@ STAND_IN_KIT = textwrap.dedent("""\
     """)
 
 STAND_IN_CELLS = textwrap.dedent("""\
-    .subckt bias_mirror vdd gnd iref en vsink vupper vfollow vsink_buffer
+    .subckt bias_mirror vdd gnd iref en vsink vupper vfollow vsink_buffer on
     r1 iref gnd 10k
     r6 en gnd 100k
     r2 vdd vsink 10k
@@ -208,7 +208,7 @@ STAND_IN_CELLS = textwrap.dedent("""\
     r6 vfollow gnd 10k
     r7 vsink gnd 10k
     .ends tripler_core
-    .subckt output_buffer vdd gnd in_p in_n out_p out_n vsink
+    .subckt output_buffer vdd gnd in_p in_n out_p out_n vsink on
     r1 in_p out_p 100
     r2 in_n out_n 100
     r3 out_p gnd 1k
