@@ -21,40 +21,45 @@ while the tank capacitor and the output buffer sit at the coil's ends. A
 series trap across each output pair, resonant at 8 GHz, shorts the
 fundamental that the tank and the buffer leave, so the harmonic rejection
 holds from 10 to 30 fF of LO wiring per line. There is no trim, so every
-figure below is untrimmed.
+figure below is untrimmed. A 1.2 V logic input, en, switches the IP off
+between radar frames and wakes it within 100 ns (section 10).
 
 Every figure in this datasheet is marked with its source:
 
 =========== =====================================================================
 Source      Meaning
 =========== =====================================================================
-extracted   ngspice on the whole chain with tripler_core from its extracted
-            layout (capacitance only) and every other block from its schematic
+extracted   ngspice on the whole chain with tripler_core and bias_mirror from
+            their extracted layouts (capacitance only) and every other block
+            from its schematic
 schematic   ngspice on the whole chain with every block from its schematic
 model       the real-number SystemVerilog model in Icarus Verilog
 =========== =====================================================================
 
-The runs are named in each section. "The sign-off run" is one whole
-``signoff run signoff/tripler.toml -j 2`` of this revision (signoff 1.6c,
-ngspice 45, the kit's corner models). Its table prints "on the schematic"
-beside every row, but the run simulates the extracted core, because
-tripler_core has its layout key in that configuration. The sign-off run and
-the crossings and load-range runs were made before the last change of the
-drawn core, which moved the middle-node pads of the tank capacitors clear of
-the TopMetal1 width rule. After that change the core's own chain run reads
-173.98 mV at slow_hot against the sign-off run's 174.01 mV, and the chain at
-tt reads 329.06 mV in both. The CI run of this revision (``bash .ci/run`` on
-a fresh clone with an empty HOME) ended SIGNOFF PASS on all four
-configurations, with 173.98 mV and 30.29 dB worst in the sign-off
-configuration and 3.51 deg over the row's 30 mismatch samples.
+The runs are named in each section. "The sign-off run" is the
+``signoff run signoff/tripler.toml`` of the CI run of this revision
+(``bash .ci/run`` on a fresh clone with an empty HOME, signoff 1.6c,
+ngspice 45, the kit's corner models), and the crossings, load-range, core and
+bias-mirror runs are the same CI run's. Its tables print "on the schematic"
+beside every row, but the runs simulate the extracted core and bias mirror,
+because both have their layout keys in those configurations.
+
+The runs outside CI were made on the revision before the power-down mode:
+the curves of ``make plot-runs`` but the wake, ``make response``, ``make
+load-sweep``, ``make coil-sweep``, ``make mismatch300`` and the model's
+parameters and sweeps. That revision differs in the running circuit only by
+the bias mirror's switches (now drawn and extracted), the 2 um output
+pull-ups and the trap tie of 2 kohm in place of 10 kohm. The chain at
+slow_hot, the weakest corner, read 173.98 mV there and reads SLOWHOT_H3 in the
+sign-off run.
 
 2 Block diagram
 ===============
 
 The four input followers are shared by both cells. The drawn core holds the
-followers and both cells with their tails and tank capacitors. The tank coils,
-their centre-tap resistors, the buffers, the output traps and the bias mirror
-stay schematic.
+followers and both cells with their tails and tank capacitors, and the bias
+mirror is drawn as a block of its own. The tank coils, their centre-tap
+resistors, the buffers and the output traps stay schematic.
 
 ::
 
@@ -62,7 +67,7 @@ stay schematic.
                                       +-------------> Q cell lower pair     tank_i -------> ends of TANK COIL I --> BUFFER --> TRAP --> out_i_p/n
    in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --> collector_q --> taps of TANK COIL Q
                                       +-------------> I cell lower pair     tank_q -------> ends of TANK COIL Q --> BUFFER --> TRAP --> out_q_p/n
-   iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
+   iref (100 uA), en --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer, on (output pull-ups)
    |<-------------------- drawn core: tripler_core ------------------------------->|
 
 Each cell's tank capacitor lies between its tank_p and tank_n, at the coil's
@@ -73,8 +78,9 @@ resonant at 8 GHz. The blocks are listed below with their files.
 ================ ============================================= ===========================================================
 Block            File                                          Contents
 ================ ============================================= ===========================================================
-bias_mirror      circuits/bias_mirror.spice                    reference string for vfollow and vsink, vupper network,
-                                                               buffer sink bias
+bias_mirror      circuits/bias_mirror.spice,                   reference string for vfollow and vsink, vupper network,
+                 layout/bias_mirror.py                         buffer sink bias, level shift of en, power-down switches,
+                                                               wake timing and precharge comparator; drawn
 input_follower   circuits/input_follower.spice                 1 pF input coupling, four unit followers, four unit sinks
 tripler_cell     circuits/tripler_cell.spice                   300 fF upper drive coupling, upper pair of 5 units a side
                                                                on the collector pins, lower pair of 8 units a side with
@@ -83,7 +89,8 @@ tripler_cell     circuits/tripler_cell.spice                   300 fF upper driv
                                                                59 fF a half), middle nodes fed from vdd through 5 kohm
 tripler_core     circuits/tripler_core.spice,                  four followers and two cells, cross-connected; drawn
                  layout/tripler_core.py
-output_buffer    circuits/output_buffer.spice                  emitter followers with 64 ohm base stoppers, unit sinks
+output_buffer    circuits/output_buffer.spice                  emitter followers with 64 ohm base stoppers, unit sinks,
+                                                               2 um PMOS pull-ups on the outputs while off
 tank_coil        circuits/tank_coil.spice                      lumped tapped tank coil, 0.49 nH, collector taps at
                                                                n = 0.55, its own capacitance
 center_tap_coil  circuits/center_tap_coil.spice                lumped trap coil, 1.8 nH, its own capacitance
@@ -131,6 +138,8 @@ Port                                Direction Description
 =================================== ========= =====================================================
 vdd, gnd                            supply    2.3 to 2.7 V
 iref                                input     100 uA reference current into the IP
+en                                  input     1.2 V logic: high at 0.9 V or more runs the IP, low at
+                                              0.3 V or less switches it off; a MOS gate (section 10)
 in_i_p, in_i_n, in_q_p, in_q_n      input     8 GHz, 300 mV peak differential per pair, 50 ohm source
 out_i_p, out_i_n, out_q_p, out_q_n  output    24 GHz LO into the mixer quad bases
 =================================== ========= =====================================================
@@ -148,6 +157,19 @@ collector_i_p, collector_i_n, collector_q_p, collector_q_n   output    upper-pai
 vupper, vfollow, vsink                                       input     bias lines from the bias mirror
 ============================================================ ========= ===================================================
 
+The drawn bias mirror, ``bias_mirror``, has the 9 ports below, in the order
+of its subcircuit.
+
+============================================================ ========= ===================================================
+Port                                                         Direction Description
+============================================================ ========= ===================================================
+vdd, gnd                                                     supply    from the top level
+iref                                                         input     the IP's reference pin
+en                                                           input     the IP's enable pin
+vsink, vupper, vfollow, vsink_buffer                         output    bias lines, held at ground while off
+on                                                           output    en at vdd level, to the output pull-ups
+============================================================ ========= ===================================================
+
 4 Operating conditions
 ======================
 
@@ -162,7 +184,10 @@ Temperature             -40 to 85 C
 Input                   sine, 150 mV peak per side in antiphase, through 50 ohm per
                         side, in_q lagging in_i by 90 deg
 Input frequency         7.9 to 8.1 GHz
-Reference               100 uA into iref, counted in the supply current
+Reference               100 uA into iref from vdd, counted in the supply current;
+                        it cannot drive the pin above vdd
+en                      0.9 V, the least high level, in every bench of the running
+                        IP; stepped in the power_down and wake benches (section 10)
 Load per channel        four npn13G2 (Nx = 1) of a mixer quad on 1 mA tails, 300 ohm
                         rppd collector loads to a separate supply, 20 fF per LO line
                         (10 to 30 fF in section 8)
@@ -318,27 +343,28 @@ at 2.7 V, fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every
 corner. The table gives every figure of one ``signoff run
 signoff/crossings.toml -j 2`` of this revision (SIGNOFF PASS), with the core
 extracted. Every row is met, and so are the two margin rows of the project's
-own, with 172.5 mV against 168 mV at slowhbt_fastrc_hot_low and 31.15 dB
-against 21 dB at fast_hot_low.
+own, with 171.6 mV against 168 mV at slowhbt_fastrc_hot_low and 31.28 dB
+against 21 dB at fast_hot_low. The worst V_CE, 1.488 V at
+slowhbt_fastrc_hot_low, leaves 12 mV.
 
 ========================== ================= ============= ========== ========== ============= ==========
 Corner                     Process, hbt,     vdd, temp     h3 per     HRR        V_CE at 2.7 V Ringing
                            res, cap                        side
 ========================== ================= ============= ========== ========== ============= ==========
-slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  266.0 mV   34.62 dB   1.380 V       0.0086 mV
-fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   258.3 mV   31.15 dB   1.377 V       0.0017 mV
-slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  250.3 mV   34.39 dB   1.480 V       0.0015 mV
-slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  251.5 mV   33.74 dB   1.480 V       0.0014 mV
-slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   172.5 mV   33.23 dB   1.481 V       0.0010 mV
-slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   174.2 mV   32.44 dB   1.481 V       0.0009 mV
-fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  372.8 mV   36.03 dB   1.425 V       0.0146 mV
-fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  378.8 mV   34.55 dB   1.425 V       0.0145 mV
-fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   287.5 mV   32.84 dB   1.404 V       0.0097 mV
-fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   293.8 mV   31.80 dB   1.404 V       0.0097 mV
+slow_cold_high             ss, wcs, wcs, wcs 2.7 V, -40 C  266.2 mV   34.70 dB   1.369 V       0.0086 mV
+fast_hot_low               ff, bcs, bcs, bcs 2.3 V, 85 C   259.2 mV   31.28 dB   1.395 V       0.0017 mV
+slowhbt_fastrc_cold_low    ss, wcs, bcs, bcs 2.3 V, -40 C  251.2 mV   34.50 dB   1.468 V       0.0015 mV
+slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 2.7 V, -40 C  252.3 mV   33.83 dB   1.468 V       0.0014 mV
+slowhbt_fastrc_hot_low     ss, wcs, bcs, bcs 2.3 V, 85 C   171.6 mV   33.52 dB   1.488 V       0.0008 mV
+slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 2.7 V, 85 C   172.9 mV   32.72 dB   1.488 V       0.0007 mV
+fasthbt_slowrc_cold_low    ff, bcs, wcs, wcs 2.3 V, -40 C  373.1 mV   36.31 dB   1.437 V       0.0146 mV
+fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 2.7 V, -40 C  379.7 mV   34.68 dB   1.437 V       0.0146 mV
+fasthbt_slowrc_hot_low     ff, bcs, wcs, wcs 2.3 V, 85 C   287.3 mV   33.00 dB   1.419 V       0.0097 mV
+fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   294.1 mV   31.91 dB   1.419 V       0.0097 mV
 ========================== ================= ============= ========== ========== ============= ==========
 
 The tank is centred so that slow_hot and slowhbt_fastrc_hot_low, which lie at
-its two sides, read alike (174.0 and 172.5 mV).
+its two sides, read alike (SLOWHOT_H3 and 171.6 mV).
 
 8.2 LO-line load
 ----------------
@@ -354,14 +380,14 @@ Every row is met at both loads.
 =============================== ============ ======================== ========================
 Row                             Limit        10 fF, worst             30 fF, worst
 =============================== ============ ======================== ========================
-Third-harmonic output, per side at least     167.3 mV,                171.8 mV, slow_hot
+Third-harmonic output, per side at least     166.4 mV,                169.9 mV, slow_hot
                                 150 mV       slowhbt_fastrc_hot_low
-HRR                             at least     30.05 dB, fast_hot       30.60 dB, fast_hot
+HRR                             at least     30.14 dB, fast_hot       30.72 dB, fast_hot
                                 20 dB
 Quadrature error, no mismatch   within 4 deg 0.064 deg, slow_hot      0.061 deg, slow_hot
-Ringing after the supply kick   at most 2 mV 0.0145 mV,               0.0146 mV,
+Ringing after the supply kick   at most 2 mV 0.0146 mV,               0.0146 mV,
                                              fasthbt_slowrc_cold_high fasthbt_slowrc_cold_high
-Peak V_CE at 2.7 V              at most      1.481 V,                 1.481 V,
+Peak V_CE at 2.7 V              at most      1.488 V,                 1.488 V,
                                 1.5 V        slowhbt_fastrc_hot_low   slowhbt_fastrc_hot_low
 =============================== ============ ======================== ========================
 
@@ -432,8 +458,9 @@ known to within about -40 % and +30 % before the tank is committed.
 ``model/quad_tripler.sv`` is a real-number SystemVerilog model in phasor form.
 Its inputs are the amplitude and phase of each 8 GHz input, and its outputs
 are the amplitude and phase of each 24 GHz output, with the fundamental and
-second harmonic that set HRR1 and HRR2. Each follower scales and delays its
-input. Each cell's differential 24 GHz current is the sum of four products of
+second harmonic that set HRR1 and HRR2. The model has no en input yet and
+models the running IP alone, which the pending list records. Each follower
+scales and delays its input. Each cell's differential 24 GHz current is the sum of four products of
 its upper drive phase phi_u and lower drive phase phi_l:
 
 ================== ===================== =================================================
@@ -591,7 +618,53 @@ under 150 mV at all five corners, so the fault was caught. The wiring fault,
 the Q buffer's inputs crossed, moved the output quadrature error to -179.94
 to -179.98 deg at every corner and failed function_corners.
 
-10 Layout
+10 Power-down mode
+==================
+
+en, from 1.2 V logic, turns the whole IP on and off. While en is low the
+reference is blocked at the pin, the bias mirror's two vdd-fed branches are
+cut at their tops, every bias line is held at ground and the outputs are
+pulled to vdd, so the IP draws only leakage and no npn13G2 over 1.5 V of V_CE
+has an open base. When en rises, a comparator in the bias mirror precharges
+the input couplings and decouplers to the reference string's level for about
+28 ns, and vupper follows once the tails are up. The switches and their
+timing are described in the design notes, section 8.
+
+The mode's rows are the project's own, at every corner. The power_down bench
+starts with the IP running and steps en to 0.3 V at 1 ns and to 0 V at
+31 ns, with the inputs at rest. Each current is the mean from 20 ns after its
+step to the next. The mixer quads of the bench switch off with en, as the
+receiver does between frames. The wake bench steps en from 0 to 0.9 V at
+1 ns with the inputs running, judges the third harmonic of both outputs one
+input period at a time against its mean over 106 to 111 ns, and steps en
+back to 0 V at 111 ns. The table gives the worst value of each row.
+
+POWER_DOWN_TABLE
+
+The values at every corner are:
+
+POWER_DOWN_CORNERS
+
+mode_breakdown is not met, and stands on the pending list after its first
+attempt. The devices that pass V_BE = 0.5 V with their collector near vdd are
+the input followers and the buffer sinks while their bias lines rise, and the
+upper pairs while the tails fall. Switches on the bases cannot avoid it, and
+the lever is a switched supply for the stacks (design notes, section 8.4).
+
+With the bench's mixer quads left on, the IP supplies their base current
+through its outputs while off. That figure is 14.0 uA at slow_hot and 5.6 uA
+at tt, over the 10 uA row at slow_hot (``signoff sim`` of the power_down
+bench with the quads on, before they were switched with en, extracted). A
+receiver that keeps its mixer biased between frames must budget that
+current.
+
+.. image:: wake.png
+   :alt: output amplitude and quadrature through a wake
+
+The wake at tt is taken from the wake run of ``make plot-runs``
+(WAKE_PLOT_SOURCE).
+
+11 Layout
 =========
 
 tripler_core is drawn by ``layout/tripler_core.py`` from the kit's fixed
@@ -611,9 +684,25 @@ lie outside the drawn core.
 .. image:: tripler_core_layout.png
    :alt: tripler_core layout
 
-The picture is drawn from the built GDS by ``make layout-image``.
+bias_mirror is drawn by ``layout/bias_mirror.py``, which shares the core
+script's drawing helpers through ``layout/drawing.py``. Its five diode-connected
+npn13G2 lie in one row in one orientation, the reference string's pair
+adjacent in the middle, with the thick-oxide NMOS and PMOS devices of the
+switches, the level shift, the two NAND gates and the comparator in one row
+beside them. Every net has its own Metal3 track in a channel above the
+devices, and the resistors and the decouplers lie above the channel. The
+block measures BM_SIZE and carries BM_WIRING of extracted wiring
+capacitance. DRC is clean and LVS matches 40 devices and 9 ports
+(``signoff run signoff/bias_mirror.toml``, BM_VERDICT). Its own row,
+mirror_off_current, reads BM_ROW against 10 uA on the power_down bench with
+the bias mirror extracted and the other blocks from their schematics.
 
-11 Sign-off status
+.. image:: bias_mirror_layout.png
+   :alt: bias_mirror layout
+
+The pictures are drawn from the built GDS by ``make layout-image``.
+
+12 Sign-off status
 ==================
 
 The four configurations ended as follows in the CI run of this revision

@@ -1044,9 +1044,8 @@ supply current falls with their 5 ns time constant.
 8.4 Breakdown through the transitions
 -------------------------------------
 
-mode_breakdown is not met. The wake bench reads about 2.5 V of V_CE on
-conducting npn13G2 at every corner against 1.5 V (section 8.5 gives the
-figures). Any device whose base swings through V_BE = 0.5 V while its
+mode_breakdown is not met. The wake bench reads VCE_RANGE of V_CE on
+conducting npn13G2 against 1.5 V (sign-off run, datasheet section 10). Any device whose base swings through V_BE = 0.5 V while its
 collector sits near vdd and its emitter near ground counts, however small
 its current:
 
@@ -1065,3 +1064,23 @@ the buffer followers' collectors) that raise the stacks' supply only after
 their bases are up, so that every V_CE grows with the supply and never
 exceeds its value in operation. That is a change of the drawn core and of the
 output buffer, and it is the next attempt.
+
+8.5 Drawn bias mirror
+---------------------
+
+``layout/bias_mirror.py`` draws the bias mirror. It takes the Pen, the kit
+set-up, the PCell helper and the fixed npn13G2 from ``layout/drawing.py``,
+which the core's script uses as well. Every device size sits in one table at
+the top of the script. The five diode-connected npn13G2 lie in one row, one
+way up, with the reference string's pair adjacent in the middle. The MOS
+devices lie in one row, NMOS on a ptap1 rail and PMOS in one NWell on an
+ntap1 rail, under one thick-oxide marker. Each net has one Metal3 track in a
+channel above the rows; devices rise to it on Metal2 and resistors fall to it
+on Metal4, and the decouplers' top plates come down on TopMetal1. The rsil of
+V_J is drawn as three segments of 136 um in series, which extracts 0.7 %
+high for its two extra pairs of contact heads, within the 1 % that LVS
+allows. The NAND stacks' inner nodes and the comparator's tail join under
+the MOS row on Metal1. The first layout of the comparator placed its tail
+device between the pair, and that Metal1 joint shorted the tail to ground
+through the tail device's source strip (LVS: "cmp_tail" unmatched); the tail
+device now stands first in the row.

@@ -8,7 +8,8 @@ second reading of the plan and the specification added two cases, S1 and S2,
 which nothing had simulated. The first cut's runs added C1 to C5, and the
 review of the revised plan R10 to R14. The review of the plan after the
 specification was built added R15 and R16, and the review of the margins
-E1 to E3, and the review of the fourth attempt's plan E4 to E11. Each
+E1 to E3, the review of the fourth attempt's plan E4 to E11, and the review
+of the power-down plan R17 to R21. Each
 finding below is covered by a bench or a run of this project. Every result
 is from the runs of this revision (tapped tank coil, series tank halves, the
 coils' own capacitance) unless it names an earlier one: ``signoff run
@@ -256,6 +257,50 @@ the run that covers it.
        change of the design: 3.82 and 3.96 deg (seeds 1 and 2, sigma 1.23
        and 1.26 deg), extracted. The fourth attempt found a lever that
        this finding did not: the tapped coil (E5, E10).
+   * - R17
+     - Pulling vupper and vsink_buffer down while off would shunt about 2.1
+       and 0.29 mA through their feeds, and diverting iref would still draw
+       the reference, about 2.5 mA against 10 uA.
+     - serious
+     - Series PMOS switches at the tops of both feeds, the reference blocked
+       at the pin by a PMOS, the bench reference unable to drive its pin over
+       vdd, and the off_reference row.
+     - off_current FIGURE_OFF and off_reference FIGURE_REF (sign-off
+       run, power_down bench, bias mirror and core extracted).
+   * - R18
+     - While off, the tanks hold the buffer bases at vdd and the input
+       followers see the whole supply, and on wake vupper rises long before
+       the tails, so the upper pairs stand over a dead lower pair.
+     - serious
+     - Every bias line held at ground while off, the outputs pulled to vdd,
+       vupper held until the tails are up, and the devices' off-state holds
+       listed (design notes, section 8.1). mode_breakdown on the wake bench
+       through both transitions.
+     - No device over 1.5 V has an open base while off (hand power_down run
+       at fast_hot, design notes, section 8.1). mode_breakdown is not met:
+       FIGURE_VCE of V_CE while conducting (sign-off run, wake bench). It is
+       pending after its first attempt, with the analysis of design notes,
+       section 8.4.
+   * - R19
+     - Waking charges about 9.9 pC from the 100 uA reference, about 99 ns.
+     - serious
+     - A precharge of vfollow from vdd up to the reference string's top,
+       sensed by a comparator, for about 28 ns after en, with the string's
+       feed opened.
+     - wake_time FIGURE_WAKE against 100 ns (sign-off run, wake bench).
+   * - R20
+     - The wake bench is about 30 chain runs long and would add about 90
+       CPU-minutes to CI.
+     - minor
+     - The planted fault aims at the short power_down bench. The wake bench
+       steps at 3 ps and carries minutes = 30.
+     - Run times of this revision in the README, measured in the CI run.
+   * - R21
+     - The model's wake time had no source of its own.
+     - minor
+     - The wake time stays a figure of the transistors. The model gains en
+       as a mode.
+     - Not yet built: the model has no en input (pending list, model_en).
    * - E1
      - HRR margin. The signed-off design read 20.86 dB at slow_hot and
        20.41 dB at fast transistors with slow passives, hot, 2.3 V, and

@@ -18,7 +18,7 @@ view.max_hier()
 view.zoom_fit()
 
 # Only the layers that show the floorplan: the rest clutters at this scale.
-shown = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "MIM"}
+shown = {"Activ", "GatPoly", "PolyRes", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "MIM"}
 for layer in view.each_layer():
     layer.visible = layer.source_layer >= 0 and layer.name.split(".")[0] in shown and (
         layer.name.endswith(".drawing") or layer.name.endswith(".text"))

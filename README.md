@@ -18,32 +18,35 @@ per line.
 
 The IP is transistor level on the kit's npn13G2, rppd, rsil and cap_cmim, with
 two lumped coil models of its own, the tapped tank coil and the centre-tapped
-trap coil, each with its own estimated capacitance. Supply is 2.3 to 2.7 V and
-temperature -40 to 85 C.
+trap coil, each with its own estimated capacitance, and the kit's thick-oxide
+MOS devices for the power-down switches. Supply is 2.3 to 2.7 V and
+temperature -40 to 85 C. A 1.2 V logic input, en, switches the whole IP off
+between radar frames and wakes it in under 100 ns.
 
 ## 1 Block diagram
 
 The four input followers are shared by both cells, each cell switching on one
 input and injecting from the other. The drawn core holds the followers and
-both cells with their tank capacitors. The tank coils, their centre-tap
-resistors, the buffers, the output traps and the bias mirror stay schematic.
+both cells with their tank capacitors, and the bias mirror is drawn on its own.
+The tank coils, their centre-tap resistors, the buffers and the output traps
+stay schematic.
 
 ```
  in_i_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> I cell upper pair --> collector_i --> taps of TANK COIL I
                                     +-------------> Q cell lower pair     tank_i -------> ends of TANK COIL I --> BUFFER --> TRAP --> out_i_p/n
  in_q_p/n --[1 pF]--> FOLLOWER x2 --+--> 300 fF --> Q cell upper pair --> collector_q --> taps of TANK COIL Q
                                     +-------------> I cell lower pair     tank_q -------> ends of TANK COIL Q --> BUFFER --> TRAP --> out_q_p/n
- iref (100 uA) --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer
+ iref (100 uA), en --> BIAS MIRROR --> vfollow, vsink, vupper, vsink_buffer, on (output pull-ups)
  |<-------------------- drawn core: tripler_core ------------------------------->|
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| bias_mirror | circuits/bias_mirror.spice, layout/bias_mirror.py | reference string for vfollow and vsink (V_J 0.45 V), vupper network with an rsil feed, buffer sink bias |
+| bias_mirror | circuits/bias_mirror.spice, layout/bias_mirror.py | reference string for vfollow and vsink (V_J 0.45 V), vupper network with an rsil feed, buffer sink bias, level shift of en, power-down switches, wake timing and precharge comparator; drawn |
 | input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.72 mA, four unit sinks |
 | tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side) on the collector pins, push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor of two anti-parallel halves, each two 6.12 um cap_cmim in series with its middle node fed from vdd through 5 kohm |
 | tripler_core | circuits/tripler_core.spice, layout/tripler_core.py | four followers and two cells, cross-connected, 17 ports; drawn |
-| output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, unit sinks |
+| output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, unit sinks, output pull-ups while off |
 | tank_coil | circuits/tank_coil.spice | lumped tapped tank coil, 0.49 nH, Q 10 at 24 GHz, k 0.5, collector taps at n = 0.55 with k_tap 0.65, 8.5 fF an end and 3.2 fF across |
 | center_tap_coil | circuits/center_tap_coil.spice | lumped trap coil, 1.8 nH, Q 10 at 24 GHz, k 0.5, 12.9 fF an end and 4.9 fF across |
 | quad_tripler | circuits/quad_tripler.spice | top level, tank coils, 4 ohm centre-tap resistors, output traps (1.8 nH between two 0.42 pF, series resonant at 8 GHz), estimated wire loads outside the core |
@@ -57,6 +60,7 @@ at vdd - V_BE, DC-coupled to the quad.
 |---|---|---|
 | vdd, gnd | supply | 2.3 to 2.7 V |
 | iref | input | 100 uA reference current into the IP |
+| en | input | 1.2 V logic, high (0.9 V or more) runs the IP, low (0.3 V or less) switches it off; a MOS gate, under 0.1 nA |
 | in_i_p, in_i_n, in_q_p, in_q_n | input | 8 GHz, 300 mV peak differential per pair through 50 ohm per side |
 | out_i_p, out_i_n, out_q_p, out_q_n | output | 24 GHz LO to the mixer quad bases |
 
@@ -143,16 +147,16 @@ the margin rows included.
 
 | Corner | Process, hbt, res and cap | vdd, temp | h3_min_mv (min 150) | hrr_min_db (min 20) | vce_peak_v at 2.7 V (max 1.5) | ring_mv (max 2) |
 |---|---|---|---|---|---|---|
-| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 266.0 | 34.62 | 1.380 | 0.0086 |
-| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 258.3 | 31.15 | 1.377 | 0.0017 |
-| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 250.3 | 34.39 | 1.480 | 0.0015 |
-| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 251.5 | 33.74 | 1.480 | 0.0014 |
-| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 172.5 | 33.23 | 1.481 | 0.0010 |
-| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 174.2 | 32.44 | 1.481 | 0.0009 |
-| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 372.8 | 36.03 | 1.425 | 0.0146 |
-| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 378.8 | 34.55 | 1.425 | 0.0145 |
-| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 287.5 | 32.84 | 1.404 | 0.0097 |
-| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 293.8 | 31.80 | 1.404 | 0.0097 |
+| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 266.2 | 34.70 | 1.369 | 0.0086 |
+| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 259.2 | 31.28 | 1.395 | 0.0017 |
+| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 251.2 | 34.50 | 1.468 | 0.0015 |
+| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 252.3 | 33.83 | 1.468 | 0.0014 |
+| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 171.6 | 33.52 | 1.488 | 0.0008 |
+| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 172.9 | 32.72 | 1.488 | 0.0007 |
+| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 373.1 | 36.31 | 1.437 | 0.0146 |
+| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 379.7 | 34.68 | 1.437 | 0.0146 |
+| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 287.3 | 33.00 | 1.419 | 0.0097 |
+| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 294.1 | 31.91 | 1.419 | 0.0097 |
 
 The first cut missed three rows there, each mended at its cause
 (fig-quad-tripler design notes, sections 4.9 to 4.11). The worst V_CE is an
@@ -165,8 +169,8 @@ integrator's wiring. The benches take the line capacitance from the parameter
 specification's limits at 10 and 30 fF on rows of its own, at the five corners
 and the three worst crossings. In one `signoff run signoff/load_range.toml -j
 2` of this revision (SIGNOFF PASS, extracted) every row is met at both loads.
-The least output is 167.3 mV (10 fF, slowhbt_fastrc_hot_low) and the least HRR
-30.05 dB (10 fF, fast_hot). `make load-sweep` finds the chain's rows met up to
+The least output is 166.4 mV (10 fF, slowhbt_fastrc_hot_low) and the least HRR
+30.14 dB (10 fF, fast_hot). `make load-sweep` finds the chain's rows met up to
 40 fF, the largest load swept, where slow_hot reads 165.9 mV. The datasheet,
 section 8.2, gives the whole table and the curve.
 
@@ -183,12 +187,13 @@ The tank coil holds them at its estimate, but not at 0.5 times
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help`). Four configurations are signed off:
+machines (`signoff help`). Five configurations are signed off:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | `signoff/tripler.toml` | models | every locked row of `signoff/tripler.limits.toml` on the whole chain at the five corners and over mismatch, the core extracted, the model against the chain, the project's row on the model's output, and the wiring and coil faults |
 | `signoff/tripler_core.toml` | analog | DRC, LVS and extraction of the drawn core, the locked row of `signoff/tripler_core.limits.toml`, and the layout fault |
+| `signoff/bias_mirror.toml` | analog | DRC, LVS and extraction of the drawn bias mirror, and its own row, the off current with the other blocks from their schematics |
 | `signoff/crossings.toml` | models | the specification's limits at the ten crossings of the ranges, on rows of the project's own |
 | `signoff/load_range.toml` | models | the specification's limits at 10 and 30 fF LO-line load, at the five corners and the three worst crossings, on rows of the project's own |
 
@@ -200,7 +205,9 @@ level and must fail function_corners, `tests/faults/coil_coupling_slip.patch`
 enters the tank coil's coupling between its halves as 0.05 for 0.5 and must
 fail model_third_harmonic, and `tests/faults/core_tail_open.patch` leaves out
 the via stack between each cell's tail resistor and J in the layout script and
-must fail LVS.
+must fail LVS, and `tests/faults/mirror_switch_open.patch` wires the vupper
+feed straight to vdd past its switch in the bias mirror's layout script and
+must fail off_current.
 
 ## 5 Getting started
 
@@ -210,12 +217,13 @@ Icarus Verilog (`iverilog`, `vvp`) and `signoff`. Two commands set up and run
 everything on a fresh machine:
 
 ```
-make chain      # installs the Python packages, draws the core, runs the whole chain at tt
+make chain      # installs the Python packages, draws both blocks, runs the whole chain at tt
 make test       # installs the Python packages, runs the measurement tests
 ```
 
 Other targets run one bench at one corner (`make quadrature CORNER=slow_hot`,
-and likewise flatness, breakdown, rest and technique), the layouts alone
+and likewise flatness, breakdown, rest, technique, power_down and wake), the
+layouts alone
 (`make layout`, which writes `build/gds/tripler_core.gds` and
 `build/gds/bias_mirror.gds`) and their pictures (`make layout-image`), the
 whole sign-off (`make signoff`), the crossings (`make crossings`, on `JOBS`
@@ -232,7 +240,7 @@ run the model alone from those files and write their tables to
 `build/model/`, and `make model-plots` draws them.
 
 The datasheet curves in `doc/` are drawn by `make plots SEED=N` (`doc/plots.py`)
-from the runs of `make plot-runs` (chain and technique at tt), `make response`
+from the runs of `make plot-runs` (chain, technique and wake at tt), `make response`
 and `make mismatch300 SEED=N`, all with the core extracted. `make response`
 sweeps the input from 7.6 to 8.4 GHz in 0.1 GHz steps at every corner. `make
 load-sweep` runs the chain with 10 to 40 fF per LO line and `make load-plot`
@@ -241,7 +249,7 @@ from 0 to 2 times its estimate and writes its table to
 `build/signoff/coil_sweep/spec/coil/CORNER/coil_table.dat`. Their
 configurations, `sweeps/response.toml`, `sweeps/load.toml` and
 `sweeps/coil.toml`, lie outside `signoff/`, so CI never runs them.
-`.ci/run` installs what it uses, runs `make test`, draws the core, prints the
+`.ci/run` installs what it uses, runs `make test`, draws both blocks, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
 ## 6 Run times
@@ -268,8 +276,9 @@ named.
 
 ## 7 Benches
 
-Every bench is a plain ngspice deck in `benches/` but technique and model,
-command benches. The figures are computed by `benches/measure.py`, whose tests are in
+Every bench is a plain ngspice deck in `benches/` but technique, model and
+wake, command benches. Every bench of the running IP holds en at 0.9 V, its
+least high level (`benches/en_high.spice`). The figures are computed by `benches/measure.py`, whose tests are in
 `tests/`.
 
 | Bench | Figures | Stimulus |
@@ -282,6 +291,9 @@ command benches. The figures are computed by `benches/measure.py`, whose tests a
 | technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output |
 | model | amplitude_error_db, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio | cell runs with the collector pins held at five Q lags and two 1 dB drive steps, AC runs from the collector taps through tanks and buffers, the model in Icarus, and the chain to compare |
 | core_chain | h3_min_mv | the chain bench for `signoff/tripler_core.toml`, which includes the other blocks' schematics itself |
+| power_down | off_current_ua, en_low_current_ua, off_reference_ua, en_current_ua | IP running, inputs at rest, en to 0.3 V at 1 ns and to 0 V at 31 ns, mixer quads off with en; each current from 20 ns after its step |
+| wake | wake_time_ns, vce_on_peak_v | chain stimulus, en from 0 to 0.9 V at 1 ns and back at 111 ns, settled level over 106 to 111 ns; a command bench that saves only the npn13G2 terminals and the outputs |
+| mirror_power_down | off_current_ua and the rest as power_down | the power_down bench for `signoff/bias_mirror.toml`, which includes the other blocks' schematics itself |
 
 Each output is loaded by `benches/mixer_quad_load.spice`, a quad of npn13G2 on
 1 mA bench tails whose collectors return to their own supply, so the quad's
