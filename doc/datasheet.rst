@@ -50,7 +50,7 @@ load-sweep``, ``make coil-sweep``, ``make mismatch300`` and the model's
 parameters and sweeps. That revision differs in the running circuit only by
 the bias mirror's switches (now drawn and extracted), the 2 um output
 pull-ups and the trap tie of 2 kohm in place of 10 kohm. The chain at
-slow_hot, the weakest corner, read 173.98 mV there and reads SLOWHOT_H3 in the
+slow_hot, the weakest corner, read 173.98 mV there and reads 172.67 mV in the
 sign-off run.
 
 2 Block diagram
@@ -213,23 +213,23 @@ The breakdown row runs at 2.7 V at every corner.
 
 Every row of the specification is listed with its limit, its worst value over
 the corners, where that value was found and the margin left. All values come
-from the sign-off run with the core extracted, except the 300-sample mismatch
-figures, which come from ``make mismatch300 SEED=1`` and ``SEED=2``
-(extracted).
+from the sign-off run with the core and the bias mirror extracted, except the
+300-sample mismatch figures, which come from ``make mismatch300 SEED=1`` and
+``SEED=2`` on the revision before the power-down mode (core extracted).
 
 =========================================== =============== ================== =========== ============== =========
 Row                                         Limit           Worst              Corner      Margin         Source
 =========================================== =============== ================== =========== ============== =========
-Third-harmonic output, per side             at least 150 mV 174.0 mV           slow_hot    24.0 mV        extracted
-Lesser of HRR1 and HRR2, differential       at least 20 dB  30.28 dB           fast_hot    10.28 dB       extracted
-Error ratio, 5 deg input error              at most 1.5     0.64               slow_hot    0.86           extracted
-Output quadrature error, mean and 3 sigma,  within 4 deg    3.51 deg           tt          0.49 deg       extracted
+Third-harmonic output, per side             at least 150 mV 172.7 mV           slow_hot    22.7 mV        extracted
+Lesser of HRR1 and HRR2, differential       at least 20 dB  30.39 dB           fast_hot    10.39 dB       extracted
+Error ratio, 5 deg input error              at most 1.5     0.65               slow_hot    0.85           extracted
+Output quadrature error, mean and 3 sigma,  within 4 deg    -3.84 deg          tt          0.16 deg       extracted
 30 samples
 Same, 300 samples, seed 1                   within 4 deg    3.82 +/- 0.17 deg  tt          0.18 deg       extracted
 Same, 300 samples, seed 2                   within 4 deg    3.96 +/- 0.17 deg  tt          0.04 deg       extracted
-Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     1.00 dB            fast_cold   2.00 dB        extracted
-Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.454 V            fast_cold   0.046 V        extracted
-Supply current at typical                   at most 25 mA   24.42 mA           tt          0.58 mA        extracted
+Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     1.01 dB            fast_hot    1.99 dB        extracted
+Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.444 V            fast_cold   0.056 V        extracted
+Supply current at typical                   at most 25 mA   24.33 mA           tt          0.67 mA        extracted
 Technique, third-harmonic peak              within 15 deg   7.3 deg            tt          7.7 deg        extracted
 Technique, fundamental minimum              within 15 deg   5.8 deg            tt          9.2 deg        extracted
 Model against transistors, 24 GHz output    within 1.5 dB   -0.83 dB           tt          0.67 dB        model and
@@ -238,17 +238,22 @@ Model against transistors, 24 GHz output    within 1.5 dB   -0.83 dB           t
 
 The specification judges the error ratio, the mismatch row and the peak V_CE
 on the schematic. The sign-off run holds the extracted core to them as well.
-The rows that the locked limits add for the main function and for stability
-are met too: the output quadrature error without mismatch is at most
-0.063 deg (slow_hot), the least output at tt alone is 329.1 mV, and the
-ringing left 4 to 5 ns after a 50 mV, 20 ps supply kick is at most
-0.0086 mV (slow_cold), against 2 mV. The project's own row on the model's
-output is in section 9.
+The 30 mismatch samples spread the quadrature error from -3.84 to 3.49 deg
+(mean minus and plus three sigma), so the lower bound binds with 0.16 deg
+left. This revision's netlist holds the bias mirror's new devices, so the 30
+seeded samples are not the same draws as in the revision before, where they
+read within 3.51 deg. The rows that the locked limits
+add for the main function and for stability are met too: the output
+quadrature error without mismatch is at most 0.063 deg (slow_hot), the least
+output at tt alone is 330.0 mV, and the ringing left 4 to 5 ns after a 50 mV,
+20 ps supply kick is at most 0.0086 mV (slow_cold), against 2 mV. The
+project's own row on the model's output is in section 9, and the rows of the
+power-down mode in section 10.
 
-The stretch rows gate nothing. The least output is 174.0 mV against
-250 mV (unmet), and the worst error ratio is 0.64 against 1.1 (met). The
+The stretch rows gate nothing. The least output is 172.7 mV against
+250 mV (unmet), and the worst error ratio is 0.65 against 1.1 (met). The
 project's two margin rows, 1 dB over the specification's output and
-rejection, are met: 174.0 mV against 168 mV (slow_hot) and 30.28 dB against
+rejection, are met: 172.7 mV against 168 mV (slow_hot) and 30.39 dB against
 21 dB (fast_hot).
 
 The values at every corner are:
@@ -256,19 +261,20 @@ The values at every corner are:
 =========== ============ ============ =========== ========== ============= ==========
 Corner      h3 per side  HRR          Error ratio Flatness   V_CE at 2.7 V Ringing
 =========== ============ ============ =========== ========== ============= ==========
-tt          329.1 mV     35.70 dB     0.53        0.39 dB    1.415 V       0.0046 mV
-slow_cold   261.8 mV     35.43 dB     0.47        0.90 dB    1.380 V       0.0086 mV
-slow_hot    174.0 mV     33.31 dB     0.64        0.98 dB    1.361 V       0.0042 mV
-fast_hot    259.6 mV     30.28 dB     0.41        1.00 dB    1.377 V       0.0017 mV
-fast_cold   329.0 mV     32.01 dB     0.34        1.00 dB    1.454 V       0.0032 mV
+tt          330.0 mV     35.86 dB     0.53        0.38 dB    1.432 V       0.0046 mV
+slow_cold   261.7 mV     35.57 dB     0.47        0.90 dB    1.369 V       0.0086 mV
+slow_hot    172.7 mV     33.48 dB     0.65        0.99 dB    1.372 V       0.0042 mV
+fast_hot    260.3 mV     30.39 dB     0.40        1.01 dB    1.395 V       0.0017 mV
+fast_cold   330.6 mV     32.05 dB     0.33        1.01 dB    1.444 V       0.0032 mV
 =========== ============ ============ =========== ========== ============= ==========
 
 .. image:: output_spectrum.png
    :alt: output spectrum at tt
 
 The output spectrum at tt is taken from the chain run of ``make plot-runs``
-over its 2 to 4 ns window (extracted). That run reads 329.06 mV per side and
-35.70 dB, as the sign-off run does.
+over its 2 to 4 ns window (extracted, revision before the power-down mode).
+That run reads 329.06 mV per side and 35.70 dB, against 330.0 mV and
+35.86 dB in the sign-off run of this revision.
 
 .. image:: frequency_response.png
    :alt: output amplitude against input frequency
@@ -301,14 +307,15 @@ the output traps hold the differential fundamental at the output to 10.8 to
 
 The output quadrature error with ideal input quadrature spreads over mismatch
 at tt. The row holds mean plus and minus three sigma within 4 deg and is met.
-The runs of this revision that measured it are listed below. The standard
+The runs that measured it are listed below. The sign-off run is of this
+revision, and the 300-sample runs of the revision before the power-down mode. The standard
 error of the three-sigma bound is sigma sqrt(1 / N + 9 / (2 (N - 1))) for a
 normal draw.
 
 ============================================ ======= ========= ========== ========= =================== ================
 Run                                          Samples Source    Mean       Sigma     Mean and 3 sigma    Figure
 ============================================ ======= ========= ========== ========= =================== ================
-sign-off run, the row's own samples          30      extracted -0.03 deg  1.16 deg  -3.51 to 3.45 deg   3.51 +/- 0.50
+sign-off run, the row's own samples          30      extracted -0.17 deg  1.22 deg  -3.84 to 3.49 deg   3.84 +/- 0.53
 ``make mismatch300 SEED=1``                  300     extracted 0.15 deg   1.225 deg -3.53 to 3.82 deg   3.82 +/- 0.17
 ``make mismatch300 SEED=2``                  300     extracted -0.19 deg  1.257 deg -3.96 to 3.58 deg   3.96 +/- 0.17
 ============================================ ======= ========= ========== ========= =================== ================
@@ -317,7 +324,8 @@ None of the 300 samples of seed 1 and one of the 300 of seed 2 lie outside
 4 deg. The sensitivity table of this design predicts 3.68 deg, and the two
 seeds read 4 % and 8 % over it. The margin is thin: seed 2 lies 0.04 deg
 under the limit, within one standard error, and the row's 30 samples read
-3.51 deg against the project's own bar of 3.5 deg for that figure. The
+3.84 deg, which misses the project's own bar of 3.5 deg for that figure by
+0.34 deg (it read 3.51 deg on the revision before). The
 revision before the tapped coil read 5.19 deg over 300 samples and 5.06 deg
 over the row's 30. The schematic's 300-sample run was not repeated for this
 revision. The method, the sensitivity table and the levers are recorded in
@@ -364,7 +372,7 @@ fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   294.1 mV   31.91 dB  
 ========================== ================= ============= ========== ========== ============= ==========
 
 The tank is centred so that slow_hot and slowhbt_fastrc_hot_low, which lie at
-its two sides, read alike (SLOWHOT_H3 and 171.6 mV).
+its two sides, read alike (172.67 mV and 171.6 mV).
 
 8.2 LO-line load
 ----------------
@@ -556,9 +564,13 @@ fast_hot    493.1 mV    519.3 mV    -0.45 dB  246.6 mV     30.48 dB     0.40
 fast_cold   612.4 mV    658.3 mV    -0.63 dB  306.2 mV     33.08 dB     0.42
 =========== =========== =========== ========= ============ ============ ============
 
-The model reads 0.45 to 0.83 dB low at every corner. That leaves 0.67 dB of
-the 1.5 dB limit at tt, and the model's least output clears 150 mV by
-13.1 mV at slow_hot, where the chain's own output is 174.0 mV per side. On
+The table is from ``make model-parameters`` on the revision before the
+power-down mode. The sign-off run of this revision reads model_agreement
+-0.45 to -0.83 dB and model_third_harmonic 162.1 mV worst (slow_hot), with
+model HRR 30.56 to 34.86 dB and model error ratio 0.35 to 0.53. The model
+reads 0.45 to 0.83 dB low at every corner. That leaves 0.67 dB of the 1.5 dB
+limit at tt, and the model's least output clears 150 mV by 12.1 mV at
+slow_hot, where the chain's own output is 172.7 mV per side. On
 the revision before the tapped coil, hand runs put most of the shortfall in
 the tank, which swings more per ampere in the chain than at rest. That split
 was not repeated for this revision.
@@ -639,11 +651,32 @@ receiver does between frames. The wake bench steps en from 0 to 0.9 V at
 input period at a time against its mean over 106 to 111 ns, and steps en
 back to 0 V at 111 ns. The table gives the worst value of each row.
 
-POWER_DOWN_TABLE
+================================= =============== ============= =========== ========== =========
+Row                               Limit           Worst         Corner      Margin     Source
+================================= =============== ============= =========== ========== =========
+off_current, en at 0 V            at most 10 uA   0.167 uA      slow_hot    9.83 uA    extracted
+en_low_threshold, en at 0.3 V     at most 10 uA   6.97 uA       slow_hot    3.03 uA    extracted
+off_reference, into iref while    at most 1 uA    0.0014 uA     fast_hot    0.9986 uA  extracted
+off
+wake_time                         at most 100 ns  43.2 ns       slow_hot    56.8 ns    extracted
+mode_breakdown, V_CE while        at most 1.5 V   2.719 V       fast_cold   -1.219 V   extracted
+conducting                                        (unmet)
+en_high_threshold, output with en at least 150 mV 172.7 mV      slow_hot    22.7 mV    extracted
+at 0.9 V
+================================= =============== ============= =========== ========== =========
 
 The values at every corner are:
 
-POWER_DOWN_CORNERS
+=========== ============ ============= ============= ========= ============== ==============
+Corner      off_current  en_low        off_reference wake_time mode_breakdown en_high
+                         threshold                                            threshold
+=========== ============ ============= ============= ========= ============== ==============
+tt          0.127 uA     1.67 uA       0.0007 uA     31.5 ns   2.504 V        330.0 mV
+slow_cold   0.123 uA     3.72 uA       0.0004 uA     39.4 ns   2.325 V        261.7 mV
+slow_hot    0.167 uA     6.97 uA       0.0011 uA     43.2 ns   2.303 V        172.7 mV
+fast_hot    0.137 uA     0.95 uA       0.0014 uA     24.8 ns   2.711 V        260.3 mV
+fast_cold   0.114 uA     0.54 uA       0.0004 uA     22.2 ns   2.719 V        330.6 mV
+=========== ============ ============= ============= ========= ============== ==============
 
 mode_breakdown is not met, and stands on the pending list after its first
 attempt. The devices that pass V_BE = 0.5 V with their collector near vdd are
@@ -661,8 +694,9 @@ current.
 .. image:: wake.png
    :alt: output amplitude and quadrature through a wake
 
-The wake at tt is taken from the wake run of ``make plot-runs``
-(WAKE_PLOT_SOURCE).
+The wake at tt is drawn by ``doc/plots.py wake`` from the tt run folder of
+the wake bench in the sign-off run (extracted). ``make plot-runs`` and ``make
+plots`` make the same run and picture.
 
 11 Layout
 =========
@@ -677,8 +711,8 @@ capacitance from collector to tank couples the coil's taps to its ends. The
 core measures 274.4 by 144.0 um (39514 um^2) and carries 823.6 fF of
 extracted wiring capacitance. DRC is clean and LVS matches 160 devices and
 17 ports (``signoff run signoff/tripler_core.toml`` of this revision, SIGNOFF
-PASS). The locked row of the drawn core, core_third_harmonic, reads 174.0 mV
-at slow_hot against 150 mV. The tank coils, the output traps and their coils
+PASS in the CI run). The locked row of the drawn core, core_third_harmonic,
+reads 172.4 mV at slow_hot against 150 mV. The tank coils, the output traps and their coils
 lie outside the drawn core.
 
 .. image:: tripler_core_layout.png
@@ -691,10 +725,10 @@ adjacent in the middle, with the thick-oxide NMOS and PMOS devices of the
 switches, the level shift, the two NAND gates and the comparator in one row
 beside them. Every net has its own Metal3 track in a channel above the
 devices, and the resistors and the decouplers lie above the channel. The
-block measures BM_SIZE and carries BM_WIRING of extracted wiring
+block measures 172.8 by 86.6 um (14965 um^2) and carries 430.6 fF of extracted wiring
 capacitance. DRC is clean and LVS matches 40 devices and 9 ports
-(``signoff run signoff/bias_mirror.toml``, BM_VERDICT). Its own row,
-mirror_off_current, reads BM_ROW against 10 uA on the power_down bench with
+(``signoff run signoff/bias_mirror.toml``, SIGNOFF PASS in the CI run). Its own row,
+mirror_off_current, reads 0.164 uA worst, at slow_hot, against 10 uA on the power_down bench with
 the bias mirror extracted and the other blocks from their schematics.
 
 .. image:: bias_mirror_layout.png
