@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import PINS, MeasureError, npn_devices, read_netlist, read_table, wake_time, worst_vce_on  # noqa: E402
-from workers import INPUTS, LOADS  # noqa: E402
+from workers import INPUTS, LOADS, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -68,19 +68,8 @@ def control(vectors):
 
 def deck(header, netlist, vectors=()):
     """The chain with en stepped up and down, and the control block once the vectors are known."""
-    text = f"""\
-* wake: en rises at {T_EN * 1e9:g} ns and falls at {T_OFF * 1e9:g} ns, inputs running
-.include "{header}"
-.include "{netlist}"
-
-.param f_in={F0 / 1e9:g}g q_lag_deg={NORMAL:g} in_amp={AMPLITUDE:g}
-
-vdd vdd 0 {{vdd}}
-.include "{LOADS}"
-.include "{INPUTS}"
-
-{en_source()}
-"""
+    text = (f"* wake: en rises at {T_EN * 1e9:g} ns and falls at {T_OFF * 1e9:g} ns, inputs running\n"
+            f"{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, en_high=False)}\n{en_source()}\n")
     if vectors:
         text += f"\n{control(vectors)}\n"
     return text + "\n.end\n"

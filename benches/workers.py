@@ -48,8 +48,9 @@ def check_netlist(path, cells):
         raise BenchError(f"{path} defines no {', '.join(missing)}: give the [[bench]] cell = [{listed}]")
 
 
-def chain_fixture(header, netlist, f0, q_lag_deg, amplitude):
-    """The whole chain into its quad loads, as benches/chain.spice builds it."""
+def chain_fixture(header, netlist, f0, q_lag_deg, amplitude, en_high=True):
+    """The whole chain into its quad loads, as benches/chain.spice builds it, en held high unless the caller drives it."""
+    en = f'.include "{EN_HIGH}"\n' if en_high else ""
     return f"""\
 .include "{header}"
 .include "{netlist}"
@@ -58,8 +59,7 @@ def chain_fixture(header, netlist, f0, q_lag_deg, amplitude):
 
 vdd vdd 0 {{vdd}}
 .include "{LOADS}"
-.include "{EN_HIGH}"
-.include "{INPUTS}"
+{en}.include "{INPUTS}"
 """
 
 

@@ -348,9 +348,9 @@ The shortest bench of each block also runs at the crossings of the ranges, in
 specification's limits. Slow transistors are paired with fast passives and the
 reverse, at both temperature ends and both supply ends, and slow and cold runs
 at 2.7 V, fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every
-corner. The table gives every figure of one ``signoff run
-signoff/crossings.toml -j 2`` of this revision (SIGNOFF PASS), with the core
-extracted. Every row is met, and so are the two margin rows of the project's
+corner. The table gives every figure of the ``signoff run
+signoff/crossings.toml`` in the CI run of this revision (SIGNOFF PASS), with
+the core and the bias mirror extracted. Every row is met, and so are the two margin rows of the project's
 own, with 171.6 mV against 168 mV at slowhbt_fastrc_hot_low and 31.28 dB
 against 21 dB at fast_hot_low. The worst V_CE, 1.488 V at
 slowhbt_fastrc_hot_low, leaves 12 mV.
@@ -381,8 +381,9 @@ The 20 fF of each LO line in the benches is an estimate of the integrator's
 wiring. ``signoff/load_range.toml`` holds the specification's limits with
 10 fF and with 30 fF per line, at the five corners and at the three
 crossings that are weakest in output, in rejection and in ringing. The table
-gives the worst of each row over those eight corners in one ``signoff run
-signoff/load_range.toml -j 2`` of this revision (SIGNOFF PASS, extracted).
+gives the worst of each row over those eight corners in the ``signoff run
+signoff/load_range.toml`` of the CI run of this revision (SIGNOFF PASS,
+extracted).
 Every row is met at both loads.
 
 =============================== ============ ======================== ========================
@@ -678,6 +679,13 @@ fast_hot    0.137 uA     0.95 uA       0.0014 uA     24.8 ns   2.711 V        26
 fast_cold   0.114 uA     0.54 uA       0.0004 uA     22.2 ns   2.719 V        330.6 mV
 =========== ============ ============= ============= ========= ============== ==============
 
+en_low_threshold has the least margin of the met rows. Its 6.97 uA at
+slow_hot is the end of the turn-off, not leakage: in the power_down run at
+slow_hot the supply falls from 16.7 uA 20 ns after the step to 2.5 uA at
+30 ns, and with en at 0 V it reads 0.167 uA (``signoff sim`` of the
+power_down bench, extracted). The en pin draws at most 20 pA at either level
+(en_current_ua, same runs).
+
 mode_breakdown is not met, and stands on the pending list after its first
 attempt. The devices that pass V_BE = 0.5 V with their collector near vdd are
 the input followers and the buffer sinks while their bias lines rise, and the
@@ -739,22 +747,23 @@ The pictures are drawn from the built GDS by ``make layout-image``.
 12 Sign-off status
 ==================
 
-The four configurations ended as follows in the CI run of this revision
-(``bash .ci/run`` on a fresh clone with an empty HOME, 11 min 39 s on eight
-cores, 237 tests passed):
+The five configurations ended as follows in the CI run of this revision
+(``bash .ci/run`` on a fresh clone with an empty HOME, CI_TIME on eight
+cores, CI_TESTS tests passed):
 
 ============================ ====================== ======================================
 Configuration                Verdict                Open items
 ============================ ====================== ======================================
-signoff/tripler.toml         SIGNOFF PASS           none
+signoff/tripler.toml         SIGNOFF OPEN           mode_breakdown (pending)
 signoff/tripler_core.toml    SIGNOFF PASS           none
+signoff/bias_mirror.toml     SIGNOFF PASS           none
 signoff/crossings.toml       SIGNOFF PASS           none
 signoff/load_range.toml      SIGNOFF PASS           none
 ============================ ====================== ======================================
 
-The pending list is empty. The sign-off run before it ended SIGNOFF FAIL
-only because the pending list still held the quadrature_mismatch row while
-nothing failed under it. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed is on the pending list, so the IP is
+not signed off while mode_breakdown stands there. The pending list also
+records that the model has no en input yet. Only SIGNOFF PASS is signed off.
 
 The planted faults are each caught by their row:
 
@@ -764,4 +773,9 @@ Fault                                       Slip                               R
 tests/faults/buffer_q_crossed.patch         Q buffer inputs crossed            function_corners
 tests/faults/coil_coupling_slip.patch       tank coil coupling 0.05 for 0.5    model_third_harmonic
 tests/faults/core_tail_open.patch           via stack left out in the layout   lvs
+tests/faults/mirror_switch_open.patch       vupper feed switch bypassed in     off_current
+                                            the bias mirror's layout
 =========================================== ================================== ========================
+
+The switch fault reads FAULT_RANGE of off current with en at 0 V at the five
+corners.

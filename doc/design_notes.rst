@@ -71,8 +71,8 @@ under 1.5 V at 2.7 V at every corner and crossing, and out of saturation at
 The table gives the current of each branch at tt, from the levels of section
 1.1 and collector-current probes (schematic), made as in fig-quad-tripler
 quadrature mismatch, third attempt, section 2.3. The total of
-the chain bench is 24.42 mA (``signoff run signoff/tripler.toml``, extracted
-core). The output traps are passive and draw nothing.
+the chain bench is 24.33 mA (the sign-off run of the CI run with the
+power-down mode, core and bias mirror extracted). The output traps are passive and draw nothing.
 
 .. table::
 
@@ -1044,7 +1044,7 @@ supply current falls with their 5 ns time constant.
 8.4 Breakdown through the transitions
 -------------------------------------
 
-mode_breakdown is not met. The wake bench reads VCE_RANGE of V_CE on
+mode_breakdown is not met. The wake bench reads 2.30 to 2.72 V of V_CE on
 conducting npn13G2 against 1.5 V (sign-off run, datasheet section 10). Any device whose base swings through V_BE = 0.5 V while its
 collector sits near vdd and its emitter near ground counts, however small
 its current:

@@ -17,7 +17,10 @@ signoff/tripler.toml -j 2`` (the sign-off run), ``signoff run
 signoff/crossings.toml -j 2`` (the crossings run), ``signoff run
 signoff/load_range.toml -j 2`` and ``make mismatch300 SEED=N``. They
 simulate the drawn core from its extraction and the other blocks from their
-schematics.
+schematics. R17 to R21 cite instead the CI run of the revision with the
+power-down mode (``bash .ci/run`` on a fresh clone), which simulates the bias
+mirror from its extraction as well, and the rows before them keep the figures
+of the revision before it.
 
 1 Findings
 ==========
@@ -265,8 +268,9 @@ the run that covers it.
      - Series PMOS switches at the tops of both feeds, the reference blocked
        at the pin by a PMOS, the bench reference unable to drive its pin over
        vdd, and the off_reference row.
-     - off_current FIGURE_OFF and off_reference FIGURE_REF (sign-off
-       run, power_down bench, bias mirror and core extracted).
+     - off_current 0.114 to 0.167 uA and off_reference at most 0.0014 uA
+       against 10 and 1 uA (sign-off run, power_down bench, bias mirror and
+       core extracted).
    * - R18
      - While off, the tanks hold the buffer bases at vdd and the input
        followers see the whole supply, and on wake vupper rises long before
@@ -278,7 +282,7 @@ the run that covers it.
        through both transitions.
      - No device over 1.5 V has an open base while off (hand power_down run
        at fast_hot, design notes, section 8.1). mode_breakdown is not met:
-       FIGURE_VCE of V_CE while conducting (sign-off run, wake bench). It is
+       2.30 to 2.72 V of V_CE while conducting (sign-off run, wake bench). It is
        pending after its first attempt, with the analysis of design notes,
        section 8.4.
    * - R19
@@ -287,7 +291,7 @@ the run that covers it.
      - A precharge of vfollow from vdd up to the reference string's top,
        sensed by a comparator, for about 28 ns after en, with the string's
        feed opened.
-     - wake_time FIGURE_WAKE against 100 ns (sign-off run, wake bench).
+     - wake_time 22.2 to 43.2 ns against 100 ns (sign-off run, wake bench).
    * - R20
      - The wake bench is about 30 chain runs long and would add about 90
        CPU-minutes to CI.

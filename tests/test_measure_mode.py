@@ -442,7 +442,7 @@ def test_deck_fixture(composed, tmp_path):
     assert re.findall(r'(?m)^\.include "(.*)"$', text) == [
         str(HEADER), str(CELLS), str(ROOT / "benches" / "dut_loads.spice"), str(ROOT / "benches" / "sine_inputs.spice")]
     assert "vdd vdd 0 {vdd}" in lines
-    assert ".param f_in=8g q_lag_deg=90 in_amp=0.15" in lines
+    assert ".param f_in=8e+09 q_lag_deg=90 in_amp=0.15" in lines
     assert "ven en 0 pwl(0 0 1n 0 1.1n 0.9 111n 0.9 111.1n 0)" in lines
     assert "tran 3p 126n 0 3p" in control_lines(text)
     assert lines[-1] == ".end"

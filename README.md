@@ -71,69 +71,94 @@ datasheet (fig-quad-tripler: 24 GHz quadrature LO tripler, section 3).
 
 The datasheet gives every figure with its source and the run that made it, the
 coils and their capacitance sweep, the model and its sweeps, the LO-line load
-range and the curves. The figures below come from one whole `signoff run
-signoff/tripler.toml -j 2` of this revision with signoff 1.6c, ngspice 45 and
-the kit's corner models. That run simulates the drawn core from its extraction
-(capacitance only, from `build/gds/tripler_core.gds`) and the bias mirror,
-buffers, traps and coils from their schematics. signoff's table prints "on the
+range, the power-down mode and the curves. The figures below come from the
+`signoff run signoff/tripler.toml` of one CI run of this revision (`bash
+.ci/run` on a fresh clone with an empty HOME) with signoff 1.6c, ngspice 45
+and the kit's corner models. That run simulates the drawn core and the drawn
+bias mirror from their extractions (capacitance only, from
+`build/gds/tripler_core.gds` and `build/gds/bias_mirror.gds`) and the buffers,
+traps and coils from their schematics. signoff's table prints "on the
 schematic" beside every row of this configuration, whatever netlist the run
 used. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs, 2.3 V, -40 C),
 slow_hot (ss, wcs, 2.3 V, 85 C), fast_hot (ff, bcs, 2.7 V, 85 C) and fast_cold
 (ff, bcs, 2.7 V, -40 C). The breakdown row runs at 2.7 V at every corner.
+Every bench of the running IP holds en at 0.9 V, its least high level.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| function_typical, 24 GHz output | at least 150 mV | 329.1 mV | tt | 179.1 mV | extracted |
+| function_typical, 24 GHz output | at least 150 mV | 330.0 mV | tt | 180.0 mV | extracted |
 | function_corners, quadrature error | within 4 deg | 0.063 deg | slow_hot | 3.94 deg | extracted |
-| third_harmonic, output per side | at least 150 mV | 174.0 mV | slow_hot | 24.0 mV | extracted |
-| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 30.28 dB | fast_hot | 10.28 dB | extracted |
-| error_ratio, 5 deg input error | at most 1.5 | 0.64 | slow_hot | 0.86 | extracted |
-| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | 3.51 deg | tt | 0.49 deg | extracted |
-| flatness, 7.9 to 8.1 GHz | at most 3 dB | 1.00 dB | fast_cold | 2.00 dB | extracted |
-| collector_emitter_peak at 2.7 V | at most 1.5 V | 1.454 V | fast_cold | 0.046 V | extracted |
-| supply_current | at most 25 mA | 24.42 mA | tt | 0.58 mA | extracted |
+| third_harmonic, output per side | at least 150 mV | 172.7 mV | slow_hot | 22.7 mV | extracted |
+| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 30.39 dB | fast_hot | 10.39 dB | extracted |
+| error_ratio, 5 deg input error | at most 1.5 | 0.65 | slow_hot | 0.85 | extracted |
+| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | -3.84 deg | tt | 0.16 deg | extracted |
+| flatness, 7.9 to 8.1 GHz | at most 3 dB | 1.01 dB | fast_hot | 1.99 dB | extracted |
+| collector_emitter_peak at 2.7 V | at most 1.5 V | 1.444 V | fast_cold | 0.056 V | extracted |
+| supply_current | at most 25 mA | 24.33 mA | tt | 0.67 mA | extracted |
 | stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0086 mV | slow_cold | 1.991 mV | extracted |
 | technique_third, h3 peak from quadrature | at most 15 deg | 7.3 deg | tt | 7.7 deg | extracted |
 | technique_fundamental, h1 minimum from quadrature | at most 15 deg | 5.8 deg | tt | 9.2 deg | extracted |
 | model_agreement, model against chain at 24 GHz | within 1.5 dB | -0.83 dB | tt | 0.67 dB | model and extracted |
-| model_third_harmonic (project row), model output per side | at least 150 mV | 163.1 mV | slow_hot | 13.1 mV | model |
-| third_harmonic_margin (project row, gates nothing) | at least 168 mV | 174.0 mV | slow_hot | 6.0 mV | extracted |
-| harmonic_rejection_margin (project row, gates nothing) | at least 21 dB | 30.28 dB | fast_hot | 9.28 dB | extracted |
-| third_harmonic_stretch | at least 250 mV | 174.0 mV (missed, gates nothing) | slow_hot | -76.0 mV | extracted |
-| error_ratio_stretch | at most 1.1 | 0.64 | slow_hot | 0.46 | extracted |
+| model_third_harmonic (project row), model output per side | at least 150 mV | 162.1 mV | slow_hot | 12.1 mV | model |
+| third_harmonic_margin (project row, gates nothing) | at least 168 mV | 172.7 mV | slow_hot | 4.7 mV | extracted |
+| harmonic_rejection_margin (project row, gates nothing) | at least 21 dB | 30.39 dB | fast_hot | 9.39 dB | extracted |
+| third_harmonic_stretch | at least 250 mV | 172.7 mV (missed, gates nothing) | slow_hot | -77.3 mV | extracted |
+| error_ratio_stretch | at most 1.1 | 0.65 | slow_hot | 0.45 | extracted |
+| off_current (project row), en at 0 V | at most 10 uA | 0.167 uA | slow_hot | 9.83 uA | extracted |
+| en_low_threshold (project row), en at 0.3 V | at most 10 uA | 6.97 uA | slow_hot | 3.03 uA | extracted |
+| off_reference (project row), into iref while off | at most 1 uA | 0.0014 uA | fast_hot | 0.9986 uA | extracted |
+| wake_time (project row) | at most 100 ns | 43.2 ns | slow_hot | 56.8 ns | extracted |
+| mode_breakdown (project row), V_CE while conducting through wake and turn-off | at most 1.5 V | 2.719 V (unmet, pending) | fast_cold | -1.219 V | extracted |
+| en_high_threshold (project row), output with en at 0.9 V | at least 150 mV | 172.7 mV | slow_hot | 22.7 mV | extracted |
 
 The specification judges error_ratio, quadrature_mismatch and
 collector_emitter_peak on the schematic, and the run above holds the extracted
-core to them as well. Every row was met and both planted faults were caught.
-That run still ended SIGNOFF FAIL, because the pending list held
-quadrature_mismatch while nothing failed under it. The row was then taken off
-the list and the middle-node pads of the core moved clear of a TopMetal1 width
-rule. The CI run of this revision (`bash .ci/run` on a fresh clone with an
-empty HOME) then ended SIGNOFF PASS on every configuration in `signoff/`, with
-the same worst figures to the printed precision but HRR, 30.29 dB, and the
-core's output, 173.98 mV.
+core to them as well. Every row of the specification is met with en high, and
+the power-down switches cost 0.07 dB of output at slow_hot (172.67 mV against
+173.98 mV before them). mode_breakdown is not met and stands on the pending
+list after its first attempt, so the run ends SIGNOFF OPEN: the input
+followers, the buffer sinks and the upper pairs pass V_BE = 0.5 V with their
+collectors near vdd while their bias lines rise or fall, and the lever is a
+switched supply for the stacks (fig-quad-tripler design notes, section 8.4).
+All four planted faults were caught.
 
-quadrature_mismatch on 300 samples with the core extracted reads 3.82 +/- 0.17
+quadrature_mismatch on 300 samples with the core extracted read 3.82 +/- 0.17
 deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.225 deg) and
-3.96 +/- 0.17 deg from seed 2 (sigma 1.257 deg), against 4 deg. The margin is
-thin, and the record of the work is fig-quad-tripler quadrature mismatch,
-fourth attempt.
+3.96 +/- 0.17 deg from seed 2 (sigma 1.257 deg), against 4 deg, on the
+revision before the power-down mode. The margin is thin, and the record of
+the work is fig-quad-tripler quadrature mismatch, fourth attempt. The row's
+own 30 samples read -3.84 deg at this revision, 3.51 deg before.
 
 The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
-one `signoff run` of this revision gives SIGNOFF PASS: DRC with no violation,
-LVS with 160 devices and 17 ports matched, 823.6 fF of extracted wiring on
-39514 um^2 (274.4 by 144.0 um), and core_third_harmonic (the chain with the
-core extracted, at least 150 mV) at 174.0 mV worst, at slow_hot. The layout is
-drawn by `layout/tripler_core.py`.
+run in the same CI run gives SIGNOFF PASS: DRC with no violation, LVS with 160
+devices and 17 ports matched, 823.6 fF of extracted wiring on 39514 um^2
+(274.4 by 144.0 um), and core_third_harmonic (the chain with the core
+extracted, at least 150 mV) at 172.4 mV worst, at slow_hot. The layout is
+drawn by `layout/tripler_core.py`. The bias mirror's configuration,
+`signoff/bias_mirror.toml`, gives SIGNOFF PASS in the same CI run: DRC with no
+violation, LVS with 49 devices and 9 ports matched, 430.6 fF of extracted
+wiring on 14965 um^2 (172.8 by 86.6 um), and its own row, mirror_off_current
+(the power_down bench with the bias mirror extracted and the other blocks from
+their schematics, at most 10 uA), at 0.164 uA worst, at slow_hot. It is drawn
+by `layout/bias_mirror.py`, which shares the core script's helpers in
+`layout/drawing.py`.
 
 ![tripler_core layout](doc/tripler_core_layout.png)
+
+![bias_mirror layout](doc/bias_mirror_layout.png)
 
 The picture is made from the built GDS by `layout/plot_layout.py` (`make
 layout-image`).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints on every run. The list is empty at this
-revision.
+`signoff/pending`, which CI prints on every run. At this revision it holds
+mode_breakdown and the model's missing en input.
+
+The power-down mode's figures at every corner, the wake transient and the
+conditions of its benches are in the datasheet, section 10. The wake at tt
+(the sign-off run's wake bench, extracted) is below.
+
+![output amplitude and quadrature through a wake](doc/wake.png)
 
 The shortest bench of each block (chain, breakdown and rest) also runs at the
 crossings of the ranges, in `signoff/crossings.toml` under rows of its own that
@@ -141,9 +166,10 @@ hold the specification's limits and the two margin rows. Its corners pair slow
 transistors (ss, hbt wcs) with fast passives (res and cap bcs) and the reverse,
 each at both temperature and both supply ends, and add slow and cold at 2.7 V
 and fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every corner. The
-table gives every figure of one `signoff run signoff/crossings.toml -j 2` of
-this revision (SIGNOFF PASS), with the drawn core extracted. Every row is met,
-the margin rows included.
+table gives every figure of the `signoff run signoff/crossings.toml` in the CI
+run of this revision (SIGNOFF PASS), with the drawn core and bias mirror
+extracted. Every row is met, the margin rows included. The worst V_CE,
+1.488 V at slowhbt_fastrc_hot_low, leaves 12 mV.
 
 | Corner | Process, hbt, res and cap | vdd, temp | h3_min_mv (min 150) | hrr_min_db (min 20) | vce_peak_v at 2.7 V (max 1.5) | ring_mv (max 2) |
 |---|---|---|---|---|---|---|
@@ -167,8 +193,9 @@ The 20 fF on each LO line of the mixer-quad load is an estimate of the
 integrator's wiring. The benches take the line capacitance from the parameter
 `c_line` (20 fF by default), and `signoff/load_range.toml` holds the
 specification's limits at 10 and 30 fF on rows of its own, at the five corners
-and the three worst crossings. In one `signoff run signoff/load_range.toml -j
-2` of this revision (SIGNOFF PASS, extracted) every row is met at both loads.
+and the three worst crossings. In the `signoff run signoff/load_range.toml` of
+the CI run of this revision (SIGNOFF PASS, extracted) every row is met at both
+loads.
 The least output is 166.4 mV (10 fF, slowhbt_fastrc_hot_low) and the least HRR
 30.14 dB (10 fF, fast_hot). `make load-sweep` finds the chain's rows met up to
 40 fF, the largest load swept, where slow_hot reads 165.9 mV. The datasheet,
