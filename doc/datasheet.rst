@@ -646,7 +646,7 @@ timing are described in the design notes, section 8.
 The mode's rows are the project's own, at every corner. The power_down bench
 starts with the IP running and steps en to 0.3 V at 1 ns and to 0 V at
 31 ns, with the inputs at rest. Each current is the mean from 20 ns after its
-step to the next. The mixer quads of the bench switch off with en, as the
+step to the next step or to the end of the run at 61 ns. The mixer quads of the bench switch off with en, as the
 receiver does between frames. The wake bench steps en from 0 to 0.9 V at
 1 ns with the inputs running, judges the third harmonic of both outputs one
 input period at a time against its mean over 106 to 111 ns, and steps en
