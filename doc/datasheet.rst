@@ -748,7 +748,7 @@ The pictures are drawn from the built GDS by ``make layout-image``.
 ==================
 
 The five configurations ended as follows in the CI run of this revision
-(``bash .ci/run`` on a fresh clone with an empty HOME, 32 min 23 s on eight
+(``bash .ci/run`` on a fresh clone with an empty HOME, 35 min 15 s on eight
 cores, 306 tests passed):
 
 ============================ ====================== ======================================

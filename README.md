@@ -299,11 +299,11 @@ measured on the revision before the power-down mode.
 | coil capacitance sweep (`make coil-sweep JOBS=2`), three corners of ten points each, beside `make response` | 4 min 17 s |
 | datasheet curves (`make plots SEED=1`, `make load-plot`, `make layout-image`) | 6 s, 1 s and 1 s |
 | DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 5 s, 1 s and 1 s |
-| power_down bench at one corner, within the CI run | 25 to 29 s |
-| wake bench at one corner, within the CI run beside the other benches | 312 s (fast_hot) to 736 s (slow_hot) |
-| DRC, LVS and extraction of the bias mirror, within `signoff run signoff/bias_mirror.toml` | 7 s, 1 s and 1 s |
-| rows and faults within `signoff run signoff/tripler.toml`, in the CI run | 1261 s and 306 s |
-| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 32 min 23 s |
+| power_down bench at one corner, within the CI run | 25 to 30 s |
+| wake bench at one corner, within the CI run beside the other benches | 308 s (fast_hot) to 820 s (slow_hot) |
+| DRC, LVS and extraction of the bias mirror, within `signoff run signoff/bias_mirror.toml` | 5 s, 1 s and 1 s |
+| rows and faults within `signoff run signoff/tripler.toml`, in the CI run | 1368 s and 381 s |
+| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 35 min 15 s |
 
 ## 7 Benches
 
