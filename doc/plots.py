@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import (CHANNELS, MeasureError, column, differential_harmonic,  # noqa: E402
                      period_harmonics, quad_error_deg, read_table, technique_points, wake_time,
                      wrap_deg)
+from wake import SETTLE_START, SETTLE_STOP, T_EN as WAKE_EN, T_OFF as WAKE_OFF  # noqa: E402
 
 F0          = 8e9
 START       = 2e-9
@@ -40,11 +41,6 @@ RESPONSE_TABLE  = "response_table.dat"
 TECHNIQUE_TABLE = "technique_table.dat"
 LOAD_TABLE      = "load_table.dat"
 WAKE_TABLE      = "wake.dat"
-
-# en steps and settled window of benches/wake.py
-WAKE_EN      = 1e-9
-WAKE_OFF     = 111e-9
-WAKE_SETTLED = (106e-9, 111e-9)
 
 LOAD_COLUMNS = ("c_line_ff", "h3_min_mv", "hrr_min_db")
 
@@ -489,7 +485,7 @@ def plot_wake(folder, out):
     folder = run_folder(folder, WAKE_TABLE)
     source = netlist_source(folder)
     table = read_table(folder / WAKE_TABLE, ("time", *(pin for channel in CHANNELS for pin in channel)))
-    wake = wake_time(table, F0, WAKE_EN, *WAKE_SETTLED)
+    wake = wake_time(table, F0, WAKE_EN, SETTLE_START, SETTLE_STOP)
 
     # one point an input period, from en rising until en falls
     count = int(round((WAKE_OFF - WAKE_EN) * F0))
