@@ -4,11 +4,18 @@
 # =============================================================================
 
 # The cells run with their collector pins held at vdd, so the harmonic
-# currents into the pins are the cells' own. The tanks and buffers run apart,
-# in AC with the core at rest, driven at the coil taps where the collectors sit.
-# Both use a copy of quad_tripler whose collector nets are ports, so the wiring
-# between the blocks is the top level's own.
+# currents into the pins are the cells' own. In the chain the tanks swing, and
+# the cells answer that swing: the upper pairs' collector-base capacitance
+# puts it on the shared followers, which also drive the other channel's lower
+# pair. Swing runs force a 24 GHz voltage on the collector pins and the coil
+# taps alike, near quadrature, and read each cell's current, the tank's
+# current and the output, so the model solves for the tank voltages instead
+# of taking the tank's impedance at rest. The leaks at 8 and 16 GHz still
+# pass through the tanks and buffers in AC with the core at rest. Every run
+# uses a copy of quad_tripler whose collector nets and coil taps are ports, so
+# the wiring between the blocks is the top level's own.
 
+import cmath
 import math
 import os
 import re
@@ -20,7 +27,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, differential_harmonic, read_table  # noqa: E402
+from measure import (MeasureError, differential_harmonic, error_ratio, quad_error_deg,  # noqa: E402
+                     read_table)
 from workers import EN_HIGH, BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
@@ -30,21 +38,33 @@ QUAD_LOAD  = ROOT / "benches" / "mixer_quad_load.spice"
 MODEL      = ROOT / "model" / "quad_tripler.sv"
 TESTBENCH  = ROOT / "model" / "quad_tripler_tb.sv"
 PROBES     = ("collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n")
+TAPS       = tuple(f"tap_{net}" for net in PROBES)   # the coil taps, apart from the core's collectors
 
 F0         = 8e9
 AMPLITUDE  = 0.15         # V peak per side, as in benches/chain.spice
 STEP_DB    = 1.0          # drive step for the drive dependence
 NORMAL     = 90.0         # deg, the chain's own Q lag
 LAGS_DEG   = (18.0, 54.0, 90.0, 126.0, 162.0)
+# The chain's quadrature runs, Q 5 deg early and late, as benches/quadrature.spice.
+INPUT_ERROR_DEG = 5.0
+QUADRATURE = {"early": NORMAL - INPUT_ERROR_DEG, "late": NORMAL + INPUT_ERROR_DEG}
+# Swing runs: three lags 18 deg apart about quadrature cover the sweeps' 80 to
+# 100 deg. Each channel is forced at the tank voltage expected from its held
+# current and the tank at rest, and again 90 deg later, so that the cell's
+# answer to the swing and to its conjugate part separate.
+SWING_LAGS_DEG   = (72.0, 90.0, 108.0)
+SWING_STEPS_DEG  = (0.0, 90.0)
 TRAN       = "tran 0.5p 4n 0 1p"
 STOP_TIME  = 4e-9
 START      = 2e-9         # window of 16 input periods after settling
 STOP       = 4e-9
-TIMEOUT_S  = 840.0        # bound on the block runs and the chain, inside the bench's 15 minutes
+TIMEOUT_S  = 1200.0       # bound on each stage of block runs, two inside the bench's 45 minutes
 MODEL_S    = 60.0
 
 # A fit that leaves more than this of the product unexplained has no model.
 FIT_LIMIT  = 0.05
+# Nor does a cross-term fit of the swing runs that leaves more than this.
+SWING_FIT_LIMIT = 0.10
 # Step runs must move the drives apart, or the exponents are undetermined.
 MIN_DETERMINANT_DB2 = 0.25
 PHASE_TOLERANCE_DEG = 0.5
@@ -62,7 +82,22 @@ SETS = {
     "q_step":  (AMPLITUDE, AMPLITUDE * 10 ** (STEP_DB / 20)),
 }
 
-MODEL_FIGURES = ("out_i_mv", "out_q_mv", "h3_min_mv", "hrr_min_db", "quad_error_deg", "error_ratio")
+# Terms of each cell admittance, as multiples (a, b) of the upper and lower
+# drive phases in exp(j (a phi_u + b phi_l)). A time shift moves the swing and
+# the cell current alike, so the direct terms have a + b = 0 and the terms on
+# the swing's conjugate a + b = 6. The push-push lower pair makes the own
+# terms even in phi_l and the cross terms, which enter at the lower pair, odd;
+# the cross terms are the other tank's swing mixed by the lower pair to 16 and
+# 32 GHz and moved to 24 GHz by the upper pair's fundamental.
+ADMITTANCES = {
+    "self":       ((0, 0), (2, -2), (-2, 2)),
+    "self_conj":  ((6, 0), (4, 2), (8, -2)),
+    "cross":      ((1, -1), (-1, 1)),
+    "cross_conj": ((3, 3), (1, 5), (5, 1)),
+}
+
+MODEL_FIGURES = ("out_i_mv", "out_q_mv", "h3_min_mv", "hrr_min_db", "quad_error_deg", "error_ratio",
+                 "off_output_mv")
 MODEL_PASSED  = "model testbench passed"
 
 
@@ -90,7 +125,7 @@ def cell_vectors():
 # -----------------------------------------------------------------------------
 
 def probe_top(text):
-    """quad_tripler as quad_tripler_probe, its collector nets brought out as ports."""
+    """quad_tripler as quad_tripler_probe, its collector nets and the coil taps apart and brought out as ports."""
     header = re.search(r"(?ims)^\.subckt\s+quad_tripler\b[^\n]*(\n\+[^\n]*)*", text)
     ends = re.search(r"(?im)^\.ends\s+quad_tripler[ \t]*$", text)
     if not header or not ends:
@@ -99,16 +134,21 @@ def probe_top(text):
     if missing := [net for net in PROBES
                    if not re.search(rf"(?m)\s{net}\b", body)]:
         raise BenchError(f"{TOP}: quad_tripler has no net {', '.join(missing)}")
+    # the tank coils' tap pins move to their own nets
+    body = re.sub(r"(?im)^(xcoil_\S*[^\n]*)$",
+                  lambda line: re.sub(r"\b(collector_[iq]_[pn])\b", r"tap_\1", line.group(1)), body)
+    if missing := [net for net in TAPS if not re.search(rf"(?m)\s{net}\b", body)]:
+        raise BenchError(f"{TOP}: no tank coil xcoil_* sits on {', '.join(net[4:] for net in missing)}")
     ports = " ".join(header.group(0).replace("\n+", " ").split()[2:])
     preamble = re.sub(r'(?im)^\.include\s+"?([\w.]+\.spice)"?[ \t]*$',
                       lambda match: f'.include "{(TOP.parent / match.group(1)).resolve()}"',
                       text[:header.start()])
-    return (f"{preamble}.subckt quad_tripler_probe {ports} {' '.join(PROBES)}\n"
+    return (f"{preamble}.subckt quad_tripler_probe {ports}\n+ {' '.join(PROBES)} {' '.join(TAPS)}\n"
             f"{body}.ends quad_tripler_probe\n")
 
 
 def probe_fixture(header, netlist, probe):
-    """The top level into its quads, collector nets reachable."""
+    """The top level into its quads, collector nets and coil taps reachable."""
     return f"""\
 .include "{header}"
 .include "{netlist}"
@@ -122,10 +162,23 @@ bref       vdd      iref_src i = 100u*tanh((v(vdd) - v(iref_src))/10m)
 vref_meter iref_src iref     0
 
 xdut    vdd 0 iref en in_i_p in_i_n in_q_p in_q_n out_i_p out_i_n out_q_p out_q_n
-+       collector_i_p collector_i_n collector_q_p collector_q_n quad_tripler_probe
++       {' '.join(PROBES)}
++       {' '.join(TAPS)} quad_tripler_probe
 xload_i out_i_p out_i_n vquad 0 mixer_quad_load
 xload_q out_q_p out_q_n vquad 0 mixer_quad_load
 """
+
+
+# I and Q sources of amplitudes amp_i and amp_q, Q lagging by q_lag_deg
+INPUT_SOURCES = ("* inputs through 50 ohm",
+                 "vin_ip src_ip 0 sin(0  {amp_i} {f_in} 0)",
+                 "vin_in src_in 0 sin(0 {-amp_i} {f_in} 0)",
+                 "vin_qp src_qp 0 sin(0  {amp_q} {f_in} {q_lag_deg/360/f_in})",
+                 "vin_qn src_qn 0 sin(0 {-amp_q} {f_in} {q_lag_deg/360/f_in})",
+                 "rsrc_ip src_ip in_i_p 50",
+                 "rsrc_in src_in in_i_n 50",
+                 "rsrc_qp src_qp in_q_p 50",
+                 "rsrc_qn src_qn in_q_n 50")
 
 
 def cell_deck(name, header, netlist, probe):
@@ -136,21 +189,13 @@ def cell_deck(name, header, netlist, probe):
              probe_fixture(header, netlist, probe),
              f".param f_in={F0:g} q_lag_deg={NORMAL:g} amp_i={amplitude_i:.9g} amp_q={amplitude_q:.9g}",
              "",
-             "* collector pins held",
+             "* collector pins held, the tanks at rest",
              "vhold_ip vdd collector_i_p 0",
              "vhold_in vdd collector_i_n 0",
              "vhold_qp vdd collector_q_p 0",
              "vhold_qn vdd collector_q_n 0",
              "",
-             "* inputs through 50 ohm",
-             "vin_ip src_ip 0 sin(0  {amp_i} {f_in} 0)",
-             "vin_in src_in 0 sin(0 {-amp_i} {f_in} 0)",
-             "vin_qp src_qp 0 sin(0  {amp_q} {f_in} {q_lag_deg/360/f_in})",
-             "vin_qn src_qn 0 sin(0 {-amp_q} {f_in} {q_lag_deg/360/f_in})",
-             "rsrc_ip src_ip in_i_p 50",
-             "rsrc_in src_in in_i_n 50",
-             "rsrc_qp src_qp in_q_p 50",
-             "rsrc_qn src_qn in_q_n 50",
+             *INPUT_SOURCES,
              "",
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for lag in LAGS_DEG:
@@ -174,6 +219,9 @@ def transfer_deck(header, netlist, probe):
              "rsrc_qp in_q_p 0 50",
              "rsrc_qn in_q_n 0 50",
              "",
+             "* collectors on their taps",
+             *[f"vjoin_{net[10:12].replace('_', '')}{net[-1]} tap_{net} {net} 0" for net in PROBES],
+             "",
              "* test currents, drawn from the p tap like the cell's",
              "iac_i collector_i_p collector_i_n dc 0 ac 1",
              "iac_q collector_q_p collector_q_n dc 0 ac 0",
@@ -194,11 +242,62 @@ def transfer_deck(header, netlist, probe):
 
 
 def chain_deck(header, netlist):
+    """The chain at quadrature, then with Q 5 deg early and late, as the quadrature bench runs it."""
     vectors = "v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)"
-    return (f"* model chain run, the transistors that the model is compared with\n"
-            f"{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE)}\n"
-            f".control\nset wr_singlescale\nset wr_vecnames\nsave {vectors}\n{TRAN}\n"
-            f"wrdata chain.dat {vectors}\nquit\n.endc\n\n.end\n")
+    lines = ["* model chain runs, the transistors that the model is compared with",
+             chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE),
+             ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}", TRAN,
+             f"wrdata chain.dat {vectors}", "destroy all"]
+    for name, lag in QUADRATURE.items():
+        lines += [f"alterparam q_lag_deg={lag:g}", "reset", f"save {vectors}", TRAN,
+                  f"wrdata chain_{name}.dat {vectors}", "destroy all"]
+    lines += ["quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def swing_vectors():
+    """What each swing run saves: follower outputs, tap voltages, pin and tap currents, outputs."""
+    return ([drive(f"{c}_{s}") for c in INPUTS for s in "pn"]
+            + [f"v({net})" for net in TAPS]
+            + [f"i(vswing_core_{c}{s})" for c in INPUTS for s in "pn"]
+            + [f"i(vswing_tap_{c}{s})" for c in INPUTS for s in "pn"]
+            + [f"v(out_{c}_{s})" for c in INPUTS for s in "pn"])
+
+
+def swing_file(lag, name):
+    return f"swing_{int(round(lag)):03d}_{name}.dat"
+
+
+def swing_deck(lag, forcings, header, netlist, probe):
+    """Inputs at quadrature less the lag, pins and taps forced alike to vdd plus a 24 GHz swing.
+
+    forcings is a list of (name, {channel: (differential amplitude in V, cosine phase in deg)});
+    a channel left out is held at vdd, and an empty dict holds both."""
+    vectors = " ".join(swing_vectors())
+    lines = [f"* model swing runs at Q lag {lag:g} deg: collector pins and coil taps forced alike",
+             probe_fixture(header, netlist, probe),
+             f".param f_in={F0:g} q_lag_deg={lag:g} amp_i={AMPLITUDE:g} amp_q={AMPLITUDE:g}",
+             ".param swing_i=0 swing_i_deg=0 swing_q=0 swing_q_deg=0",
+             "",
+             *INPUT_SOURCES,
+             "",
+             "* each source is vdd less its pin, so the pins swing swing_c cos(3 w t + swing_c_deg) apart",
+             "* and its current is the current into the pin"]
+    for c in INPUTS:
+        for s, sign in (("p", "-"), ("n", "")):
+            wave = f"sin(0 {{{sign}swing_{c}/2}} {{3*f_in}} 0 0 {{swing_{c}_deg+90}})"
+            lines += [f"vswing_core_{c}{s} vdd collector_{c}_{s} {wave}",
+                      f"vswing_tap_{c}{s}  vdd tap_collector_{c}_{s} {wave}"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, forcing in forcings:
+        for c in INPUTS:
+            amplitude, phase = forcing.get(c, (0.0, 0.0))
+            if not (math.isfinite(amplitude) and math.isfinite(phase) and amplitude >= 0):
+                raise BenchError(f"swing of {amplitude!r} V at {phase!r} deg cannot be forced")
+            lines += [f"alterparam swing_{c}={amplitude:.9g}", f"alterparam swing_{c}_deg={phase:.9g}"]
+        lines += ["reset", f"save {vectors}", TRAN, f"wrdata {swing_file(lag, name)} {vectors}", "destroy all"]
+    lines += ["quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
 
 
 # -----------------------------------------------------------------------------
@@ -251,6 +350,39 @@ def chain_outputs(path):
         raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
     return {c: differential_harmonic(table, (f"v(out_{c}_p)", f"v(out_{c}_n)"), F0, 3, START, STOP)
             for c in INPUTS}
+
+
+def chain_quadrature(paths):
+    """The chain's quadrature error at each lag and its error ratio, as the quadrature bench reads them.
+
+    paths maps "normal", "early" and "late" to chain tables."""
+    errors = {}
+    for name in ("normal", *QUADRATURE):
+        table = read_table(paths[name], ("time", "v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)"))
+        if table["time"][-1] < STOP_TIME * (1 - 1e-6):
+            raise MeasureError(f"{paths[name]}: ends at {table['time'][-1]:g} s, before {STOP_TIME:g} s")
+        errors[name] = quad_error_deg(table, F0, START, STOP)
+    return errors, error_ratio(errors["early"], errors["late"], INPUT_ERROR_DEG)
+
+
+def read_swing_point(path):
+    """Drives at 8 GHz, and tap voltages, cell and tank currents and outputs at 24 GHz, in V and A."""
+    table = read_table(path, ("time", *swing_vectors()))
+    t = table["time"]
+    if t[-1] < STOP_TIME * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+
+    def phasor(positive, negative, k=3):
+        return differential_harmonic(table, (positive, negative), F0, k, START, STOP)
+
+    point = {}
+    for c in INPUTS:
+        point[f"drive_{c}"] = phasor(drive(f"{c}_p"), drive(f"{c}_n"), 1)
+        point[f"tap_{c}"] = phasor(f"v(tap_collector_{c}_p)", f"v(tap_collector_{c}_n)")
+        point[f"cell_{c}"] = phasor(f"i(vswing_core_{c}p)", f"i(vswing_core_{c}n)")
+        point[f"tank_{c}"] = phasor(f"i(vswing_tap_{c}p)", f"i(vswing_tap_{c}n)")
+        point[f"out_{c}"] = phasor(f"v(out_{c}_p)", f"v(out_{c}_n)")
+    return point
 
 
 # -----------------------------------------------------------------------------
@@ -322,6 +454,95 @@ def drive_dependence(nominal, steps):
     return result
 
 
+def secant_admittance(swings, currents):
+    """Y and Y~ of i = Y v + Y~ conj(v) through two forced swings and the currents they add, in S."""
+    if len(swings) != 2 or len(currents) != 2:
+        raise MeasureError("a secant admittance needs two swings and two currents")
+    values = [*swings, *currents]
+    if not all(cmath.isfinite(value) for value in values):
+        raise MeasureError("swing or current is not finite")
+    v0, v1 = swings
+    matrix = np.array([[v0, np.conj(v0)], [v1, np.conj(v1)]])
+    # two swings at one phase (or opposite phases) leave the conjugate part undetermined
+    if abs(np.linalg.det(matrix)) < 0.1 * abs(v0) * abs(v1):
+        raise MeasureError(f"swings {v0:.4g} and {v1:.4g} V are too near in phase to separate")
+    direct, conjugate = np.linalg.solve(matrix, np.array(currents, dtype=complex))
+    return complex(direct), complex(conjugate)
+
+
+def fit_admittance(phases, values, terms):
+    """Coefficients c_k of y = sum c_k exp(j (a_k phi_u + b_k phi_l)), and the residual over the mean |y|.
+
+    phases holds (phi_u, phi_l) in radians for each value; terms the (a_k, b_k)."""
+    if len(phases) != len(values) or len(values) < len(terms):
+        raise MeasureError(f"{len(values)} points cannot fit {len(terms)} admittance terms")
+    values = np.asarray(values, dtype=complex)
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(np.asarray(phases, dtype=float)))):
+        raise MeasureError("admittance fit points hold NaN or infinite values")
+    basis = np.array([[cmath.exp(1j * (a * upper + b * lower)) for a, b in terms] for upper, lower in phases])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < len(terms):
+        raise MeasureError("admittance fit points do not separate the terms")
+    scale = np.mean(np.abs(values))
+    # an admittance that is zero throughout is fully explained by zero coefficients
+    residual = float(np.sqrt(np.mean(np.abs(values - basis @ coefficients) ** 2)) / scale) if scale > 0 else 0.0
+    return [complex(value) for value in coefficients], residual
+
+
+def swing_admittances(swing):
+    """Cell, tank and buffer under the swing, per channel, from the held and forced runs at each lag.
+
+    swing maps each lag to {"held": point, "forced": {channel: [point, point]}}."""
+    result = {c: {"phases": [], **{kind: [] for kind in ADMITTANCES}, "tank": [], "buffer": []} for c in INPUTS}
+    for lag in sorted(swing):
+        held, forced = swing[lag]["held"], swing[lag]["forced"]
+        for c in INPUTS:
+            other = "q" if c == "i" else "i"
+            result[c]["phases"].append((cmath.phase(held[f"drive_{c}"]), cmath.phase(held[f"drive_{other}"])))
+            runs = forced[c]
+            v = [run[f"tap_{c}"] for run in runs]
+            own = secant_admittance(v, [run[f"cell_{c}"] - held[f"cell_{c}"] for run in runs])
+            cross = secant_admittance(v, [run[f"cell_{other}"] - held[f"cell_{other}"] for run in runs])
+            result[c]["self"].append(own[0])
+            result[c]["self_conj"].append(own[1])
+            # the other cell's current per volt of this tank is the other channel's cross term
+            result[other]["cross"].append(cross[0])
+            result[other]["cross_conj"].append(cross[1])
+            result[c]["tank"].append(secant_admittance(v, [run[f"tank_{c}"] for run in runs])[0])
+            result[c]["buffer"].append(secant_admittance(v, [run[f"out_{c}"] for run in runs])[0])
+    return result
+
+
+def swing_model(swing):
+    """Fitted cell admittances, tank admittance and buffer gain per channel, and the worst fit residual."""
+    measured = swing_admittances(swing)
+    model, worst = {}, 0.0
+    for c in INPUTS:
+        entry = {}
+        for kind, terms in ADMITTANCES.items():
+            entry[kind], residual = fit_admittance(measured[c]["phases"], measured[c][kind], terms)
+            if residual > SWING_FIT_LIMIT:
+                raise MeasureError(f"the {kind} admittance fit leaves {100 * residual:.1f} % of the {c} cell's "
+                                   f"answer to the swing unexplained")
+            worst = max(worst, residual)
+        entry["tank"] = complex(np.mean(measured[c]["tank"]))
+        entry["buffer"] = complex(np.mean(measured[c]["buffer"]))
+        model[c] = entry
+    return model, worst
+
+
+def expected_swing(transfer, held):
+    """Tap voltage of each channel from its held current through the tank at rest, in V."""
+    return {c: transfer[c][3][0] * held[f"cell_{c}"] for c in INPUTS}
+
+
+def error_ratio_error(model_ratio, chain_ratio):
+    """The model's error ratio less the chain's."""
+    if not (math.isfinite(model_ratio) and math.isfinite(chain_ratio)) or model_ratio < 0 or chain_ratio < 0:
+        raise MeasureError(f"error ratios {model_ratio!r} and {chain_ratio!r} cannot be compared")
+    return model_ratio - chain_ratio
+
+
 def amplitude_errors_db(model_mv, chain_mv):
     """Model over chain per channel in dB, and the one farther from 0 dB."""
     errors = {}
@@ -340,8 +561,8 @@ def amplitude_errors_db(model_mv, chain_mv):
 # Parameter file
 # -----------------------------------------------------------------------------
 
-def parameters(blocks, transfer):
-    """Model parameters in its units (mV, mA, ohm, deg, dB per dB), with comments."""
+def parameters(blocks, transfer, swings):
+    """Model parameters in its units (mV, mA, mS, ohm, deg, dB per dB), with comments."""
     entries = []
 
     def put(name, value, note=""):
@@ -378,13 +599,18 @@ def parameters(blocks, transfer):
         put(f"{name}_FUND_INJ_DEG", math.degrees(np.angle(products["fund_inj"])))
         put(f"{name}_SECOND_MA", 1e3 * products["second"])
 
-        tank, out = transfer[c][3]
-        put(f"{name}_TANK_OHM", abs(tank), "24 GHz, core at rest")
-        put(f"{name}_TANK_DEG", math.degrees(np.angle(tank)))
-        put(f"{name}_BUFFER_GAIN", abs(out / tank), "24 GHz, into the quad")
-        put(f"{name}_BUFFER_DEG", math.degrees(np.angle(out / tank)))
-        put(f"{name}_TRANSFER1_OHM", abs(transfer[c][1][1]), "tank and buffer at 8 GHz")
-        put(f"{name}_TRANSFER2_OHM", abs(transfer[c][2][1]), "tank and buffer at 16 GHz")
+        swing = swings[c]
+        for kind, terms in ADMITTANCES.items():
+            for k, ((a, b), value) in enumerate(zip(terms, swing[kind])):
+                label = f"{name}_{kind.upper()}{k}"
+                put(f"{label}_MS", 1e3 * abs(value), f"term in exp(j ({a} phi_u {b:+d} phi_l))")
+                put(f"{label}_DEG", math.degrees(np.angle(value)))
+        put(f"{name}_TANK_MS", 1e3 * abs(swing["tank"]), "24 GHz at the taps, core apart, under the swing")
+        put(f"{name}_TANK_DEG", math.degrees(np.angle(swing["tank"])))
+        put(f"{name}_BUFFER_GAIN", abs(swing["buffer"]), "24 GHz from the taps into the quad, under the swing")
+        put(f"{name}_BUFFER_DEG", math.degrees(np.angle(swing["buffer"])))
+        put(f"{name}_TRANSFER1_OHM", abs(transfer[c][1][1]), "tank and buffer at 8 GHz, core at rest")
+        put(f"{name}_TRANSFER2_OHM", abs(transfer[c][2][1]), "tank and buffer at 16 GHz, core at rest")
     return entries
 
 
@@ -398,8 +624,11 @@ def parameter_file(entries, run, residuals):
              f"// (process {run['process']}, {run['vdd']} V, {run['temp']} C), tripler_core {run['core']}.",
              "// Followers and products: cell runs with the collector pins held at vdd, Q lag",
              f"// {', '.join(f'{lag:g}' for lag in LAGS_DEG)} deg, in nominal/, i_step/ and q_step/ (I or Q source",
-             f"// {STEP_DB:g} dB up). Tank and buffer: AC runs in transfer/ with the core at rest.",
-             f"// Fit residual of the 24 GHz products: I {100 * residuals['i']:.2f} %, Q {100 * residuals['q']:.2f} %.",
+             f"// {STEP_DB:g} dB up). Cell, tank and buffer under the swing: swing runs in swing_*/ at Q lag",
+             f"// {', '.join(f'{lag:g}' for lag in SWING_LAGS_DEG)} deg, pins and taps forced at the expected swing and 90 deg on.",
+             "// Leaks at 8 and 16 GHz: AC runs in transfer/ with the core at rest.",
+             f"// Fit residual of the 24 GHz products: I {100 * residuals['i']:.2f} %, Q {100 * residuals['q']:.2f} %;",
+             f"// of the swing's cross terms, worst {100 * residuals['swing']:.2f} %.",
              "",
              "package quad_tripler_parameters;", ""]
     for name, value, note in entries:
@@ -476,33 +705,60 @@ def check_drive_nets(netlist):
         raise BenchError(f"{netlist}: tripler_core has no net {', '.join(missing)}")
 
 
-def simulate(base, header, netlist):
-    probe = base / "quad_tripler_probe.spice"
-    probe.write_text(probe_top(TOP.read_text()))
-    jobs = [(base / name, cell_deck(name, header, netlist, probe)) for name in SETS]
-    jobs += [(base / "transfer", transfer_deck(header, netlist, probe)),
-             (base / "chain", chain_deck(header, netlist))]
+def run_stage(jobs):
     workers.run(jobs, TIMEOUT_S)
     for folder, _ in jobs:
         workers.check_log(folder)
+
+
+def simulate(base, header, netlist):
+    probe = base / "quad_tripler_probe.spice"
+    probe.write_text(probe_top(TOP.read_text()))
+
+    # first the tanks at rest and the cells held at the swing lags, which set the swing to force
+    swing_held = {lag: base / f"swing_{int(round(lag)):03d}_held" for lag in SWING_LAGS_DEG}
+    run_stage([(base / "transfer", transfer_deck(header, netlist, probe))]
+              + [(folder, swing_deck(lag, [("held", {})], header, netlist, probe))
+                 for lag, folder in swing_held.items()])
+    transfer = {c: read_transfer(base / "transfer" / f"transfer_{c}.dat") for c in INPUTS}
+    held = {lag: read_swing_point(folder / swing_file(lag, "held")) for lag, folder in swing_held.items()}
+
+    # then the cell runs, the chain and the forced swings side by side
+    jobs = [(base / name, cell_deck(name, header, netlist, probe)) for name in SETS]
+    jobs.append((base / "chain", chain_deck(header, netlist)))
+    forced = {}
+    for lag in SWING_LAGS_DEG:
+        expected = expected_swing(transfer, held[lag])
+        for c in INPUTS:
+            forcings = [(f"{c}{k}", {c: (abs(expected[c]), math.degrees(cmath.phase(expected[c])) + step)})
+                        for k, step in enumerate(SWING_STEPS_DEG)]
+            folder = base / f"swing_{int(round(lag)):03d}_{c}"
+            forced[(lag, c)] = [folder / swing_file(lag, name) for name, _ in forcings]
+            jobs.append((folder, swing_deck(lag, forcings, header, netlist, probe)))
+    run_stage(jobs)
 
     blocks = {}
     for name in SETS:
         points = [read_cell_point(base / name / cell_file(lag), lag) for lag in LAGS_DEG]
         blocks[name] = {"points": points, "products": {c: cell_products(points, c) for c in INPUTS}}
-    transfer = {c: read_transfer(base / "transfer" / f"transfer_{c}.dat") for c in INPUTS}
+    swing = {lag: {"held": held[lag], "forced": {c: [read_swing_point(path) for path in forced[(lag, c)]]
+                                                 for c in INPUTS}}
+             for lag in SWING_LAGS_DEG}
     chain = chain_outputs(base / "chain" / "chain.dat")
-    return blocks, transfer, chain
+    quadrature = chain_quadrature({"normal": base / "chain" / "chain.dat",
+                                   **{name: base / "chain" / f"chain_{name}.dat" for name in QUADRATURE}})
+    return blocks, transfer, swing, chain, quadrature
 
 
 def bench(base, header, netlist):
-    blocks, transfer, chain = simulate(base, header, netlist)
+    blocks, transfer, swing, chain, (chain_errors, chain_ratio) = simulate(base, header, netlist)
     residuals = {c: blocks["nominal"]["products"][c]["residual"] for c in INPUTS}
     if worst := [c for c in INPUTS if residuals[c] > FIT_LIMIT]:
         raise BenchError(f"the product fit leaves {100 * residuals[worst[0]]:.1f} % of the {worst[0]} cell's "
                          f"24 GHz current unexplained")
+    swings, residuals["swing"] = swing_model(swing)
     parameter_path = base / "quad_tripler_parameters.sv"
-    parameter_path.write_text(parameter_file(parameters(blocks, transfer), run_description(base, netlist),
+    parameter_path.write_text(parameter_file(parameters(blocks, transfer, swings), run_description(base, netlist),
                                              residuals))
     model = run_model(base, parameter_path)
 
@@ -514,7 +770,12 @@ def bench(base, header, netlist):
             "h3_min_mv": model["h3_min_mv"],
             "hrr_min_db": model["hrr_min_db"],
             "quad_error_deg": model["quad_error_deg"],
-            "error_ratio": model["error_ratio"]}
+            "chain_quad_error_deg": chain_errors["normal"],
+            "error_ratio": model["error_ratio"],
+            "chain_error_ratio": chain_ratio,
+            "error_ratio_error": error_ratio_error(model["error_ratio"], chain_ratio),
+            "swing_fit_residual": residuals["swing"],
+            "off_output_mv": model["off_output_mv"]}
 
 
 def run(base, header, netlist):

@@ -3,8 +3,10 @@
 // =============================================================================
 
 // Amplitudes are differential peak values: inputs at the 50 ohm sources' EMF,
-// drives at the followers' outputs, cell currents at the collector taps and outputs
-// at the buffers into their quads. Phases are in degrees, cosine reference.
+// drives at the followers' outputs, cell currents at the collector taps, tank
+// voltages at the taps and outputs at the buffers into their quads. Phases are
+// in degrees, cosine reference. Currents are in mA, admittances in mS, so a
+// tank voltage in V is a current over an admittance.
 
 package phasor;
 
@@ -46,6 +48,23 @@ package phasor;
 
   function automatic real from_db(input real decibels);
     return 10.0 ** (decibels / 20.0);
+  endfunction
+
+  // complex products and quotients, parts apart
+  function automatic real mul_re(input real a_re, input real a_im, input real b_re, input real b_im);
+    return a_re * b_re - a_im * b_im;
+  endfunction
+
+  function automatic real mul_im(input real a_re, input real a_im, input real b_re, input real b_im);
+    return a_re * b_im + a_im * b_re;
+  endfunction
+
+  function automatic real div_re(input real a_re, input real a_im, input real b_re, input real b_im);
+    return (a_re * b_re + a_im * b_im) / (b_re * b_re + b_im * b_im);
+  endfunction
+
+  function automatic real div_im(input real a_re, input real a_im, input real b_re, input real b_im);
+    return (a_im * b_re - a_re * b_im) / (b_re * b_re + b_im * b_im);
   endfunction
 
 endpackage
@@ -101,27 +120,23 @@ module tripler_channel
   parameter real FUND_INJ_DEG    = 0.0,
   parameter real SECOND_MA       = 0.0,
 
-  // tank and buffer, mV per mA of cell current
-  parameter real TANK_OHM        = 0.0,   // 24 GHz
-  parameter real TANK_DEG        = 0.0,
-  parameter real BUFFER_GAIN     = 0.0,   // 24 GHz
-  parameter real BUFFER_DEG      = 0.0,
-  parameter real TRANSFER1_OHM   = 0.0,   // tank and buffer at 8 GHz
-  parameter real TRANSFER2_OHM   = 0.0    // tank and buffer at 16 GHz
+  // tank and buffer at rest, mV per mA of cell current
+  parameter real TRANSFER1_OHM   = 0.0,   // 8 GHz
+  parameter real TRANSFER2_OHM   = 0.0    // 16 GHz
 )(
   input  real upper_mv,
   input  real upper_deg,
   input  real lower_mv,
   input  real lower_deg,
-  output real out_mv,
-  output real out_deg,
+  output real cell_re,                    // 24 GHz current into the held collectors, mA
+  output real cell_im,
   output real fund_mv,
   output real second_mv
 );
 
   real upper_db, lower_db;
   real conv_ma, conv_deg, inj_ma, inj_deg, fourth_ma, fourth_deg, fifth_ma, fifth_deg;
-  real third_re, third_im, fund_re, fund_im;
+  real fund_re, fund_im;
 
   always @* begin
     upper_db   = db(upper_mv / UPPER_MV);
@@ -142,22 +157,105 @@ module tripler_channel
     fifth_deg  = 5.0 * upper_deg - 2.0 * lower_deg + FIFTH_DEG
                  + FIFTH_PM_UPPER * upper_db + FIFTH_PM_LOWER * lower_db;
 
-    third_re   = conv_ma * cosd(conv_deg) + inj_ma * cosd(inj_deg)
+    cell_re    = conv_ma * cosd(conv_deg) + inj_ma * cosd(inj_deg)
                  + fourth_ma * cosd(fourth_deg) + fifth_ma * cosd(fifth_deg);
-    third_im   = conv_ma * sind(conv_deg) + inj_ma * sind(inj_deg)
+    cell_im    = conv_ma * sind(conv_deg) + inj_ma * sind(inj_deg)
                  + fourth_ma * sind(fourth_deg) + fifth_ma * sind(fifth_deg);
 
-    // tank and buffer
-    out_mv     = TANK_OHM * BUFFER_GAIN * magnitude(third_re, third_im);
-    out_deg    = wrap_deg(angle_deg(third_re, third_im) + TANK_DEG + BUFFER_DEG);
-
-    // leaks
+    // leaks, through the tank and buffer at rest
     fund_re    = FUND_MA * cosd(upper_deg + FUND_DEG)
                  + FUND_INJ_MA * cosd(2.0 * lower_deg - upper_deg + FUND_INJ_DEG);
     fund_im    = FUND_MA * sind(upper_deg + FUND_DEG)
                  + FUND_INJ_MA * sind(2.0 * lower_deg - upper_deg + FUND_INJ_DEG);
     fund_mv    = TRANSFER1_OHM * magnitude(fund_re, fund_im);
     second_mv  = TRANSFER2_OHM * SECOND_MA;
+  end
+
+endmodule
+
+
+// -----------------------------------------------------------------------------
+// One cell's answer to the tank swing
+// -----------------------------------------------------------------------------
+
+// The cell current under a swing V of its own tank and W of the other's is
+//   I_held + Y_self V + Y_self~ conj(V) + Y_cross W + Y_cross~ conj(W),
+// each admittance a sum of terms c exp(j (a phi_u + b phi_l)) in the drive
+// phases. Y_self holds the upper pairs' collector capacitance and its
+// switching, Y_cross the other tank reaching this cell's lower pair through
+// the shared follower, and the conjugate terms the part that depends on the
+// swing's phase against the drives.
+
+module cell_admittance
+  import phasor::*;
+#(
+  parameter real SELF0_MS       = 0.0,   // (0, 0)
+  parameter real SELF0_DEG      = 0.0,
+  parameter real SELF1_MS       = 0.0,   // (2, -2)
+  parameter real SELF1_DEG      = 0.0,
+  parameter real SELF2_MS       = 0.0,   // (-2, 2)
+  parameter real SELF2_DEG      = 0.0,
+  parameter real SELF_CONJ0_MS  = 0.0,   // (6, 0)
+  parameter real SELF_CONJ0_DEG = 0.0,
+  parameter real SELF_CONJ1_MS  = 0.0,   // (4, 2)
+  parameter real SELF_CONJ1_DEG = 0.0,
+  parameter real SELF_CONJ2_MS  = 0.0,   // (8, -2)
+  parameter real SELF_CONJ2_DEG = 0.0,
+  parameter real CROSS0_MS      = 0.0,   // (1, -1)
+  parameter real CROSS0_DEG     = 0.0,
+  parameter real CROSS1_MS      = 0.0,   // (-1, 1)
+  parameter real CROSS1_DEG     = 0.0,
+  parameter real CROSS_CONJ0_MS  = 0.0,  // (3, 3)
+  parameter real CROSS_CONJ0_DEG = 0.0,
+  parameter real CROSS_CONJ1_MS  = 0.0,  // (1, 5)
+  parameter real CROSS_CONJ1_DEG = 0.0,
+  parameter real CROSS_CONJ2_MS  = 0.0,  // (5, 1)
+  parameter real CROSS_CONJ2_DEG = 0.0
+)(
+  input  real upper_deg,
+  input  real lower_deg,
+  output real self_re,
+  output real self_im,
+  output real self_conj_re,
+  output real self_conj_im,
+  output real cross_re,
+  output real cross_im,
+  output real cross_conj_re,
+  output real cross_conj_im
+);
+
+  real u, l;
+
+  // phase of the term (a, b) whose coefficient has angle c
+  function automatic real at(input real c, input real a, input real b, input real u, input real l);
+    return c + a * u + b * l;
+  endfunction
+
+  always @* begin
+    u = upper_deg;
+    l = lower_deg;
+    self_re       = SELF0_MS * cosd(at(SELF0_DEG, 0, 0, u, l))
+                  + SELF1_MS * cosd(at(SELF1_DEG, 2, -2, u, l))
+                  + SELF2_MS * cosd(at(SELF2_DEG, -2, 2, u, l));
+    self_im       = SELF0_MS * sind(at(SELF0_DEG, 0, 0, u, l))
+                  + SELF1_MS * sind(at(SELF1_DEG, 2, -2, u, l))
+                  + SELF2_MS * sind(at(SELF2_DEG, -2, 2, u, l));
+    self_conj_re  = SELF_CONJ0_MS * cosd(at(SELF_CONJ0_DEG, 6, 0, u, l))
+                  + SELF_CONJ1_MS * cosd(at(SELF_CONJ1_DEG, 4, 2, u, l))
+                  + SELF_CONJ2_MS * cosd(at(SELF_CONJ2_DEG, 8, -2, u, l));
+    self_conj_im  = SELF_CONJ0_MS * sind(at(SELF_CONJ0_DEG, 6, 0, u, l))
+                  + SELF_CONJ1_MS * sind(at(SELF_CONJ1_DEG, 4, 2, u, l))
+                  + SELF_CONJ2_MS * sind(at(SELF_CONJ2_DEG, 8, -2, u, l));
+    cross_re      = CROSS0_MS * cosd(at(CROSS0_DEG, 1, -1, u, l))
+                  + CROSS1_MS * cosd(at(CROSS1_DEG, -1, 1, u, l));
+    cross_im      = CROSS0_MS * sind(at(CROSS0_DEG, 1, -1, u, l))
+                  + CROSS1_MS * sind(at(CROSS1_DEG, -1, 1, u, l));
+    cross_conj_re = CROSS_CONJ0_MS * cosd(at(CROSS_CONJ0_DEG, 3, 3, u, l))
+                  + CROSS_CONJ1_MS * cosd(at(CROSS_CONJ1_DEG, 1, 5, u, l))
+                  + CROSS_CONJ2_MS * cosd(at(CROSS_CONJ2_DEG, 5, 1, u, l));
+    cross_conj_im = CROSS_CONJ0_MS * sind(at(CROSS_CONJ0_DEG, 3, 3, u, l))
+                  + CROSS_CONJ1_MS * sind(at(CROSS_CONJ1_DEG, 1, 5, u, l))
+                  + CROSS_CONJ2_MS * sind(at(CROSS_CONJ2_DEG, 5, 1, u, l));
   end
 
 endmodule
@@ -171,21 +269,35 @@ module quad_tripler
   import phasor::*;
   import quad_tripler_parameters::*;
 (
-  input  real in_i_mv,
-  input  real in_i_deg,
-  input  real in_q_mv,
-  input  real in_q_deg,
-  output real out_i_mv,
-  output real out_i_deg,
-  output real out_q_mv,
-  output real out_q_deg,
-  output real out_i_fund_mv,
-  output real out_i_second_mv,
-  output real out_q_fund_mv,
-  output real out_q_second_mv
+  input  logic en,                        // high: running; low: off, every output at zero
+  input  real  in_i_mv,
+  input  real  in_i_deg,
+  input  real  in_q_mv,
+  input  real  in_q_deg,
+  output real  out_i_mv,
+  output real  out_i_deg,
+  output real  out_q_mv,
+  output real  out_q_deg,
+  output real  out_i_fund_mv,
+  output real  out_i_second_mv,
+  output real  out_q_fund_mv,
+  output real  out_q_second_mv,
+  output logic solved                     // the tank voltages met their balance
 );
 
+  localparam int  SWEEPS    = 60;
+  localparam real TOLERANCE = 1.0e-12;    // V, last step of the substitution
+
   real drive_i_mv, drive_i_deg, drive_q_mv, drive_q_deg;
+  real cell_i_re, cell_i_im, cell_q_re, cell_q_im;
+  real fund_i_mv, second_i_mv, fund_q_mv, second_q_mv;
+  real self_i_re, self_i_im, self_conj_i_re, self_conj_i_im;
+  real cross_i_re, cross_i_im, cross_conj_i_re, cross_conj_i_im;
+  real self_q_re, self_q_im, self_conj_q_re, self_conj_q_im;
+  real cross_q_re, cross_q_im, cross_conj_q_re, cross_conj_q_im;
+  real diag_i_re, diag_i_im, diag_q_re, diag_q_im;
+  real v_i_re, v_i_im, v_q_re, v_q_im, rest_re, rest_im, next_re, next_im, step;
+  real buffered_i_re, buffered_i_im, buffered_q_re, buffered_q_im;
 
   // input followers
   always @* begin
@@ -213,14 +325,32 @@ module quad_tripler
     .FUND_MA         (I_FUND_MA),         .FUND_DEG        (I_FUND_DEG),
     .FUND_INJ_MA     (I_FUND_INJ_MA),     .FUND_INJ_DEG    (I_FUND_INJ_DEG),
     .SECOND_MA       (I_SECOND_MA),
-    .TANK_OHM        (I_TANK_OHM),        .TANK_DEG        (I_TANK_DEG),
-    .BUFFER_GAIN     (I_BUFFER_GAIN),     .BUFFER_DEG      (I_BUFFER_DEG),
     .TRANSFER1_OHM   (I_TRANSFER1_OHM),   .TRANSFER2_OHM   (I_TRANSFER2_OHM)
   ) channel_i (
     .upper_mv (drive_i_mv), .upper_deg (drive_i_deg),
     .lower_mv (drive_q_mv), .lower_deg (drive_q_deg),
-    .out_mv   (out_i_mv),   .out_deg   (out_i_deg),
-    .fund_mv  (out_i_fund_mv), .second_mv (out_i_second_mv)
+    .cell_re  (cell_i_re),  .cell_im   (cell_i_im),
+    .fund_mv  (fund_i_mv),  .second_mv (second_i_mv)
+  );
+
+  cell_admittance #(
+    .SELF0_MS       (I_SELF0_MS),       .SELF0_DEG       (I_SELF0_DEG),
+    .SELF1_MS       (I_SELF1_MS),       .SELF1_DEG       (I_SELF1_DEG),
+    .SELF2_MS       (I_SELF2_MS),       .SELF2_DEG       (I_SELF2_DEG),
+    .SELF_CONJ0_MS  (I_SELF_CONJ0_MS),  .SELF_CONJ0_DEG  (I_SELF_CONJ0_DEG),
+    .SELF_CONJ1_MS  (I_SELF_CONJ1_MS),  .SELF_CONJ1_DEG  (I_SELF_CONJ1_DEG),
+    .SELF_CONJ2_MS  (I_SELF_CONJ2_MS),  .SELF_CONJ2_DEG  (I_SELF_CONJ2_DEG),
+    .CROSS0_MS      (I_CROSS0_MS),      .CROSS0_DEG      (I_CROSS0_DEG),
+    .CROSS1_MS      (I_CROSS1_MS),      .CROSS1_DEG      (I_CROSS1_DEG),
+    .CROSS_CONJ0_MS (I_CROSS_CONJ0_MS), .CROSS_CONJ0_DEG (I_CROSS_CONJ0_DEG),
+    .CROSS_CONJ1_MS (I_CROSS_CONJ1_MS), .CROSS_CONJ1_DEG (I_CROSS_CONJ1_DEG),
+    .CROSS_CONJ2_MS (I_CROSS_CONJ2_MS), .CROSS_CONJ2_DEG (I_CROSS_CONJ2_DEG)
+  ) admittance_i (
+    .upper_deg     (drive_i_deg),    .lower_deg     (drive_q_deg),
+    .self_re       (self_i_re),       .self_im       (self_i_im),
+    .self_conj_re  (self_conj_i_re),  .self_conj_im  (self_conj_i_im),
+    .cross_re      (cross_i_re),      .cross_im      (cross_i_im),
+    .cross_conj_re (cross_conj_i_re), .cross_conj_im (cross_conj_i_im)
   );
 
   // Q cell: upper pair on Q, lower pair on I
@@ -241,14 +371,94 @@ module quad_tripler
     .FUND_MA         (Q_FUND_MA),         .FUND_DEG        (Q_FUND_DEG),
     .FUND_INJ_MA     (Q_FUND_INJ_MA),     .FUND_INJ_DEG    (Q_FUND_INJ_DEG),
     .SECOND_MA       (Q_SECOND_MA),
-    .TANK_OHM        (Q_TANK_OHM),        .TANK_DEG        (Q_TANK_DEG),
-    .BUFFER_GAIN     (Q_BUFFER_GAIN),     .BUFFER_DEG      (Q_BUFFER_DEG),
     .TRANSFER1_OHM   (Q_TRANSFER1_OHM),   .TRANSFER2_OHM   (Q_TRANSFER2_OHM)
   ) channel_q (
     .upper_mv (drive_q_mv), .upper_deg (drive_q_deg),
     .lower_mv (drive_i_mv), .lower_deg (drive_i_deg),
-    .out_mv   (out_q_mv),   .out_deg   (out_q_deg),
-    .fund_mv  (out_q_fund_mv), .second_mv (out_q_second_mv)
+    .cell_re  (cell_q_re),  .cell_im   (cell_q_im),
+    .fund_mv  (fund_q_mv),  .second_mv (second_q_mv)
   );
+
+  cell_admittance #(
+    .SELF0_MS       (Q_SELF0_MS),       .SELF0_DEG       (Q_SELF0_DEG),
+    .SELF1_MS       (Q_SELF1_MS),       .SELF1_DEG       (Q_SELF1_DEG),
+    .SELF2_MS       (Q_SELF2_MS),       .SELF2_DEG       (Q_SELF2_DEG),
+    .SELF_CONJ0_MS  (Q_SELF_CONJ0_MS),  .SELF_CONJ0_DEG  (Q_SELF_CONJ0_DEG),
+    .SELF_CONJ1_MS  (Q_SELF_CONJ1_MS),  .SELF_CONJ1_DEG  (Q_SELF_CONJ1_DEG),
+    .SELF_CONJ2_MS  (Q_SELF_CONJ2_MS),  .SELF_CONJ2_DEG  (Q_SELF_CONJ2_DEG),
+    .CROSS0_MS      (Q_CROSS0_MS),      .CROSS0_DEG      (Q_CROSS0_DEG),
+    .CROSS1_MS      (Q_CROSS1_MS),      .CROSS1_DEG      (Q_CROSS1_DEG),
+    .CROSS_CONJ0_MS (Q_CROSS_CONJ0_MS), .CROSS_CONJ0_DEG (Q_CROSS_CONJ0_DEG),
+    .CROSS_CONJ1_MS (Q_CROSS_CONJ1_MS), .CROSS_CONJ1_DEG (Q_CROSS_CONJ1_DEG),
+    .CROSS_CONJ2_MS (Q_CROSS_CONJ2_MS), .CROSS_CONJ2_DEG (Q_CROSS_CONJ2_DEG)
+  ) admittance_q (
+    .upper_deg     (drive_q_deg),    .lower_deg     (drive_i_deg),
+    .self_re       (self_q_re),       .self_im       (self_q_im),
+    .self_conj_re  (self_conj_q_re),  .self_conj_im  (self_conj_q_im),
+    .cross_re      (cross_q_re),      .cross_im      (cross_q_im),
+    .cross_conj_re (cross_conj_q_re), .cross_conj_im (cross_conj_q_im)
+  );
+
+  // Tank voltages V_I and V_Q at the taps, in V. At each channel's taps the
+  // cell current and the tank's current balance:
+  //   (Y_tank + Y_self) V + Y_self~ conj(V) + Y_cross W + Y_cross~ conj(W) = -I_held
+  // The conjugate and cross terms are a few per cent of the first, so
+  // substituting each side's latest voltage converges in a few sweeps.
+  always @* begin
+    diag_i_re = I_TANK_MS * cosd(I_TANK_DEG) + self_i_re;
+    diag_i_im = I_TANK_MS * sind(I_TANK_DEG) + self_i_im;
+    diag_q_re = Q_TANK_MS * cosd(Q_TANK_DEG) + self_q_re;
+    diag_q_im = Q_TANK_MS * sind(Q_TANK_DEG) + self_q_im;
+    v_i_re = 0.0;
+    v_i_im = 0.0;
+    v_q_re = 0.0;
+    v_q_im = 0.0;
+    step   = 0.0;
+    for (int sweep = 0; sweep < SWEEPS; sweep++) begin
+      step    = 0.0;
+      rest_re = cell_i_re + mul_re(self_conj_i_re, self_conj_i_im, v_i_re, -v_i_im)
+                + mul_re(cross_i_re, cross_i_im, v_q_re, v_q_im)
+                + mul_re(cross_conj_i_re, cross_conj_i_im, v_q_re, -v_q_im);
+      rest_im = cell_i_im + mul_im(self_conj_i_re, self_conj_i_im, v_i_re, -v_i_im)
+                + mul_im(cross_i_re, cross_i_im, v_q_re, v_q_im)
+                + mul_im(cross_conj_i_re, cross_conj_i_im, v_q_re, -v_q_im);
+      next_re = -div_re(rest_re, rest_im, diag_i_re, diag_i_im);
+      next_im = -div_im(rest_re, rest_im, diag_i_re, diag_i_im);
+      step    = magnitude(next_re - v_i_re, next_im - v_i_im);
+      v_i_re  = next_re;
+      v_i_im  = next_im;
+      rest_re = cell_q_re + mul_re(self_conj_q_re, self_conj_q_im, v_q_re, -v_q_im)
+                + mul_re(cross_q_re, cross_q_im, v_i_re, v_i_im)
+                + mul_re(cross_conj_q_re, cross_conj_q_im, v_i_re, -v_i_im);
+      rest_im = cell_q_im + mul_im(self_conj_q_re, self_conj_q_im, v_q_re, -v_q_im)
+                + mul_im(cross_q_re, cross_q_im, v_i_re, v_i_im)
+                + mul_im(cross_conj_q_re, cross_conj_q_im, v_i_re, -v_i_im);
+      next_re = -div_re(rest_re, rest_im, diag_q_re, diag_q_im);
+      next_im = -div_im(rest_re, rest_im, diag_q_re, diag_q_im);
+      if (magnitude(next_re - v_q_re, next_im - v_q_im) > step)
+        step = magnitude(next_re - v_q_re, next_im - v_q_im);
+      v_q_re  = next_re;
+      v_q_im  = next_im;
+    end
+    solved = finite(step) && step <= TOLERANCE;
+
+    // buffers, from the taps into the quads, in mV
+    buffered_i_re = 1.0e3 * I_BUFFER_GAIN * (cosd(I_BUFFER_DEG) * v_i_re - sind(I_BUFFER_DEG) * v_i_im);
+    buffered_i_im = 1.0e3 * I_BUFFER_GAIN * (sind(I_BUFFER_DEG) * v_i_re + cosd(I_BUFFER_DEG) * v_i_im);
+    buffered_q_re = 1.0e3 * Q_BUFFER_GAIN * (cosd(Q_BUFFER_DEG) * v_q_re - sind(Q_BUFFER_DEG) * v_q_im);
+    buffered_q_im = 1.0e3 * Q_BUFFER_GAIN * (sind(Q_BUFFER_DEG) * v_q_re + cosd(Q_BUFFER_DEG) * v_q_im);
+  end
+
+  // outputs, all at zero while off
+  always @* begin
+    out_i_mv        = en ? magnitude(buffered_i_re, buffered_i_im) : 0.0;
+    out_i_deg       = en ? angle_deg(buffered_i_re, buffered_i_im) : 0.0;
+    out_q_mv        = en ? magnitude(buffered_q_re, buffered_q_im) : 0.0;
+    out_q_deg       = en ? angle_deg(buffered_q_re, buffered_q_im) : 0.0;
+    out_i_fund_mv   = en ? fund_i_mv : 0.0;
+    out_i_second_mv = en ? second_i_mv : 0.0;
+    out_q_fund_mv   = en ? fund_q_mv : 0.0;
+    out_q_second_mv = en ? second_q_mv : 0.0;
+  end
 
 endmodule

@@ -12,6 +12,7 @@ module quad_tripler_sweep;
   localparam real LAG_DEG  = 90.0;
   localparam int  STEPS    = 10;
 
+  logic en, solved;
   real in_i_mv, in_i_deg, in_q_mv, in_q_deg;
   real out_i_mv, out_i_deg, out_q_mv, out_q_deg;
   real out_i_fund_mv, out_i_second_mv, out_q_fund_mv, out_q_second_mv;
@@ -28,6 +29,8 @@ module quad_tripler_sweep;
     in_q_mv  = q_mv;
     in_q_deg = q_deg;
     #1;
+    if (!solved)
+      $fatal(1, "tank voltages did not balance at I %g mV %g deg, Q %g mV %g deg", i_mv, i_deg, q_mv, q_deg);
     if (!(finite(out_i_mv) && finite(out_i_deg) && finite(out_q_mv) && finite(out_q_deg)))
       $fatal(1, "non-finite model output at I %g mV %g deg, Q %g mV %g deg", i_mv, i_deg, q_mv, q_deg);
     if (out_i_mv <= 0.0 || out_q_mv <= 0.0)
@@ -39,6 +42,7 @@ module quad_tripler_sweep;
   endtask
 
   initial begin
+    en = 1'b1;
     if (!$value$plusargs("sweep=%s", sweep)) sweep = "";
     if (!$value$plusargs("corner=%s", corner)) corner = "unnamed";
     least_mv        = 1.0e9;

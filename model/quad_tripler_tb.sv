@@ -10,12 +10,13 @@ module quad_tripler_tb;
   localparam real ERROR_DEG   = 5.0;
   localparam real LAG_DEG     = 90.0;
 
+  logic en, solved;
   real in_i_mv, in_i_deg, in_q_mv, in_q_deg;
   real out_i_mv, out_i_deg, out_q_mv, out_q_deg;
   real out_i_fund_mv, out_i_second_mv, out_q_fund_mv, out_q_second_mv;
 
   real nominal_i_mv, nominal_q_mv, quad_error_deg, hrr_min_db;
-  real early_error_deg, late_error_deg, error_ratio;
+  real early_error_deg, late_error_deg, error_ratio, off_output_mv;
 
   quad_tripler dut (.*);
 
@@ -26,6 +27,8 @@ module quad_tripler_tb;
     in_q_mv  = q_mv;
     in_q_deg = q_deg;
     #1;
+    if (!solved)
+      $fatal(1, "tank voltages did not balance at I %g mV %g deg, Q %g mV %g deg", i_mv, i_deg, q_mv, q_deg);
     if (!(finite(out_i_mv) && finite(out_i_deg) && finite(out_q_mv) && finite(out_q_deg) &&
           finite(out_i_fund_mv) && finite(out_i_second_mv) &&
           finite(out_q_fund_mv) && finite(out_q_second_mv)))
@@ -45,6 +48,8 @@ module quad_tripler_tb;
   endfunction
 
   initial begin
+    en = 1'b1;
+
     // ideal quadrature
     apply(INPUT_MV, 0.0, INPUT_MV, -LAG_DEG);
     nominal_i_mv   = out_i_mv;
@@ -65,12 +70,25 @@ module quad_tripler_tb;
     if (!(finite(quad_error_deg) && finite(hrr_min_db) && finite(error_ratio)))
       $fatal(1, "non-finite model figure");
 
+    // off: every output at zero with the inputs still running
+    en = 1'b0;
+    in_i_mv  = INPUT_MV;
+    in_i_deg = 0.0;
+    in_q_mv  = INPUT_MV;
+    in_q_deg = -LAG_DEG;
+    #1;
+    off_output_mv = absolute(out_i_mv) + absolute(out_q_mv) + absolute(out_i_fund_mv)
+                    + absolute(out_i_second_mv) + absolute(out_q_fund_mv) + absolute(out_q_second_mv);
+    if (!finite(off_output_mv) || off_output_mv != 0.0)
+      $fatal(1, "outputs of %g mV in all with en low", off_output_mv);
+
     $display("out_i_mv = %.6g", nominal_i_mv);
     $display("out_q_mv = %.6g", nominal_q_mv);
     $display("h3_min_mv = %.6g", (nominal_i_mv < nominal_q_mv ? nominal_i_mv : nominal_q_mv) / 2.0);
     $display("hrr_min_db = %.6g", hrr_min_db);
     $display("quad_error_deg = %.6g", quad_error_deg);
     $display("error_ratio = %.6g", error_ratio);
+    $display("off_output_mv = %.6g", off_output_mv);
     $display("model testbench passed");
     $finish(0);
   end

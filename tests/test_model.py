@@ -70,6 +70,14 @@ def synthetic_blocks(dependence=DEPENDENCE):
     return blocks
 
 
+# fitted swing model: coefficients in S, tank admittance in S, buffer gain
+SWINGS = {c: {"self": [4.9e-3 * cmath.exp(1.35j), 0.1e-3 * cmath.exp(0.2j), 0.05e-3 * cmath.exp(-1.0j)],
+              "self_conj": [0.08e-3 * cmath.exp(2.0j), 0.02e-3, 0.01e-3],
+              "cross": [0.2e-3 * cmath.exp(-2.7j), 0.05e-3 * cmath.exp(0.4j)],
+              "cross_conj": [0.03e-3 * cmath.exp(2.4j), 0.0, 0.0],
+              "tank": (8.5e-3 if c == "i" else 8.4e-3) * cmath.exp(-0.38j),
+              "buffer": 1.73 * cmath.exp(-0.07j)} for c in "iq"}
+
 TRANSFER = {c: {1: (5.0 * cmath.exp(1.5j), 4.0 * cmath.exp(1.4j)),
                 2: (20.0 * cmath.exp(1.7j), 18.0 * cmath.exp(1.5j)),
                 3: (160.0 * cmath.exp(3.1j), 150.0 * cmath.exp(2.8j))} for c in model.INPUTS}
@@ -269,12 +277,16 @@ def test_read_transfer_needs_every_harmonic(tmp_path):
 def test_probe_top_brings_out_the_collectors():
     text = model.TOP.read_text()
     probe = model.probe_top(text)
-    header = re.search(r"(?m)^\.subckt quad_tripler_probe (.*)$", probe).group(1).split()
+    header = re.search(r"(?ms)^\.subckt quad_tripler_probe (.*?)\n(?!\+)", probe).group(1).replace("\n+", " ").split()
     original = re.search(r"(?ms)^\.subckt quad_tripler (.*?)\n(?!\+)", text).group(1).replace("\n+", " ").split()
-    assert header == original + ["collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n"]
+    collectors = ["collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n"]
+    assert header == original + collectors + [f"tap_{net}" for net in collectors]
     assert probe.rstrip().endswith(".ends quad_tripler_probe")
     body = lambda deck, name: deck[deck.index("* bias"):deck.index(f".ends {name}")]  # noqa: E731
-    assert body(probe, "quad_tripler_probe") == body(text, "quad_tripler")
+    # the coils alone move to the tap nets
+    assert body(probe, "quad_tripler_probe") == re.sub(r"(?m)^(xcoil_\S+ \S+ \S+ )(collector_\w+) (collector_\w+)",
+                                                        r"\1tap_\2 tap_\3", body(text, "quad_tripler"))
+    assert len(re.findall(r"(?m)^xcoil_\w+ .*tap_collector_", probe)) == 2
     for coil in ("center_tap_coil.spice", "tank_coil.spice"):
         assert f'.include "{(ROOT / "circuits" / coil).resolve()}"' in probe
 
@@ -282,6 +294,13 @@ def test_probe_top_brings_out_the_collectors():
 def test_probe_top_refuses_another_top():
     with pytest.raises(model.BenchError):
         model.probe_top(".subckt other a b\nr1 a b 1\n.ends other\n")
+
+
+def test_probe_top_refuses_a_top_whose_coils_are_not_on_the_collectors():
+    text = model.TOP.read_text().replace("xcoil_q tank_q_p tank_q_n collector_q_p collector_q_n",
+                                         "xcoil_q tank_q_p tank_q_n tank_q_p tank_q_n")
+    with pytest.raises(model.BenchError, match="collector_q_p"):
+        model.probe_top(text)
 
 
 def test_cell_deck_holds_the_collectors_and_sets_the_amplitudes():
@@ -297,6 +316,8 @@ def test_cell_deck_holds_the_collectors_and_sets_the_amplitudes():
 def test_transfer_deck_drives_one_tank_at_a_time():
     deck = model.transfer_deck("/h.spice", "/n.spice", Path("/p/probe.spice"))
     assert "iac_i collector_i_p collector_i_n dc 0 ac 1" in deck
+    for net in ("collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n"):
+        assert re.search(rf"(?m)^vjoin_\w+ tap_{net} {net} 0$", deck)
     first, second = deck.split("ac lin 4 8g 32g")[:2], deck.split("ac lin 4 8g 32g")[1]
     assert "alter @iac_i[acmag] = 1" in first[0] and "alter @iac_q[acmag] = 0" in first[0]
     assert "alter @iac_q[acmag] = 1" in second and "alter @iac_i[acmag] = 0" in second
@@ -318,7 +339,7 @@ RUN = {"folder": "tests", "corner": "tt", "process": "tt", "vdd": "2.5", "temp":
 
 
 def test_parameters_match_the_model_names():
-    entries = model.parameters(synthetic_blocks(), TRANSFER)
+    entries = model.parameters(synthetic_blocks(), TRANSFER, SWINGS)
     written = {name for name, _, _ in entries}
     used = set(re.findall(r"\b((?:FOLLOW_[IQ]|[IQ])_[A-Z0-9_]+)\b", (MODEL / "quad_tripler.sv").read_text()))
     assert written == used
@@ -326,15 +347,21 @@ def test_parameters_match_the_model_names():
 
 
 def test_parameters_known_values():
-    entries = {name: value for name, value, _ in model.parameters(synthetic_blocks(), TRANSFER)}
+    entries = {name: value for name, value, _ in model.parameters(synthetic_blocks(), TRANSFER, SWINGS)}
     assert entries["FOLLOW_Q_GAIN"] == pytest.approx(0.90)
     assert entries["FOLLOW_Q_DEG"] == pytest.approx(math.degrees(-0.28))
     assert entries["I_INJ_MA"] == pytest.approx(2.0)
     assert entries["Q_CONV_DEG"] == pytest.approx(math.degrees(2.5))
     assert entries["Q_FIFTH_AM_UPPER"] == pytest.approx(2.7, abs=1e-6)
-    assert entries["I_TANK_OHM"] == pytest.approx(160.0)
-    assert entries["I_BUFFER_GAIN"] == pytest.approx(150.0 / 160.0)
-    assert entries["I_BUFFER_DEG"] == pytest.approx(math.degrees(2.8 - 3.1))
+    assert entries["I_TANK_MS"] == pytest.approx(8.5)
+    assert entries["Q_TANK_MS"] == pytest.approx(8.4)
+    assert entries["I_TANK_DEG"] == pytest.approx(math.degrees(-0.38))
+    assert entries["I_BUFFER_GAIN"] == pytest.approx(1.73)
+    assert entries["I_SELF0_MS"] == pytest.approx(4.9)
+    assert entries["Q_SELF0_DEG"] == pytest.approx(math.degrees(1.35))
+    assert entries["I_CROSS0_MS"] == pytest.approx(0.2)
+    assert entries["I_CROSS1_DEG"] == pytest.approx(math.degrees(0.4))
+    assert entries["Q_CROSS_CONJ0_MS"] == pytest.approx(0.03)
     assert entries["Q_TRANSFER2_OHM"] == pytest.approx(18.0)
 
 
@@ -344,10 +371,11 @@ def model_parameters(**values):
     base = {name: 0.0 for name in names}
     for c in "IQ":
         base |= {f"FOLLOW_{c}_GAIN": 1.0, f"{c}_UPPER_MV": 300.0, f"{c}_LOWER_MV": 300.0,
-                 f"{c}_TANK_OHM": 100.0, f"{c}_BUFFER_GAIN": 1.0, f"{c}_TRANSFER1_OHM": 100.0,
+                 f"{c}_TANK_MS": 10.0, f"{c}_BUFFER_GAIN": 1.0, f"{c}_TRANSFER1_OHM": 100.0,
                  f"{c}_TRANSFER2_OHM": 100.0, f"{c}_FUND_MA": 0.1, f"{c}_SECOND_MA": 0.01}
     base |= values
-    return model.parameter_file([(name, value, "") for name, value in base.items()], RUN, {"i": 0.0, "q": 0.0})
+    return model.parameter_file([(name, value, "") for name, value in base.items()], RUN,
+                                {"i": 0.0, "q": 0.0, "swing": 0.0})
 
 
 def run_testbench(tmp_path, parameters, testbench=model.TESTBENCH, *plusargs):
@@ -416,3 +444,341 @@ def test_sweep_needs_a_sweep_name(tmp_path):
 def test_parse_model_output_refuses_garbled_output(text):
     with pytest.raises(model.BenchError):
         model.parse_model_output(text)
+
+
+# -----------------------------------------------------------------------------
+# The cells under the swing
+# -----------------------------------------------------------------------------
+
+def test_secant_admittance_known_answer():
+    direct, conjugate = 4.9e-3 * cmath.exp(1.35j), 0.3e-3 * cmath.exp(-2.0j)
+    swings = [0.35 * cmath.exp(0.4j), 0.35 * cmath.exp(0.4j + 0.5j * math.pi)]
+    currents = [direct * v + conjugate * v.conjugate() for v in swings]
+    found = model.secant_admittance(swings, currents)
+    assert found[0] == pytest.approx(direct, rel=1e-9)
+    assert found[1] == pytest.approx(conjugate, rel=1e-9)
+    # the same currents in the other order give the same admittances
+    assert model.secant_admittance(swings[::-1], currents[::-1])[0] == pytest.approx(direct, rel=1e-9)
+
+
+@pytest.mark.parametrize("swings, currents", [
+    ([0.3, 0.3], [1e-3, 1e-3]),                   # one phase: conjugate part undetermined
+    ([0.3, -0.3], [1e-3, -1e-3]),                 # opposite phases: likewise
+    ([0.3, 0.3j], [1e-3, complex("nan")]),
+    ([0.3], [1e-3]),
+])
+def test_secant_admittance_refuses_swings_that_cannot_separate(swings, currents):
+    with pytest.raises(MeasureError):
+        model.secant_admittance(swings, currents)
+
+
+def test_fit_admittance_known_answer_and_residual():
+    terms = model.ADMITTANCES["cross"]
+    phases = [(math.radians(lag) - 0.3, -0.3) for lag in model.SWING_LAGS_DEG]
+    truth = [0.2e-3 * cmath.exp(-2.7j), 0.05e-3 * cmath.exp(0.4j)]
+    values = [sum(c * cmath.exp(1j * (a * u + b * l)) for c, (a, b) in zip(truth, terms)) for u, l in phases]
+    found, residual = model.fit_admittance(phases, values, terms)
+    assert found == pytest.approx(truth, rel=1e-9)
+    assert residual < 1e-9
+    # a term the basis lacks shows as residual
+    spoiled = [value + 0.05e-3 * cmath.exp(3j * u) for value, (u, _) in zip(values, phases)]
+    assert model.fit_admittance(phases, spoiled, terms)[1] > 0.02
+
+
+def test_fit_admittance_refuses_too_few_or_bad_points():
+    with pytest.raises(MeasureError):
+        model.fit_admittance([(0.0, 0.0), (0.1, 0.0)], [1.0, 1.0], model.ADMITTANCES["self"])
+    with pytest.raises(MeasureError):
+        model.fit_admittance([(0.0, 0.0), (0.3, 0.0), (0.6, 0.0)], [1.0, complex("nan"), 1.0],
+                             model.ADMITTANCES["cross"])
+
+
+def synthetic_swing(own, cross, tank, buffer, conjugate=0.0):
+    """Held and forced points at each swing lag from constant admittances per channel (dicts by channel)."""
+    swing = {}
+    for lag in model.SWING_LAGS_DEG:
+        held = {"drive_i": 0.28 * cmath.exp(-1.8j), "drive_q": 0.28 * cmath.exp(-1.8j - 1j * math.radians(lag))}
+        for c in "iq":
+            held |= {f"cell_{c}": 3.5e-3 * cmath.exp(2.5j if c == "i" else -1.0j), f"tap_{c}": 0j,
+                     f"tank_{c}": 0j, f"out_{c}": 0j}
+        forced = {}
+        for c in "iq":
+            other = "q" if c == "i" else "i"
+            runs = []
+            for step in (0.0, 0.5 * math.pi):
+                v = 0.35 * cmath.exp(0.4j + 1j * step)
+                run = dict(held)
+                run[f"tap_{c}"] = v
+                run[f"cell_{c}"] = held[f"cell_{c}"] + own[c] * v + conjugate * v.conjugate()
+                y = cross[other](lag) if callable(cross[other]) else cross[other]
+                run[f"cell_{other}"] = held[f"cell_{other}"] + y * v
+                run[f"tank_{c}"] = tank[c] * v
+                run[f"out_{c}"] = buffer[c] * v
+                runs.append(run)
+            forced[c] = runs
+        swing[lag] = {"held": held, "forced": forced}
+    return swing
+
+
+def test_swing_admittances_give_each_cell_its_own_and_cross_terms():
+    own = {"i": 4.9e-3 * cmath.exp(1.35j), "q": 4.5e-3 * cmath.exp(1.30j)}
+    cross = {"i": 0.2e-3 * cmath.exp(-2.7j), "q": 0.25e-3 * cmath.exp(0.4j)}
+    tank = {"i": 8.5e-3 * cmath.exp(-0.38j), "q": 8.2e-3 * cmath.exp(-0.40j)}
+    buffer = {"i": 1.73, "q": 1.60 * cmath.exp(-0.1j)}
+    found = model.swing_admittances(synthetic_swing(own, cross, tank, buffer, 0.1e-3))
+    for c in "iq":
+        assert found[c]["self"] == pytest.approx([own[c]] * 3, rel=1e-9)
+        assert found[c]["self_conj"] == pytest.approx([0.1e-3] * 3, rel=1e-9)
+        assert found[c]["cross"] == pytest.approx([cross[c]] * 3, rel=1e-9)
+        assert found[c]["tank"] == pytest.approx([tank[c]] * 3, rel=1e-9)
+        assert found[c]["buffer"] == pytest.approx([buffer[c]] * 3, rel=1e-9)
+    assert [round(math.degrees(u - l)) % 360 for u, l in found["i"]["phases"]] == list(model.SWING_LAGS_DEG)
+    assert [round(math.degrees(l - u)) % 360 for u, l in found["q"]["phases"]] == list(model.SWING_LAGS_DEG)
+
+
+def test_swing_model_fits_constant_admittances_into_the_first_terms():
+    own = {"i": 4.9e-3 * cmath.exp(1.35j), "q": 4.5e-3 * cmath.exp(1.30j)}
+    # the I cell's cross term as exp(j (phi_i - phi_q)) holds, with phi_i - phi_q = lag
+    cross = {"i": lambda lag: 0.2e-3 * cmath.exp(1j * math.radians(lag)), "q": 0.0}
+    fitted, residual = model.swing_model(synthetic_swing(own, cross, {"i": 8e-3, "q": 7e-3}, {"i": 1.7, "q": 1.6}))
+    assert fitted["i"]["self"][0] == pytest.approx(own["i"], rel=1e-6)
+    assert fitted["q"]["self"][0] == pytest.approx(own["q"], rel=1e-6)
+    assert abs(fitted["q"]["self"][1]) < 1e-9
+    assert abs(fitted["i"]["cross"][0]) == pytest.approx(0.2e-3, rel=1e-6)
+    assert abs(fitted["i"]["cross"][1]) < 1e-9
+    assert fitted["q"]["tank"] == pytest.approx(7e-3) and fitted["i"]["buffer"] == pytest.approx(1.7)
+    assert residual < 1e-6
+
+
+def test_swing_model_refuses_a_cross_term_that_the_basis_cannot_hold():
+    own = {"i": 4.9e-3, "q": 4.9e-3}
+    cross = {"i": 0.0, "q": lambda lag: 0.2e-3 * cmath.exp(5j * math.radians(lag))}
+    with pytest.raises(MeasureError, match="cross admittance fit"):
+        model.swing_model(synthetic_swing(own, cross, {"i": 8e-3, "q": 8e-3}, {"i": 1.7, "q": 1.7}))
+
+
+# -----------------------------------------------------------------------------
+# Swing and chain runs as read
+# -----------------------------------------------------------------------------
+
+def write_swing_table(path, lag=90.0, end=4e-9, swing=0.35 * cmath.exp(0.4j)):
+    w = 2 * math.pi * model.F0
+    t = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
+    columns = {}
+    for c, phase in (("i", 0.0), ("q", -math.radians(lag))):
+        columns[model.drive(f"{c}_p")] = 1.2 + 0.13 * np.cos(w * t + phase)
+        columns[model.drive(f"{c}_n")] = 1.2 - 0.13 * np.cos(w * t + phase)
+    for c, scale in (("i", 1.0), ("q", 0.5)):
+        v = scale * swing
+        wave = abs(v) * np.cos(3 * w * t + cmath.phase(v))
+        columns[f"v(tap_collector_{c}_p)"] = 2.5 + wave / 2
+        columns[f"v(tap_collector_{c}_n)"] = 2.5 - wave / 2
+    for c, (cell, tank, out) in (("i", (3e-3, 2e-3, 0.6)), ("q", (1e-3, 4e-3, 0.3))):
+        for name, amplitude, sign in (("core", cell, 1), ("tap", tank, -1)):
+            columns[f"i(vswing_{name}_{c}p)"] = 2e-3 + sign * amplitude / 2 * np.cos(3 * w * t)
+            columns[f"i(vswing_{name}_{c}n)"] = 2e-3 - sign * amplitude / 2 * np.cos(3 * w * t)
+        columns[f"v(out_{c}_p)"] = 1.5 + out / 2 * np.sin(3 * w * t)
+        columns[f"v(out_{c}_n)"] = 1.5 - out / 2 * np.sin(3 * w * t)
+    names = ["time", *columns]
+    np.savetxt(path, np.column_stack([t, *columns.values()]), header=" ".join(names), comments="")
+
+
+def test_read_swing_point_known_answer(tmp_path):
+    path = tmp_path / "swing.dat"
+    write_swing_table(path)
+    point = model.read_swing_point(path)
+    assert point["tap_i"] == pytest.approx(0.35 * cmath.exp(0.4j), rel=1e-3)
+    assert point["tap_q"] == pytest.approx(0.175 * cmath.exp(0.4j), rel=1e-3)
+    assert point["cell_i"] == pytest.approx(3e-3, rel=1e-3)
+    assert point["tank_q"] == pytest.approx(-4e-3, rel=1e-3)
+    assert point["out_i"] == pytest.approx(-0.6j, rel=1e-3)
+    assert math.degrees(cmath.phase(point["drive_q"] / point["drive_i"])) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_read_swing_point_refuses_short_garbled_and_missing_tables(tmp_path):
+    short = tmp_path / "short.dat"
+    write_swing_table(short, end=3e-9)
+    with pytest.raises(MeasureError):
+        model.read_swing_point(short)
+    garbled = tmp_path / "garbled.dat"
+    write_swing_table(garbled)
+    lines = garbled.read_text().splitlines()
+    lines[200] = " ".join(lines[200].split()[:-1])
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model.read_swing_point(garbled)
+    with pytest.raises(MeasureError):
+        model.read_swing_point(tmp_path / "missing.dat")
+
+
+def write_chain_table(path, error_deg, end=4e-9):
+    w = 2 * math.pi * model.F0
+    t = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
+    out_i = 0.33 * np.cos(3 * w * t + 0.2)
+    out_q = 0.33 * np.cos(3 * w * t + 0.2 + math.radians(90.0 + error_deg))
+    columns = {"v(out_i_p)": 1.5 + out_i, "v(out_i_n)": 1.5 - out_i, "v(out_q_p)": 1.5 + out_q, "v(out_q_n)": 1.5 - out_q}
+    np.savetxt(path, np.column_stack([t, *columns.values()]), header="time " + " ".join(columns), comments="")
+
+
+@pytest.mark.parametrize("early, late, expected", [(2.5, -3.0, 0.6), (-3.0, 2.5, 0.6), (1.0, -0.5, 0.2)])
+def test_chain_quadrature_known_answer_in_both_orders(tmp_path, early, late, expected):
+    paths = {}
+    for name, error in (("normal", 0.04), ("early", early), ("late", late)):
+        paths[name] = tmp_path / f"{name}.dat"
+        write_chain_table(paths[name], error)
+    errors, ratio = model.chain_quadrature(paths)
+    assert errors["normal"] == pytest.approx(0.04, abs=0.02)
+    assert errors["early"] == pytest.approx(early, abs=0.02)
+    assert ratio == pytest.approx(expected, abs=0.005)
+
+
+def test_chain_quadrature_refuses_a_missing_or_short_run(tmp_path):
+    paths = {name: tmp_path / f"{name}.dat" for name in ("normal", "early", "late")}
+    write_chain_table(paths["normal"], 0.0)
+    write_chain_table(paths["early"], 2.0)
+    with pytest.raises(MeasureError):
+        model.chain_quadrature(paths)
+    write_chain_table(paths["late"], -2.0, end=3e-9)
+    with pytest.raises(MeasureError):
+        model.chain_quadrature(paths)
+
+
+@pytest.mark.parametrize("model_ratio, chain_ratio, expected", [(0.52, 0.62, -0.10), (0.62, 0.52, 0.10)])
+def test_error_ratio_error_keeps_its_sign(model_ratio, chain_ratio, expected):
+    assert model.error_ratio_error(model_ratio, chain_ratio) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model_ratio, chain_ratio", [(float("nan"), 0.5), (0.5, float("inf")), (-0.1, 0.5)])
+def test_error_ratio_error_refuses_bad_ratios(model_ratio, chain_ratio):
+    with pytest.raises(MeasureError):
+        model.error_ratio_error(model_ratio, chain_ratio)
+
+
+def test_expected_swing_is_the_held_current_through_the_tank_at_rest():
+    held = {"cell_i": 3e-3 * cmath.exp(1j), "cell_q": 2e-3}
+    swing = model.expected_swing(TRANSFER, held)
+    assert swing["i"] == pytest.approx(160.0 * cmath.exp(3.1j) * 3e-3 * cmath.exp(1j))
+    assert swing["q"] == pytest.approx(160.0 * cmath.exp(3.1j) * 2e-3)
+
+
+def test_swing_deck_forces_pins_and_taps_alike():
+    deck = model.swing_deck(72.0, [("held", {}), ("i0", {"i": (0.35, 25.0)})], "/h.spice", "/n.spice",
+                            Path("/p/probe.spice"))
+    assert ".param f_in=8e+09 q_lag_deg=72 amp_i=0.15 amp_q=0.15" in deck
+    assert "vin_qp src_qp 0 sin(0  {amp_q} {f_in} {q_lag_deg/360/f_in})" in deck
+    for c in "iq":
+        for s, sign in (("p", "-"), ("n", "")):
+            wave = f"sin(0 {{{sign}swing_{c}/2}} {{3*f_in}} 0 0 {{swing_{c}_deg+90}})"
+            assert f"vswing_core_{c}{s} vdd collector_{c}_{s} {wave}" in deck
+            assert f"vswing_tap_{c}{s}  vdd tap_collector_{c}_{s} {wave}" in deck
+    held, forced = deck.split("wrdata swing_072_held.dat")
+    assert "alterparam swing_i=0\n" in held and "alterparam swing_q=0\n" in held
+    assert "alterparam swing_i=0.35\nalterparam swing_i_deg=25\n" in forced
+    assert "alterparam swing_q=0\n" in forced
+    assert "wrdata swing_072_i0.dat" in forced
+
+
+def test_swing_deck_refuses_a_swing_it_cannot_force():
+    with pytest.raises(model.BenchError):
+        model.swing_deck(90.0, [("i0", {"i": (float("nan"), 0.0)})], "/h", "/n", Path("/p"))
+    with pytest.raises(model.BenchError):
+        model.swing_deck(90.0, [("i0", {"i": (-0.1, 0.0)})], "/h", "/n", Path("/p"))
+
+
+def test_chain_deck_runs_quadrature_then_early_and_late():
+    deck = model.chain_deck("/h.spice", "/n.spice")
+    assert deck.index("wrdata chain.dat") < deck.index("alterparam q_lag_deg=85") < deck.index("wrdata chain_early.dat")
+    assert deck.index("wrdata chain_early.dat") < deck.index("alterparam q_lag_deg=95") < deck.index(
+        "wrdata chain_late.dat")
+
+
+# -----------------------------------------------------------------------------
+# The model's swing balance and its off mode
+# -----------------------------------------------------------------------------
+
+def figures_of(tmp_path, **values):
+    result = run_testbench(tmp_path, model_parameters(**values))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return model.parse_model_output(result.stdout)
+
+
+def test_model_own_admittance_divides_the_swing(tmp_path):
+    # 1 mA into 10 mS of tank and 10 mS of cell is 50 mV
+    figures = figures_of(tmp_path, I_CONV_MA=1.0, Q_CONV_MA=1.0, I_SELF0_MS=10.0, Q_SELF0_MS=10.0)
+    assert figures["out_i_mv"] == pytest.approx(50.0)
+    assert figures["error_ratio"] == pytest.approx(3.0)
+    # a cell admittance in quadrature with the tank's: |10 + 10j| mS
+    figures = figures_of(tmp_path, I_CONV_MA=1.0, Q_CONV_MA=1.0, I_SELF0_MS=10.0, I_SELF0_DEG=90.0)
+    assert figures["out_i_mv"] == pytest.approx(1000.0 / math.hypot(10.0, 10.0))
+    assert figures["out_q_mv"] == pytest.approx(100.0)
+    assert figures["quad_error_deg"] == pytest.approx(45.0)
+
+
+def test_model_cross_and_conjugate_terms_match_a_direct_solution(tmp_path):
+    values = dict(I_CONV_MA=1.0, Q_CONV_MA=1.0, I_CROSS0_MS=1.5, I_CROSS0_DEG=40.0, Q_CROSS1_MS=0.8,
+                  Q_CROSS1_DEG=-70.0, I_SELF_CONJ0_MS=0.6, I_SELF_CONJ0_DEG=10.0, Q_CROSS_CONJ2_MS=0.4)
+    figures = figures_of(tmp_path, **values)
+    # the same balance in numpy, inputs as the testbench applies them at quadrature
+    upper = {"i": 0.0, "q": -90.0}
+    lower = {"i": upper["q"], "q": upper["i"]}
+    current = {c: cmath.exp(3j * math.radians(upper[c])) for c in "iq"}    # conventional product, 1 mA
+    term = lambda ms, deg, a, b, c: ms * cmath.exp(1j * math.radians(deg + a * upper[c] + b * lower[c]))  # noqa: E731
+    cross = {"i": term(1.5, 40.0, 1, -1, "i"), "q": term(0.8, -70.0, -1, 1, "q")}
+    self_conj = {"i": term(0.6, 10.0, 6, 0, "i"), "q": 0.0}
+    cross_conj = {"i": 0.0, "q": term(0.4, 0.0, 5, 1, "q")}
+    rows, rhs = [], []
+    for c, other, k in (("i", "q", 0), ("q", "i", 2)):
+        # unknowns Re/Im of V_i and V_q; Y V + Ys conj(V) + X W + Xc conj(W) = -I
+        row_re, row_im = np.zeros(4), np.zeros(4)
+        own, mine = 10.0, k
+        theirs = 2 - k
+        for y, yc, index in ((own, self_conj[c], mine), (cross[c], cross_conj[c], theirs)):
+            y, yc = complex(y), complex(yc)
+            row_re[index], row_re[index + 1] = y.real + yc.real, yc.imag - y.imag
+            row_im[index], row_im[index + 1] = y.imag + yc.imag, y.real - yc.real
+        rows += [row_re, row_im]
+        rhs += [-current[c].real, -current[c].imag]
+    v = np.linalg.solve(np.array(rows), np.array(rhs))
+    assert figures["out_i_mv"] == pytest.approx(1e3 * abs(complex(v[0], v[1])), rel=1e-5)
+    assert figures["out_q_mv"] == pytest.approx(1e3 * abs(complex(v[2], v[3])), rel=1e-5)
+    expected = math.degrees(cmath.phase(complex(v[2], v[3]) / complex(v[0], v[1]))) - 90.0
+    assert figures["quad_error_deg"] == pytest.approx((expected + 180.0) % 360.0 - 180.0, abs=1e-4)
+
+
+def test_model_is_silent_with_en_low(tmp_path):
+    figures = figures_of(tmp_path, I_CONV_MA=1.0, Q_CONV_MA=1.0)
+    assert figures["off_output_mv"] == 0.0
+
+
+def test_testbench_fails_a_model_that_ignores_en(tmp_path):
+    # a stand-in model that keeps its outputs with en low must fail the testbench
+    stub = tmp_path / "stub.sv"
+    stub.write_text(re.sub(r"out_(\w+)\s*= en \? ([^:]+) : 0\.0;", r"out_\1 = \2;",
+                           model.MODEL.read_text()))
+    assert stub.read_text() != model.MODEL.read_text()
+    parameters = tmp_path / "parameters.sv"
+    parameters.write_text(model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0))
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(parameters), str(stub), str(model.TESTBENCH)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "en low" in result.stdout + result.stderr
+
+
+def test_testbench_fails_a_balance_that_does_not_settle(tmp_path):
+    # cross terms larger than the diagonal make the substitution diverge
+    result = run_testbench(tmp_path, model_parameters(I_CONV_MA=1.0, Q_CONV_MA=1.0, I_CROSS0_MS=40.0,
+                                                      Q_CROSS0_MS=40.0))
+    assert result.returncode != 0
+    assert "did not balance" in result.stdout + result.stderr
+
+
+def test_model_terms_are_the_bench_terms():
+    # the phase weights of every admittance term in the model are those the bench fits
+    text = (MODEL / "quad_tripler.sv").read_text()
+    weights = {}
+    for kind, index, a, b in re.findall(r"at\(([A-Z_]+?)(\d)_DEG, (-?\d+), (-?\d+), u, l\)", text):
+        weights.setdefault(kind.lower(), {})[int(index)] = (int(a), int(b))
+    expected = {kind: dict(enumerate(terms)) for kind, terms in model.ADMITTANCES.items()}
+    assert weights == expected
