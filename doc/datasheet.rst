@@ -232,7 +232,7 @@ Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.444 V            f
 Supply current at typical                   at most 25 mA   24.33 mA           tt          0.67 mA        extracted
 Technique, third-harmonic peak              within 15 deg   7.3 deg            tt          7.7 deg        extracted
 Technique, fundamental minimum              within 15 deg   5.8 deg            tt          9.2 deg        extracted
-Model against transistors, 24 GHz output    within 1.5 dB   -0.83 dB           tt          0.67 dB        model and
+Model against transistors, 24 GHz output    within 1.5 dB   +0.122 dB          slow_cold   1.378 dB       model and
                                                                                                           extracted
 =========================================== =============== ================== =========== ============== =========
 
@@ -247,7 +247,7 @@ add for the main function and for stability are met too: the output
 quadrature error without mismatch is at most 0.063 deg (slow_hot), the least
 output at tt alone is 330.0 mV, and the ringing left 4 to 5 ns after a 50 mV,
 20 ps supply kick is at most 0.0086 mV (slow_cold), against 2 mV. The
-project's own row on the model's output is in section 9, and the rows of the
+project's own rows on the model are in section 9, and the rows of the
 power-down mode in section 10.
 
 The stretch rows gate nothing. The least output is 172.7 mV against
@@ -465,12 +465,14 @@ known to within about -40 % and +30 % before the tank is committed.
 -------------
 
 ``model/quad_tripler.sv`` is a real-number SystemVerilog model in phasor form.
-Its inputs are the amplitude and phase of each 8 GHz input, and its outputs
-are the amplitude and phase of each 24 GHz output, with the fundamental and
-second harmonic that set HRR1 and HRR2. The model has no en input yet and
-models the running IP alone, which the pending list records. Each follower
-scales and delays its input. Each cell's differential 24 GHz current is the sum of four products of
-its upper drive phase phi_u and lower drive phase phi_l:
+Its inputs are en and the amplitude and phase of each 8 GHz input, and its
+outputs are the amplitude and phase of each 24 GHz output, with the
+fundamental and second harmonic that set HRR1 and HRR2. With en low every
+output is at zero amplitude; the wake time is a figure of the transistors
+alone (section 10) and is not modelled. Each follower scales and delays its
+input. Each cell's differential 24 GHz current into held collectors is the
+sum of four products of its upper drive phase phi_u and lower drive phase
+phi_l:
 
 ================== ===================== =================================================
 Product            Phase                 Origin
@@ -485,102 +487,145 @@ fifth harmonic     5 phi_u - 2 phi_l     upper pair's fifth harmonic times the l
 ================== ===================== =================================================
 
 Each product has its own magnitude and phase at the fitted drive, and its own
-change in dB and in degrees per dB of upper and of lower drive. The sum enters
-the tank at the collector taps and passes through the tank and the buffer,
-each with its own gain and phase at 24 GHz. The fundamental leak has a term
-at phi_u and one at 2 phi_l - phi_u. The second-harmonic leak is a constant
-current. The error ratio, the quadrature error and the amplitude therefore
-follow from the same parameters.
+change in dB and in degrees per dB of upper and of lower drive.
+
+In the chain the tanks swing, and the cells answer the swing. The model
+solves for the tap voltages V (own) and W (other channel) of each channel
+from the balance of currents at its taps,
+
+  (Y_tank + Y_self) V + Y_self~ conj(V) + Y_cross W + Y_cross~ conj(W) = -I_held
+
+where Y_self is the cell's own admittance under drive (the upper pairs'
+collector capacitance and their switching), Y_cross the other tank's swing
+reaching this cell's lower pair through the shared follower, and the
+conjugate terms the part of the cell's answer that depends on the swing's
+phase against its drives. Each admittance is a short series of terms
+exp(j (a phi_u + b phi_l)) in the drive phases (fig-quad-tripler design
+notes, section 9). The buffer then carries each tap voltage to the output.
+The fundamental leak has a term at phi_u and one at 2 phi_l - phi_u, the
+second-harmonic leak is a constant current, and both pass through the tank
+and buffer at rest. The error ratio, the quadrature error and the amplitude
+therefore follow from the same parameters.
 
 9.2 Parameters
 --------------
 
 The model bench, ``benches/model.py``, makes the parameters at each corner
 from block runs of its own, through the corner's header and netlist, with the
-core extracted:
+core extracted. Every run uses a copy of the top level whose collector nets
+and tank-coil taps are ports, so the wiring between the blocks is the top
+level's own. The bench runs in two stages:
 
-* cell runs, with the collector pins held at vdd by zero-volt sources, read
-  the harmonic currents into the pins and the follower outputs at five Q lags
-  (18 to 162 deg, 36 deg apart), once with both inputs at 150 mV, once with
-  I 1 dB up and once with Q 1 dB up. The products are fitted over the five
-  lags, and the two step runs give the drive dependence;
-* AC runs with the core at rest put 1 A of differential current into each
-  tank coil's collector taps in turn and read the taps and the output, with
-  the coils, the buffers, the output traps and the quads in place, at 8, 16
-  and 24 GHz.
+* first, AC runs with the core at rest put 1 A of differential current into
+  each tank coil's collector taps in turn and read the taps and the output,
+  with the coils, the buffers, the output traps and the quads in place, at 8,
+  16 and 24 GHz; and held swing runs read each cell's current into its held
+  pins at Q lags 72, 90 and 108 deg;
+* then, side by side, cell runs with the collector pins held at vdd by
+  zero-volt sources read the harmonic currents into the pins and the
+  follower outputs at five Q lags (18 to 162 deg, 36 deg apart), once with
+  both inputs at 150 mV, once with I 1 dB up and once with Q 1 dB up; forced
+  swing runs hold one channel and force the other's pins and taps alike to
+  vdd plus a 24 GHz swing, at the swing that its held current makes in the
+  tank at rest and again 90 deg later, at each of the three swing lags; and
+  the chain runs at quadrature and with Q 5 deg early and late.
 
-The tank parameter is therefore the impedance that the collectors see at the
-taps, and the buffer parameter the gain from the taps to the output, which
-includes the coil's step-up from tap to end. Both runs use a copy of the top
-level whose collector nets are ports, so the wiring between the blocks is the
-top level's own. The bench writes the parameter file, runs the model's
-testbench in Icarus (``iverilog -g2012``), which fails on any non-finite
-output, and runs the whole chain at the same corner to compare.
+The products are fitted over the five lags, and the two step runs give the
+drive dependence. The forced runs give each cell's own and cross admittance
+under drive, each with its conjugate part, as secants from the held run; the
+bench fits three terms to each over the three swing lags and two to the
+direct cross term, whose residual it checks (at most 10 %). The tank's
+admittance at the taps and the buffer's gain from the taps to the output are
+the forced runs' own, and the 8 and 16 GHz leaks pass through the AC runs'
+tank and buffer at rest. The bench writes the parameter file, runs the
+model's testbench in Icarus (``iverilog -g2012``), which fails on any
+non-finite output, on a tank balance that does not settle and on any output
+left with en low, and compares the model with its own chain runs.
 ``make model-parameters`` runs the bench at the five corners with the core
 extracted, which gives the same figures as the model bench of the sign-off
 run, and keeps each corner's file as ``model/parameters/CORNER.sv`` with the
 name of the run that made it. The main parameters of that run at tt and at
 slow_hot, the weakest corner, are:
 
-======================= ================== ==================
-Parameter (model)       tt                 slow_hot
-======================= ================== ==================
-follower gain, phase    0.941, -17.1 deg   0.911, -22.9 deg
-conventional product    1.26 mA            0.90 mA
-injected product        2.11 mA            1.41 mA
-fourth-harmonic product 0.27 mA            0.15 mA
-fifth-harmonic product  0.044 mA           0.017 mA
-tank at the taps,       98.4 ohm, 170 deg  80.9 ohm, 133 deg
-24 GHz
-buffer from the taps,   1.73, -4.7 deg     1.71, -11.4 deg
-24 GHz
-fit residual            1.25 %             0.44 %
-======================= ================== ==================
+=========================== ================== ==================
+Parameter (model)           tt                 slow_hot
+=========================== ================== ==================
+follower gain, phase        0.942, -17.1 deg   0.911, -22.8 deg
+conventional product        1.26 mA            0.90 mA
+injected product            2.11 mA            1.41 mA
+fourth-harmonic product     0.27 mA            0.15 mA
+fifth-harmonic product      0.044 mA           0.018 mA
+own admittance under drive, 5.90 mS, 82.3 deg  6.21 mS, 82.4 deg
+constant term, with the
+collector wiring
+its conjugate part,         0.15 mS            0.065 mS
+first term
+cross admittance,           0.44, 0.32 mS      0.41, 0.26 mS
+exp(+-j (phi_u - phi_l))
+tank at the taps, 24 GHz,   9.02 mS, -28.8 deg 7.10 mS, 23.4 deg
+core and wiring apart
+buffer from the taps,       1.733, -4.0 deg    1.714, -11.2 deg
+24 GHz, under the swing
+fit residual, products      1.25 %             0.43 %
+fit residual, cross term    0.84 %             0.87 %
+=========================== ================== ==================
 
-The tank's phase shows how far each corner detunes it. In the same run it
-reads 133 to 136 deg at the slow corners and -155 deg at the fast corners,
-against 180 deg at resonance. The cell products do not depend on the traps,
-because the collector pins are held.
+The tank's phase shows how far each corner detunes it: in the same run its
+admittance at the taps reads 19.5 to 23.4 deg at the slow corners, -28.8 deg
+at tt and -50.4 to -50.6 deg at the fast corners. The cell products do not
+depend on the traps, because the collector pins are held.
 
 9.3 Agreement
 -------------
 
 The model's 24 GHz output is compared with the chain's on the differential
-output of each channel. The worse channel is the figure of model_agreement.
-The model also has a row of the project's own, model_third_harmonic, which
-holds its least output per side to the specification's 150 mV, so that a
-circuit slip moves a model figure. The table gives the I channel from
-``make model-parameters``, where the chain is the bench's own chain run with
-the core extracted. The Q channel's error differs from the I channel's by at
-most 0.003 dB. Both rows are met at every corner:
+output of each channel, and its error ratio with the chain's, each chain
+figure from the model bench's own chain runs (at quadrature, and with Q 5 deg
+early and late as the quadrature bench runs them). Four rows hold the model:
+the locked model_agreement (within 1.5 dB) and three of the project's own,
+model_amplitude_close (the same figure within 0.5 dB), model_error_ratio (the
+model's error ratio less the chain's, within 0.1) and model_third_harmonic
+(the model's least output per side, at least 150 mV, so that a circuit slip
+moves a model figure). With 5 deg of input error, 0.1 of error ratio is
+0.5 deg of output error. The table gives, from ``make model-parameters``
+(the model against the bench's own chain runs, whose figures are of the
+extracted core), the worse channel's amplitude error and both error ratios
+and quadrature errors. Every
+row is met at every corner:
 
-=========== =========== =========== ========= ============ ============ ============
-Corner      Model, I    Chain, I    Error     Model h3     Model HRR    Model error
-            (model)     (extracted)           per side                  ratio
-=========== =========== =========== ========= ============ ============ ============
-tt          598.0 mV    658.3 mV    -0.83 dB  299.0 mV     34.78 dB     0.38
-slow_cold   485.4 mV    523.8 mV    -0.66 dB  242.7 mV     34.57 dB     0.35
-slow_hot    326.2 mV    348.2 mV    -0.56 dB  163.1 mV     32.83 dB     0.53
-fast_hot    493.1 mV    519.3 mV    -0.45 dB  246.6 mV     30.48 dB     0.40
-fast_cold   612.4 mV    658.3 mV    -0.63 dB  306.2 mV     33.08 dB     0.42
-=========== =========== =========== ========= ============ ============ ============
+========= ======== ========= ====== ====== ====== ========== ========== ========
+Corner    Output,  Amplitude Error  Error  Model  Quadrature Quadrature Model h3
+          model,   error,    ratio, ratio, less   error,     error,     per side
+          I        worse     model  chain  chain  model      chain
+                   channel
+========= ======== ========= ====== ====== ====== ========== ========== ========
+tt        668.4 mV +0.110 dB 0.547  0.532  +0.015 0.050 deg  0.028 deg  334.2 mV
+slow_cold 530.8 mV +0.122 dB 0.514  0.470  +0.044 0.044 deg  0.046 deg  265.4 mV
+slow_hot  346.0 mV +0.014 dB 0.647  0.646  +0.001 0.060 deg  0.063 deg  173.0 mV
+fast_hot  524.6 mV +0.066 dB 0.407  0.404  +0.003 0.027 deg  0.020 deg  262.3 mV
+fast_cold 666.3 mV +0.066 dB 0.384  0.331  +0.053 0.027 deg  0.024 deg  333.2 mV
+========= ======== ========= ====== ====== ====== ========== ========== ========
 
-The table is from ``make model-parameters`` on the revision before the
-power-down mode. The sign-off run of this revision reads model_agreement
--0.45 to -0.83 dB and model_third_harmonic 162.1 mV worst (slow_hot), with
-model HRR 30.56 to 34.86 dB and model error ratio 0.35 to 0.53. The model
-reads 0.45 to 0.83 dB low at every corner. That leaves 0.67 dB of the 1.5 dB
-limit at tt, and the model's least output clears 150 mV by 12.1 mV at
-slow_hot, where the chain's own output is 172.7 mV per side. On
-the revision before the tapped coil, hand runs put most of the shortfall in
-the tank, which swings more per ampere in the chain than at rest. That split
-was not repeated for this revision.
+The worst amplitude error is +0.122 dB (slow_cold), 0.378 dB inside 0.5 dB;
+the worst error ratio error is +0.053 (fast_cold), 0.047 inside 0.1; the
+model's least output is 172.95 mV per side (slow_hot), and the chain's least
+pin there reads 172.7 mV in the sign-off run. Before the swing path (the held-pin
+model, sign-off run of the revision with the power-down mode) the model read
+0.45 to 0.83 dB low, and its error ratio 0.35 to 0.53 against the chain's
+0.33 to 0.65: -0.15 at tt to +0.08 at fast_cold.
 
-The model's error ratio (0.35 to 0.53) differs from the chain's quadrature
-bench in the sign-off run, which gives 0.34 (fast_cold) to 0.64 (slow_hot)
-with the core extracted. The model is built from held collector pins, so it
-leaves out the 24 GHz swing acting back on the cells. Its error ratio and its
-phase sweep should therefore be read as the cells' own, not as the chain's.
+The swing path is fitted at Q lags 72 to 108 deg. Hand chain runs at Q lags
+80 and 100 deg (scratch decks on the sign-off netlists of this revision, core
+extracted) read output errors of +6.383 and -6.261 deg at slow_hot, where the
+model's phase sweep reads +6.386 and -6.271 deg, and +3.244 and -3.193 deg at
+fast_cold, where it reads +3.749 and -3.697 deg. So the model's phase follows
+the chain within 0.01 deg at slow_hot over the sweep, and overstates the
+error ratio by about 0.05 at fast_cold, at 5 and at 10 deg of input error
+alike. There the cell's answer to the swing's conjugate is largest (about
+0.26 mS, against 0.15 mS at tt) and least linear, and the forced swing stands
+in for the chain's with it (fig-quad-tripler design notes, section 9.3). The
+model is not fitted outside 72 to 108 deg of Q lag, nor at drives other than
+150 mV, where its swing path keeps the admittances of the fitted drive.
 
 9.4 Sweeps
 ----------
@@ -597,20 +642,19 @@ Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep
             largest error    least output      largest output    least output
             ratio            per side          error             per side
 =========== ================ ================= ================= ================
-tt          0.398            288.2 mV          0.21 deg          297.4 mV
-slow_cold   0.370            232.5 mV          0.31 deg          242.2 mV
-slow_hot    0.563            157.3 mV          0.18 deg          162.6 mV
-fast_hot    0.413            239.5 mV          0.29 deg          244.7 mV
-fast_cold   0.433            295.9 mV          0.42 deg          303.1 mV
+tt          0.588            319.8 mV          0.20 deg          332.4 mV
+slow_cold   0.551            254.6 mV          0.31 deg          264.8 mV
+slow_hot    0.695            167.6 mV          0.18 deg          172.4 mV
+fast_hot    0.429            252.6 mV          0.28 deg          260.3 mV
+fast_cold   0.407            318.9 mV          0.41 deg          329.7 mV
 =========== ================ ================= ================= ================
 
 Every point of both sweeps meets the error ratio's 1.5 and the 150 mV output
-in the model. The least point is 157.3 mV per side at slow_hot with 10 deg of
-input error. The largest error ratio of each corner falls at +1 deg, where
-the model's own quadrature error of 0.016 to 0.045 deg adds to the slope. A
-1 dB input imbalance gives 0.19 dB of output imbalance of the opposite sign
-at fast_cold, because the injected product follows the other channel's
-drive.
+in the model. The least point is 167.6 mV per side at slow_hot with 10 deg of
+input error, where the hand chain runs above read 167.7 mV. The largest error
+ratio of each corner falls at +1 deg, where the model's own quadrature error
+of 0.027 to 0.060 deg adds to the slope. A 1 dB input imbalance gives
+0.41 deg of output quadrature error at fast_cold.
 
 .. image:: model_phase_sweep.png
    :alt: model output quadrature error and error ratio against input error
@@ -625,9 +669,20 @@ drive.
 between its halves as 0.05 instead of 0.5, a slip in a block that stays
 schematic. The coil's differential inductance falls to 0.7 of its value, the
 tanks resonate near 29 GHz and the 24 GHz output falls by about 10 dB. It
-must fail model_third_harmonic at every corner. In the sign-off run the
-model's least output on the patched copy read 54.5 mV (slow_hot) to 82.3 mV,
-under 150 mV at all five corners, so the fault was caught. The wiring fault,
+must fail model_third_harmonic at every corner. With the swing path, hand
+runs of the model bench on the patched copy (``signoff sim
+signoff/tripler.toml model``) read the model's least output at 54.9 mV
+(slow_hot) and 77.4 mV (fast_cold), under 150 mV, while the model still
+followed the patched chain within 0.05 dB; the sign-off run holds the fault
+to all five corners. No new fault was planted for the swing path. The slips
+it invites (a cross term given to the wrong cell, a swing forced on the pins
+but not the taps, a term's phase weights out of step between the bench and
+the model) each change the model's output or error ratio against the bench's
+own chain runs, which model_amplitude_close and model_error_ratio hold at
+every corner; that is reasoned from the balance, not run as a fault. The
+first two are also held by known-answer tests of the bench's reading of the
+swing runs and of its decks, and the third by a test of the model against a
+direct solution of the balance. The wiring fault,
 the Q buffer's inputs crossed, moved the output quadrature error to -179.94
 to -179.98 deg at every corner and failed function_corners.
 
@@ -762,8 +817,8 @@ signoff/load_range.toml      SIGNOFF PASS           none
 ============================ ====================== ======================================
 
 SIGNOFF OPEN means that all that failed is on the pending list, so the IP is
-not signed off while mode_breakdown stands there. The pending list also
-records that the model has no en input yet. Only SIGNOFF PASS is signed off.
+not signed off while mode_breakdown stands there. The pending list holds
+nothing else. Only SIGNOFF PASS is signed off.
 
 The planted faults are each caught by their row:
 

@@ -1084,3 +1084,121 @@ the MOS row on Metal1. The first layout of the comparator placed its tail
 device between the pair, and that Metal1 joint shorted the tail to ground
 through the tail device's source strip (LVS: "cmp_tail" unmatched); the tail
 device now stands first in the row.
+
+9 The model under the swing
+===========================
+
+9.1 What the held pins left out
+-------------------------------
+
+The model's cells came from runs with the collector pins held at vdd, and its
+tanks and buffers from AC runs with the core at rest. In the chain the tanks
+swing by about 0.38 V at the taps (tt), and the cells answer that swing. Hand
+runs on the extracted core of the sign-off netlists (the same header and
+netlist as the model bench, scratch decks) split it into parts: the chain
+itself with a 0 V meter between each collector pin and its coil tap, and
+block runs in which both the pins and the taps are forced to vdd plus a
+24 GHz swing while the inputs run. The forced runs give, for each channel,
+the cell's extra current per volt of its own swing and of the other
+channel's, each with a part on the swing's conjugate (the cell switches
+periodically, and its 48 GHz content mixes a 24 GHz swing back onto 24 GHz
+with its phase mirrored), the tank's current and the output. At tt, Q lag 90 deg:
+
+* the cell's own admittance under drive is 4.86 mS at 77.6 deg, about 32 fF
+  with 1.0 mS of loss, against the core's admittance at rest that the AC run
+  folds into the tank;
+* the other tank's swing reaches the cell at 0.22 mS. It goes through the
+  upper pairs' collector-base capacitance onto the shared follower, which
+  drives the other channel's lower pair; the push-push pair turns it into 16
+  and 32 GHz tail current, and the upper pair's fundamental moves that to
+  24 GHz. So it turns with the phase between the two drives, as
+  exp(+-j (phi_u - phi_l)): 0.17, 0.22 and 0.28 mS at Q lags 85, 90 and 95
+  deg for the I cell;
+* the tank with its buffer is linear under the swing: 8.48 mS at -21.7 deg
+  at the taps with the core apart (and the collector wiring's 8 fF a side
+  with the tank, where the model bench keeps it with the cell instead), and
+  1.731 at -4.1 deg from the taps to the output, the same at every lag,
+  against 1.73 at -4.7 deg in AC.
+
+Solving the balance at the taps with these admittances, taken at each of the
+three lags, reproduces the chain. The table takes the parts in turn (forced
+at 0.3 V, Q lags 85, 90 and 95 deg, hand runs):
+
+.. table::
+
+   =============================================== ======== ======== ======== ========
+   Model of the swing                              Error    Error    Output   Output
+                                                   ratio,   ratio,   against  against
+                                                   tt       slow_hot chain,   chain,
+                                                                     tt       slow_hot
+   =============================================== ======== ======== ======== ========
+   held cells, tank and buffer at rest (AC)        0.358    0.518    -0.86 dB -0.56 dB
+   own admittance under drive                      0.353    0.524    +0.11 dB -0.22 dB
+   and its conjugate part                          0.397    0.536    +0.18 dB -0.20 dB
+   and the cross term through the followers        0.525    0.629    +0.13 dB -0.07 dB
+   and its conjugate part (the whole path)         0.523    0.629    +0.09 dB -0.10 dB
+   the whole path with the buffer from AC at rest  0.525    0.626    +0.10 dB -0.06 dB
+   chain (meters in place)                         0.532    0.646
+   =============================================== ======== ======== ======== ========
+
+The amplitude the model lacked is the cell's own admittance under drive:
+with it, the model's 0.86 dB shortfall at tt becomes 0.11 dB over. The error
+ratio it lacked is the cross term through the shared followers, 0.128 of it
+at tt and 0.093 at slow_hot, with 0.044 and 0.012 from the own conjugate
+part. The buffer under drive carries neither: its gain from the taps differs
+from the AC run's by less than 0.05 dB and 0.7 deg.
+
+9.2 The model's swing path
+--------------------------
+
+The model now solves for the tank voltages instead of taking the tank's
+impedance at rest. At each channel's taps the held cell current and the
+currents that the swing adds balance the tank's current:
+
+  (Y_tank + Y_self) V + Y_self~ conj(V) + Y_cross W + Y_cross~ conj(W) = -I_held
+
+with V the channel's own tap voltage and W the other channel's. Each cell
+admittance is a short series exp(j (a phi_u + b phi_l)) in the drive phases.
+A time shift moves the swing and the current alike, so the direct terms have
+a + b = 0 and the conjugate ones a + b = 6; the push-push lower pair makes
+the own terms even in phi_l and the cross terms odd. The model bench forces
+each channel's pins and taps, with the other held, at the swing that its held
+current makes in the tank at rest and again 90 deg later, at Q lags 72, 90
+and 108 deg (which cover the sweeps' 80 to 100 deg), and fits three terms to
+each admittance and two to the direct cross term, which leaves a residual to
+check (at most 10 %). The tank and buffer are the forced runs' own.
+
+9.3 Failures met on the way
+---------------------------
+
+**Swing lags too far apart.** A first fit took the forced runs at the cell
+runs' own lags 54, 90 and 126 deg, with the own admittance as one constant.
+Over that span the own admittance moves from 4.73 to 4.86 mS and its
+conjugate part does not follow 6 phi_u, and the model read an error ratio
+of 0.573 against the chain's 0.532 at tt, with 0.19 deg of quadrature error
+of its own against the chain's 0.03 deg (hand runs). Fix: lags 72, 90 and
+108 deg, 18 deg apart, and three terms for the own admittance and for each
+conjugate part.
+
+**Too few terms.** With two terms for the own admittance and its conjugate
+part and one for the cross conjugate part, fast_cold read 0.348 against the
+chain's 0.331, with 0.136 deg of quadrature error against 0.024 deg (hand
+runs). Fix: three terms each, as above.
+
+**Forcing at fixed phases.** Forcing every channel at 0 and 90 deg put the
+secant far from the chain's own swing at fast_cold, where the cell's
+conjugate part is largest (0.26 mS, against 0.08 mS at tt) and not linear:
+0.366 against 0.331, with 0.167 deg of quadrature error (hand runs). The
+swing's amplitude matters less but still: forcing at 0.15, 0.30 and 0.45 V
+at tt put the model 0.17, 0.09 and 0.02 dB over the chain, whose swing is
+0.38 V. Fix: each channel is forced at the swing that its held current makes
+in the tank at rest and again 90 deg later, so the bench runs in two stages,
+the held swing runs and the AC runs first.
+
+**A model block that never woke.** The first cell admittance block computed
+its terms through a function that read the module's drive-phase inputs
+itself, and Icarus found no sensitivity in the block ("@* found no
+sensitivities"), so the admittance stayed zero: 715.8 mV at tt where the
+balance gives 669.5 mV (first compile, scratch parameters). Fix: the drive
+phases pass as arguments, and a test holds the model's own admittance to a
+known answer.

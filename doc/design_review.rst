@@ -303,8 +303,12 @@ the run that covers it.
      - The model's wake time had no source of its own.
      - minor
      - The wake time stays a figure of the transistors. The model gains en
-       as a mode.
-     - Not yet built: the model has no en input (pending list, model_en).
+       as a mode: with en low every output is at zero amplitude.
+     - The model's testbench runs the model once with en low and fails on
+       any output left; the model bench printed off_output_mv = 0 at all
+       five corners (``make model-parameters`` on the revision with the
+       model's swing path). A test compiles the testbench against a copy of
+       the model that ignores en, and the testbench fails it.
    * - E1
      - HRR margin. The signed-off design read 20.86 dB at slow_hot and
        20.41 dB at fast transistors with slow passives, hot, 2.3 V, and
@@ -413,7 +417,10 @@ the run that covers it.
        (``make model-parameters``).
      - model_agreement -0.45 to -0.83 dB and model_third_harmonic 163.1 mV
        worst (slow_hot) at every corner (sign-off run), met. The
-       swinging-tank path was not needed.
+       swinging-tank path was not needed then; it came in later with the
+       model's phase (design notes, section 9), after which
+       model_agreement read +0.014 to +0.122 dB and model_third_harmonic
+       172.95 mV worst (``make model-parameters``).
    * - E10
      - The tapped coil trades the collector term against the end terms, and
        its centre-tap damping of the common mode falls about as n^2.

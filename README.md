@@ -98,8 +98,10 @@ Every bench of the running IP holds en at 0.9 V, its least high level.
 | stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0086 mV | slow_cold | 1.991 mV | extracted |
 | technique_third, h3 peak from quadrature | at most 15 deg | 7.3 deg | tt | 7.7 deg | extracted |
 | technique_fundamental, h1 minimum from quadrature | at most 15 deg | 5.8 deg | tt | 9.2 deg | extracted |
-| model_agreement, model against chain at 24 GHz | within 1.5 dB | -0.83 dB | tt | 0.67 dB | model and extracted |
-| model_third_harmonic (project row), model output per side | at least 150 mV | 162.1 mV | slow_hot | 12.1 mV | model |
+| model_agreement, model against chain at 24 GHz | within 1.5 dB | +0.122 dB | slow_cold | 1.378 dB | model and extracted |
+| model_amplitude_close (project row), the same figure | within 0.5 dB | +0.122 dB | slow_cold | 0.378 dB | model and extracted |
+| model_error_ratio (project row), model error ratio less the chain's | within 0.1 | +0.053 | fast_cold | 0.047 | model and extracted |
+| model_third_harmonic (project row), model output per side | at least 150 mV | 172.95 mV | slow_hot | 22.95 mV | model |
 | third_harmonic_margin (project row, gates nothing) | at least 168 mV | 172.7 mV | slow_hot | 4.7 mV | extracted |
 | harmonic_rejection_margin (project row, gates nothing) | at least 21 dB | 30.39 dB | fast_hot | 9.39 dB | extracted |
 | third_harmonic_stretch | at least 250 mV | 172.7 mV (missed, gates nothing) | slow_hot | -77.3 mV | extracted |
@@ -152,13 +154,28 @@ layout-image`).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints on every run. At this revision it holds
-mode_breakdown and the model's missing en input.
+mode_breakdown alone.
 
 The power-down mode's figures at every corner, the wake transient and the
 conditions of its benches are in the datasheet, section 10. The wake at tt
 (the sign-off run's wake bench, extracted) is below.
 
 ![output amplitude and quadrature through a wake](doc/wake.png)
+
+The real-number model (`model/quad_tripler.sv`) follows the transistors in
+amplitude and in phase. Its swing path, the cells' answer to the tanks' 24 GHz
+swing, comes from block runs of the model bench (datasheet, section 9). The
+table gives the model against the bench's own chain runs (at quadrature and
+with Q 5 deg early and late, core extracted) from `make model-parameters` on
+this revision, the same bench and corners as the CI run's model rows.
+
+| Corner | Amplitude error, worse channel | Error ratio, model | Error ratio, chain | Model less chain | Quadrature error, model | Quadrature error, chain |
+|---|---|---|---|---|---|---|
+| tt | +0.110 dB | 0.547 | 0.532 | +0.015 | 0.050 deg | 0.028 deg |
+| slow_cold | +0.122 dB | 0.514 | 0.470 | +0.044 | 0.044 deg | 0.046 deg |
+| slow_hot | +0.014 dB | 0.647 | 0.646 | +0.001 | 0.060 deg | 0.063 deg |
+| fast_hot | +0.066 dB | 0.407 | 0.404 | +0.003 | 0.027 deg | 0.020 deg |
+| fast_cold | +0.066 dB | 0.384 | 0.331 | +0.053 | 0.027 deg | 0.024 deg |
 
 The shortest bench of each block (chain, breakdown and rest) also runs at the
 crossings of the ranges, in `signoff/crossings.toml` under rows of its own that
@@ -290,7 +307,8 @@ measured on the revision before the power-down mode.
 |---|---|
 | layout scripts (`make layout`), core and bias mirror | 2 s |
 | chain at one corner (`make chain`, with the layout) | 13 s |
-| model bench at one corner (`make model`), five workers | 59 s |
+| model bench at one corner (`signoff sim signoff/tripler.toml model --corner tt`), two stages, ten workers in the second | 2 min 38 s |
+| model bench at the five corners (`make model-parameters JOBS=2`) | 11 min 4 s |
 | both model sweeps at the five corners (`make sweep-phase sweep-amplitude`) | 0.2 s |
 | model sweep curves (`make model-plots`) | 2 s |
 | technique sweep and chain at tt (`make plot-runs`), beside `make load-sweep` | 1 min 28 s |
@@ -320,7 +338,7 @@ least high level (`benches/en_high.spice`). The figures are computed by `benches
 | breakdown | vce_peak_v | chain stimulus at 2.7 V, every npn13G2 of the IP over the whole run |
 | rest | ring_mv | 50 mV, 20 ps vdd kick and 20 ps differential input pulse at 1 ns, window 5 to 6 ns |
 | technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output |
-| model | amplitude_error_db, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio | cell runs with the collector pins held at five Q lags and two 1 dB drive steps, AC runs from the collector taps through tanks and buffers, the model in Icarus, and the chain to compare |
+| model | amplitude_error_db, error_ratio_error, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio, chain_error_ratio, chain_quad_error_deg, swing_fit_residual, off_output_mv | cell runs with the collector pins held at five Q lags and two 1 dB drive steps; swing runs at Q lags 72, 90 and 108 deg with one channel's pins and taps forced at its expected 24 GHz swing and 90 deg on; AC runs from the collector taps through tanks and buffers; the model in Icarus, once with en low; and the chain at quadrature and with Q 5 deg early and late to compare |
 | core_chain | h3_min_mv | the chain bench for `signoff/tripler_core.toml`, which includes the other blocks' schematics itself |
 | power_down | off_current_ua, en_low_current_ua, off_reference_ua, en_current_ua | IP running, inputs at rest, en to 0.3 V at 1 ns and to 0 V at 31 ns, mixer quads off with en; each current from 20 ns after its step |
 | wake | wake_time_ns, vce_on_peak_v | chain stimulus, en from 0 to 0.9 V at 1 ns and back at 111 ns, settled level over 106 to 111 ns; a command bench that saves only the npn13G2 terminals and the outputs |
