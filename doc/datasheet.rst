@@ -609,23 +609,24 @@ fast_cold 666.3 mV +0.066 dB 0.384  0.331  +0.053 0.027 deg  0.024 deg  333.2 mV
 The worst amplitude error is +0.122 dB (slow_cold), 0.378 dB inside 0.5 dB;
 the worst error ratio error is +0.053 (fast_cold), 0.047 inside 0.1; the
 model's least output is 172.95 mV per side (slow_hot), and the chain's least
-pin there reads 172.7 mV in the sign-off run. Before the swing path (the held-pin
-model, sign-off run of the revision with the power-down mode) the model read
-0.45 to 0.83 dB low, and its error ratio 0.35 to 0.53 against the chain's
+pin there reads 172.7 mV in the sign-off run. Before the swing path (the held-
+pin model, sign-off run of the revision with the power-down mode) the model
+read 0.45 to 0.83 dB low, and its error ratio 0.35 to 0.53 against the chain's
 0.33 to 0.65: -0.15 at tt to +0.08 at fast_cold.
 
-The swing path is fitted at Q lags 72 to 108 deg. Hand chain runs at Q lags
-80 and 100 deg (scratch decks on the sign-off netlists of this revision, core
+The swing path is fitted at Q lags 72 to 108 deg. Hand chain runs at Q lags 80
+and 100 deg (scratch decks on the sign-off netlists of this revision, core
 extracted) read output errors of +6.383 and -6.261 deg at slow_hot, where the
 model's phase sweep reads +6.386 and -6.271 deg, and +3.244 and -3.193 deg at
 fast_cold, where it reads +3.749 and -3.697 deg. So the model's phase follows
-the chain within 0.01 deg at slow_hot over the sweep, and overstates the
-error ratio by about 0.05 at fast_cold, at 5 and at 10 deg of input error
-alike. There the cell's answer to the swing's conjugate is largest (about
-0.26 mS, against 0.15 mS at tt) and least linear, and the forced swing stands
-in for the chain's with it (fig-quad-tripler design notes, section 9.3). The
-model is not fitted outside 72 to 108 deg of Q lag, nor at drives other than
-150 mV, where its swing path keeps the admittances of the fitted drive.
+the chain within 0.01 deg at slow_hot over the sweep, and overstates the error
+ratio by about 0.05 at fast_cold, at 5 and at 10 deg of input error alike.
+There the cell's answer to the swing's conjugate is largest (about 0.26 mS at
+Q lag 90 deg, against 0.08 mS at tt, in hand forced runs) and least linear, so
+the secant taken at the forced swing departs most from the chain's own (fig-
+quad-tripler design notes, section 9.3). The model is not fitted outside 72 to
+108 deg of Q lag, nor at drives other than 150 mV: there its swing path keeps
+the admittances of the fitted drive.
 
 9.4 Sweeps
 ----------
