@@ -58,7 +58,7 @@ TRAN       = "tran 0.5p 4n 0 1p"
 STOP_TIME  = 4e-9
 START      = 2e-9         # window of 16 input periods after settling
 STOP       = 4e-9
-TIMEOUT_S  = 1200.0       # bound on each stage of block runs, two inside the bench's 45 minutes
+TIMEOUT_S  = 1500.0       # bound on each stage of block runs, two inside the bench's 60 minutes
 MODEL_S    = 60.0
 
 # A fit that leaves more than this of the product unexplained has no model.

@@ -26,7 +26,7 @@ SETTLE_START = 106e-9
 SETTLE_STOP  = 111e-9
 STOP_TIME    = 126e-9
 TRAN         = "tran 3p 126n 0 3p"
-TIMEOUT_S    = 1680.0       # inside the bench's 30 minutes, with time left to read the table
+TIMEOUT_S    = 2580.0       # inside the bench's 45 minutes, with time left to read the table
 
 SUBCIRCUITS = ("bias_mirror", "tripler_core", "output_buffer")
 DECK        = "worker.sp"

@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -782,3 +783,9 @@ def test_model_terms_are_the_bench_terms():
         weights.setdefault(kind.lower(), {})[int(index)] = (int(a), int(b))
     expected = {kind: dict(enumerate(terms)) for kind, terms in model.ADMITTANCES.items()}
     assert weights == expected
+
+
+def test_model_stages_fit_inside_the_bench_minutes():
+    config = tomllib.loads((ROOT / "signoff" / "tripler.toml").read_text())
+    minutes = next(bench["minutes"] for bench in config["bench"] if bench["name"] == "model")
+    assert 2 * model.TIMEOUT_S < minutes * 60
