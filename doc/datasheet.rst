@@ -36,22 +36,24 @@ schematic   ngspice on the whole chain with every block from its schematic
 model       the real-number SystemVerilog model in Icarus Verilog
 =========== =====================================================================
 
-The runs are named in each section. "The sign-off run" is the
-``signoff run signoff/tripler.toml`` of the CI run of this revision
-(``bash .ci/run`` on a fresh clone with an empty HOME, signoff 1.6c,
-ngspice 45, the kit's corner models), and the crossings, load-range, core and
-bias-mirror runs are the same CI run's. Its tables print "on the schematic"
-beside every row, but the runs simulate the extracted core and bias mirror,
-because both have their layout keys in those configurations.
+The runs are named in each section. "The sign-off run" is the ``signoff run
+signoff/tripler.toml`` of the CI run of commit 59bc230 (``bash .ci/run`` on a
+fresh clone with an empty HOME, signoff 1.6c, ngspice 45, the kit's corner
+models), whose circuits, benches and figures are this revision's, and the
+crossings, load-range, core and bias-mirror runs are the same CI run's. Its
+tables print "on the schematic" beside every row, but the runs simulate the
+extracted core and bias mirror, because both have their layout keys in those
+configurations.
 
-The runs outside CI were made on the revision before the power-down mode:
-the curves of ``make plot-runs`` but the wake, ``make response``, ``make
-load-sweep``, ``make coil-sweep``, ``make mismatch300`` and the model's
-parameters and sweeps. That revision differs in the running circuit only by
-the bias mirror's switches (now drawn and extracted), the 2 um output
-pull-ups and the trap tie of 2 kohm in place of 10 kohm. The chain at
-slow_hot, the weakest corner, read 173.98 mV there and reads 172.67 mV in the
-sign-off run.
+The model's parameters and sweeps (``make model-parameters``, ``make
+sweep-phase``, ``make sweep-amplitude``) are of this revision. The other runs
+outside CI were made on the revision before the power-down mode: the curves of
+``make plot-runs`` but the wake, ``make response``, ``make load-sweep``,
+``make coil-sweep`` and ``make mismatch300``. That revision differs in the
+running circuit only by the bias mirror's switches (now drawn and extracted),
+the 2 um output pull-ups and the trap tie of 2 kohm in place of 10 kohm. The
+chain at slow_hot, the weakest corner, read 173.98 mV there and reads 172.67
+mV in the sign-off run.
 
 2 Block diagram
 ===============
@@ -670,12 +672,12 @@ of 0.027 to 0.060 deg adds to the slope. A 1 dB input imbalance gives
 between its halves as 0.05 instead of 0.5, a slip in a block that stays
 schematic. The coil's differential inductance falls to 0.7 of its value, the
 tanks resonate near 29 GHz and the 24 GHz output falls by about 10 dB. It
-must fail model_third_harmonic at every corner. With the swing path, hand
+must fail model_third_harmonic at every corner. With the swing path, the
+sign-off run's fault run read the model's least output at 54.9 mV (slow_hot)
+to 83.3 mV, under 150 mV at all five corners, so the fault was caught. Hand
 runs of the model bench on the patched copy (``signoff sim
-signoff/tripler.toml model``) read the model's least output at 54.9 mV
-(slow_hot) and 77.4 mV (fast_cold), under 150 mV, while the model still
-followed the patched chain within 0.05 dB; the sign-off run holds the fault
-to all five corners. No new fault was planted for the swing path. The slips
+signoff/tripler.toml model``, slow_hot and fast_cold) showed the model still
+following the patched chain within 0.05 dB. No new fault was planted for the swing path. The slips
 it invites (a cross term given to the wrong cell, a swing forced on the pins
 but not the taps, a term's phase weights out of step between the bench and
 the model) each change the model's output or error ratio against the bench's
@@ -803,9 +805,11 @@ The pictures are drawn from the built GDS by ``make layout-image``.
 12 Sign-off status
 ==================
 
-The five configurations ended as follows in the CI run of this revision
-(``bash .ci/run`` on a fresh clone with an empty HOME, 35 min 15 s on eight
-cores, 306 tests passed):
+The five configurations ended as follows in the CI run of commit 59bc230
+(``bash .ci/run`` on a fresh clone with an empty HOME, 57 min 17 s on eight
+cores, 338 tests passed), whose circuits, benches and figures are this
+revision's; this revision gives the wake and model benches longer time-outs
+and adds a test:
 
 ============================ ====================== ======================================
 Configuration                Verdict                Open items

@@ -297,7 +297,8 @@ the run that covers it.
        CPU-minutes to CI.
      - minor
      - The planted fault aims at the short power_down bench. The wake bench
-       steps at 3 ps and carries minutes = 30.
+       steps at 3 ps and carries minutes = 45 (30 until the model bench's
+       swing runs shared the CI machine with it).
      - Run times of this revision in the README, measured in the CI run.
    * - R21
      - The model's wake time had no source of its own.

@@ -72,9 +72,10 @@ datasheet (fig-quad-tripler: 24 GHz quadrature LO tripler, section 3).
 The datasheet gives every figure with its source and the run that made it, the
 coils and their capacitance sweep, the model and its sweeps, the LO-line load
 range, the power-down mode and the curves. The figures below come from the
-`signoff run signoff/tripler.toml` of one CI run of this revision (`bash
+`signoff run signoff/tripler.toml` of the CI run of commit 59bc230 (`bash
 .ci/run` on a fresh clone with an empty HOME) with signoff 1.6c, ngspice 45
-and the kit's corner models. That run simulates the drawn core and the drawn
+and the kit's corner models, whose circuits, benches and figures are this
+revision's. That run simulates the drawn core and the drawn
 bias mirror from their extractions (capacitance only, from
 `build/gds/tripler_core.gds` and `build/gds/bias_mirror.gds`) and the buffers,
 traps and coils from their schematics. signoff's table prints "on the
@@ -300,8 +301,11 @@ pending list and runs `signoff run` on every configuration in `signoff/`.
 
 These times were taken on an 8-core machine, each ngspice run on one thread,
 with the core extracted. Runs marked "beside" shared the machine with the run
-named. The rows within the CI run are of this revision, and the others were
-measured on the revision before the power-down mode.
+named. The rows within the CI run are of the CI run of commit 59bc230, whose
+circuits, benches and figures are this revision's (this revision gives the
+wake and model benches longer time-outs and adds a test); the model rows
+outside CI are of this revision, and the others were measured on the
+revision before the power-down mode.
 
 | Run | Wall time |
 |---|---|
@@ -309,6 +313,7 @@ measured on the revision before the power-down mode.
 | chain at one corner (`make chain`, with the layout) | 13 s |
 | model bench at one corner (`signoff sim signoff/tripler.toml model --corner tt`), two stages, ten workers in the second | 2 min 38 s |
 | model bench at the five corners (`make model-parameters JOBS=2`) | 11 min 4 s |
+| model bench at one corner, within the CI run beside the other benches | 849 s (tt) to 1036 s (slow_hot) |
 | both model sweeps at the five corners (`make sweep-phase sweep-amplitude`) | 0.2 s |
 | model sweep curves (`make model-plots`) | 2 s |
 | technique sweep and chain at tt (`make plot-runs`), beside `make load-sweep` | 1 min 28 s |
@@ -317,11 +322,11 @@ measured on the revision before the power-down mode.
 | coil capacitance sweep (`make coil-sweep JOBS=2`), three corners of ten points each, beside `make response` | 4 min 17 s |
 | datasheet curves (`make plots SEED=1`, `make load-plot`, `make layout-image`) | 6 s, 1 s and 1 s |
 | DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 5 s, 1 s and 1 s |
-| power_down bench at one corner, within the CI run | 25 to 30 s |
-| wake bench at one corner, within the CI run beside the other benches | 308 s (fast_hot) to 820 s (slow_hot) |
+| power_down bench at one corner, within the CI run | 27 to 83 s |
+| wake bench at one corner, within the CI run beside the other benches | 429 s (fast_hot) to 1342 s (slow_cold) |
 | DRC, LVS and extraction of the bias mirror, within `signoff run signoff/bias_mirror.toml` | 5 s, 1 s and 1 s |
-| rows and faults within `signoff run signoff/tripler.toml`, in the CI run | 1368 s and 381 s |
-| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 35 min 15 s |
+| rows and faults within `signoff run signoff/tripler.toml`, in the CI run | 2142 s and 722 s |
+| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 57 min 17 s |
 
 ## 7 Benches
 
