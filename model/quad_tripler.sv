@@ -296,7 +296,8 @@ module quad_tripler
   real self_q_re, self_q_im, self_conj_q_re, self_conj_q_im;
   real cross_q_re, cross_q_im, cross_conj_q_re, cross_conj_q_im;
   real diag_i_re, diag_i_im, diag_q_re, diag_q_im;
-  real v_i_re, v_i_im, v_q_re, v_q_im, rest_re, rest_im, next_re, next_im, step;
+  real v_i_re, v_i_im, v_q_re, v_q_im, moved_i, moved_q, step;
+  real gain_i_re, gain_i_im, gain_q_re, gain_q_im;
   real buffered_i_re, buffered_i_im, buffered_q_re, buffered_q_im;
 
   // input followers
@@ -399,11 +400,30 @@ module quad_tripler
     .cross_conj_re (cross_conj_q_re), .cross_conj_im (cross_conj_q_im)
   );
 
-  // Tank voltages V_I and V_Q at the taps, in V. At each channel's taps the
-  // cell current and the tank's current balance:
+  // One channel's tap voltage, in V, from the balance of currents at its taps
   //   (Y_tank + Y_self) V + Y_self~ conj(V) + Y_cross W + Y_cross~ conj(W) = -I_held
-  // The conjugate and cross terms are a few per cent of the first, so
-  // substituting each side's latest voltage converges in a few sweeps.
+  // with V the channel's own tap voltage and W the other's, given the latest
+  // V and W; moved is how far V moved.
+  task automatic settle(input real cell_re, input real cell_im, input real diag_re, input real diag_im,
+                        input real self_conj_re, input real self_conj_im, input real cross_re,
+                        input real cross_im, input real cross_conj_re, input real cross_conj_im,
+                        input real w_re, input real w_im, inout real v_re, inout real v_im,
+                        output real moved);
+    real rest_re, rest_im, next_re, next_im;
+    rest_re = cell_re + mul_re(self_conj_re, self_conj_im, v_re, -v_im) + mul_re(cross_re, cross_im, w_re, w_im)
+              + mul_re(cross_conj_re, cross_conj_im, w_re, -w_im);
+    rest_im = cell_im + mul_im(self_conj_re, self_conj_im, v_re, -v_im) + mul_im(cross_re, cross_im, w_re, w_im)
+              + mul_im(cross_conj_re, cross_conj_im, w_re, -w_im);
+    next_re = -div_re(rest_re, rest_im, diag_re, diag_im);
+    next_im = -div_im(rest_re, rest_im, diag_re, diag_im);
+    moved   = magnitude(next_re - v_re, next_im - v_im);
+    v_re    = next_re;
+    v_im    = next_im;
+  endtask
+
+  // Both tank voltages. The conjugate and cross terms are a few per cent of
+  // the diagonal, so substituting each side's latest voltage converges in a
+  // few sweeps.
   always @* begin
     diag_i_re = I_TANK_MS * cosd(I_TANK_DEG) + self_i_re;
     diag_i_im = I_TANK_MS * sind(I_TANK_DEG) + self_i_im;
@@ -415,38 +435,23 @@ module quad_tripler
     v_q_im = 0.0;
     step   = 0.0;
     for (int sweep = 0; sweep < SWEEPS; sweep++) begin
-      step    = 0.0;
-      rest_re = cell_i_re + mul_re(self_conj_i_re, self_conj_i_im, v_i_re, -v_i_im)
-                + mul_re(cross_i_re, cross_i_im, v_q_re, v_q_im)
-                + mul_re(cross_conj_i_re, cross_conj_i_im, v_q_re, -v_q_im);
-      rest_im = cell_i_im + mul_im(self_conj_i_re, self_conj_i_im, v_i_re, -v_i_im)
-                + mul_im(cross_i_re, cross_i_im, v_q_re, v_q_im)
-                + mul_im(cross_conj_i_re, cross_conj_i_im, v_q_re, -v_q_im);
-      next_re = -div_re(rest_re, rest_im, diag_i_re, diag_i_im);
-      next_im = -div_im(rest_re, rest_im, diag_i_re, diag_i_im);
-      step    = magnitude(next_re - v_i_re, next_im - v_i_im);
-      v_i_re  = next_re;
-      v_i_im  = next_im;
-      rest_re = cell_q_re + mul_re(self_conj_q_re, self_conj_q_im, v_q_re, -v_q_im)
-                + mul_re(cross_q_re, cross_q_im, v_i_re, v_i_im)
-                + mul_re(cross_conj_q_re, cross_conj_q_im, v_i_re, -v_i_im);
-      rest_im = cell_q_im + mul_im(self_conj_q_re, self_conj_q_im, v_q_re, -v_q_im)
-                + mul_im(cross_q_re, cross_q_im, v_i_re, v_i_im)
-                + mul_im(cross_conj_q_re, cross_conj_q_im, v_i_re, -v_i_im);
-      next_re = -div_re(rest_re, rest_im, diag_q_re, diag_q_im);
-      next_im = -div_im(rest_re, rest_im, diag_q_re, diag_q_im);
-      if (magnitude(next_re - v_q_re, next_im - v_q_im) > step)
-        step = magnitude(next_re - v_q_re, next_im - v_q_im);
-      v_q_re  = next_re;
-      v_q_im  = next_im;
+      settle(cell_i_re, cell_i_im, diag_i_re, diag_i_im, self_conj_i_re, self_conj_i_im, cross_i_re, cross_i_im,
+             cross_conj_i_re, cross_conj_i_im, v_q_re, v_q_im, v_i_re, v_i_im, moved_i);
+      settle(cell_q_re, cell_q_im, diag_q_re, diag_q_im, self_conj_q_re, self_conj_q_im, cross_q_re, cross_q_im,
+             cross_conj_q_re, cross_conj_q_im, v_i_re, v_i_im, v_q_re, v_q_im, moved_q);
+      step = (moved_i > moved_q) ? moved_i : moved_q;
     end
     solved = finite(step) && step <= TOLERANCE;
 
     // buffers, from the taps into the quads, in mV
-    buffered_i_re = 1.0e3 * I_BUFFER_GAIN * (cosd(I_BUFFER_DEG) * v_i_re - sind(I_BUFFER_DEG) * v_i_im);
-    buffered_i_im = 1.0e3 * I_BUFFER_GAIN * (sind(I_BUFFER_DEG) * v_i_re + cosd(I_BUFFER_DEG) * v_i_im);
-    buffered_q_re = 1.0e3 * Q_BUFFER_GAIN * (cosd(Q_BUFFER_DEG) * v_q_re - sind(Q_BUFFER_DEG) * v_q_im);
-    buffered_q_im = 1.0e3 * Q_BUFFER_GAIN * (sind(Q_BUFFER_DEG) * v_q_re + cosd(Q_BUFFER_DEG) * v_q_im);
+    gain_i_re     = I_BUFFER_GAIN * cosd(I_BUFFER_DEG);
+    gain_i_im     = I_BUFFER_GAIN * sind(I_BUFFER_DEG);
+    gain_q_re     = Q_BUFFER_GAIN * cosd(Q_BUFFER_DEG);
+    gain_q_im     = Q_BUFFER_GAIN * sind(Q_BUFFER_DEG);
+    buffered_i_re = 1.0e3 * mul_re(gain_i_re, gain_i_im, v_i_re, v_i_im);
+    buffered_i_im = 1.0e3 * mul_im(gain_i_re, gain_i_im, v_i_re, v_i_im);
+    buffered_q_re = 1.0e3 * mul_re(gain_q_re, gain_q_im, v_q_re, v_q_im);
+    buffered_q_im = 1.0e3 * mul_im(gain_q_re, gain_q_im, v_q_re, v_q_im);
   end
 
   // outputs, all at zero while off
