@@ -808,8 +808,9 @@ The pictures are drawn from the built GDS by ``make layout-image``.
 The five configurations ended as follows in the CI run of commit 59bc230
 (``bash .ci/run`` on a fresh clone with an empty HOME, 57 min 17 s on eight
 cores, 338 tests passed), whose circuits, benches and figures are this
-revision's; this revision gives the wake and model benches longer time-outs
-and adds a test:
+revision's; the later commits give the wake and model benches longer
+time-outs, add a test and write the model's balance once, with the same sweep
+tables:
 
 ============================ ====================== ======================================
 Configuration                Verdict                Open items

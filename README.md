@@ -302,8 +302,9 @@ pending list and runs `signoff run` on every configuration in `signoff/`.
 These times were taken on an 8-core machine, each ngspice run on one thread,
 with the core extracted. Runs marked "beside" shared the machine with the run
 named. The rows within the CI run are of the CI run of commit 59bc230, whose
-circuits, benches and figures are this revision's (this revision gives the
-wake and model benches longer time-outs and adds a test); the model rows
+circuits, benches and figures are this revision's (the later commits give
+the wake and model benches longer time-outs, add a test and write the model's
+balance once, with the same sweep tables); the model rows
 outside CI are of this revision, and the others were measured on the
 revision before the power-down mode.
 
