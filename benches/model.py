@@ -243,7 +243,7 @@ def transfer_deck(header, netlist, probe):
 
 def chain_deck(header, netlist):
     """The chain at quadrature, then with Q 5 deg early and late, as the quadrature bench runs it."""
-    vectors = "v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)"
+    vectors = " ".join(OUTPUTS)
     lines = ["* model chain runs, the transistors that the model is compared with",
              chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE),
              ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}", TRAN,
@@ -264,8 +264,13 @@ def swing_vectors():
             + [f"v(out_{c}_{s})" for c in INPUTS for s in "pn"])
 
 
+def swing_name(lag, name):
+    """Stem of a swing run's folder or table: the lag in whole degrees and the run's name."""
+    return f"swing_{int(round(lag)):03d}_{name}"
+
+
 def swing_file(lag, name):
-    return f"swing_{int(round(lag)):03d}_{name}.dat"
+    return f"{swing_name(lag, name)}.dat"
 
 
 def swing_deck(lag, forcings, header, netlist, probe):
@@ -304,12 +309,21 @@ def swing_deck(lag, forcings, header, netlist, probe):
 # Reading runs
 # -----------------------------------------------------------------------------
 
+OUTPUTS = ("v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)")
+
+
+def read_run(path, columns):
+    """A transient table with the named columns, refused unless it reaches STOP_TIME."""
+    table = read_table(path, ("time", *columns))
+    end = table["time"][-1]
+    if end < STOP_TIME * (1 - 1e-6):
+        raise MeasureError(f"{path}: ends at {end:g} s, before {STOP_TIME:g} s")
+    return table
+
+
 def read_cell_point(path, lag):
     """Source, drive and held-pin phasors of one cell run, in V and A."""
-    table = read_table(path, ("time", *cell_vectors()))
-    t = table["time"]
-    if t[-1] < STOP_TIME * (1 - 1e-6):
-        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+    table = read_run(path, cell_vectors())
 
     def phasor(positive, negative, k=1):
         return differential_harmonic(table, (positive, negative), F0, k, START, STOP)
@@ -344,10 +358,7 @@ def read_transfer(path):
 
 def chain_outputs(path):
     """Differential 24 GHz output phasor of each channel, in V."""
-    table = read_table(path, ("time", "v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)"))
-    t = table["time"]
-    if t[-1] < STOP_TIME * (1 - 1e-6):
-        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+    table = read_run(path, OUTPUTS)
     return {c: differential_harmonic(table, (f"v(out_{c}_p)", f"v(out_{c}_n)"), F0, 3, START, STOP)
             for c in INPUTS}
 
@@ -358,19 +369,13 @@ def chain_quadrature(paths):
     paths maps "normal", "early" and "late" to chain tables."""
     errors = {}
     for name in ("normal", *QUADRATURE):
-        table = read_table(paths[name], ("time", "v(out_i_p)", "v(out_i_n)", "v(out_q_p)", "v(out_q_n)"))
-        if table["time"][-1] < STOP_TIME * (1 - 1e-6):
-            raise MeasureError(f"{paths[name]}: ends at {table['time'][-1]:g} s, before {STOP_TIME:g} s")
-        errors[name] = quad_error_deg(table, F0, START, STOP)
+        errors[name] = quad_error_deg(read_run(paths[name], OUTPUTS), F0, START, STOP)
     return errors, error_ratio(errors["early"], errors["late"], INPUT_ERROR_DEG)
 
 
 def read_swing_point(path):
     """Drives at 8 GHz, and tap voltages, cell and tank currents and outputs at 24 GHz, in V and A."""
-    table = read_table(path, ("time", *swing_vectors()))
-    t = table["time"]
-    if t[-1] < STOP_TIME * (1 - 1e-6):
-        raise MeasureError(f"{path}: ends at {t[-1]:g} s, before {STOP_TIME:g} s")
+    table = read_run(path, swing_vectors())
 
     def phasor(positive, negative, k=3):
         return differential_harmonic(table, (positive, negative), F0, k, START, STOP)
@@ -716,7 +721,7 @@ def simulate(base, header, netlist):
     probe.write_text(probe_top(TOP.read_text()))
 
     # first the tanks at rest and the cells held at the swing lags, which set the swing to force
-    swing_held = {lag: base / f"swing_{int(round(lag)):03d}_held" for lag in SWING_LAGS_DEG}
+    swing_held = {lag: base / swing_name(lag, "held") for lag in SWING_LAGS_DEG}
     run_stage([(base / "transfer", transfer_deck(header, netlist, probe))]
               + [(folder, swing_deck(lag, [("held", {})], header, netlist, probe))
                  for lag, folder in swing_held.items()])
@@ -732,7 +737,7 @@ def simulate(base, header, netlist):
         for c in INPUTS:
             forcings = [(f"{c}{k}", {c: (abs(expected[c]), math.degrees(cmath.phase(expected[c])) + step)})
                         for k, step in enumerate(SWING_STEPS_DEG)]
-            folder = base / f"swing_{int(round(lag)):03d}_{c}"
+            folder = base / swing_name(lag, c)
             forced[(lag, c)] = [folder / swing_file(lag, name) for name, _ in forcings]
             jobs.append((folder, swing_deck(lag, forcings, header, netlist, probe)))
     run_stage(jobs)
