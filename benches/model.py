@@ -58,8 +58,6 @@ TRAN       = "tran 0.5p 4n 0 1p"
 STOP_TIME  = 4e-9
 START      = 2e-9         # window of 16 input periods after settling
 STOP       = 4e-9
-TIMEOUT_S  = 1500.0       # bound on each stage of block runs, two inside the bench's 60 minutes
-MODEL_S    = 60.0
 
 # A fit that leaves more than this of the product unexplained has no model.
 FIT_LIMIT  = 0.05
@@ -676,10 +674,10 @@ def run_model(folder, parameter_path):
             raise BenchError(f"{tool} is not installed")
     image = folder / "quad_tripler_tb.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(parameter_path), str(MODEL),
-                                  str(TESTBENCH)], capture_output=True, text=True, timeout=MODEL_S)
+                                  str(TESTBENCH)], capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed: {(compile_run.stderr or compile_run.stdout).strip()[:400]}")
-    model_run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=MODEL_S)
+    model_run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / "model.log").write_text(model_run.stdout + model_run.stderr)
     if model_run.returncode != 0:
         raise BenchError(f"the model testbench failed: {(model_run.stdout + model_run.stderr).strip()[-400:]}")
@@ -711,7 +709,7 @@ def check_drive_nets(netlist):
 
 
 def run_stage(jobs):
-    workers.run(jobs, TIMEOUT_S)
+    workers.run(jobs)
     for folder, _ in jobs:
         workers.check_log(folder)
 

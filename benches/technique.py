@@ -3,8 +3,9 @@
 # technique.py  Q input phase sweep of the chain, command bench
 # =============================================================================
 
-# Four workers run side by side, each in its own folder under $SIGNOFF_DIR,
-# and any fault fails the bench with no figure printed.
+# The sweep is cut into four shares, each one ngspice run in its own folder
+# under $SIGNOFF_DIR, run as many at once as the bench's cores allow
+# (benches/workers.py); any fault fails the bench with no figure printed.
 
 import math
 import sys
@@ -27,7 +28,6 @@ TRAN      = "tran 0.5p 4n 0 1p"
 STOP_TIME = 4e-9
 START     = 2e-9          # window of 16 input periods after settling
 STOP      = 4e-9
-TIMEOUT_S = 1140.0        # bound on the whole sweep, inside the bench's 20 minutes
 
 # Each point checks that the applied Q delay is the asked phase, so a loop
 # whose alterparam did not take cannot pass as a sweep.
@@ -108,12 +108,12 @@ def check_netlist(path):
     workers.check_netlist(path, SUBCIRCUITS)
 
 
-def run_workers(base, shares, header, netlist, timeout=TIMEOUT_S):
+def run_workers(base, shares, header, netlist):
     """Run one ngspice per share side by side; the worker folders, in order."""
     folders = [base / f"worker{index}" for index in range(len(shares))]
     jobs = [(folder, worker_deck(index, share, header, netlist))
             for index, (folder, share) in enumerate(zip(folders, shares))]
-    workers.run(jobs, timeout, clean="point_*.dat")
+    workers.run(jobs, clean="point_*.dat")
     return folders
 
 
@@ -162,9 +162,9 @@ def write_table(path, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def sweep(base, header, netlist, timeout=TIMEOUT_S):
+def sweep(base, header, netlist):
     shares = split(phases_deg(), WORKERS)
-    folders = run_workers(base, shares, header, netlist, timeout)
+    folders = run_workers(base, shares, header, netlist)
     rows = collect(folders, shares)
     write_table(base / TABLE, rows)
     phases, h3, h1 = (np.array(column) for column in zip(*rows))

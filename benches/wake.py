@@ -26,7 +26,6 @@ SETTLE_START = 106e-9
 SETTLE_STOP  = 111e-9
 STOP_TIME    = 126e-9
 TRAN         = "tran 3p 126n 0 3p"
-TIMEOUT_S    = 2580.0       # inside the bench's 45 minutes, with time left to read the table
 
 SUBCIRCUITS = ("bias_mirror", "tripler_core", "output_buffer")
 DECK        = "worker.sp"
@@ -112,7 +111,7 @@ def figures(table, devices):
 def run(base, header, netlist):
     workers.check_netlist(netlist, SUBCIRCUITS)
     devices, _, text = compose(base, header, netlist)
-    workers.run([(base, text)], TIMEOUT_S, clean=TABLE)
+    workers.run([(base, text)], clean=TABLE)
     workers.check_log(base)
     return figures(read_run(base / TABLE), devices)
 

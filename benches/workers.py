@@ -19,6 +19,7 @@ INPUTS = ROOT / "benches" / "sine_inputs.spice"
 EN_HIGH = ROOT / "benches" / "en_high.spice"
 
 NGSPICE = ["ngspice", "-b"]
+POLL_S  = 0.2          # how often a full pool looks for a finished run; no time-out
 
 # ngspice log lines that void a run
 ERROR = re.compile(
@@ -93,22 +94,48 @@ def stop(processes):
         process.wait()
 
 
-def run(jobs, timeout, clean="*.dat"):
-    """Run one ngspice per (folder, deck text) side by side, all within timeout."""
-    processes = []
+def cores():
+    """How many ngspice runs a bench may have at once.
+
+    signoff runs benches side by side on the cores of its own -j, so a command
+    bench takes one core unless $BENCH_CORES gives it more, and never more
+    than this process may run on.
+    """
+    text = os.environ.get("BENCH_CORES", "") or "1"
     try:
-        for folder, deck_text in jobs:
-            processes.append(start(folder, deck_text, clean))
-        deadline = time.monotonic() + timeout
-        for (folder, _), process in zip(jobs, processes):
-            try:
-                code = process.wait(max(0.0, deadline - time.monotonic()))
-            except subprocess.TimeoutExpired:
-                raise BenchError(f"ngspice had not finished after {timeout:g} s; see {folder}/worker.log") from None
-            if code != 0:
-                raise BenchError(f"ngspice exited with {code}; see {folder}/worker.log")
+        wanted = int(text)
+    except ValueError:
+        raise BenchError(f"$BENCH_CORES is {text!r}, not a count of cores") from None
+    if wanted < 1:
+        raise BenchError(f"$BENCH_CORES is {wanted}, at least 1 is needed")
+    return max(1, min(wanted, len(os.sched_getaffinity(0))))
+
+
+def run(jobs, clean="*.dat", limit=None):
+    """Run one ngspice per (folder, deck text), at most limit (else cores()) at once.
+
+    No run is given a time of its own: signoff's minutes bound the bench.
+    """
+    limit = cores() if limit is None else limit
+    if limit < 1:
+        raise BenchError(f"{limit} cores: at least one is needed")
+    waiting = list(jobs)
+    running = []
+    try:
+        while waiting or running:
+            while waiting and len(running) < limit:
+                folder, deck_text = waiting.pop(0)
+                running.append((folder, start(folder, deck_text, clean)))
+            done = [entry for entry in running if entry[1].poll() is not None]
+            if not done:
+                time.sleep(POLL_S)
+                continue
+            for folder, process in done:
+                running.remove((folder, process))
+                if process.returncode != 0:
+                    raise BenchError(f"ngspice exited with {process.returncode}; see {folder}/worker.log")
     finally:
-        stop(processes)
+        stop([process for _, process in running])
 
 
 def check_log(folder):

@@ -4,7 +4,6 @@
 
 import math
 import re
-import tomllib
 
 import numpy as np
 import pytest
@@ -25,12 +24,6 @@ LEVEL_I = 0.40
 LEVEL_Q = 0.30
 # envelope fraction at the -1 dB edge of the wake band
 EDGE = 10 ** (-1 / 20)
-
-
-def bench_minutes(name):
-    """The minutes that signoff/tripler.toml gives a bench."""
-    config = tomllib.loads((ROOT / "signoff" / "tripler.toml").read_text())
-    return next(bench["minutes"] for bench in config["bench"] if bench["name"] == name)
 
 
 def write_table(path, table):
@@ -462,7 +455,7 @@ def test_bench_windows_match_the_en_steps():
     assert times[0] == pytest.approx(wake.T_EN) and times[2] == pytest.approx(wake.SETTLE_STOP)
     assert wake.T_EN < wake.SETTLE_START < wake.SETTLE_STOP < wake.STOP_TIME
     assert ((wake.SETTLE_START - wake.T_EN) * wake.F0) == pytest.approx(round((wake.SETTLE_START - wake.T_EN) * wake.F0))
-    assert wake.TIMEOUT_S < bench_minutes("wake") * 60
+    assert not hasattr(wake, "TIMEOUT_S")
 
 
 def test_deck_without_the_cells_fails(tmp_path):

@@ -7,7 +7,6 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -785,7 +784,6 @@ def test_model_terms_are_the_bench_terms():
     assert weights == expected
 
 
-def test_model_stages_fit_inside_the_bench_minutes():
-    config = tomllib.loads((ROOT / "signoff" / "tripler.toml").read_text())
-    minutes = next(bench["minutes"] for bench in config["bench"] if bench["name"] == "model")
-    assert 2 * model.TIMEOUT_S < minutes * 60
+def test_model_bench_has_no_time_out_of_its_own():
+    text = (ROOT / "benches" / "model.py").read_text()
+    assert "timeout" not in text and "TIMEOUT" not in text

@@ -371,10 +371,70 @@ def test_main_fails_without_signoff(bench, capsys, monkeypatch):
     assert capsys.readouterr().out == ""
 
 
-def test_time_out_stops_the_workers(bench, monkeypatch):
-    monkeypatch.setenv("FAKE_MODE", "sleep")
-    begun = time.monotonic()
-    shares = technique.split(technique.phases_deg())
-    with pytest.raises(technique.BenchError, match="had not finished"):
-        technique.run_workers(bench, shares, bench / "h.spice", bench / "n.spice", timeout=1.0)
-    assert time.monotonic() - begun < 20
+# A fake ngspice that notes its start and end in a shared log, for the pool.
+POOL_NGSPICE = textwrap.dedent("""\
+    import os, sys, time
+    log = os.environ["POOL_LOG"]
+    with open(log, "a") as f:
+        f.write(f"start {os.getcwd()}\\n")
+    time.sleep(0.3)
+    with open(log, "a") as f:
+        f.write(f"end {os.getcwd()}\\n")
+    sys.exit(1 if os.path.basename(os.getcwd()) == os.environ.get("POOL_FAIL", "") else 0)
+    """)
+
+
+def most_at_once(log):
+    running, most = 0, 0
+    for line in log.read_text().splitlines():
+        running += 1 if line.startswith("start") else -1
+        most = max(most, running)
+    return most
+
+
+@pytest.fixture
+def pool(tmp_path, monkeypatch):
+    fake = tmp_path / "pool_ngspice.py"
+    fake.write_text(POOL_NGSPICE)
+    monkeypatch.setattr(workers, "NGSPICE", [sys.executable, str(fake)])
+    log = tmp_path / "pool.log"
+    monkeypatch.setenv("POOL_LOG", str(log))
+    monkeypatch.delenv("BENCH_CORES", raising=False)
+    return tmp_path, log
+
+
+@pytest.mark.parametrize("cores, expected", [(None, 1), ("2", 2), ("3", 3)])
+def test_pool_runs_no_more_than_its_cores(pool, monkeypatch, cores, expected):
+    tmp_path, log = pool
+    if cores is not None:
+        monkeypatch.setenv("BENCH_CORES", cores)
+    monkeypatch.setattr(workers.os, "sched_getaffinity", lambda pid: set(range(8)))
+    workers.run([(tmp_path / f"w{k}", "* deck\n") for k in range(6)])
+    assert most_at_once(log) == expected
+    assert log.read_text().count("end") == 6
+
+
+def test_pool_never_exceeds_the_machine(pool, monkeypatch):
+    tmp_path, log = pool
+    monkeypatch.setenv("BENCH_CORES", "6")
+    monkeypatch.setattr(workers.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert workers.cores() == 2
+    workers.run([(tmp_path / f"w{k}", "* deck\n") for k in range(4)])
+    assert most_at_once(log) == 2
+
+
+@pytest.mark.parametrize("value", ["two", "0", "-1", "1.5"])
+def test_pool_refuses_a_garbled_core_count(monkeypatch, value):
+    monkeypatch.setenv("BENCH_CORES", value)
+    with pytest.raises(workers.BenchError, match="BENCH_CORES"):
+        workers.cores()
+
+
+def test_pool_fails_on_a_failed_run_and_stops_the_rest(pool, monkeypatch):
+    tmp_path, log = pool
+    monkeypatch.setenv("BENCH_CORES", "2")
+    monkeypatch.setenv("POOL_FAIL", "w1")
+    with pytest.raises(workers.BenchError, match="exited with 1"):
+        workers.run([(tmp_path / f"w{k}", "* deck\n") for k in range(5)])
+    # w4 never starts: the pool stops at the failure
+    assert "w4" not in log.read_text()
