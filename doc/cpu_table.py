@@ -234,7 +234,7 @@ def table(steps, runs, processes):
         claimed = sum(cpu for _, cpu in groups.values())
         for group in sorted(groups, key=lambda name: (name.startswith("fault"), name)):
             rows.append((step.name, group, groups[group][0], groups[group][1]))
-        rows.append((step.name, "rest of the step", None, step.cpu - claimed))
+        rows.append((step.name, "rest of the step" if groups else "whole step", None, step.cpu - claimed))
     return rows, unmatched
 
 

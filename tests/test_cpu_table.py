@@ -161,6 +161,7 @@ def test_main_prints_the_table_and_fails_without_input(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| tripler | chain | 1 | 0.19 |" in out
     assert "| tripler | rest of the step |  | 0.04 |" in out
+    assert "| tests | whole step |  | 0.27 |" in out
     assert "| all steps | | | 0.49 |" in out
     (tmp_path / "pacct").unlink()
     assert cpu_table.main(arguments) == 1
