@@ -672,6 +672,68 @@ def worst_vce_on(table, devices, vbe_on=VBE_ON):
 
 
 # -----------------------------------------------------------------------------
+# Device groups
+# -----------------------------------------------------------------------------
+
+GROUPS = ("input followers", "input-follower sinks", "lower pairs", "upper pairs",
+          "buffer followers", "buffer sinks", "bias-mirror devices", "other devices")
+SINK_BIAS   = f"{DUT}.vsink"
+BUFFER_BIAS = f"{DUT}.vsink_buffer"
+
+
+def device_groups(devices, sink_bias=SINK_BIAS, buffer_bias=BUFFER_BIAS):
+    """Group name of each device, from its nets alone, so that extraction's renaming leaves it alone.
+
+    The bias mirror's devices are diode-connected; the sinks have their bases
+    on the two sink bias lines; a follower's emitter is a sink's collector;
+    the lower pairs' bases are the input followers' emitters, and the upper
+    pairs' emitters are the lower pairs' collectors."""
+    groups = {}
+    for device in devices:
+        if device.base == device.collector:
+            groups[device] = "bias-mirror devices"
+        elif device.base == sink_bias:
+            groups[device] = "input-follower sinks"
+        elif device.base == buffer_bias:
+            groups[device] = "buffer sinks"
+
+    def collectors(name):
+        return {device.collector for device, group in groups.items() if group == name}
+
+    for follower, sink in (("input followers", "input-follower sinks"), ("buffer followers", "buffer sinks")):
+        outputs = collectors(sink)
+        for device in devices:
+            if device not in groups and device.emitter in outputs:
+                groups[device] = follower
+    drives = {device.emitter for device, group in groups.items() if group == "input followers"}
+    for device in devices:
+        if device not in groups and device.base in drives:
+            groups[device] = "lower pairs"
+    tails = collectors("lower pairs")
+    for device in devices:
+        if device not in groups:
+            groups[device] = "upper pairs" if device.emitter in tails else "other devices"
+    return [groups[device] for device in devices]
+
+
+def group_peaks(table, devices, vbe_on=VBE_ON, **bias):
+    """Worst conducting V_CE of each group, as {group: (vce, vbe, time, device)}, in GROUPS order.
+
+    A group none of whose devices conducts maps to None; a group with no
+    device is left out."""
+    names = device_groups(devices, **bias)
+    peaks = {peak[3]: peak for peak in vce_on_peaks(table, devices, vbe_on)}
+    result = {}
+    for group in GROUPS:
+        members = [device for device, name in zip(devices, names) if name == group]
+        if not members:
+            continue
+        conducting = [peaks[device] for device in members if device in peaks]
+        result[group] = max(conducting, key=lambda peak: peak[0]) if conducting else None
+    return result
+
+
+# -----------------------------------------------------------------------------
 # Wake time
 # -----------------------------------------------------------------------------
 

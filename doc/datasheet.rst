@@ -705,10 +705,13 @@ The mode's rows are the project's own, at every corner. The power_down bench
 starts with the IP running and steps en to 0.3 V at 1 ns and to 0 V at
 31 ns, with the inputs at rest. Each current is the mean from 20 ns after its
 step to the next step or to the end of the run at 61 ns. The mixer quads of the bench switch off with en, as the
-receiver does between frames. The wake bench steps en from 0 to 0.9 V at
-1 ns with the inputs running, judges the third harmonic of both outputs one
-input period at a time against its mean over 106 to 111 ns, and steps en
-back to 0 V at 111 ns. The table gives the worst value of each row.
+receiver does between frames. The wake bench makes two runs with the inputs
+running. The first steps en from 0 to 0.9 V at 1 ns and judges the third
+harmonic of both outputs one input period at a time against its mean over
+55 to 58 ns. The second starts with the IP running, steps en from 0.9 V to
+0 V at 2 ns and goes on for 25 ns. mode_breakdown is the worst of both runs.
+The table gives the worst value of each row from the sign-off run, which
+made the wake and the turn-off in one run of 126 ns.
 
 ================================= =============== ============= =========== ========== =========
 Row                               Limit           Worst         Corner      Margin     Source
@@ -724,7 +727,7 @@ en_high_threshold, output with en at least 150 mV 172.7 mV      slow_hot    22.7
 at 0.9 V
 ================================= =============== ============= =========== ========== =========
 
-The values at every corner are:
+The values at every corner are (sign-off run):
 
 =========== ============ ============= ============= ========= ============== ==============
 Corner      off_current  en_low        off_reference wake_time mode_breakdown en_high
@@ -736,6 +739,25 @@ slow_hot    0.167 uA     6.97 uA       0.0011 uA     43.2 ns   2.303 V        17
 fast_hot    0.137 uA     0.95 uA       0.0014 uA     24.8 ns   2.711 V        260.3 mV
 fast_cold   0.114 uA     0.54 uA       0.0004 uA     22.2 ns   2.719 V        330.6 mV
 =========== ============ ============= ============= ========= ============== ==============
+
+The wake bench of this revision, with its two runs, gives the figures below
+beside the sign-off run's (``signoff sim signoff/tripler.toml wake`` at each
+corner, extracted). The earlier settled window moved the wake time by one
+input period at slow_hot, where the output still creeps by 0.6 dB between
+45 and 105 ns. The turn-off now starts from the operating point with en high
+instead of from the end of the wake, which moved mode_breakdown by at most
+12 mV.
+
+=========== ================ ================ ================ ================
+Corner      wake_time,       wake_time,       mode_breakdown,  mode_breakdown,
+            sign-off run     two runs         sign-off run     two runs
+=========== ================ ================ ================ ================
+tt          31.5 ns          31.50 ns         2.504 V          2.504 V
+slow_cold   39.4 ns          39.38 ns         2.325 V          2.332 V
+slow_hot    43.2 ns          43.38 ns         2.303 V          2.292 V
+fast_hot    24.8 ns          24.75 ns         2.711 V          2.711 V
+fast_cold   22.2 ns          22.25 ns         2.719 V          2.719 V
+=========== ================ ================ ================ ================
 
 en_low_threshold has the least margin of the met rows. Its 6.97 uA at
 slow_hot is the end of the turn-off, not leakage: in the power_down run at

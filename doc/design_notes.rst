@@ -1085,6 +1085,45 @@ device between the pair, and that Metal1 joint shorted the tail to ground
 through the tail device's source strip (LVS: "cmp_tail" unmatched); the tail
 device now stands first in the row.
 
+8.6 Wake bench in two runs
+--------------------------
+
+The wake bench made the wake and the turn-off in one run of 126 ns at 3 ps
+steps, with the settled level taken over 106 to 111 ns. With KLU it took
+129 s of CPU time at tt and 168 s at slow_cold (``signoff sim
+signoff/tripler.toml wake -j 1``, one core, extracted). The outputs come up
+at once when vupper is released, 22 to 43 ns after en over the corners, so
+the settled window now lies at 55 to 58 ns and the wake run ends there. The
+turn-off is a run of its own from the operating point with en high, since
+the chain bench finds the running state settled within 2 ns, and each run
+has its own folder. The two runs took 90 to 163 s a corner on one core, and
+the wake and V_CE figures moved as the datasheet, section 10, shows.
+
+In the single run the input followers at slow_hot were still conducting at
+its end, 15 ns after en fell, at 2.0 V of V_CE. In the turn-off run they stop
+16.5 ns after en falls. The run now goes on for 25 ns and fails if any
+npn13G2 still conducts with its collector above its base in its last input
+period, so a turn-off that outlasts it cannot pass unseen.
+
+The bench prints each device group's worst V_CE while conducting, with its
+V_BE, time and run. The groups come from the nets alone (diode-connected
+devices, bases on vsink or vsink_buffer, followers on those sinks'
+collectors, lower pairs on the followers' emitters, upper pairs on the lower
+pairs' collectors), since extraction renames the devices.
+
+8.7 No operating point at fast_cold
+-----------------------------------
+
+With the sign-off configuration on KLU, the wake run at fast_cold stopped at
+its operating point ("Transient op failed, timestep too small", after gmin
+and source stepping). With en low the comparator's tail node in the bias
+mirror floats, and ngspice reported the matrix singular there. The same deck
+with Sparse finds the point. Fix: both wake decks add ``.option
+rshunt=1e12``, a teraohm from every node to ground. With it tt and fast_hot
+read as without it to every printed digit (31.5 ns and 2.504 V, 24.75 ns and
+2.711 V), and fast_cold reads 22.25 ns and 2.719 V, as the sign-off run did
+with Sparse.
+
 9 The model under the swing
 ===========================
 

@@ -297,9 +297,10 @@ the run that covers it.
        CPU-minutes to CI.
      - minor
      - The planted fault aims at the short power_down bench. The wake bench
-       steps at 3 ps and carries minutes = 45 (30 until the model bench's
-       swing runs shared the CI machine with it).
-     - Run times of this revision in the README, measured in the CI run.
+       makes the wake and the turn-off as two runs of 58 and 27 ns at 3 ps
+       steps (design notes, section 8.6) and carries minutes = 8.
+     - Run times in the README: 90 to 163 s of CPU time a corner for the two
+       runs, 133 s at fast_cold alone on two cores.
    * - R21
      - The model's wake time had no source of its own.
      - minor

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import (CHANNELS, MeasureError, column, differential_harmonic,  # noqa: E402
                      period_harmonics, quad_error_deg, read_table, technique_points, wake_time,
                      wrap_deg)
-from wake import SETTLE_START, SETTLE_STOP, T_EN as WAKE_EN, T_OFF as WAKE_OFF  # noqa: E402
+from wake import SETTLE_START, SETTLE_STOP, T_EN as WAKE_EN  # noqa: E402
 
 F0          = 8e9
 START       = 2e-9
@@ -487,8 +487,8 @@ def plot_wake(folder, out):
     table = read_table(folder / WAKE_TABLE, ("time", *(pin for channel in CHANNELS for pin in channel)))
     wake = wake_time(table, F0, WAKE_EN, SETTLE_START, SETTLE_STOP)
 
-    # one point an input period, from en rising until en falls
-    count = int(round((WAKE_OFF - WAKE_EN) * F0))
+    # one point an input period, from en rising to the end of the settled window
+    count = int(round((SETTLE_STOP - WAKE_EN) * F0))
     times = (WAKE_EN + (np.arange(count) + 0.5) / F0) * 1e9
     phasors = [period_harmonics(column(table, "time"), column(table, positive) - column(table, negative),
                                 F0, 3, WAKE_EN, count) for positive, negative in CHANNELS]

@@ -239,6 +239,94 @@ def test_base_node_of_case_netlist():
 
 
 # -----------------------------------------------------------------------------
+# Device groups
+# -----------------------------------------------------------------------------
+
+# one device of each group, wired as the IP's blocks wire them
+TOPOLOGY = {
+    Device("xdut.xbias.xdiode_top",  "xdut.xbias.top",      "xdut.vsink",           "xdut.xbias.top"):       "bias-mirror devices",
+    Device("xdut.xbias.xbuffer",     "xdut.vsink_buffer",   "xdut.xbias.ebuffer",   "xdut.vsink_buffer"):    "bias-mirror devices",
+    Device("xdut.xcore.x1",          "xdut.xcore.col_a",    "xdut.xcore.drive_a",   "xdut.xcore.base_a"):    "input followers",
+    Device("xdut.xcore.x2",          "xdut.xcore.col_b",    "xdut.xcore.drive_b",   "xdut.xcore.base_b"):    "input followers",
+    Device("xdut.xcore.x3",          "xdut.xcore.drive_a",  "xdut.xcore.esink_a",   "xdut.vsink"):           "input-follower sinks",
+    Device("xdut.xcore.x4",          "xdut.xcore.drive_b",  "xdut.xcore.esink_b",   "xdut.vsink"):           "input-follower sinks",
+    Device("xdut.xcore.x5",          "xdut.xcore.tail_x",   "xdut.xcore.elow",      "xdut.xcore.drive_b"):   "lower pairs",
+    Device("xdut.xcore.x6",          "xdut.collector_i_p",  "xdut.xcore.tail_x",    "xdut.xcore.upper_b"):   "upper pairs",
+    Device("xdut.xbuffer_i.xfollow", "vdd",                 "out_i_p",              "xdut.xbuffer_i.base"):  "buffer followers",
+    Device("xdut.xbuffer_i.xsink",   "out_i_p",             "xdut.xbuffer_i.esink", "xdut.vsink_buffer"):    "buffer sinks",
+    Device("xdut.xother",            "xdut.spare_c",        "xdut.spare_e",         "xdut.spare_b"):         "other devices",
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_groups_from_nets(order):
+    devices = list(TOPOLOGY)[::order]
+    assert measure.device_groups(devices) == [TOPOLOGY[device] for device in devices]
+
+
+def test_device_groups_follow_the_named_bias_lines():
+    devices = list(TOPOLOGY)
+    renamed = measure.device_groups(devices, sink_bias="xdut.vsink_buffer", buffer_bias="xdut.vsink")
+    swapped = {"input followers": "buffer followers", "input-follower sinks": "buffer sinks",
+               "buffer followers": "input followers", "buffer sinks": "input-follower sinks"}
+    # the lower and upper pairs hang on the input followers, which are now the buffer's
+    expected = [swapped.get(TOPOLOGY[device], TOPOLOGY[device]) for device in devices]
+    expected = [group if group not in ("lower pairs", "upper pairs") else "other devices" for group in expected]
+    assert renamed == expected
+
+
+def group_table(first=2.0, second=2.5):
+    """Followers x1 and x2 conduct at 0.6 V with first and second V_CE at 0.2 and 0.6 ns.
+
+    Bases sit at 0.8 V, collectors at 1 V and emitters at ground, where no
+    other device sets the node, so the sinks and the lower pair never conduct."""
+    t = np.linspace(0.0, 1e-9, 11)
+    nodes = {node: np.zeros_like(t) for device in TOPOLOGY for node in (device.collector, device.base, device.emitter)}
+    for device in TOPOLOGY:
+        nodes[device.base] = np.full_like(t, 0.8)
+        nodes[device.collector] = np.full_like(t, 1.0)
+    for device in TOPOLOGY:
+        nodes[device.emitter] = np.zeros_like(t)
+    nodes["xdut.xcore.base_a"] = np.full_like(t, 0.6)
+    nodes["xdut.xcore.base_b"] = np.full_like(t, 0.6)
+    nodes["xdut.xcore.col_a"] = np.where(np.arange(t.size) == 2, first, 1.0)
+    nodes["xdut.xcore.col_b"] = np.where(np.arange(t.size) == 6, second, 1.0)
+    nodes["xdut.vsink"] = np.full_like(t, 0.3)
+    table = {"time": t}
+    table.update({f"v({node})": values for node, values in nodes.items() if node != "0"})
+    return table
+
+
+@pytest.mark.parametrize("first, second, name, time", [
+    (2.0, 2.5, "xdut.xcore.x2", 0.6e-9),
+    (2.5, 2.0, "xdut.xcore.x1", 0.2e-9),
+])
+def test_group_peaks_takes_the_worst_member(first, second, name, time):
+    peaks = measure.group_peaks(group_table(first, second), list(TOPOLOGY))
+    vce, vbe, when, device = peaks["input followers"]
+    assert device.name == name
+    assert vce == pytest.approx(2.5, abs=1e-12)
+    assert vbe == pytest.approx(0.6, abs=1e-12)
+    assert when == pytest.approx(time, abs=1e-15)
+
+
+def test_group_peaks_in_group_order_with_silent_groups():
+    peaks = measure.group_peaks(group_table(), list(TOPOLOGY)[::-1])
+    assert list(peaks) == list(measure.GROUPS)
+    assert peaks["input-follower sinks"] is None
+    assert peaks["upper pairs"][0] == pytest.approx(1.0, abs=1e-12)
+    # a group with no device is left out
+    assert "upper pairs" not in measure.group_peaks(group_table(), [d for d in TOPOLOGY if d.name != "xdut.xcore.x6"])
+
+
+def test_group_peaks_missing_node_fails():
+    table = group_table()
+    del table["v(xdut.xcore.col_b)"]
+    with pytest.raises(measure.MeasureError, match=re.escape("v(xdut.xcore.col_b)")):
+        measure.group_peaks(table, list(TOPOLOGY))
+
+
+# -----------------------------------------------------------------------------
 # Wake time
 # -----------------------------------------------------------------------------
 
@@ -417,43 +505,49 @@ def control_lines(text):
 
 
 def test_deck_finds_the_devices_under_xdut(composed):
-    devices, _, _ = composed
+    devices = composed[0]
     assert [device.name for device in devices] == [
         "xdut.xbias.xdiode", "xdut.xcore.xcell", "xdut.xbuffer_i.xfollow", "xdut.xbuffer_i.xsink",
         "xdut.xbuffer_q.xfollow", "xdut.xbuffer_q.xsink"]
 
 
-def test_deck_saves_outputs_and_npn_nodes_alone(composed):
-    _, vectors, text = composed
+@pytest.mark.parametrize("run, table", [(2, wake.WAKE_TABLE), (3, wake.OFF_TABLE)])
+def test_deck_saves_outputs_and_npn_nodes_alone(composed, run, table):
+    vectors, text = composed[1], composed[run]
     assert vectors == OUTPUTS + NODES
     control = control_lines(text)
     saved = [vector for line in control if line.startswith("save ") for vector in line.split()[1:]]
     assert saved == OUTPUTS + NODES
     written = [line.split() for line in control if line.startswith("wrdata")]
-    assert written == [["wrdata", wake.TABLE] + OUTPUTS + NODES]
+    assert written == [["wrdata", table] + OUTPUTS + NODES]
     # the mixer quads' devices and the supply current stay out
     assert "xload" not in text and "i(" not in "\n".join(control)
 
 
-def test_deck_fixture(composed, tmp_path):
-    _, _, text = composed
+@pytest.mark.parametrize("run, title, source, tran", [
+    (2, "* wake", "ven en 0 pwl(0 0 1n 0 1.1n 0.9)", "tran 3p 58n 0 3p"),
+    (3, "* turn-off", "ven en 0 pwl(0 0.9 2n 0.9 2.1n 0)", "tran 3p 27n 0 3p"),
+])
+def test_deck_fixture(composed, tmp_path, run, title, source, tran):
+    text = composed[run]
     lines = text.splitlines()
-    assert lines[0].startswith("* wake")
+    assert lines[0].startswith(title)
     assert re.findall(r'(?m)^\.include "(.*)"$', text) == [
         str(HEADER), str(CELLS), str(ROOT / "benches" / "dut_loads.spice"), str(ROOT / "benches" / "sine_inputs.spice")]
     assert "vdd vdd 0 {vdd}" in lines
     assert ".param f_in=8e+09 q_lag_deg=90 in_amp=0.15" in lines
-    assert "ven en 0 pwl(0 0 1n 0 1.1n 0.9 111n 0.9 111.1n 0)" in lines
-    assert "tran 3p 126n 0 3p" in control_lines(text)
+    assert [line for line in lines if line.startswith("ven ")] == [source]
+    assert tran in control_lines(text)
     assert lines[-1] == ".end"
     # the deck read back is the one left in the run folder
     assert (tmp_path / wake.DECK).read_text() == wake.deck(HEADER, CELLS)
 
 
 def test_bench_windows_match_the_en_steps():
-    times = [float(value[:-1]) * 1e-9 for value in re.findall(r"[\d.]+n", wake.en_source())]
-    assert times[0] == pytest.approx(wake.T_EN) and times[2] == pytest.approx(wake.SETTLE_STOP)
-    assert wake.T_EN < wake.SETTLE_START < wake.SETTLE_STOP < wake.STOP_TIME
+    times = [float(value[:-1]) * 1e-9 for value in re.findall(r"[\d.]+n", wake.en_source(wake.T_EN, True))]
+    assert times[0] == pytest.approx(wake.T_EN)
+    assert wake.T_EN < wake.SETTLE_START < wake.SETTLE_STOP <= wake.WAKE_STOP
+    assert wake.T_OFF < wake.OFF_STOP
     assert ((wake.SETTLE_START - wake.T_EN) * wake.F0) == pytest.approx(round((wake.SETTLE_START - wake.T_EN) * wake.F0))
     assert not hasattr(wake, "TIMEOUT_S")
 
@@ -466,10 +560,59 @@ def test_deck_without_the_cells_fails(tmp_path):
         wake.compose(tmp_path, HEADER, cells)
 
 
-def test_short_or_missing_run_fails(tmp_path):
-    t = np.linspace(0.0, 100e-9, 101)
+@pytest.mark.parametrize("stop", [wake.WAKE_STOP, wake.OFF_STOP])
+def test_short_or_missing_run_fails(tmp_path, stop):
+    t = np.linspace(0.0, 0.99 * stop, 101)
     table = {"time": t, **{pin: np.zeros_like(t) for pin in measure.PINS}}
     with pytest.raises(measure.MeasureError, match="before"):
-        wake.read_run(write_table(tmp_path / "short.dat", table))
+        wake.read_run(write_table(tmp_path / "short.dat", table), stop)
     with pytest.raises(measure.MeasureError, match="cannot read"):
-        wake.read_run(tmp_path / "absent.dat")
+        wake.read_run(tmp_path / "absent.dat", stop)
+
+
+@pytest.mark.parametrize("wake_first", [True, False])
+def test_worst_groups_over_both_runs(wake_first):
+    low, high = group_table(2.0, 2.5), group_table(3.0, 1.0)
+    runs = {"wake": low, "turn-off": high} if wake_first else {"turn-off": high, "wake": low}
+    worst = wake.worst_groups(runs, list(TOPOLOGY))
+    vce, vbe, time, device, run = worst["input followers"]
+    assert (vce, device.name, run) == (pytest.approx(3.0), "xdut.xcore.x1", "turn-off")
+    assert time == pytest.approx(0.2e-9, abs=1e-15)
+    assert worst["input-follower sinks"] is None
+
+
+def test_worst_groups_with_nothing_conducting_fails():
+    table = group_table()
+    for node in list(table):
+        if node != "time":
+            table[node] = np.zeros_like(table[node])
+    with pytest.raises(measure.MeasureError, match="nothing to judge"):
+        wake.worst_groups({"wake": table, "turn-off": table}, list(TOPOLOGY))
+
+
+def test_report_lists_every_group_in_order():
+    worst = wake.worst_groups({"wake": group_table(), "turn-off": group_table()}, list(TOPOLOGY)[::-1])
+    settled = measure.Wake(30e-9, 0.33, 0.32, 90.0)
+    lines = wake.report(settled, worst, len(TOPOLOGY)).splitlines()
+    named = [group for line in lines[2:] for group in measure.GROUPS if line.split("   ", 1)[1].startswith(group + " ")]
+    assert named == list(measure.GROUPS)
+    assert "input-follower sinks  never conducts" in lines[3]
+    assert "2.5000 V at V_BE 0.600 V, wake run 0.60 ns, xdut.xcore.x2" in lines[2]
+
+
+def test_still_active_at_the_end_of_the_run():
+    table = group_table()
+    devices = list(TOPOLOGY)
+    # the followers conduct with 1 V on their collectors and 0.6 V on their bases
+    assert {device.name for device in wake.still_active(table, devices, span=0.15e-9)} >= {"xdut.xcore.x1", "xdut.xcore.x2"}
+    # a diode-connected device conducts with V_CE = V_BE and is never active
+    assert "xdut.xbias.xdiode_top" not in [device.name for device in wake.still_active(table, devices)]
+    for device in devices:
+        table[f"v({device.base})"] = np.zeros_like(table["time"])
+    assert wake.still_active(table, devices) == []
+
+
+def test_turn_off_still_active_fails(monkeypatch):
+    monkeypatch.setattr(wake, "wake_time", lambda *arguments: measure.Wake(30e-9, 0.3, 0.3, 90.0))
+    with pytest.raises(measure.MeasureError, match="still active"):
+        wake.figures(group_table(), group_table(), list(TOPOLOGY))

@@ -324,7 +324,9 @@ revision before the power-down mode.
 | datasheet curves (`make plots SEED=1`, `make load-plot`, `make layout-image`) | 6 s, 1 s and 1 s |
 | DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 5 s, 1 s and 1 s |
 | power_down bench at one corner, within the CI run | 27 to 83 s |
-| wake bench at one corner, within the CI run beside the other benches | 429 s (fast_hot) to 1342 s (slow_cold) |
+| wake bench at one corner, within the CI run beside the other benches, one run of 126 ns | 429 s (fast_hot) to 1342 s (slow_cold) |
+| wake bench at one corner, two runs of 58 and 27 ns, alone on one core of a shared machine (`signoff sim signoff/tripler.toml wake -j 1`, this revision) | 90 s (tt, fast_hot) to 163 s (fast_cold) |
+| wake bench at fast_cold, two runs, alone on two cores (`taskset -c 5,6`, `-j 2`, this revision) | 133 s |
 | DRC, LVS and extraction of the bias mirror, within `signoff run signoff/bias_mirror.toml` | 5 s, 1 s and 1 s |
 | rows and faults within `signoff run signoff/tripler.toml`, in the CI run | 2142 s and 722 s |
 | whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 57 min 17 s |
@@ -347,7 +349,7 @@ least high level (`benches/en_high.spice`). The figures are computed by `benches
 | model | amplitude_error_db, error_ratio_error, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio, chain_error_ratio, chain_quad_error_deg, swing_fit_residual, off_output_mv | cell runs with the collector pins held at five Q lags and two 1 dB drive steps; swing runs at Q lags 72, 90 and 108 deg with one channel's pins and taps forced at its expected 24 GHz swing and 90 deg on; AC runs from the collector taps through tanks and buffers; the model in Icarus, once with en low; and the chain at quadrature and with Q 5 deg early and late to compare |
 | core_chain | h3_min_mv | the chain bench for `signoff/tripler_core.toml`, which includes the other blocks' schematics itself |
 | power_down | off_current_ua, en_low_current_ua, off_reference_ua, en_current_ua | IP running, inputs at rest, en to 0.3 V at 1 ns and to 0 V at 31 ns, mixer quads off with en; each current from 20 ns after its step |
-| wake | wake_time_ns, vce_on_peak_v | chain stimulus, en from 0 to 0.9 V at 1 ns and back at 111 ns, settled level over 106 to 111 ns; a command bench that saves only the npn13G2 terminals and the outputs |
+| wake | wake_time_ns, vce_on_peak_v | two runs with the chain stimulus: en from 0 to 0.9 V at 1 ns with the settled level over 55 to 58 ns, and en from 0.9 V to 0 at 2 ns from the running state, for 25 ns; a command bench that saves only the npn13G2 terminals and the outputs, and prints the worst V_CE while conducting of each device group on stderr |
 | mirror_power_down | off_current_ua and the rest as power_down | the power_down bench for `signoff/bias_mirror.toml`, which includes the other blocks' schematics itself |
 
 Each output is loaded by `benches/mixer_quad_load.spice`, a quad of npn13G2 on
