@@ -771,6 +771,10 @@ attempt. The devices that pass V_BE = 0.5 V with their collector near vdd are
 the input followers and the buffer sinks while their bias lines rise, and the
 upper pairs while the tails fall. Switches on the bases cannot avoid it, and
 the lever is a switched supply for the stacks (design notes, section 8.4).
+The records are fig-quad-tripler: mode_breakdown, first attempt, and second
+attempt. The second found the buffer sinks' wake cleared by a switched foot
+on their emitters and the upper pairs' turn-off by a switched stack supply
+in scratch trials, and kept neither, so every figure above is unchanged.
 
 With the bench's mixer quads left on, the IP supplies their base current
 through its outputs while off. That figure is 14.0 uA at slow_hot and 5.6 uA
