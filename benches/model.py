@@ -15,6 +15,13 @@
 # uses a copy of quad_tripler whose collector nets and coil taps are ports, so
 # the wiring between the blocks is the top level's own.
 
+# The I and Q cells are twins, and the push-push lower pair doubles phi_l, so
+# the Q cell at Q lag L is the I cell at 180 - L in its own drive phases.
+# Every cell run reads both cells and the fits pool them: three lags stand
+# for five, and the I cell's upper step and the Q cell's lower step share a
+# run. Likewise the Q channel forced at 72 deg stands for the I channel at
+# 108 deg.
+
 import cmath
 import math
 import os
@@ -44,20 +51,25 @@ F0         = 8e9
 AMPLITUDE  = 0.15         # V peak per side, as in benches/chain.spice
 STEP_DB    = 1.0          # drive step for the drive dependence
 NORMAL     = 90.0         # deg, the chain's own Q lag
-LAGS_DEG   = (18.0, 54.0, 90.0, 126.0, 162.0)
+# The I cell at these lags and the Q cell at 180 deg less them cover 18 to
+# 162 deg in 36 deg steps.
+FIT_LAGS_DEG = (18.0, 54.0, 90.0)
 # The chain's quadrature runs, Q 5 deg early and late, as benches/quadrature.spice.
 INPUT_ERROR_DEG = 5.0
 QUADRATURE = {"early": NORMAL - INPUT_ERROR_DEG, "late": NORMAL + INPUT_ERROR_DEG}
-# Swing runs: three lags 18 deg apart about quadrature cover the sweeps' 80 to
-# 100 deg. Each channel is forced at the tank voltage expected from its held
-# current and the tank at rest, and again 90 deg later, so that the cell's
-# answer to the swing and to its conjugate part separate.
-SWING_LAGS_DEG   = (72.0, 90.0, 108.0)
+# Swing runs: the own terms at 72, 90 and 108 deg cover the sweeps' 80 to
+# 100 deg. Each forced channel is forced at the tank voltage expected from its
+# held current and the tank at rest, and again 90 deg later, so that the
+# cell's answer to the swing and to its conjugate part separate.
+SWING_FORCED     = {72.0: ("i", "q"), 90.0: ("i",)}
+SWING_LAGS_DEG   = tuple(SWING_FORCED)
 SWING_STEPS_DEG  = (0.0, 90.0)
-TRAN       = "tran 0.5p 4n 0 1p"
-STOP_TIME  = 4e-9
-START      = 2e-9         # window of 16 input periods after settling
-STOP       = 4e-9
+# Windows from 1.5 ns on move the bench's figures by at most 0.001 dB and
+# 0.0003 of error ratio at any corner against 2 to 3 ns.
+TRAN       = "tran 0.5p 2.5n 0 1p"
+STOP_TIME  = 2.5e-9
+START      = 1.5e-9       # window of 8 input periods after settling
+STOP       = 2.5e-9
 
 # A fit that leaves more than this of the product unexplained has no model.
 FIT_LIMIT  = 0.05
@@ -78,6 +90,16 @@ SETS = {
     "nominal": (AMPLITUDE, AMPLITUDE),
     "i_step":  (AMPLITUDE * 10 ** (STEP_DB / 20), AMPLITUDE),
     "q_step":  (AMPLITUDE, AMPLITUDE * 10 ** (STEP_DB / 20)),
+}
+# drive stepped: the set that steps it for the I and for the Q cell
+STEP_ROLES = {"upper": {"i": "i_step", "q": "q_step"},
+              "lower": {"i": "q_step", "q": "i_step"}}
+# cell run folder: its set and lags; the held runs at the swing lags go first
+CELL_RUNS = {
+    "held":    ("nominal", SWING_LAGS_DEG),
+    "nominal": ("nominal", tuple(lag for lag in FIT_LAGS_DEG if lag not in SWING_LAGS_DEG)),
+    "i_step":  ("i_step", FIT_LAGS_DEG),
+    "q_step":  ("q_step", FIT_LAGS_DEG),
 }
 
 # Terms of each cell admittance, as multiples (a, b) of the upper and lower
@@ -179,8 +201,8 @@ INPUT_SOURCES = ("* inputs through 50 ohm",
                  "rsrc_qn src_qn in_q_n 50")
 
 
-def cell_deck(name, header, netlist, probe):
-    """Collector pins held at vdd, sine inputs of set amplitudes, every Q lag in turn."""
+def cell_deck(name, lags, header, netlist, probe):
+    """Collector pins and coil taps held at vdd, sine inputs of set amplitudes, each Q lag in turn."""
     amplitude_i, amplitude_q = SETS[name]
     vectors = " ".join(cell_vectors())
     lines = [f"* model cell runs, {name}: collector pins held, I {amplitude_i:.6g} V, Q {amplitude_q:.6g} V",
@@ -193,10 +215,16 @@ def cell_deck(name, header, netlist, probe):
              "vhold_qp vdd collector_q_p 0",
              "vhold_qn vdd collector_q_n 0",
              "",
+             "* KLU finds no operating point with the taps left on the coils alone",
+             "vtap_ip  vdd tap_collector_i_p 0",
+             "vtap_in  vdd tap_collector_i_n 0",
+             "vtap_qp  vdd tap_collector_q_p 0",
+             "vtap_qn  vdd tap_collector_q_n 0",
+             "",
              *INPUT_SOURCES,
              "",
              ".control", "set wr_singlescale", "set wr_vecnames"]
-    for lag in LAGS_DEG:
+    for lag in lags:
         lines += [f"alterparam q_lag_deg={lag:g}", "reset", f"save {vectors}", TRAN,
                   f"wrdata {cell_file(lag)} {vectors}", "destroy all"]
     lines += ["quit", ".endc", "", ".end", ""]
@@ -271,6 +299,11 @@ def swing_file(lag, name):
     return f"{swing_name(lag, name)}.dat"
 
 
+def swing_delay(phase_deg):
+    """Delay in s of a 24 GHz sine, zero until then, that is cos(3 w t + phase_deg) afterwards."""
+    return ((-90.0 - phase_deg) % 360.0) / 360.0 / (3 * F0)
+
+
 def swing_deck(lag, forcings, header, netlist, probe):
     """Inputs at quadrature less the lag, pins and taps forced alike to vdd plus a 24 GHz swing.
 
@@ -280,15 +313,16 @@ def swing_deck(lag, forcings, header, netlist, probe):
     lines = [f"* model swing runs at Q lag {lag:g} deg: collector pins and coil taps forced alike",
              probe_fixture(header, netlist, probe),
              f".param f_in={F0:g} q_lag_deg={lag:g} amp_i={AMPLITUDE:g} amp_q={AMPLITUDE:g}",
-             ".param swing_i=0 swing_i_deg=0 swing_q=0 swing_q_deg=0",
+             ".param swing_i=0 swing_i_delay=0 swing_q=0 swing_q_delay=0",
              "",
              *INPUT_SOURCES,
              "",
-             "* each source is vdd less its pin, so the pins swing swing_c cos(3 w t + swing_c_deg) apart",
-             "* and its current is the current into the pin"]
+             "* each source is vdd less its pin, so the pins swing swing_c apart and its current is the",
+             "* current into the pin. The phase is a delay, so every source starts at zero: KLU can find no",
+             "* operating point with the pins and taps moved off vdd."]
     for c in INPUTS:
         for s, sign in (("p", "-"), ("n", "")):
-            wave = f"sin(0 {{{sign}swing_{c}/2}} {{3*f_in}} 0 0 {{swing_{c}_deg+90}})"
+            wave = f"sin(0 {{{sign}swing_{c}/2}} {{3*f_in}} {{swing_{c}_delay}})"
             lines += [f"vswing_core_{c}{s} vdd collector_{c}_{s} {wave}",
                       f"vswing_tap_{c}{s}  vdd tap_collector_{c}_{s} {wave}"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -297,7 +331,7 @@ def swing_deck(lag, forcings, header, netlist, probe):
             amplitude, phase = forcing.get(c, (0.0, 0.0))
             if not (math.isfinite(amplitude) and math.isfinite(phase) and amplitude >= 0):
                 raise BenchError(f"swing of {amplitude!r} V at {phase!r} deg cannot be forced")
-            lines += [f"alterparam swing_{c}={amplitude:.9g}", f"alterparam swing_{c}_deg={phase:.9g}"]
+            lines += [f"alterparam swing_{c}={amplitude:.9g}", f"alterparam swing_{c}_delay={swing_delay(phase):.9g}"]
         lines += ["reset", f"save {vectors}", TRAN, f"wrdata {swing_file(lag, name)} {vectors}", "destroy all"]
     lines += ["quit", ".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -388,6 +422,12 @@ def read_swing_point(path):
     return point
 
 
+def held_point(point):
+    """A cell run's point as the swing's held point: drives at 8 GHz, cell currents at 24 GHz."""
+    return {**{f"drive_{c}": point[f"drive_{c}"] for c in INPUTS},
+            **{f"cell_{c}": point[f"cell_{c}3"] for c in INPUTS}}
+
+
 # -----------------------------------------------------------------------------
 # Fits
 # -----------------------------------------------------------------------------
@@ -408,15 +448,18 @@ def fit_series(x, y, orders):
     return list(coefficients), residual
 
 
-def cell_products(points, channel):
-    """Products of one cell, referred to its own drive phases, from the lag runs."""
-    upper, lower = CHANNELS[channel]
-    u = np.array([point[f"drive_{upper}"] for point in points])
-    v = np.array([point[f"drive_{lower}"] for point in points])
+def cell_products(samples):
+    """Products of a cell, referred to its own drive phases, from (point, channel) pairs of the lag runs.
+
+    Pairs of both channels pool the twin cells' points."""
+    upper = [CHANNELS[channel][0] for _, channel in samples]
+    lower = [CHANNELS[channel][1] for _, channel in samples]
+    u = np.array([point[f"drive_{name}"] for (point, _), name in zip(samples, upper)])
+    v = np.array([point[f"drive_{name}"] for (point, _), name in zip(samples, lower)])
     x = np.exp(2j * (np.angle(v) - np.angle(u)))
-    third = np.array([point[f"cell_{channel}3"] for point in points])
-    first = np.array([point[f"cell_{channel}1"] for point in points])
-    second = np.array([point[f"cell_{channel}2"] for point in points])
+    third = np.array([point[f"cell_{channel}3"] for point, channel in samples])
+    first = np.array([point[f"cell_{channel}1"] for point, channel in samples])
+    second = np.array([point[f"cell_{channel}2"] for point, channel in samples])
 
     (fifth, conv, inj, fourth), residual = fit_series(x, third * np.exp(-3j * np.angle(u)), (-1, 0, 1, 2))
     (fund, fund_inj), _ = fit_series(x, first * np.exp(-1j * np.angle(u)), (0, 1))
@@ -424,6 +467,16 @@ def cell_products(points, channel):
             "second": float(np.sqrt(np.mean(np.abs(second) ** 2))),
             "upper": float(np.mean(np.abs(u))), "lower": float(np.mean(np.abs(v))),
             "residual": residual}
+
+
+def twin_products(cells):
+    """Products of the twin cells at the nominal drives and with the upper or the lower drive stepped.
+
+    cells maps each set to its points; the I cell's upper step is the Q
+    cell's lower step, both in the I step run."""
+    sets = {"nominal": {c: "nominal" for c in INPUTS}, **STEP_ROLES}
+    return {role: cell_products([(point, c) for c in INPUTS for point in cells[by_channel[c]]])
+            for role, by_channel in sets.items()}
 
 
 def db(ratio):
@@ -493,44 +546,50 @@ def fit_admittance(phases, values, terms):
 
 
 def swing_admittances(swing):
-    """Cell, tank and buffer under the swing, per channel, from the held and forced runs at each lag.
+    """Cell admittances under the swing as (phi_u, phi_l, value) points of the twin cells, and each channel's
+    tank and buffer, from the held and forced runs.
 
     swing maps each lag to {"held": point, "forced": {channel: [point, point]}}."""
-    result = {c: {"phases": [], **{kind: [] for kind in ADMITTANCES}, "tank": [], "buffer": []} for c in INPUTS}
+    result = {**{kind: [] for kind in ADMITTANCES}, "tank": {c: [] for c in INPUTS},
+              "buffer": {c: [] for c in INPUTS}}
     for lag in sorted(swing):
         held, forced = swing[lag]["held"], swing[lag]["forced"]
-        for c in INPUTS:
+        for c, runs in sorted(forced.items()):
             other = "q" if c == "i" else "i"
-            result[c]["phases"].append((cmath.phase(held[f"drive_{c}"]), cmath.phase(held[f"drive_{other}"])))
-            runs = forced[c]
+            own_phases = (cmath.phase(held[f"drive_{c}"]), cmath.phase(held[f"drive_{other}"]))
+            other_phases = own_phases[::-1]
             v = [run[f"tap_{c}"] for run in runs]
             own = secant_admittance(v, [run[f"cell_{c}"] - held[f"cell_{c}"] for run in runs])
             cross = secant_admittance(v, [run[f"cell_{other}"] - held[f"cell_{other}"] for run in runs])
-            result[c]["self"].append(own[0])
-            result[c]["self_conj"].append(own[1])
-            # the other cell's current per volt of this tank is the other channel's cross term
-            result[other]["cross"].append(cross[0])
-            result[other]["cross_conj"].append(cross[1])
-            result[c]["tank"].append(secant_admittance(v, [run[f"tank_{c}"] for run in runs])[0])
-            result[c]["buffer"].append(secant_admittance(v, [run[f"out_{c}"] for run in runs])[0])
+            result["self"].append((*own_phases, own[0]))
+            result["self_conj"].append((*own_phases, own[1]))
+            # the other cell's current per volt of this tank is a cross term, in the other cell's phases
+            result["cross"].append((*other_phases, cross[0]))
+            result["cross_conj"].append((*other_phases, cross[1]))
+            result["tank"][c].append(secant_admittance(v, [run[f"tank_{c}"] for run in runs])[0])
+            result["buffer"][c].append(secant_admittance(v, [run[f"out_{c}"] for run in runs])[0])
     return result
 
 
 def swing_model(swing):
-    """Fitted cell admittances, tank admittance and buffer gain per channel, and the worst fit residual."""
+    """Fitted cell admittances of the twin cells, each channel's tank admittance and buffer gain, and the worst
+    fit residual."""
     measured = swing_admittances(swing)
-    model, worst = {}, 0.0
+    fitted, worst = {}, 0.0
+    for kind, terms in ADMITTANCES.items():
+        points = measured[kind]
+        fitted[kind], residual = fit_admittance([(upper, lower) for upper, lower, _ in points],
+                                                [value for _, _, value in points], terms)
+        if residual > SWING_FIT_LIMIT:
+            raise MeasureError(f"the {kind} admittance fit leaves {100 * residual:.1f} % of the cells' "
+                               f"answer to the swing unexplained")
+        worst = max(worst, residual)
+    model = {}
     for c in INPUTS:
-        entry = {}
-        for kind, terms in ADMITTANCES.items():
-            entry[kind], residual = fit_admittance(measured[c]["phases"], measured[c][kind], terms)
-            if residual > SWING_FIT_LIMIT:
-                raise MeasureError(f"the {kind} admittance fit leaves {100 * residual:.1f} % of the {c} cell's "
-                                   f"answer to the swing unexplained")
-            worst = max(worst, residual)
-        entry["tank"] = complex(np.mean(measured[c]["tank"]))
-        entry["buffer"] = complex(np.mean(measured[c]["buffer"]))
-        model[c] = entry
+        if not measured["tank"][c]:
+            raise MeasureError(f"no swing run forces the {c} channel")
+        model[c] = {**fitted, "tank": complex(np.mean(measured["tank"][c])),
+                    "buffer": complex(np.mean(measured["buffer"][c]))}
     return model, worst
 
 
@@ -564,8 +623,10 @@ def amplitude_errors_db(model_mv, chain_mv):
 # Parameter file
 # -----------------------------------------------------------------------------
 
-def parameters(blocks, transfer, swings):
-    """Model parameters in its units (mV, mA, mS, ohm, deg, dB per dB), with comments."""
+def parameters(cells, products, transfer, swings):
+    """Model parameters in its units (mV, mA, mS, ohm, deg, dB per dB), with comments.
+
+    cells maps each set to its points, products holds twin_products()."""
     entries = []
 
     def put(name, value, note=""):
@@ -573,21 +634,23 @@ def parameters(blocks, transfer, swings):
             raise MeasureError(f"parameter {name} is not finite")
         entries.append((name, float(value), note))
 
-    nominal = blocks["nominal"]
+    # the followers at quadrature, where the chain runs and the sweeps centre
+    normal = [point for point in cells["nominal"] if point["lag"] == NORMAL]
+    if len(normal) != 1:
+        raise MeasureError(f"no single nominal cell run at Q lag {NORMAL:g} deg")
     for c in INPUTS:
-        gain = np.mean([point[f"drive_{c}"] / point[f"src_{c}"] for point in nominal["points"]])
+        gain = normal[0][f"drive_{c}"] / normal[0][f"src_{c}"]
         put(f"FOLLOW_{c.upper()}_GAIN", abs(gain), "source EMF to follower output, differential")
         put(f"FOLLOW_{c.upper()}_DEG", math.degrees(np.angle(gain)))
 
+    nominal = products["nominal"]
+    dependence = drive_dependence(nominal, [products[role] for role in STEP_ROLES])
     for c in INPUTS:
         name = c.upper()
-        products = nominal["products"][c]
-        steps = [blocks[step]["products"][c] for step in ("i_step", "q_step")]
-        dependence = drive_dependence(products, steps)
-        put(f"{name}_UPPER_MV", 1e3 * products["upper"], "upper drive of the fitted point")
-        put(f"{name}_LOWER_MV", 1e3 * products["lower"], "lower drive of the fitted point")
+        put(f"{name}_UPPER_MV", 1e3 * nominal["upper"], "upper drive of the fitted point")
+        put(f"{name}_LOWER_MV", 1e3 * nominal["lower"], "lower drive of the fitted point")
         for product in PRODUCTS:
-            value = products[product]
+            value = nominal[product]
             am_upper, am_lower, pm_upper, pm_lower = dependence[product]
             label = product.upper()
             put(f"{name}_{label}_MA", 1e3 * abs(value))
@@ -596,11 +659,11 @@ def parameters(blocks, transfer, swings):
             put(f"{name}_{label}_AM_LOWER", am_lower)
             put(f"{name}_{label}_PM_UPPER", pm_upper)
             put(f"{name}_{label}_PM_LOWER", pm_lower)
-        put(f"{name}_FUND_MA", 1e3 * abs(products["fund"]))
-        put(f"{name}_FUND_DEG", math.degrees(np.angle(products["fund"])))
-        put(f"{name}_FUND_INJ_MA", 1e3 * abs(products["fund_inj"]))
-        put(f"{name}_FUND_INJ_DEG", math.degrees(np.angle(products["fund_inj"])))
-        put(f"{name}_SECOND_MA", 1e3 * products["second"])
+        put(f"{name}_FUND_MA", 1e3 * abs(nominal["fund"]))
+        put(f"{name}_FUND_DEG", math.degrees(np.angle(nominal["fund"])))
+        put(f"{name}_FUND_INJ_MA", 1e3 * abs(nominal["fund_inj"]))
+        put(f"{name}_FUND_INJ_DEG", math.degrees(np.angle(nominal["fund_inj"])))
+        put(f"{name}_SECOND_MA", 1e3 * nominal["second"])
 
         swing = swings[c]
         for kind, terms in ADMITTANCES.items():
@@ -626,11 +689,13 @@ def parameter_file(entries, run, residuals):
              f"// Generated by benches/model.py from {run['folder']}, corner {run['corner']}",
              f"// (process {run['process']}, {run['vdd']} V, {run['temp']} C), tripler_core {run['core']}.",
              "// Followers and products: cell runs with the collector pins held at vdd, Q lag",
-             f"// {', '.join(f'{lag:g}' for lag in LAGS_DEG)} deg, in nominal/, i_step/ and q_step/ (I or Q source",
-             f"// {STEP_DB:g} dB up). Cell, tank and buffer under the swing: swing runs in swing_*/ at Q lag",
-             f"// {', '.join(f'{lag:g}' for lag in SWING_LAGS_DEG)} deg, pins and taps forced at the expected swing and 90 deg on.",
+             f"// {', '.join(f'{lag:g}' for lag in FIT_LAGS_DEG)} deg, in held/, nominal/, i_step/ and q_step/ (I or Q",
+             f"// source {STEP_DB:g} dB up), I and Q cells pooled as twins. Cell, tank and buffer under the",
+             f"// swing: swing runs in swing_*/ at Q lag {' and '.join(f'{lag:g}' for lag in SWING_LAGS_DEG)} deg, "
+             "held points from held/,",
+             "// pins and taps forced at the expected swing and 90 deg on.",
              "// Leaks at 8 and 16 GHz: AC runs in transfer/ with the core at rest.",
-             f"// Fit residual of the 24 GHz products: I {100 * residuals['i']:.2f} %, Q {100 * residuals['q']:.2f} %;",
+             f"// Fit residual of the 24 GHz products: {100 * residuals['cells']:.2f} %;",
              f"// of the swing's cross terms, worst {100 * residuals['swing']:.2f} %.",
              "",
              "package quad_tripler_parameters;", ""]
@@ -714,25 +779,33 @@ def run_stage(jobs):
         workers.check_log(folder)
 
 
+def cell_path(base, name, lag):
+    """Table of the cell run of a set at a lag, in the folder of CELL_RUNS that runs it."""
+    for folder, (set_name, lags) in CELL_RUNS.items():
+        if set_name == name and lag in lags:
+            return base / folder / cell_file(lag)
+    raise BenchError(f"no cell run of {name} at Q lag {lag:g} deg")
+
+
 def simulate(base, header, netlist):
     probe = base / "quad_tripler_probe.spice"
     probe.write_text(probe_top(TOP.read_text()))
 
     # first the tanks at rest and the cells held at the swing lags, which set the swing to force
-    swing_held = {lag: base / swing_name(lag, "held") for lag in SWING_LAGS_DEG}
-    run_stage([(base / "transfer", transfer_deck(header, netlist, probe))]
-              + [(folder, swing_deck(lag, [("held", {})], header, netlist, probe))
-                 for lag, folder in swing_held.items()])
+    first = "held"
+    run_stage([(base / "transfer", transfer_deck(header, netlist, probe)),
+               (base / first, cell_deck(*CELL_RUNS[first], header, netlist, probe))])
     transfer = {c: read_transfer(base / "transfer" / f"transfer_{c}.dat") for c in INPUTS}
-    held = {lag: read_swing_point(folder / swing_file(lag, "held")) for lag, folder in swing_held.items()}
+    held = {lag: held_point(read_cell_point(cell_path(base, "nominal", lag), lag)) for lag in SWING_LAGS_DEG}
 
-    # then the cell runs, the chain and the forced swings side by side
-    jobs = [(base / name, cell_deck(name, header, netlist, probe)) for name in SETS]
+    # then the other cell runs, the chain and the forced swings side by side
+    jobs = [(base / folder, cell_deck(name, lags, header, netlist, probe))
+            for folder, (name, lags) in CELL_RUNS.items() if folder != first and lags]
     jobs.append((base / "chain", chain_deck(header, netlist)))
     forced = {}
-    for lag in SWING_LAGS_DEG:
+    for lag, channels in SWING_FORCED.items():
         expected = expected_swing(transfer, held[lag])
-        for c in INPUTS:
+        for c in channels:
             forcings = [(f"{c}{k}", {c: (abs(expected[c]), math.degrees(cmath.phase(expected[c])) + step)})
                         for k, step in enumerate(SWING_STEPS_DEG)]
             folder = base / swing_name(lag, c)
@@ -740,29 +813,27 @@ def simulate(base, header, netlist):
             jobs.append((folder, swing_deck(lag, forcings, header, netlist, probe)))
     run_stage(jobs)
 
-    blocks = {}
-    for name in SETS:
-        points = [read_cell_point(base / name / cell_file(lag), lag) for lag in LAGS_DEG]
-        blocks[name] = {"points": points, "products": {c: cell_products(points, c) for c in INPUTS}}
+    cells = {name: [read_cell_point(cell_path(base, name, lag), lag) for lag in FIT_LAGS_DEG] for name in SETS}
     swing = {lag: {"held": held[lag], "forced": {c: [read_swing_point(path) for path in forced[(lag, c)]]
-                                                 for c in INPUTS}}
-             for lag in SWING_LAGS_DEG}
+                                                 for c in channels}}
+             for lag, channels in SWING_FORCED.items()}
     chain = chain_outputs(base / "chain" / "chain.dat")
     quadrature = chain_quadrature({"normal": base / "chain" / "chain.dat",
                                    **{name: base / "chain" / f"chain_{name}.dat" for name in QUADRATURE}})
-    return blocks, transfer, swing, chain, quadrature
+    return cells, transfer, swing, chain, quadrature
 
 
 def bench(base, header, netlist):
-    blocks, transfer, swing, chain, (chain_errors, chain_ratio) = simulate(base, header, netlist)
-    residuals = {c: blocks["nominal"]["products"][c]["residual"] for c in INPUTS}
-    if worst := [c for c in INPUTS if residuals[c] > FIT_LIMIT]:
-        raise BenchError(f"the product fit leaves {100 * residuals[worst[0]]:.1f} % of the {worst[0]} cell's "
-                         f"24 GHz current unexplained")
+    cells, transfer, swing, chain, (chain_errors, chain_ratio) = simulate(base, header, netlist)
+    products = twin_products(cells)
+    residuals = {"cells": products["nominal"]["residual"]}
+    if residuals["cells"] > FIT_LIMIT:
+        raise BenchError(f"the product fit leaves {100 * residuals['cells']:.1f} % of the cells' 24 GHz current "
+                         f"unexplained")
     swings, residuals["swing"] = swing_model(swing)
     parameter_path = base / "quad_tripler_parameters.sv"
-    parameter_path.write_text(parameter_file(parameters(blocks, transfer, swings), run_description(base, netlist),
-                                             residuals))
+    parameter_path.write_text(parameter_file(parameters(cells, products, transfer, swings),
+                                             run_description(base, netlist), residuals))
     model = run_model(base, parameter_path)
 
     errors, worst = amplitude_errors_db({c: model[f"out_{c}_mv"] for c in INPUTS},

@@ -38,9 +38,13 @@ PRODUCTS = {
 DEPENDENCE = {"conv": (0.9, 0.0, 0.26, -0.03), "inj": (0.15, 1.0, 0.07, 0.4),
               "fourth": (0.05, 1.5, -2.8, -4.6), "fifth": (2.7, 0.1, -3.2, 2.9)}
 GAIN = {"i": 0.94 * cmath.exp(-0.30j), "q": 0.90 * cmath.exp(-0.28j)}
+# twin cells: the I cell's products in both
+TWIN = {c: PRODUCTS["i"] for c in "iq"}
+# five lags, as a single cell needs
+LAGS_DEG = (18.0, 54.0, 90.0, 126.0, 162.0)
 
 
-def synthetic_point(lag, amplitude_i, amplitude_q, dependence=DEPENDENCE, reference=(0.3, 0.3)):
+def synthetic_point(lag, amplitude_i, amplitude_q, dependence=DEPENDENCE, reference=(0.3, 0.3), cells=PRODUCTS):
     point = {"lag": lag,
              "src_i": 2 * amplitude_i * cmath.exp(-0.5j * math.pi),
              "src_q": 2 * amplitude_q * cmath.exp(-0.5j * math.pi - 1j * math.radians(lag))}
@@ -55,19 +59,21 @@ def synthetic_point(lag, amplitude_i, amplitude_q, dependence=DEPENDENCE, refere
         for name, orders in (("fifth", -1), ("conv", 0), ("inj", 1), ("fourth", 2)):
             am_u, am_l, pm_u, pm_l = dependence[name]
             scale = 10 ** ((am_u * du + am_l * dl) / 20) * cmath.exp(1j * math.radians(pm_u * du + pm_l * dl))
-            products[name] = PRODUCTS[c][name] * scale * x ** orders
+            products[name] = cells[c][name] * scale * x ** orders
         point[f"cell_{c}3"] = cmath.exp(3j * cmath.phase(u)) * sum(products.values())
-        point[f"cell_{c}1"] = cmath.exp(1j * cmath.phase(u)) * (PRODUCTS[c]["fund"] + PRODUCTS[c]["fund_inj"] * x)
-        point[f"cell_{c}2"] = cmath.exp(2j * cmath.phase(u)) * PRODUCTS[c]["second"]
+        point[f"cell_{c}1"] = cmath.exp(1j * cmath.phase(u)) * (cells[c]["fund"] + cells[c]["fund_inj"] * x)
+        point[f"cell_{c}2"] = cmath.exp(2j * cmath.phase(u)) * cells[c]["second"]
     return point
 
 
-def synthetic_blocks(dependence=DEPENDENCE):
-    blocks = {}
-    for name, (amplitude_i, amplitude_q) in model.SETS.items():
-        points = [synthetic_point(lag, amplitude_i, amplitude_q, dependence) for lag in model.LAGS_DEG]
-        blocks[name] = {"points": points, "products": {c: model.cell_products(points, c) for c in model.INPUTS}}
-    return blocks
+def synthetic_cells(dependence=DEPENDENCE, cells=TWIN, lags=model.FIT_LAGS_DEG):
+    """Points of every set at the fit lags, as simulate() reads them."""
+    return {name: [synthetic_point(lag, amplitude_i, amplitude_q, dependence, cells=cells) for lag in lags]
+            for name, (amplitude_i, amplitude_q) in model.SETS.items()}
+
+
+def one_cell(points, channel):
+    return model.cell_products([(point, channel) for point in points])
 
 
 # fitted swing model: coefficients in S, tank admittance in S, buffer gain
@@ -88,7 +94,7 @@ TRANSFER = {c: {1: (5.0 * cmath.exp(1.5j), 4.0 * cmath.exp(1.4j)),
 # -----------------------------------------------------------------------------
 
 def test_fit_series_known_answer():
-    x = np.exp(2j * np.radians(np.array(model.LAGS_DEG)))
+    x = np.exp(2j * np.radians(np.array(LAGS_DEG)))
     truth = [0.1 + 0.2j, -1.0 + 0.5j, 2.0 - 0.1j, 0.3j]
     y = sum(c * x ** n for c, n in zip(truth, (-1, 0, 1, 2)))
     found, residual = model.fit_series(x, y, (-1, 0, 1, 2))
@@ -97,7 +103,7 @@ def test_fit_series_known_answer():
 
 
 def test_fit_series_reports_an_unmodelled_term():
-    x = np.exp(2j * np.radians(np.array(model.LAGS_DEG)))
+    x = np.exp(2j * np.radians(np.array(LAGS_DEG)))
     y = 1.0 + 0.5 * x + 0.2 * x ** 3
     _, residual = model.fit_series(x, y, (-1, 0, 1, 2))
     assert 0.05 < residual < 0.5
@@ -112,8 +118,8 @@ def test_fit_series_refuses_bad_points(x, y, orders):
 
 @pytest.mark.parametrize("channel", ["i", "q"])
 def test_cell_products_known_answer(channel):
-    points = [synthetic_point(lag, 0.15, 0.15) for lag in model.LAGS_DEG]
-    found = model.cell_products(points, channel)
+    points = [synthetic_point(lag, 0.15, 0.15) for lag in LAGS_DEG]
+    found = one_cell(points, channel)
     for name in ("fifth", "conv", "inj", "fourth", "fund", "fund_inj"):
         assert abs(found[name] - PRODUCTS[channel][name]) < 1e-9, name
     assert found["second"] == pytest.approx(PRODUCTS[channel]["second"])
@@ -124,39 +130,67 @@ def test_cell_products_known_answer(channel):
 
 
 def test_cells_take_their_own_upper_and_lower_inputs():
-    points = [synthetic_point(lag, 0.15, 0.15) for lag in model.LAGS_DEG]
-    i_cell, q_cell = model.cell_products(points, "i"), model.cell_products(points, "q")
+    points = [synthetic_point(lag, 0.15, 0.15) for lag in LAGS_DEG]
+    i_cell, q_cell = one_cell(points, "i"), one_cell(points, "q")
     assert abs(i_cell["inj"] - PRODUCTS["i"]["inj"]) < 1e-9
     assert abs(q_cell["inj"] - PRODUCTS["q"]["inj"]) < 1e-9
     assert i_cell["upper"] == pytest.approx(q_cell["lower"])
     assert i_cell["upper"] != pytest.approx(i_cell["lower"])
 
 
+def test_one_cell_at_the_fit_lags_alone_cannot_be_fitted():
+    points = synthetic_cells()["nominal"]
+    with pytest.raises(MeasureError):
+        one_cell(points, "i")
+
+
+def test_twin_products_pool_both_cells_at_the_fit_lags():
+    products = model.twin_products(synthetic_cells())
+    for name in ("fifth", "conv", "inj", "fourth", "fund", "fund_inj"):
+        assert abs(products["nominal"][name] - TWIN["i"][name]) < 1e-9, name
+    assert products["nominal"]["residual"] < 1e-9
+    # the Q cell at 180 deg less each fit lag fills in the I cell's missing lags
+    lags = set(model.FIT_LAGS_DEG)
+    assert lags | {180.0 - lag for lag in lags} == set(LAGS_DEG)
+
+
+def test_twin_products_show_cells_that_are_not_twins():
+    # the I and Q cells' own products differ, so the pooled points fit no single cell
+    products = model.twin_products(synthetic_cells(cells=PRODUCTS))
+    assert products["nominal"]["residual"] > model.FIT_LIMIT
+
+
+def test_twin_steps_take_the_upper_step_of_one_cell_and_the_lower_of_the_other():
+    products = model.twin_products(synthetic_cells())
+    nominal, upper, lower = (products[role] for role in ("nominal", "upper", "lower"))
+    assert model.db(upper["upper"] / nominal["upper"]) == pytest.approx(1.0)
+    assert model.db(upper["lower"] / nominal["lower"]) == pytest.approx(0.0, abs=1e-12)
+    assert model.db(lower["lower"] / nominal["lower"]) == pytest.approx(1.0)
+    assert model.db(lower["upper"] / nominal["upper"]) == pytest.approx(0.0, abs=1e-12)
+
+
 def test_drive_dependence_known_answer():
-    blocks = synthetic_blocks()
-    for c in model.INPUTS:
-        steps = [blocks[name]["products"][c] for name in ("i_step", "q_step")]
-        found = model.drive_dependence(blocks["nominal"]["products"][c], steps)
-        for product, expected in DEPENDENCE.items():
-            assert found[product] == pytest.approx(expected, abs=1e-6), (c, product)
+    products = model.twin_products(synthetic_cells())
+    found = model.drive_dependence(products["nominal"], [products["upper"], products["lower"]])
+    for product, expected in DEPENDENCE.items():
+        assert found[product] == pytest.approx(expected, abs=1e-6), product
 
 
 def test_drive_dependence_does_not_care_for_the_order_of_the_steps():
-    blocks = synthetic_blocks()
-    nominal = blocks["nominal"]["products"]["i"]
-    forward = model.drive_dependence(nominal, [blocks[n]["products"]["i"] for n in ("i_step", "q_step")])
-    backward = model.drive_dependence(nominal, [blocks[n]["products"]["i"] for n in ("q_step", "i_step")])
+    products = model.twin_products(synthetic_cells())
+    forward = model.drive_dependence(products["nominal"], [products["upper"], products["lower"]])
+    backward = model.drive_dependence(products["nominal"], [products["lower"], products["upper"]])
     for product in forward:
         assert forward[product] == pytest.approx(backward[product])
 
 
 def test_drive_dependence_refuses_alike_steps():
-    blocks = synthetic_blocks()
-    step = blocks["i_step"]["products"]["i"]
+    products = model.twin_products(synthetic_cells())
+    step = products["upper"]
     with pytest.raises(MeasureError, match="too alike"):
-        model.drive_dependence(blocks["nominal"]["products"]["i"], [step, step])
+        model.drive_dependence(products["nominal"], [step, step])
     with pytest.raises(MeasureError, match="two step runs"):
-        model.drive_dependence(blocks["nominal"]["products"]["i"], [step])
+        model.drive_dependence(products["nominal"], [step])
 
 
 # -----------------------------------------------------------------------------
@@ -191,7 +225,7 @@ def test_amplitude_error_refuses_missing_or_bad_values(model_mv, chain_mv):
 # Tables
 # -----------------------------------------------------------------------------
 
-def write_cell_table(path, lag, end=4e-9):
+def write_cell_table(path, lag, end=model.STOP_TIME):
     w = 2 * math.pi * model.F0
     t = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
     lag_rad = math.radians(lag)
@@ -231,7 +265,7 @@ def test_read_cell_point_checks_the_lag(tmp_path):
 
 def test_read_cell_point_refuses_short_and_garbled_tables(tmp_path):
     short = tmp_path / "short.dat"
-    write_cell_table(short, 90.0, end=3e-9)
+    write_cell_table(short, 90.0, end=model.STOP_TIME - 0.5e-9)
     with pytest.raises(MeasureError):
         model.read_cell_point(short, 90.0)
     garbled = tmp_path / "garbled.dat"
@@ -303,14 +337,38 @@ def test_probe_top_refuses_a_top_whose_coils_are_not_on_the_collectors():
         model.probe_top(text)
 
 
-def test_cell_deck_holds_the_collectors_and_sets_the_amplitudes():
-    deck = model.cell_deck("q_step", "/h.spice", "/n.spice", Path("/p/probe.spice"))
+def test_cell_deck_holds_the_collectors_and_taps_and_sets_the_amplitudes():
+    deck = model.cell_deck("q_step", (18.0, 54.0), "/h.spice", "/n.spice", Path("/p/probe.spice"))
     for pin in ("collector_i_p", "collector_i_n", "collector_q_p", "collector_q_n"):
         assert re.search(rf"(?m)^vhold_\w+ vdd {pin} 0$", deck)
+        assert re.search(rf"(?m)^vtap_\w+ +vdd tap_{pin} 0$", deck)
     assert "amp_i=0.15 " in deck
     assert f"amp_q={0.15 * 10 ** 0.05:.9g}" in deck
-    assert deck.count("alterparam q_lag_deg=") == len(model.LAGS_DEG)
+    assert re.findall(r"alterparam q_lag_deg=(\S+)", deck) == ["18", "54"]
+    assert "wrdata cell_054.dat" in deck
+    assert deck.count(model.TRAN) == 2
     assert deck.rstrip().endswith(".end")
+
+
+def test_cell_runs_cover_every_set_at_every_fit_lag_and_hold_the_swing_lags_first():
+    for name in model.SETS:
+        for lag in model.FIT_LAGS_DEG:
+            assert model.cell_path(Path("/b"), name, lag).parent.parent == Path("/b")
+    assert model.cell_path(Path("/b"), "nominal", 90.0) == Path("/b/held/cell_090.dat")
+    assert model.cell_path(Path("/b"), "nominal", 72.0) == Path("/b/held/cell_072.dat")
+    assert model.cell_path(Path("/b"), "nominal", 18.0) == Path("/b/nominal/cell_018.dat")
+    assert model.cell_path(Path("/b"), "i_step", 90.0) == Path("/b/i_step/cell_090.dat")
+    with pytest.raises(model.BenchError):
+        model.cell_path(Path("/b"), "i_step", 72.0)
+    runs = [(name, lag) for name, lags in model.CELL_RUNS.values() for lag in lags]
+    assert len(runs) == len(set(runs))
+
+
+def test_held_point_takes_the_drives_and_the_third_harmonic():
+    point = synthetic_point(90.0, 0.15, 0.15)
+    held = model.held_point(point)
+    assert held == {"drive_i": point["drive_i"], "drive_q": point["drive_q"],
+                    "cell_i": point["cell_i3"], "cell_q": point["cell_q3"]}
 
 
 def test_transfer_deck_drives_one_tank_at_a_time():
@@ -338,8 +396,13 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
 RUN = {"folder": "tests", "corner": "tt", "process": "tt", "vdd": "2.5", "temp": "27", "core": "extracted"}
 
 
+def synthetic_parameters():
+    cells = synthetic_cells()
+    return model.parameters(cells, model.twin_products(cells), TRANSFER, SWINGS)
+
+
 def test_parameters_match_the_model_names():
-    entries = model.parameters(synthetic_blocks(), TRANSFER, SWINGS)
+    entries = synthetic_parameters()
     written = {name for name, _, _ in entries}
     used = set(re.findall(r"\b((?:FOLLOW_[IQ]|[IQ])_[A-Z0-9_]+)\b", (MODEL / "quad_tripler.sv").read_text()))
     assert written == used
@@ -347,12 +410,16 @@ def test_parameters_match_the_model_names():
 
 
 def test_parameters_known_values():
-    entries = {name: value for name, value, _ in model.parameters(synthetic_blocks(), TRANSFER, SWINGS)}
+    entries = {name: value for name, value, _ in synthetic_parameters()}
     assert entries["FOLLOW_Q_GAIN"] == pytest.approx(0.90)
     assert entries["FOLLOW_Q_DEG"] == pytest.approx(math.degrees(-0.28))
+    assert entries["FOLLOW_I_GAIN"] == pytest.approx(0.94)
     assert entries["I_INJ_MA"] == pytest.approx(2.0)
-    assert entries["Q_CONV_DEG"] == pytest.approx(math.degrees(2.5))
+    assert entries["Q_INJ_MA"] == pytest.approx(2.0)
+    assert entries["Q_CONV_DEG"] == pytest.approx(math.degrees(3.0))
     assert entries["Q_FIFTH_AM_UPPER"] == pytest.approx(2.7, abs=1e-6)
+    assert entries["I_FOURTH_PM_LOWER"] == pytest.approx(-4.6, abs=1e-6)
+    assert entries["I_UPPER_MV"] == pytest.approx(1e3 * 0.3 * (0.94 + 0.90) / 2)
     assert entries["I_TANK_MS"] == pytest.approx(8.5)
     assert entries["Q_TANK_MS"] == pytest.approx(8.4)
     assert entries["I_TANK_DEG"] == pytest.approx(math.degrees(-0.38))
@@ -365,6 +432,19 @@ def test_parameters_known_values():
     assert entries["Q_TRANSFER2_OHM"] == pytest.approx(18.0)
 
 
+def test_followers_are_taken_at_quadrature():
+    cells = synthetic_cells()
+    products = model.twin_products(cells)
+    for point in cells["nominal"]:
+        if point["lag"] != model.NORMAL:
+            point["drive_i"] *= 1.1
+    entries = {name: value for name, value, _ in model.parameters(cells, products, TRANSFER, SWINGS)}
+    assert entries["FOLLOW_I_GAIN"] == pytest.approx(0.94)
+    cells["nominal"] = [point for point in cells["nominal"] if point["lag"] != model.NORMAL]
+    with pytest.raises(MeasureError, match="nominal cell run"):
+        model.parameters(cells, products, TRANSFER, SWINGS)
+
+
 def model_parameters(**values):
     """A parameter file with every product off unless given, unit follower and tank."""
     names = sorted(set(re.findall(r"\b((?:FOLLOW_[IQ]|[IQ])_[A-Z0-9_]+)\b", (MODEL / "quad_tripler.sv").read_text())))
@@ -375,7 +455,7 @@ def model_parameters(**values):
                  f"{c}_TRANSFER2_OHM": 100.0, f"{c}_FUND_MA": 0.1, f"{c}_SECOND_MA": 0.01}
     base |= values
     return model.parameter_file([(name, value, "") for name, value in base.items()], RUN,
-                                {"i": 0.0, "q": 0.0, "swing": 0.0})
+                                {"cells": 0.0, "swing": 0.0})
 
 
 def run_testbench(tmp_path, parameters, testbench=model.TESTBENCH, *plusargs):
@@ -474,7 +554,7 @@ def test_secant_admittance_refuses_swings_that_cannot_separate(swings, currents)
 
 def test_fit_admittance_known_answer_and_residual():
     terms = model.ADMITTANCES["cross"]
-    phases = [(math.radians(lag) - 0.3, -0.3) for lag in model.SWING_LAGS_DEG]
+    phases = [(math.radians(lag) - 0.3, -0.3) for lag in (72.0, 90.0, 108.0)]
     truth = [0.2e-3 * cmath.exp(-2.7j), 0.05e-3 * cmath.exp(0.4j)]
     values = [sum(c * cmath.exp(1j * (a * u + b * l)) for c, (a, b) in zip(truth, terms)) for u, l in phases]
     found, residual = model.fit_admittance(phases, values, terms)
@@ -493,75 +573,95 @@ def test_fit_admittance_refuses_too_few_or_bad_points():
                              model.ADMITTANCES["cross"])
 
 
-def synthetic_swing(own, cross, tank, buffer, conjugate=0.0):
-    """Held and forced points at each swing lag from constant admittances per channel (dicts by channel)."""
+def synthetic_swing(own, cross, tank, buffer, conjugate=0.0, forced=model.SWING_FORCED):
+    """Held and forced points of the twin cells at each swing lag.
+
+    own and cross are admittances in S, or functions of the cell's own drive
+    phases (phi_u, phi_l); tank and buffer are dicts by channel."""
+    def value(admittance, phases):
+        return admittance(*phases) if callable(admittance) else admittance
+
     swing = {}
-    for lag in model.SWING_LAGS_DEG:
+    for lag, channels in forced.items():
         held = {"drive_i": 0.28 * cmath.exp(-1.8j), "drive_q": 0.28 * cmath.exp(-1.8j - 1j * math.radians(lag))}
         for c in "iq":
             held |= {f"cell_{c}": 3.5e-3 * cmath.exp(2.5j if c == "i" else -1.0j), f"tap_{c}": 0j,
                      f"tank_{c}": 0j, f"out_{c}": 0j}
-        forced = {}
-        for c in "iq":
+        runs_by_channel = {}
+        for c in channels:
             other = "q" if c == "i" else "i"
+            phases = (cmath.phase(held[f"drive_{c}"]), cmath.phase(held[f"drive_{other}"]))
             runs = []
             for step in (0.0, 0.5 * math.pi):
                 v = 0.35 * cmath.exp(0.4j + 1j * step)
                 run = dict(held)
                 run[f"tap_{c}"] = v
-                run[f"cell_{c}"] = held[f"cell_{c}"] + own[c] * v + conjugate * v.conjugate()
-                y = cross[other](lag) if callable(cross[other]) else cross[other]
-                run[f"cell_{other}"] = held[f"cell_{other}"] + y * v
+                run[f"cell_{c}"] = held[f"cell_{c}"] + value(own, phases) * v + conjugate * v.conjugate()
+                run[f"cell_{other}"] = held[f"cell_{other}"] + value(cross, phases[::-1]) * v
                 run[f"tank_{c}"] = tank[c] * v
                 run[f"out_{c}"] = buffer[c] * v
                 runs.append(run)
-            forced[c] = runs
-        swing[lag] = {"held": held, "forced": forced}
+            runs_by_channel[c] = runs
+        swing[lag] = {"held": held, "forced": runs_by_channel}
     return swing
 
 
-def test_swing_admittances_give_each_cell_its_own_and_cross_terms():
-    own = {"i": 4.9e-3 * cmath.exp(1.35j), "q": 4.5e-3 * cmath.exp(1.30j)}
-    cross = {"i": 0.2e-3 * cmath.exp(-2.7j), "q": 0.25e-3 * cmath.exp(0.4j)}
-    tank = {"i": 8.5e-3 * cmath.exp(-0.38j), "q": 8.2e-3 * cmath.exp(-0.40j)}
-    buffer = {"i": 1.73, "q": 1.60 * cmath.exp(-0.1j)}
-    found = model.swing_admittances(synthetic_swing(own, cross, tank, buffer, 0.1e-3))
+def series(kind, coefficients):
+    """An admittance as a function of (phi_u, phi_l) from its coefficients on the bench's terms."""
+    return lambda upper, lower: sum(value * cmath.exp(1j * (a * upper + b * lower))
+                                    for value, (a, b) in zip(coefficients, model.ADMITTANCES[kind]))
+
+
+TANK   = {"i": 8.5e-3 * cmath.exp(-0.38j), "q": 8.2e-3 * cmath.exp(-0.40j)}
+BUFFER = {"i": 1.73, "q": 1.60 * cmath.exp(-0.1j)}
+
+
+def test_swing_admittances_pool_the_twin_cells_in_their_own_phases():
+    own, cross = 4.9e-3 * cmath.exp(1.35j), 0.2e-3 * cmath.exp(-2.7j)
+    found = model.swing_admittances(synthetic_swing(own, cross, TANK, BUFFER, 0.1e-3))
+    assert [value for _, _, value in found["self"]] == pytest.approx([own] * 3, rel=1e-9)
+    assert [value for _, _, value in found["self_conj"]] == pytest.approx([0.1e-3] * 3, rel=1e-9)
+    assert [value for _, _, value in found["cross"]] == pytest.approx([cross] * 3, rel=1e-9)
+    # the own terms repeat every 180 deg of phi_u - phi_l: the Q cell at 72 deg is the I cell at 108 deg
+    assert sorted(round(math.degrees(u - l)) % 180 for u, l, _ in found["self"]) == [72, 90, 108]
+    # a cross point is the other cell's, in its own phases: the Q cell when I is forced
+    assert sorted(round(math.degrees(u - l)) % 360 for u, l, _ in found["cross"]) == [72, 270, 288]
+    assert found["tank"]["i"] == pytest.approx([TANK["i"]] * 2, rel=1e-9)
+    assert found["tank"]["q"] == pytest.approx([TANK["q"]], rel=1e-9)
+    assert found["buffer"]["q"] == pytest.approx([BUFFER["q"]], rel=1e-9)
+
+
+def test_swing_model_finds_the_twin_terms():
+    truth = {"self": [4.9e-3 * cmath.exp(1.35j), 0.1e-3 * cmath.exp(0.2j), 0.05e-3 * cmath.exp(-1.0j)],
+             "cross": [0.2e-3 * cmath.exp(-2.7j), 0.05e-3 * cmath.exp(0.4j)]}
+    swing = synthetic_swing(series("self", truth["self"]), series("cross", truth["cross"]), TANK, BUFFER)
+    fitted, residual = model.swing_model(swing)
     for c in "iq":
-        assert found[c]["self"] == pytest.approx([own[c]] * 3, rel=1e-9)
-        assert found[c]["self_conj"] == pytest.approx([0.1e-3] * 3, rel=1e-9)
-        assert found[c]["cross"] == pytest.approx([cross[c]] * 3, rel=1e-9)
-        assert found[c]["tank"] == pytest.approx([tank[c]] * 3, rel=1e-9)
-        assert found[c]["buffer"] == pytest.approx([buffer[c]] * 3, rel=1e-9)
-    assert [round(math.degrees(u - l)) % 360 for u, l in found["i"]["phases"]] == list(model.SWING_LAGS_DEG)
-    assert [round(math.degrees(l - u)) % 360 for u, l in found["q"]["phases"]] == list(model.SWING_LAGS_DEG)
-
-
-def test_swing_model_fits_constant_admittances_into_the_first_terms():
-    own = {"i": 4.9e-3 * cmath.exp(1.35j), "q": 4.5e-3 * cmath.exp(1.30j)}
-    # the I cell's cross term as exp(j (phi_i - phi_q)) holds, with phi_i - phi_q = lag
-    cross = {"i": lambda lag: 0.2e-3 * cmath.exp(1j * math.radians(lag)), "q": 0.0}
-    fitted, residual = model.swing_model(synthetic_swing(own, cross, {"i": 8e-3, "q": 7e-3}, {"i": 1.7, "q": 1.6}))
-    assert fitted["i"]["self"][0] == pytest.approx(own["i"], rel=1e-6)
-    assert fitted["q"]["self"][0] == pytest.approx(own["q"], rel=1e-6)
-    assert abs(fitted["q"]["self"][1]) < 1e-9
-    assert abs(fitted["i"]["cross"][0]) == pytest.approx(0.2e-3, rel=1e-6)
-    assert abs(fitted["i"]["cross"][1]) < 1e-9
-    assert fitted["q"]["tank"] == pytest.approx(7e-3) and fitted["i"]["buffer"] == pytest.approx(1.7)
+        assert fitted[c]["self"] == pytest.approx(truth["self"], rel=1e-6)
+        assert fitted[c]["cross"] == pytest.approx(truth["cross"], rel=1e-6)
+        assert fitted[c]["self_conj"] == pytest.approx([0j] * 3, abs=1e-12)
+        assert fitted[c]["tank"] == pytest.approx(TANK[c])
+        assert fitted[c]["buffer"] == pytest.approx(BUFFER[c])
     assert residual < 1e-6
 
 
 def test_swing_model_refuses_a_cross_term_that_the_basis_cannot_hold():
-    own = {"i": 4.9e-3, "q": 4.9e-3}
-    cross = {"i": 0.0, "q": lambda lag: 0.2e-3 * cmath.exp(5j * math.radians(lag))}
+    cross = lambda upper, lower: 0.2e-3 * cmath.exp(3j * (upper - lower))  # noqa: E731
     with pytest.raises(MeasureError, match="cross admittance fit"):
-        model.swing_model(synthetic_swing(own, cross, {"i": 8e-3, "q": 8e-3}, {"i": 1.7, "q": 1.7}))
+        model.swing_model(synthetic_swing(4.9e-3, cross, TANK, BUFFER))
+
+
+def test_swing_model_needs_each_channel_forced():
+    forced = {72.0: ("i",), 90.0: ("i",), 108.0: ("i",)}
+    with pytest.raises(MeasureError, match="forces the q channel"):
+        model.swing_model(synthetic_swing(4.9e-3, 0.2e-3, TANK, BUFFER, forced=forced))
 
 
 # -----------------------------------------------------------------------------
 # Swing and chain runs as read
 # -----------------------------------------------------------------------------
 
-def write_swing_table(path, lag=90.0, end=4e-9, swing=0.35 * cmath.exp(0.4j)):
+def write_swing_table(path, lag=90.0, end=model.STOP_TIME, swing=0.35 * cmath.exp(0.4j)):
     w = 2 * math.pi * model.F0
     t = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
     columns = {}
@@ -597,7 +697,7 @@ def test_read_swing_point_known_answer(tmp_path):
 
 def test_read_swing_point_refuses_short_garbled_and_missing_tables(tmp_path):
     short = tmp_path / "short.dat"
-    write_swing_table(short, end=3e-9)
+    write_swing_table(short, end=model.STOP_TIME - 0.5e-9)
     with pytest.raises(MeasureError):
         model.read_swing_point(short)
     garbled = tmp_path / "garbled.dat"
@@ -611,7 +711,7 @@ def test_read_swing_point_refuses_short_garbled_and_missing_tables(tmp_path):
         model.read_swing_point(tmp_path / "missing.dat")
 
 
-def write_chain_table(path, error_deg, end=4e-9):
+def write_chain_table(path, error_deg, end=model.STOP_TIME):
     w = 2 * math.pi * model.F0
     t = np.linspace(0, end, int(round(end / 0.5e-12)) + 1)
     out_i = 0.33 * np.cos(3 * w * t + 0.2)
@@ -638,7 +738,7 @@ def test_chain_quadrature_refuses_a_missing_or_short_run(tmp_path):
     write_chain_table(paths["early"], 2.0)
     with pytest.raises(MeasureError):
         model.chain_quadrature(paths)
-    write_chain_table(paths["late"], -2.0, end=3e-9)
+    write_chain_table(paths["late"], -2.0, end=model.STOP_TIME - 0.5e-9)
     with pytest.raises(MeasureError):
         model.chain_quadrature(paths)
 
@@ -668,14 +768,23 @@ def test_swing_deck_forces_pins_and_taps_alike():
     assert "vin_qp src_qp 0 sin(0  {amp_q} {f_in} {q_lag_deg/360/f_in})" in deck
     for c in "iq":
         for s, sign in (("p", "-"), ("n", "")):
-            wave = f"sin(0 {{{sign}swing_{c}/2}} {{3*f_in}} 0 0 {{swing_{c}_deg+90}})"
+            wave = f"sin(0 {{{sign}swing_{c}/2}} {{3*f_in}} {{swing_{c}_delay}})"
             assert f"vswing_core_{c}{s} vdd collector_{c}_{s} {wave}" in deck
             assert f"vswing_tap_{c}{s}  vdd tap_collector_{c}_{s} {wave}" in deck
     held, forced = deck.split("wrdata swing_072_held.dat")
     assert "alterparam swing_i=0\n" in held and "alterparam swing_q=0\n" in held
-    assert "alterparam swing_i=0.35\nalterparam swing_i_deg=25\n" in forced
+    assert f"alterparam swing_i=0.35\nalterparam swing_i_delay={model.swing_delay(25.0):.9g}\n" in forced
     assert "alterparam swing_q=0\n" in forced
     assert "wrdata swing_072_i0.dat" in forced
+
+
+@pytest.mark.parametrize("phase, delay", [(-90.0, 0.0), (0.0, 31.25e-12), (90.0, 125e-12 / 6), (-100.0, 125e-12 / 108)])
+def test_swing_delay_known_answer(phase, delay):
+    assert model.swing_delay(phase) == pytest.approx(delay, abs=1e-18)
+    # the delayed sine is the cosine at that phase
+    t = 0.3e-9
+    w = 2 * math.pi * 3 * model.F0
+    assert math.sin(w * (t - model.swing_delay(phase))) == pytest.approx(math.cos(w * t + math.radians(phase)))
 
 
 def test_swing_deck_refuses_a_swing_it_cannot_force():
