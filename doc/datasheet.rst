@@ -516,34 +516,58 @@ The model bench, ``benches/model.py``, makes the parameters at each corner
 from block runs of its own, through the corner's header and netlist, with the
 core extracted. Every run uses a copy of the top level whose collector nets
 and tank-coil taps are ports, so the wiring between the blocks is the top
-level's own. The bench runs in two stages:
+level's own. The I and Q cells are twins, and the push-push lower pair
+doubles the lower drive's phase, so the Q cell at a Q lag L stands for the I
+cell at 180 - L in its own drive phases. Every cell run reads both cells, and
+the bench pools them in every fit. Each transient runs 2.5 ns and is read
+over the 8 input periods from 1.5 ns. The bench runs in two stages:
 
 * first, AC runs with the core at rest put 1 A of differential current into
   each tank coil's collector taps in turn and read the taps and the output,
   with the coils, the buffers, the output traps and the quads in place, at 8,
-  16 and 24 GHz; and held swing runs read each cell's current into its held
-  pins at Q lags 72, 90 and 108 deg;
-* then, side by side, cell runs with the collector pins held at vdd by
-  zero-volt sources read the harmonic currents into the pins and the
-  follower outputs at five Q lags (18 to 162 deg, 36 deg apart), once with
-  both inputs at 150 mV, once with I 1 dB up and once with Q 1 dB up; forced
-  swing runs hold one channel and force the other's pins and taps alike to
-  vdd plus a 24 GHz swing, at the swing that its held current makes in the
-  tank at rest and again 90 deg later, at each of the three swing lags; and
-  the chain runs at quadrature and with Q 5 deg early and late.
+  16 and 24 GHz; and cell runs with the collector pins and coil taps held at
+  vdd by zero-volt sources read the harmonic currents into the pins and the
+  follower outputs at Q lags 72 and 90 deg, both inputs at 150 mV;
+* then, side by side, the same cell runs at Q lags 18 and 54 deg, and at 18,
+  54 and 90 deg once with I 1 dB up and once with Q 1 dB up; forced swing
+  runs that hold one channel and force the other's pins and taps alike to vdd
+  plus a 24 GHz swing, at the swing that its held current makes in the tank
+  at rest and again 90 deg later, for both channels at Q lag 72 deg and for I
+  at 90 deg; and the chain at quadrature and with Q 5 deg early and late.
 
-The products are fitted over the five lags, and the two step runs give the
-drive dependence. The forced runs give each cell's own and cross admittance
-under drive, each with its conjugate part, as secants from the held run; the
-bench fits three terms to each over the three swing lags and two to the
-direct cross term, whose residual it checks (at most 10 %). The tank's
-admittance at the taps and the buffer's gain from the taps to the output are
-the forced runs' own, and the 8 and 16 GHz leaks pass through the AC runs'
-tank and buffer at rest. The bench writes the parameter file, runs the
-model's testbench in Icarus (``iverilog -g2012``), which fails on any
-non-finite output, on a tank balance that does not settle and on any output
-left with en low, and compares the model with its own chain runs.
-``make model-parameters`` runs the bench at the five corners with the core
+The bench makes 19 transient runs and one AC run a corner. The table lists
+them.
+
+============================== ==== ================================================
+Runs                           Runs What they give
+============================== ==== ================================================
+AC, core at rest               1    tank and buffer at 8 and 16 GHz, expected swing
+cells held, 150 mV             4    products and followers (18, 54, 90 deg), held
+                                    points of the swing runs (72, 90 deg)
+cells held, I or Q 1 dB up     6    drive dependence of each product
+forced swing                   6    own and cross admittance with their conjugate
+                                    parts, tank and buffer under the swing
+chain                          3    amplitude, quadrature error and error ratio to
+                                    compare
+============================== ==== ================================================
+
+The products are fitted over the pooled points, the I cell's at 18, 54 and
+90 deg and the Q cell's standing for 90, 126 and 162 deg. The upper-drive step
+pools the I cell of the I step run with the Q cell of the Q step run, and the
+lower-drive step the reverse, which gives the drive dependence. The followers'
+gain is read at quadrature. The forced runs give the cells' own and cross
+admittance under drive, each with its conjugate part, as secants from the held
+run at the same lag; the Q channel forced at 72 deg stands for the I channel
+at 108 deg, so the own terms are known at 72, 90 and 108 deg. The bench fits
+three terms to each admittance over the pooled points and two to the direct
+cross term, whose residual it checks (at most 10 %). The tank's admittance at
+the taps and the buffer's gain from the taps to the output are each channel's
+own forced runs', and the 8 and 16 GHz leaks pass through the AC runs' tank
+and buffer at rest. The bench writes the parameter file, runs the model's
+testbench in Icarus (``iverilog -g2012``), which fails on any non-finite
+output, on a tank balance that does not settle and on any output left with en
+low, and compares the model with its own chain runs. ``make
+model-parameters`` runs the bench at the five corners with the core
 extracted, which gives the same figures as the model bench of the sign-off
 run, and keeps each corner's file as ``model/parameters/CORNER.sv`` with the
 name of the run that made it. The main parameters of that run at tt and at
@@ -552,24 +576,24 @@ slow_hot, the weakest corner, are:
 =========================== ================== ==================
 Parameter (model)           tt                 slow_hot
 =========================== ================== ==================
-follower gain, phase        0.942, -17.1 deg   0.911, -22.8 deg
+follower gain, phase        0.940, -16.9 deg   0.911, -22.5 deg
 conventional product        1.26 mA            0.90 mA
 injected product            2.11 mA            1.41 mA
 fourth-harmonic product     0.27 mA            0.15 mA
 fifth-harmonic product      0.044 mA           0.018 mA
-own admittance under drive, 5.90 mS, 82.3 deg  6.21 mS, 82.4 deg
+own admittance under drive, 5.90 mS, 82.3 deg  6.21 mS, 82.5 deg
 constant term, with the
 collector wiring
-its conjugate part,         0.15 mS            0.065 mS
+its conjugate part,         0.16 mS            0.070 mS
 first term
 cross admittance,           0.44, 0.32 mS      0.41, 0.26 mS
 exp(+-j (phi_u - phi_l))
 tank at the taps, 24 GHz,   9.02 mS, -28.8 deg 7.10 mS, 23.4 deg
 core and wiring apart
-buffer from the taps,       1.733, -4.0 deg    1.714, -11.2 deg
+buffer from the taps,       1.733, -4.0 deg    1.713, -11.2 deg
 24 GHz, under the swing
-fit residual, products      1.25 %             0.43 %
-fit residual, cross term    0.84 %             0.87 %
+fit residual, products      1.10 %             0.39 %
+fit residual, cross term    0.80 %             0.87 %
 =========================== ================== ==================
 
 The tank's phase shows how far each corner detunes it: in the same run its
@@ -601,28 +625,32 @@ Corner    Output,  Amplitude Error  Error  Model  Quadrature Quadrature Model h3
           I        worse     model  chain  chain  model      chain
                    channel
 ========= ======== ========= ====== ====== ====== ========== ========== ========
-tt        668.4 mV +0.110 dB 0.547  0.532  +0.015 0.050 deg  0.028 deg  334.2 mV
-slow_cold 530.8 mV +0.122 dB 0.514  0.470  +0.044 0.044 deg  0.046 deg  265.4 mV
-slow_hot  346.0 mV +0.014 dB 0.647  0.646  +0.001 0.060 deg  0.063 deg  173.0 mV
-fast_hot  524.6 mV +0.066 dB 0.407  0.404  +0.003 0.027 deg  0.020 deg  262.3 mV
-fast_cold 666.3 mV +0.066 dB 0.384  0.331  +0.053 0.027 deg  0.024 deg  333.2 mV
+tt        666.1 mV +0.079 dB 0.543  0.533  +0.011 0.038 deg  0.030 deg  333.0 mV
+slow_cold 528.7 mV +0.094 dB 0.519  0.471  +0.049 0.074 deg  0.048 deg  264.3 mV
+slow_hot  345.6 mV +0.007 dB 0.636  0.646  -0.010 0.003 deg  0.066 deg  172.8 mV
+fast_hot  522.9 mV +0.035 dB 0.404  0.405  -0.000 0.020 deg  0.022 deg  261.5 mV
+fast_cold 664.0 mV +0.035 dB 0.381  0.331  +0.049 0.021 deg  0.026 deg  332.0 mV
 ========= ======== ========= ====== ====== ====== ========== ========== ========
 
-The worst amplitude error is +0.122 dB (slow_cold), 0.378 dB inside 0.5 dB;
-the worst error ratio error is +0.053 (fast_cold), 0.047 inside 0.1; the
-model's least output is 172.95 mV per side (slow_hot), and the chain's least
-pin there reads 172.7 mV in the sign-off run. Before the swing path (the held-
+The worst amplitude error is +0.094 dB (slow_cold), 0.406 dB inside 0.5 dB;
+the worst error ratio error is +0.049 (fast_cold), 0.051 inside 0.1; the
+model's least output is 172.80 mV per side (slow_hot), and the chain's least
+pin there reads 172.7 mV in the sign-off run of commit 59bc230. The longer
+bench before the cut (five lags a cell, twelve forced runs, 4 ns runs) read
++0.014 to +0.122 dB and +0.001 to +0.053 on the same circuits, and 172.95 mV
+(fig-quad-tripler design notes, section 9.4). Before the swing path (the held-
 pin model, sign-off run of the revision with the power-down mode) the model
 read 0.45 to 0.83 dB low, and its error ratio 0.35 to 0.53 against the chain's
 0.33 to 0.65: -0.15 at tt to +0.08 at fast_cold.
 
 The swing path is fitted at Q lags 72 to 108 deg. Hand chain runs at Q lags 80
-and 100 deg (scratch decks on the sign-off netlists of this revision, core
-extracted) read output errors of +6.383 and -6.261 deg at slow_hot, where the
-model's phase sweep reads +6.386 and -6.271 deg, and +3.244 and -3.193 deg at
-fast_cold, where it reads +3.749 and -3.697 deg. So the model's phase follows
-the chain within 0.01 deg at slow_hot over the sweep, and overstates the error
-ratio by about 0.05 at fast_cold, at 5 and at 10 deg of input error alike.
+and 100 deg (scratch decks on the sign-off netlists of commit 59bc230, whose
+circuits are this revision's, core extracted) read output errors of +6.383
+and -6.261 deg at slow_hot, where the model's phase sweep reads +6.336 and
+-6.330 deg, and +3.244 and -3.193 deg at fast_cold, where it reads +3.725 and
+-3.685 deg. So the model's phase follows the chain within 0.07 deg at
+slow_hot over the sweep, and overstates the error ratio by about 0.05 at
+fast_cold, at 5 and at 10 deg of input error alike.
 There the cell's answer to the swing's conjugate is largest (about 0.26 mS at
 Q lag 90 deg, against 0.08 mS at tt, in hand forced runs) and least linear, so
 the secant taken at the forced swing departs most from the chain's own (fig-
@@ -645,19 +673,22 @@ Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep
             largest error    least output      largest output    least output
             ratio            per side          error             per side
 =========== ================ ================= ================= ================
-tt          0.588            319.8 mV          0.20 deg          332.4 mV
-slow_cold   0.551            254.6 mV          0.31 deg          264.8 mV
-slow_hot    0.695            167.6 mV          0.18 deg          172.4 mV
-fast_hot    0.429            252.6 mV          0.28 deg          260.3 mV
-fast_cold   0.407            318.9 mV          0.41 deg          329.7 mV
+tt          0.574            318.7 mV          0.20 deg          331.1 mV
+slow_cold   0.579            253.7 mV          0.33 deg          263.6 mV
+slow_hot    0.640            167.5 mV          0.13 deg          172.2 mV
+fast_hot    0.420            251.7 mV          0.29 deg          259.4 mV
+fast_cold   0.399            317.7 mV          0.45 deg          328.4 mV
 =========== ================ ================= ================= ================
 
 Every point of both sweeps meets the error ratio's 1.5 and the 150 mV output
-in the model. The least point is 167.6 mV per side at slow_hot with 10 deg of
+in the model. The least point is 167.5 mV per side at slow_hot with 10 deg of
 input error, where the hand chain runs above read 167.7 mV. The largest error
 ratio of each corner falls at +1 deg, where the model's own quadrature error
-of 0.027 to 0.060 deg adds to the slope. A 1 dB input imbalance gives
-0.41 deg of output quadrature error at fast_cold.
+of 0.003 to 0.074 deg adds to the slope. A 1 dB input imbalance gives
+0.45 deg of output quadrature error at fast_cold. Against the parameters of
+the longer bench before the cut, the largest error ratio moved by -0.056
+(slow_hot) to +0.029 (slow_cold), the least outputs by -0.1 to -1.3 mV and
+the largest output error of the amplitude sweep by -0.04 to +0.04 deg.
 
 .. image:: model_phase_sweep.png
    :alt: model output quadrature error and error ratio against input error
