@@ -20,6 +20,7 @@ COIL_CORNERS ?= slow_hot slowhbt_fastrc_hot_low fast_hot
 MODEL        ?= build/model
 SEED         ?= 1
 MISMATCH     ?= build/signoff/mismatch300_seed$(SEED)
+SENSITIVITY  ?= build/signoff/sensitivity
 
 comma := ,
 empty :=
@@ -28,7 +29,7 @@ space := $(empty) $(empty)
 BENCHES := chain quadrature flatness breakdown rest technique model power_down wake
 
 .PHONY: all deps layout layout-image test signoff crossings load-range mismatch300 mismatch300-schematic pending
-.PHONY: model-parameters sweep-phase sweep-amplitude response load-sweep coil-sweep plot-runs plots load-plot model-plots $(BENCHES)
+.PHONY: model-parameters sweep-phase sweep-amplitude response load-sweep coil-sweep sensitivity plot-runs plots load-plot model-plots $(BENCHES)
 
 all: chain
 
@@ -132,6 +133,16 @@ load-sweep: deps layout
 # drawn core extracted. sweeps/ is not signed off, so this never runs in CI.
 coil-sweep: deps layout
 	$(SIGNOFF) sim sweeps/coil.toml coil --corner $(subst $(space),$(comma),$(strip $(COIL_CORNERS))) --samples 0 -j $(JOBS) --out $(COIL_SWEEP)
+
+# Quadrature-spread term of each I-channel device group at CORNER, from
+# copies of one chain run, drawn core extracted, JOBS copies at once. The
+# table is left in $(SENSITIVITY)/table.txt. sweeps/ is not signed off, so
+# this never runs in CI. signoff sim exits 1 when a row of the chain misses at
+# CORNER, so its status is left to the script, which fails without a run.
+sensitivity: deps layout
+	rm -rf $(SENSITIVITY)/run
+	-$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER) --samples 0 -j 1 --out $(SENSITIVITY)/run
+	$(PYTHON) sweeps/sensitivity.py $(SENSITIVITY)/run --work $(SENSITIVITY)/copies --jobs $(JOBS) --table $(SENSITIVITY)/table.txt
 
 # The technique bench runs four ngspice workers of its own.
 plot-runs: deps layout

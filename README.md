@@ -294,6 +294,11 @@ from 0 to 2 times its estimate and writes its table to
 `build/signoff/coil_sweep/spec/coil/CORNER/coil_table.dat`. Their
 configurations, `sweeps/response.toml`, `sweeps/load.toml` and
 `sweeps/coil.toml`, lie outside `signoff/`, so CI never runs them.
+`make sensitivity` runs the chain at `CORNER` with the core extracted, reruns
+copies of it with one device group of the I channel changed by one sigma of
+its mismatch (`sweeps/sensitivity.py`, `JOBS` copies at once), and writes each
+group's three-sigma term of the quadrature spread and their root sum square
+to `build/signoff/sensitivity/table.txt`; CI never runs it either.
 `.ci/run` installs what it uses, runs `make test`, draws both blocks, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
