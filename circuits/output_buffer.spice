@@ -7,16 +7,15 @@
 * base stoppers
 * A follower into the quad's capacitive bases shows negative conductance to
 * the tank's common mode, which oscillated at fast_hot without these.
-xstop_p1   in_p    base_p1 gnd rsil w=1u l=8u              ; 64 ohm, 35 ohm was the edge
-xstop_p2   in_p    base_p2 gnd rsil w=1u l=8u              ; as p1
-xstop_n1   in_n    base_n1 gnd rsil w=1u l=8u              ; as p1
-xstop_n2   in_n    base_n2 gnd rsil w=1u l=8u              ; as p1
+xstop_p    in_p    base_p  gnd rsil w=1u l=8u              ; 64 ohm, 35 ohm a unit was the edge
+xstop_n    in_n    base_n  gnd rsil w=1u l=8u              ; as p
 
-* followers, unit devices on the tank
-xfollow_p1 vdd     base_p1 out_p gnd npn13G2 Nx=1          ; 0.9 mA, own mismatch draw
-xfollow_p2 vdd     base_p2 out_p gnd npn13G2 Nx=1          ; as p1
-xfollow_n1 vdd     base_n1 out_n gnd npn13G2 Nx=1          ; as p1
-xfollow_n2 vdd     base_n2 out_n gnd npn13G2 Nx=1          ; as p1
+* followers, one unit on each tank end
+* Each follower's base-collector capacitance sits on a tank end, where its
+* mismatch turns into output phase. One unit a side at 1.8 mA (IKF 2.25 mA)
+* spreads the quadrature a quarter as much as two units at 0.9 mA did.
+xfollow_p  vdd     base_p  out_p gnd npn13G2 Nx=1          ; 1.8 mA
+xfollow_n  vdd     base_n  out_n gnd npn13G2 Nx=1          ; as p
 
 * sinks, degeneration from vsink_buffer
 * Unit devices, each with its own resistor and mismatch draw. At one sigma the

@@ -9,14 +9,14 @@
 * segments with series loss for Q = 10 at 24 GHz. n is the tap's open-circuit
 * voltage over the end's, both taken from the centre tap.
 *
-* l_half    162 pH, 0.49 nH differential, centres the tank with 6.12 um halves
+* l_half    165.3 pH, 0.50 nH differential, centres the tank with 6.12 um halves
 * n         0.55, balances the collector and end terms of the quadrature spread
 * k_tap     0.65, estimate for two concentric turns 8 um apart
 * k         0.5, keeps the common-mode inductance low for the buffers
 * c_end     8.5 fF, voltage-weighted share of the coil's 40 fF to substrate
 * c_across  3.2 fF, turn to turn and underpass, voltage-weighted
 
-.subckt tank_coil end_p end_n tap_p tap_n centre gnd l_half=162p n=0.55 k_tap=0.65 k=0.5
+.subckt tank_coil end_p end_n tap_p tap_n centre gnd l_half=165.3p n=0.55 k_tap=0.65 k=0.5
 + c_end=8.5f c_across=3.2f
 
 * own capacitance, lumped at the ends

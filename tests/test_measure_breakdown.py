@@ -129,7 +129,7 @@ def test_deck_writes_every_node_of_the_drawn_chain(tmp_path):
                              for cell in ("bias_mirror", "tripler_core", "output_buffer"))
                    + f".include {DECK}\n")
     devices = measure.npn_devices(measure.read_netlist(top))
-    assert len(devices) == 113
+    assert len(devices) == 109
 
     # allv writes every node under its bare name, so an extracted core's own
     # net names reach the table as well

@@ -237,10 +237,10 @@ def test_deck_includes_resolve_in_ngspice(tmp_path):
     assert code == 0, log
     assert workers.log_errors(log) == [], log
     # vdd through the centre-tap resistor (7 ohm, carrying both sides), half
-    # the tank coil's loss (w L / Q of a 162 pH half with k = 0.5), 100 ohm
+    # the tank coil's loss (w L / Q of a 165.3 pH half with k = 0.5), 100 ohm
     # and 1k to ground
     level = float(re.search(r"(?m)^v\(out_i_p\) = (\S+)", log).group(1))
-    half_loss = 2 * 3.14159265 * 24e9 * 162e-12 * 1.5 / 10
+    half_loss = 2 * 3.14159265 * 24e9 * 165.3e-12 * 1.5 / 10
     assert level == pytest.approx(2.5 * 1000 / (1100 + half_loss + 2 * 7), rel=1e-4)
 
 
