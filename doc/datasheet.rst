@@ -91,9 +91,9 @@ tripler_cell     circuits/tripler_cell.spice                   300 fF upper driv
                                                                59 fF a half), middle nodes fed from vdd through 5 kohm
 tripler_core     circuits/tripler_core.spice,                  four followers and two cells, cross-connected; drawn
                  layout/tripler_core.py
-output_buffer    circuits/output_buffer.spice                  emitter followers with 64 ohm base stoppers, unit sinks,
-                                                               2 um PMOS pull-ups on the outputs while off
-tank_coil        circuits/tank_coil.spice                      lumped tapped tank coil, 0.49 nH, collector taps at
+output_buffer    circuits/output_buffer.spice                  one emitter follower a side with a 64 ohm base stopper,
+                                                               unit sinks, 2 um PMOS pull-ups on the outputs while off
+tank_coil        circuits/tank_coil.spice                      lumped tapped tank coil, 0.50 nH, collector taps at
                                                                n = 0.55, its own capacitance
 center_tap_coil  circuits/center_tap_coil.spice                lumped trap coil, 1.8 nH, its own capacitance
 quad_tripler     circuits/quad_tripler.spice                   top level, tank coils, 4 ohm centre-tap resistors, output
@@ -112,7 +112,7 @@ Parameter                      Tank coil               Trap coil
 Geometry of the estimate       2 turns, w 6 um,        3 turns, w 2 um,
                                s 2.1 um, inner         s 6 um, inner
                                distance about 60 um    distance 93.4 um
-Inductance, differential       0.49 nH                 1.8 nH
+Inductance, differential       0.50 nH                 1.8 nH
 Q at 24 GHz                    10                      10
 Coupling between halves, k     0.5                     0.5
 Taps                           upper collectors at     none

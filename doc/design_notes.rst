@@ -136,7 +136,7 @@ table gives its values.
    ================= ========== ==============================================
    Parameter         Value      Basis
    ================= ========== ==============================================
-   L, end to end     0.49 nH    l_half 162 pH, k 0.5, centres the tank
+   L, end to end     0.50 nH    l_half 165.3 pH, k 0.5, centres the tank
    n                 0.55       collector and end terms of the spread alike
    k_tap             0.65       estimate for two concentric turns
    k, between halves 0.5        common-mode inductance kept low (section 4.9)
@@ -152,8 +152,8 @@ it replaces, so each tank node carries one top and one bottom plate. The
 middle node of each pair is a differential virtual ground, held at vdd
 through 5 kohm of rppd. The tank is centred on the extracted core, so that
 slow_hot and the crossing of slow transistors with fast passives, hot, which
-lie at the two sides of the tank, read alike (174.0 and 172.5 mV,
-``signoff sim`` of each configuration). The coil's centre tap returns to vdd
+lie at the two sides of the tank, read alike (169.1 and 169.3 mV with one
+buffer follower a side, section 6.3, ``signoff sim`` of each configuration). The coil's centre tap returns to vdd
 through 4 ohm of rsil, which damps the common mode (section 4.9).
 
 2.4 Coil capacitance
@@ -211,7 +211,8 @@ the tank capacitor must be set again once the coil is drawn and extracted.
 3 Output buffer
 ===============
 
-Each follower has a 64 ohm rsil base stopper (section 4.7). Each sink is four
+Each side has one follower (section 6.3) with a 64 ohm rsil base stopper
+(section 4.7). Each sink is four
 Nx = 1 units, each with its own 1.46 kohm of rppd, so that each unit has its
 own mismatch draw.
 
@@ -936,6 +937,31 @@ so the margin is thin. The output buffers' followers are now the second term
 (2.16 deg), through their base-collector capacitance on the tank ends. The
 table, the predictions against the runs and the candidates are in
 fig-quad-tripler quadrature mismatch, fourth attempt.
+
+6.3 Fifth attempt
+-----------------
+
+The fifth attempt measured the sensitivity table of the revision before it
+with ``make sensitivity`` (3.69 deg predicted, 3.90 and 3.92 deg read) and
+took the output buffer's followers as the lever. Each side now has one Nx = 1
+follower at 1.8 mA with one 64 ohm stopper in place of two at 0.9 mA, and the
+tank coil is recentred at 165.3 pH a half for the end capacitance taken off.
+The followers' term fell from 2.15 to 0.52 deg, the sinks' and quad's rose
+from 0.67 and 0.74 to 0.92 and 1.00 deg, and the table predicts 3.19 deg.
+Over 300 samples the kept design reads 3.33 +/- 0.15 deg (seed 1) and
+3.37 +/- 0.15 deg (seed 2), and the least output falls from 172.7 to
+169.1 mV (slow_hot). The record is fig-quad-tripler quadrature mismatch,
+fifth attempt.
+
+Two failures were met. A 32 ohm stopper drawn as one rsil of w = 2 um lost
+the operating point at fast_cold, while the same 32 ohm as two 64 ohm
+stoppers in parallel converged, so the failure is the solver's. Neither was
+kept, because the recentred output fell under the 168 mV margin row. With
+KLU the operating point also fails on 32 of 300 mismatch samples of each
+seed and at up to seven of the ten crossings, three of them on the revision
+before this attempt as well. Sparse converges on every one of those decks
+with the same figures, so the fix lies in the solver setting, not in the
+circuit, and it is not made here.
 
 7 Drawn core
 ============

@@ -46,8 +46,8 @@ stay schematic.
 | input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.72 mA, four unit sinks |
 | tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side) on the collector pins, push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor of two anti-parallel halves, each two 6.12 um cap_cmim in series with its middle node fed from vdd through 5 kohm |
 | tripler_core | circuits/tripler_core.spice, layout/tripler_core.py | four followers and two cells, cross-connected, 17 ports; drawn |
-| output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, unit sinks, output pull-ups while off |
-| tank_coil | circuits/tank_coil.spice | lumped tapped tank coil, 0.49 nH, Q 10 at 24 GHz, k 0.5, collector taps at n = 0.55 with k_tap 0.65, 8.5 fF an end and 3.2 fF across |
+| output_buffer | circuits/output_buffer.spice | one emitter follower a side with a base stopper, unit sinks, output pull-ups while off |
+| tank_coil | circuits/tank_coil.spice | lumped tapped tank coil, 0.50 nH, Q 10 at 24 GHz, k 0.5, collector taps at n = 0.55 with k_tap 0.65, 8.5 fF an end and 3.2 fF across |
 | center_tap_coil | circuits/center_tap_coil.spice | lumped trap coil, 1.8 nH, Q 10 at 24 GHz, k 0.5, 12.9 fF an end and 4.9 fF across |
 | quad_tripler | circuits/quad_tripler.spice | top level, tank coils, 4 ohm centre-tap resistors, output traps (1.8 nH between two 0.42 pF, series resonant at 8 GHz), estimated wire loads outside the core |
 
