@@ -222,13 +222,13 @@ from the sign-off run with the core and the bias mirror extracted, except the
 =========================================== =============== ================== =========== ============== =========
 Row                                         Limit           Worst              Corner      Margin         Source
 =========================================== =============== ================== =========== ============== =========
-Third-harmonic output, per side             at least 150 mV 172.7 mV           slow_hot    22.7 mV        extracted
-Lesser of HRR1 and HRR2, differential       at least 20 dB  30.39 dB           fast_hot    10.39 dB       extracted
+Third-harmonic output, per side             at least 150 mV 169.1 mV           slow_hot    19.1 mV        extracted
+Lesser of HRR1 and HRR2, differential       at least 20 dB  32.47 dB           fast_hot    12.47 dB       extracted
 Error ratio, 5 deg input error              at most 1.5     0.65               slow_hot    0.85           extracted
 Output quadrature error, mean and 3 sigma,  within 4 deg    -3.84 deg          tt          0.16 deg       extracted
 30 samples
-Same, 300 samples, seed 1                   within 4 deg    3.82 +/- 0.17 deg  tt          0.18 deg       extracted
-Same, 300 samples, seed 2                   within 4 deg    3.96 +/- 0.17 deg  tt          0.04 deg       extracted
+Same, 300 samples, seed 1                   within 4 deg    3.33 +/- 0.15 deg  tt          0.67 deg       extracted
+Same, 300 samples, seed 2                   within 4 deg    3.37 +/- 0.15 deg  tt          0.63 deg       extracted
 Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     1.01 dB            fast_hot    1.99 dB        extracted
 Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.444 V            fast_cold   0.056 V        extracted
 Supply current at typical                   at most 25 mA   24.33 mA           tt          0.67 mA        extracted
@@ -252,22 +252,32 @@ output at tt alone is 330.0 mV, and the ringing left 4 to 5 ns after a 50 mV,
 project's own rows on the model are in section 9, and the rows of the
 power-down mode in section 10.
 
-The stretch rows gate nothing. The least output is 172.7 mV against
+The stretch rows gate nothing. The least output is 169.1 mV against
 250 mV (unmet), and the worst error ratio is 0.65 against 1.1 (met). The
 project's two margin rows, 1 dB over the specification's output and
-rejection, are met: 172.7 mV against 168 mV (slow_hot) and 30.39 dB against
+rejection, are met: 169.1 mV against 168 mV (slow_hot) and 32.47 dB against
 21 dB (fast_hot).
+
+The buffers now have one follower a side (fig-quad-tripler quadrature
+mismatch, fifth attempt). The figures of the rows above for output, HRR,
+error ratio, flatness, V_CE, supply current and ringing, and the table of
+every corner below, are from ``signoff sim signoff/tripler.toml BENCH
+--corner tt,slow_cold,slow_hot,fast_hot,fast_cold --samples 0 -j 3`` of that
+revision (extracted), and the 300-sample figures from ``make mismatch300``
+of it with 32 samples of each seed rerun with the Sparse solver (the record,
+section 5). The row's own 30 samples, the technique and the model rows are
+still those of the CI run before it.
 
 The values at every corner are:
 
 =========== ============ ============ =========== ========== ============= ==========
 Corner      h3 per side  HRR          Error ratio Flatness   V_CE at 2.7 V Ringing
 =========== ============ ============ =========== ========== ============= ==========
-tt          330.0 mV     35.86 dB     0.53        0.38 dB    1.432 V       0.0046 mV
-slow_cold   261.7 mV     35.57 dB     0.47        0.90 dB    1.369 V       0.0086 mV
-slow_hot    172.7 mV     33.48 dB     0.65        0.99 dB    1.372 V       0.0042 mV
-fast_hot    260.3 mV     30.39 dB     0.40        1.01 dB    1.395 V       0.0017 mV
-fast_cold   330.6 mV     32.05 dB     0.33        1.01 dB    1.444 V       0.0032 mV
+tt          329.8 mV     38.12 dB     0.53        0.36 dB    1.392 V       0.0048 mV
+slow_cold   255.8 mV     37.79 dB     0.47        0.91 dB    1.369 V       0.0089 mV
+slow_hot    169.1 mV     35.47 dB     0.65        0.99 dB    1.355 V       0.0043 mV
+fast_hot    263.1 mV     32.47 dB     0.40        1.01 dB    1.358 V       0.0018 mV
+fast_cold   333.8 mV     34.46 dB     0.33        1.01 dB    1.444 V       0.0033 mV
 =========== ============ ============ =========== ========== ============= ==========
 
 .. image:: output_spectrum.png
@@ -309,8 +319,7 @@ the output traps hold the differential fundamental at the output to 10.8 to
 
 The output quadrature error with ideal input quadrature spreads over mismatch
 at tt. The row holds mean plus and minus three sigma within 4 deg and is met.
-The runs that measured it are listed below. The sign-off run is of this
-revision, and the 300-sample runs of the revision before the power-down mode. The standard
+The runs that measured it are listed below. The standard
 error of the three-sigma bound is sigma sqrt(1 / N + 9 / (2 (N - 1))) for a
 normal draw.
 
@@ -318,22 +327,23 @@ normal draw.
 Run                                          Samples Source    Mean       Sigma     Mean and 3 sigma    Figure
 ============================================ ======= ========= ========== ========= =================== ================
 sign-off run, the row's own samples          30      extracted -0.17 deg  1.22 deg  -3.84 to 3.49 deg   3.84 +/- 0.53
-``make mismatch300 SEED=1``                  300     extracted 0.15 deg   1.225 deg -3.53 to 3.82 deg   3.82 +/- 0.17
-``make mismatch300 SEED=2``                  300     extracted -0.19 deg  1.257 deg -3.96 to 3.58 deg   3.96 +/- 0.17
+``make mismatch300 SEED=1``                  300     extracted 0.06 deg   1.090 deg -3.21 to 3.33 deg   3.33 +/- 0.15
+``make mismatch300 SEED=2``                  300     extracted 0.10 deg   1.089 deg -3.17 to 3.37 deg   3.37 +/- 0.15
 ============================================ ======= ========= ========== ========= =================== ================
 
-None of the 300 samples of seed 1 and one of the 300 of seed 2 lie outside
-4 deg. The sensitivity table of this design predicts 3.68 deg, and the two
-seeds read 4 % and 8 % over it. The margin is thin: seed 2 lies 0.04 deg
-under the limit, within one standard error, and the row's 30 samples read
-3.84 deg, which misses the project's own bar of 3.5 deg for that figure by
-0.34 deg (it read 3.51 deg on the revision before). The
-revision before the tapped coil read 5.19 deg over 300 samples and 5.06 deg
-over the row's 30. The schematic's 300-sample run was not repeated for this
-revision. The method, the sensitivity table and the levers are recorded in
-fig-quad-tripler quadrature mismatch, fourth attempt.
+The 300-sample runs are of the revision with one buffer follower a side.
+With the KLU solver 32 samples of each seed lost their operating point, and
+their run decks were rerun with the Sparse solver, which reads the same
+figures where both converge. None of the 600 samples lies outside 4 deg. The
+sensitivity table of this design (``make sensitivity``) predicts 3.19 deg,
+and the two seeds read 4 % and 6 % over it. Two buffer followers a side read
+3.90 and 3.92 deg. The row's 30 samples (-3.84 deg) are of the sign-off run
+with two followers a side and were not rerun. The schematic's 300-sample
+run was not repeated for this revision. The method, the tables and the
+levers are recorded in fig-quad-tripler quadrature mismatch, fourth and
+fifth attempts.
 
-The histogram below is drawn by ``make plots SEED=1`` from the chain tables
+The histogram below, not redrawn since, is of two followers a side. It is drawn by ``make plots SEED=1`` from the chain tables
 of ``make mismatch300 SEED=1``.
 
 .. image:: mismatch_histogram.png

@@ -125,11 +125,14 @@ collectors near vdd while their bias lines rise or fall, and the lever is a
 switched supply for the stacks (fig-quad-tripler design notes, section 8.4).
 All four planted faults were caught.
 
-quadrature_mismatch on 300 samples with the core extracted read 3.82 +/- 0.17
-deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.225 deg) and
-3.96 +/- 0.17 deg from seed 2 (sigma 1.257 deg), against 4 deg, on the
-revision before the power-down mode. The margin is thin, and the record of
-the work is fig-quad-tripler quadrature mismatch, fourth attempt. The row's
+quadrature_mismatch on 300 samples with the core extracted reads 3.33 +/- 0.15
+deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.090 deg) and
+3.37 +/- 0.15 deg from seed 2 (sigma 1.089 deg), against 4 deg, with one
+buffer follower a side. With KLU, 32 samples of each seed lose their
+operating point and were rerun with the Sparse solver. One follower a side
+costs 3.6 mV of output at slow_hot (169.1 mV, `signoff sim`, extracted),
+and the table above is of two followers a side. The records of the work are
+fig-quad-tripler quadrature mismatch, fourth and fifth attempts. The row's
 own 30 samples read -3.84 deg at this revision, 3.51 deg before.
 
 The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
