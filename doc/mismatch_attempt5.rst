@@ -403,7 +403,10 @@ crossing. The least output loses 3.6 mV and keeps 1.1 mV over the 168 mV
 margin row, HRR gains about 2 dB, and V_CE, the supply current, the error
 ratio and the flatness do not move.
 
-MODEL_PLACEHOLDER
+The model bench at the five corners (``signoff sim signoff/tripler.toml
+model --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --samples 0 -j 3``)
+was started on the kept design but had not finished when this record was
+written, so both model rows are not judged on it.
 
 7 Runs not made
 ===============
