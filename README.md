@@ -46,8 +46,8 @@ stay schematic.
 | input_follower | circuits/input_follower.spice | 1 pF input coupling, four unit followers at 1.72 mA, four unit sinks |
 | tripler_cell | circuits/tripler_cell.spice | coupled upper pair (5 units a side) on the collector pins, push-push lower pair (8 units a side, 20 ohm each), tail, tank capacitor of two anti-parallel halves, each two 6.12 um cap_cmim in series with its middle node fed from vdd through 5 kohm |
 | tripler_core | circuits/tripler_core.spice, layout/tripler_core.py | four followers and two cells, cross-connected, 17 ports; drawn |
-| output_buffer | circuits/output_buffer.spice | emitter followers with base stoppers, unit sinks, output pull-ups while off |
-| tank_coil | circuits/tank_coil.spice | lumped tapped tank coil, 0.49 nH, Q 10 at 24 GHz, k 0.5, collector taps at n = 0.55 with k_tap 0.65, 8.5 fF an end and 3.2 fF across |
+| output_buffer | circuits/output_buffer.spice | one emitter follower a side with a base stopper, unit sinks, output pull-ups while off |
+| tank_coil | circuits/tank_coil.spice | lumped tapped tank coil, 0.50 nH, Q 10 at 24 GHz, k 0.5, collector taps at n = 0.55 with k_tap 0.65, 8.5 fF an end and 3.2 fF across |
 | center_tap_coil | circuits/center_tap_coil.spice | lumped trap coil, 1.8 nH, Q 10 at 24 GHz, k 0.5, 12.9 fF an end and 4.9 fF across |
 | quad_tripler | circuits/quad_tripler.spice | top level, tank coils, 4 ohm centre-tap resistors, output traps (1.8 nH between two 0.42 pF, series resonant at 8 GHz), estimated wire loads outside the core |
 
@@ -125,11 +125,14 @@ collectors near vdd while their bias lines rise or fall, and the lever is a
 switched supply for the stacks (fig-quad-tripler design notes, section 8.4).
 All four planted faults were caught.
 
-quadrature_mismatch on 300 samples with the core extracted read 3.82 +/- 0.17
-deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.225 deg) and
-3.96 +/- 0.17 deg from seed 2 (sigma 1.257 deg), against 4 deg, on the
-revision before the power-down mode. The margin is thin, and the record of
-the work is fig-quad-tripler quadrature mismatch, fourth attempt. The row's
+quadrature_mismatch on 300 samples with the core extracted reads 3.33 +/- 0.15
+deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.090 deg) and
+3.37 +/- 0.15 deg from seed 2 (sigma 1.089 deg), against 4 deg, with one
+buffer follower a side. With KLU, 32 samples of each seed lose their
+operating point and were rerun with the Sparse solver. One follower a side
+costs 3.6 mV of output at slow_hot (169.1 mV, `signoff sim`, extracted),
+and the table above is of two followers a side. The records of the work are
+fig-quad-tripler quadrature mismatch, fourth and fifth attempts. The row's
 own 30 samples read -3.84 deg at this revision, 3.51 deg before.
 
 The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
@@ -294,6 +297,11 @@ from 0 to 2 times its estimate and writes its table to
 `build/signoff/coil_sweep/spec/coil/CORNER/coil_table.dat`. Their
 configurations, `sweeps/response.toml`, `sweeps/load.toml` and
 `sweeps/coil.toml`, lie outside `signoff/`, so CI never runs them.
+`make sensitivity` runs the chain at `CORNER` with the core extracted, reruns
+copies of it with one device group of the I channel changed by one sigma of
+its mismatch (`sweeps/sensitivity.py`, `JOBS` copies at once), and writes each
+group's three-sigma term of the quadrature spread and their root sum square
+to `build/signoff/sensitivity/table.txt`; CI never runs it either.
 `.ci/run` installs what it uses, runs `make test`, draws both blocks, prints the
 pending list and runs `signoff run` on every configuration in `signoff/`.
 
