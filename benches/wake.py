@@ -43,11 +43,6 @@ WAKE_STOP    = SETTLE_STOP
 T_OFF        = 2e-9
 OFF_STOP     = T_OFF + 25e-9
 
-# With en low the comparator's tail node floats, and at fast_cold KLU finds no
-# operating point for it (Sparse does). A teraohm on every node gives it one
-# and moves no figure.
-SHUNT       = ".option rshunt=1e12"
-
 SUBCIRCUITS = ("bias_mirror", "tripler_core", "output_buffer")
 DECK        = "worker.sp"
 WAKE_TABLE  = "wake.dat"
@@ -96,7 +91,7 @@ def deck(header, netlist, vectors=(), rising=True):
     else:
         title = f"* turn-off: en falls at {T_OFF * 1e9:g} ns, inputs running"
         source, stop, table = en_source(T_OFF, False), OFF_STOP, OFF_TABLE
-    text = f"{title}\n{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, en_high=False)}\n{source}\n{SHUNT}\n"
+    text = f"{title}\n{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, en_high=False)}\n{source}\n"
     if vectors:
         text += f"\n{control(vectors, stop, table)}\n"
     return text + "\n.end\n"

@@ -1130,11 +1130,14 @@ With the sign-off configuration on KLU, the wake run at fast_cold stopped at
 its operating point ("Transient op failed, timestep too small", after gmin
 and source stepping). With en low the comparator's tail node in the bias
 mirror floats, and ngspice reported the matrix singular there. The same deck
-with Sparse finds the point. Fix: both wake decks add ``.option
-rshunt=1e12``, a teraohm from every node to ground. With it tt and fast_hot
-read as without it to every printed digit (31.5 ns and 2.504 V, 24.75 ns and
-2.711 V), and fast_cold reads 22.25 ns and 2.719 V, as the sign-off run did
-with Sparse.
+with Sparse finds the point. The same failure stopped the chain at three
+crossings and at about one mismatch sample in ten. Fix: every configuration
+runs with ``rshunt=1e12``, a teraohm from every node to ground. With it tt
+and fast_hot read as without it to every printed digit (31.5 ns and
+2.504 V, 24.75 ns and 2.711 V), fast_cold reads 22.25 ns and 2.719 V, as the
+sign-off run did with Sparse, and the three crossings read 252.28, 172.9 and
+379.74 mV, as the crossings run with Sparse did (``signoff sim
+signoff/crossings.toml chain``, extracted).
 
 9 The model under the swing
 ===========================
@@ -1253,3 +1256,30 @@ sensitivities"), so the admittance stayed zero: 715.8 mV at tt where the
 balance gives 669.5 mV (first compile, scratch parameters). Fix: the drive
 phases pass as arguments, and a test holds the model's own admittance to a
 known answer.
+
+9.4 The bench cut to a few CPU-minutes
+--------------------------------------
+
+The bench took 350 s of CPU time at tt with KLU (10.8 minutes with Sparse),
+most of it in three sets of cell runs at five lags, six forced swing pairs
+and three held swing runs, each 4 ns. The Q cell at a lag L stands for the I
+cell at 180 - L, so cell runs at 18, 54 and 90 deg give all five lags of a
+cell, and the drive steps are pooled over the twin cells. Both channels are
+forced at 72 deg and the I channel alone at 90 deg, which covers the own
+terms at 72, 90 and 108 deg. Every run is 2.5 ns, read over 1.5 to 2.5 ns.
+The bench now takes 136 s at tt on one core (``BENCH_CORES=1 signoff sim
+signoff/tripler.toml model --corner tt -j 1``, extracted, on the revision
+with two buffer followers a side), and its figures moved by at most 0.04 dB
+and 0.01 of error ratio against the longer bench, which read +0.014 to
++0.122 dB, +0.001 to +0.053 of error ratio and 172.95 mV at slow_hot.
+
+**No operating point with KLU.** The longer bench failed with KLU at tt, in
+the cell runs, whose coil taps hung on the coils alone, and at slow_hot and
+fast_hot in forced swing runs whose sine sources started at a non-zero value.
+Fix: the taps are held at vdd like the pins, and each swing's phase is a
+source delay, so every source starts at zero. Both changed no printed figure.
+
+**False asymmetry from the lag set.** The follower gain was first averaged
+over the new lags, which are no longer symmetric about quadrature, and gave
+0.18 deg of I/Q asymmetry that doubled the model's quadrature error. Fix: the
+gain is read at 90 deg for each input.
