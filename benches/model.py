@@ -36,7 +36,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, differential_harmonic, error_ratio, quad_error_deg,  # noqa: E402
                      read_table)
-from workers import EN_HIGH, BenchError, chain_fixture  # noqa: E402
+from workers import EN_HIGH, SOLVER, BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -171,6 +171,7 @@ def probe_fixture(header, netlist, probe):
     """The top level into its quads, collector nets and coil taps reachable."""
     return f"""\
 .include "{header}"
+{SOLVER}
 .include "{netlist}"
 .include "{probe}"
 .include "{QUAD_LOAD}"

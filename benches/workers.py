@@ -19,6 +19,12 @@ INPUTS = ROOT / "benches" / "sine_inputs.spice"
 EN_HIGH = ROOT / "benches" / "en_high.spice"
 
 NGSPICE = ["ngspice", "-b"]
+
+# The command benches solve with KLU, in about half the time of the
+# configuration's Sparse, and each of their runs was seen to find its
+# operating point with it at every corner; the teraohm shunt gives one to
+# nodes that float while the IP is off (design notes, section 8.7).
+SOLVER  = ".option klu rshunt=1e12"
 POLL_S  = 0.2          # how often a full pool looks for a finished run; no time-out
 
 # ngspice log lines that void a run
@@ -54,6 +60,7 @@ def chain_fixture(header, netlist, f0, q_lag_deg, amplitude, en_high=True):
     en = f'.include "{EN_HIGH}"\n' if en_high else ""
     return f"""\
 .include "{header}"
+{SOLVER}
 .include "{netlist}"
 
 .param f_in={f0:g} q_lag_deg={q_lag_deg:g} in_amp={amplitude:g}

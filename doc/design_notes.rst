@@ -1123,21 +1123,26 @@ devices, bases on vsink or vsink_buffer, followers on those sinks'
 collectors, lower pairs on the followers' emitters, upper pairs on the lower
 pairs' collectors), since extraction renames the devices.
 
-8.7 No operating point at fast_cold
------------------------------------
+8.7 No operating point with KLU
+-------------------------------
 
-With the sign-off configuration on KLU, the wake run at fast_cold stopped at
-its operating point ("Transient op failed, timestep too small", after gmin
-and source stepping). With en low the comparator's tail node in the bias
-mirror floats, and ngspice reported the matrix singular there. The same deck
-with Sparse finds the point. The same failure stopped the chain at three
-crossings and at about one mismatch sample in ten. Fix: every configuration
-runs with ``rshunt=1e12``, a teraohm from every node to ground. With it tt
-and fast_hot read as without it to every printed digit (31.5 ns and
-2.504 V, 24.75 ns and 2.711 V), fast_cold reads 22.25 ns and 2.719 V, as the
-sign-off run did with Sparse, and the three crossings read 252.28, 172.9 and
-379.74 mV, as the crossings run with Sparse did (``signoff sim
-signoff/crossings.toml chain``, extracted).
+KLU solves the chain's matrices in about half the time of Sparse, with the
+same figures to every printed digit at tt. With its defaults it found no
+operating point ("Transient op failed, timestep too small", after gmin and
+source stepping) in the wake run at fast_cold, where the comparator's tail
+node in the bias mirror floats with en low, in the chain at three crossings
+and in about one mismatch sample in ten, where ngspice reported a singular
+matrix at an internal node of a resistor. Sparse found every one. A teraohm
+from every node to ground (``rshunt=1e12``) cured the wake run and the three
+crossings, whose figures then read as the Sparse runs did (252.28, 172.9 and
+379.74 mV, ``signoff sim signoff/crossings.toml chain``, extracted), but not
+every mismatch sample. A pivot threshold of 0.1 cured the samples tried and
+then lost the transient of the bias mirror's power-down bench at tt ("Timestep
+too small"), and thresholds of 0.01 to 0.05 each failed one or the other.
+Fix: the tripler and bias-mirror configurations, which hold the mismatch
+samples and the power-down benches, run on Sparse; the crossings, load-range
+and core configurations, whose decks are the chain, breakdown and rest
+benches at fixed corners, run on KLU with the teraohm shunt.
 
 9 The model under the swing
 ===========================
