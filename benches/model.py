@@ -36,7 +36,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, differential_harmonic, error_ratio, quad_error_deg,  # noqa: E402
                      read_table)
-from workers import EN_HIGH, SOLVER, BenchError, chain_fixture  # noqa: E402
+from workers import EN_HIGH, BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -171,7 +171,6 @@ def probe_fixture(header, netlist, probe):
     """The top level into its quads, collector nets and coil taps reachable."""
     return f"""\
 .include "{header}"
-{SOLVER}
 .include "{netlist}"
 .include "{probe}"
 .include "{QUAD_LOAD}"
@@ -272,7 +271,7 @@ def chain_deck(header, netlist):
     """The chain at quadrature, then with Q 5 deg early and late, as the quadrature bench runs it."""
     vectors = " ".join(OUTPUTS)
     lines = ["* model chain runs, the transistors that the model is compared with",
-             chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE),
+             chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, solver="* Sparse, as the configuration"),
              ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}", TRAN,
              f"wrdata chain.dat {vectors}", "destroy all"]
     for name, lag in QUADRATURE.items():

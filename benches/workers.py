@@ -20,10 +20,10 @@ EN_HIGH = ROOT / "benches" / "en_high.spice"
 
 NGSPICE = ["ngspice", "-b"]
 
-# The command benches solve with KLU, in about half the time of the
-# configuration's Sparse, and each of their runs was seen to find its
-# operating point with it at every corner; the teraohm shunt gives one to
-# nodes that float while the IP is off (design notes, section 8.7).
+# The wake and technique benches solve with KLU, in about half the time of
+# the configuration's Sparse; each of their runs found its operating point
+# with it at every corner, the teraohm shunt giving one to nodes that float
+# while the IP is off (design notes, section 8.7).
 SOLVER  = ".option klu rshunt=1e12"
 POLL_S  = 0.2          # how often a full pool looks for a finished run; no time-out
 
@@ -55,12 +55,12 @@ def check_netlist(path, cells):
         raise BenchError(f"{path} defines no {', '.join(missing)}: give the [[bench]] cell = [{listed}]")
 
 
-def chain_fixture(header, netlist, f0, q_lag_deg, amplitude, en_high=True):
+def chain_fixture(header, netlist, f0, q_lag_deg, amplitude, en_high=True, solver=SOLVER):
     """The whole chain into its quad loads, as benches/chain.spice builds it, en held high unless the caller drives it."""
     en = f'.include "{EN_HIGH}"\n' if en_high else ""
     return f"""\
 .include "{header}"
-{SOLVER}
+{solver}
 .include "{netlist}"
 
 .param f_in={f0:g} q_lag_deg={q_lag_deg:g} in_amp={amplitude:g}

@@ -8,8 +8,9 @@ second reading of the plan and the specification added two cases, S1 and S2,
 which nothing had simulated. The first cut's runs added C1 to C5, and the
 review of the revised plan R10 to R14. The review of the plan after the
 specification was built added R15 and R16, and the review of the margins
-E1 to E3, the review of the fourth attempt's plan E4 to E11, and the review
-of the power-down plan R17 to R21. Each
+E1 to E3, the review of the fourth attempt's plan E4 to E11, the review
+of the power-down plan R17 to R21, and the review of the plan for the
+proof's cost and the tank trim E12 to E20. Each
 finding below is covered by a bench or a run of this project. Every result
 is from the runs of this revision (tapped tank coil, series tank halves, the
 coils' own capacitance) unless it names an earlier one: ``signoff run
@@ -441,3 +442,83 @@ the run that covers it.
        over 300 samples, with two seeds and standard errors.
      - Prediction 3.68 deg against 3.82 +/- 0.17 and 3.96 +/- 0.17 deg
        (``make mismatch300 SEED=1`` and ``SEED=2``, extracted).
+   * - E12
+     - A trim switch driven straight from the 1.2 V pin leaves an on/off
+       ratio near 2 at an on-state Q of 30, and an off bit with its nodes
+       at ground conducts at the swing's troughs.
+     - serious
+     - Belongs to the tank trim, which is not built.
+     - None yet. Listed as review_E12 in signoff/pending.
+   * - E13
+     - Separate I and Q trim codes would turn one 2.5 fF step into about
+       15 deg of quadrature error.
+     - serious
+     - Belongs to the tank trim, which is not built.
+     - None yet. Listed as review_E13 in signoff/pending.
+   * - E14
+     - A 0.5 dB bank loss at the default code breaks the 168 mV margin
+       row at slow_hot and the hot slow-transistor, fast-passive crossing.
+     - serious
+     - Belongs to the tank trim, which is not built. The fifth spread
+       attempt left 1.1 mV of that row at slow_hot (169.1 mV), which the
+       trim's default code must not spend.
+     - None yet. Listed as review_E14 in signoff/pending.
+   * - E15
+     - quadrature_mismatch read 3.84 deg on its 30 samples, so a reshuffled
+       draw could fail it before any change did anything physical.
+     - serious
+     - Fifth attempt (fig-quad-tripler quadrature mismatch, fifth attempt):
+       one buffer follower a side, tank coil recentred at 165.3 pH a half,
+       predicted 3.19 deg by the sensitivity table (``make sensitivity``).
+     - 3.33 +/- 0.15 deg (seed 1) and 3.37 +/- 0.15 deg (seed 2) over 300
+       samples (``make mismatch300``, extracted, solved with KLU, with the
+       32 samples of each seed that KLU could not start rerun on Sparse).
+       The row's own 30 samples: CI_ROW30.
+   * - E16
+     - CI took about 297 CPU-minutes, most of it in the model bench run
+       twice (by the coil fault) and the wake bench.
+     - serious
+     - The model bench cut to 19 runs of 2.5 ns and one AC run (design
+       notes, section 9.4), the wake bench to two runs of 58 and 27 ns
+       (section 8.6), KLU in the command benches and the fixed-corner
+       configurations (section 8.7), and the README's CPU table from
+       process accounting.
+     - CI_E16
+   * - E17
+     - A bench's own ten workers ignored the cores, and its own time-outs
+       in seconds then fired on the machine.
+     - moderate
+     - Command benches run at most $BENCH_CORES ngspice runs at once
+       (default 1, never more than the process may use), with no time-out
+       of their own, and signoff's minutes are at least three times each
+       bench's time alone on two cores.
+     - Known-answer tests of the pool (tests/test_technique.py). Alone on
+       two cores: model 75 s (slow_cold) and 85 s (tt), wake 90 s
+       (fast_cold), technique 124 s (tt), against 15, 8 and 20 minutes.
+   * - E18
+     - The input followers have no headroom to give, so a collector switch
+       must replace part of the 300 ohm feed, not add to it.
+     - minor
+     - The second breakdown attempt prepared that trial but did not run it
+       (fig-quad-tripler: mode_breakdown, second attempt). No collector
+       switch is in the product.
+     - Not covered: mode_breakdown stays pending, input followers 2.29 to
+       2.69 V at wake.
+   * - E19
+     - A switched tank supply costs headroom at 2.3 V and kicks every
+       capacitor on the tank as it wakes.
+     - minor
+     - Tried as a scratch trial only (U3 of the second breakdown attempt:
+       one 2000 um PMOS for both tank centre taps, the buffer followers'
+       collectors and the pull-ups). Not kept, and not costed on the
+       output at slow_hot.
+     - U3 at tt: buffer sinks 1.639 V at wake and 1.928 V at turn-off,
+       upper pairs 2.037 and 1.196 V, wake 31.75 ns (wake bench on scratch
+       netlists, extracted).
+   * - E20
+     - A trim search on the tank's impedance at rest is not what a tester
+       can do, and a binary code changed while running passes through
+       distant codes.
+     - minor
+     - Belongs to the tank trim, which is not built.
+     - None yet. Listed as review_E20 in signoff/pending.
