@@ -36,7 +36,11 @@ schematic   ngspice on the whole chain with every block from its schematic
 model       the real-number SystemVerilog model in Icarus Verilog
 =========== =====================================================================
 
-The runs are named in each section. "The sign-off run" is the ``signoff run
+The rows of section 5 and the model's agreement in section 9 are from the CI
+run of commit 7e85f32 (``bash .ci/run`` on a fresh clone with an empty HOME),
+the first with one buffer follower a side and the shortened model and wake
+benches; README sections 3 and 6 give all its rows and its CPU time. The
+other sections name their runs. "The sign-off run" is the ``signoff run
 signoff/tripler.toml`` of the CI run of commit 59bc230 (``bash .ci/run`` on a
 fresh clone with an empty HOME, signoff 1.6c, ngspice 45, the kit's corner
 models), whose circuits, benches and figures are this revision's, and the
@@ -215,9 +219,10 @@ The breakdown row runs at 2.7 V at every corner.
 
 Every row of the specification is listed with its limit, its worst value over
 the corners, where that value was found and the margin left. All values come
-from the sign-off run with the core and the bias mirror extracted, except the
-300-sample mismatch figures, which come from ``make mismatch300 SEED=1`` and
-``SEED=2`` on the revision before the power-down mode (core extracted).
+from the CI run of commit 7e85f32 with the core and the bias mirror
+extracted, except the 300-sample mismatch figures, which come from ``make
+mismatch300 SEED=1`` and ``SEED=2`` on this circuit (core extracted, solved
+with KLU and the samples it could not start rerun with Sparse).
 
 =========================================== =============== ================== =========== ============== =========
 Row                                         Limit           Worst              Corner      Margin         Source
@@ -225,7 +230,7 @@ Row                                         Limit           Worst              C
 Third-harmonic output, per side             at least 150 mV 169.1 mV           slow_hot    19.1 mV        extracted
 Lesser of HRR1 and HRR2, differential       at least 20 dB  32.47 dB           fast_hot    12.47 dB       extracted
 Error ratio, 5 deg input error              at most 1.5     0.65               slow_hot    0.85           extracted
-Output quadrature error, mean and 3 sigma,  within 4 deg    -3.84 deg          tt          0.16 deg       extracted
+Output quadrature error, mean and 3 sigma,  within 4 deg    -2.98 deg          tt          1.02 deg       extracted
 30 samples
 Same, 300 samples, seed 1                   within 4 deg    3.33 +/- 0.15 deg  tt          0.67 deg       extracted
 Same, 300 samples, seed 2                   within 4 deg    3.37 +/- 0.15 deg  tt          0.63 deg       extracted
@@ -233,22 +238,20 @@ Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     1.01 dB            f
 Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.444 V            fast_cold   0.056 V        extracted
 Supply current at typical                   at most 25 mA   24.33 mA           tt          0.67 mA        extracted
 Technique, third-harmonic peak              within 15 deg   7.3 deg            tt          7.7 deg        extracted
-Technique, fundamental minimum              within 15 deg   5.8 deg            tt          9.2 deg        extracted
-Model against transistors, 24 GHz output    within 1.5 dB   +0.122 dB          slow_cold   1.378 dB       model and
+Technique, fundamental minimum              within 15 deg   5.6 deg            tt          9.4 deg        extracted
+Model against transistors, 24 GHz output    within 1.5 dB   +0.078 dB          slow_cold   1.422 dB       model and
                                                                                                           extracted
 =========================================== =============== ================== =========== ============== =========
 
 The specification judges the error ratio, the mismatch row and the peak V_CE
 on the schematic. The sign-off run holds the extracted core to them as well.
-The 30 mismatch samples spread the quadrature error from -3.84 to 3.49 deg
-(mean minus and plus three sigma), so the lower bound binds with 0.16 deg
-left. This revision's netlist holds the bias mirror's new devices, so the 30
-seeded samples are not the same draws as in the revision before, where they
-read within 3.51 deg. The rows that the locked limits
+The 30 mismatch samples spread the quadrature error from -2.98 to 2.80 deg
+(mean minus and plus three sigma), so the lower bound binds with 1.02 deg
+left. With two buffer followers a side they read -3.84 deg. The rows that the locked limits
 add for the main function and for stability are met too: the output
-quadrature error without mismatch is at most 0.063 deg (slow_hot), the least
-output at tt alone is 330.0 mV, and the ringing left 4 to 5 ns after a 50 mV,
-20 ps supply kick is at most 0.0086 mV (slow_cold), against 2 mV. The
+quadrature error without mismatch is at most 0.061 deg (slow_hot), the least
+output at tt alone is 329.8 mV, and the ringing left 4 to 5 ns after a 50 mV,
+20 ps supply kick is at most 0.0089 mV (slow_cold), against 2 mV. The
 project's own rows on the model are in section 9, and the rows of the
 power-down mode in section 10.
 
@@ -334,7 +337,8 @@ sign-off run, the row's own samples          30      extracted -0.17 deg  1.22 d
 The 300-sample runs are of the revision with one buffer follower a side.
 With the KLU solver 32 samples of each seed lost their operating point, and
 their run decks were rerun with the Sparse solver, which reads the same
-figures where both converge. None of the 600 samples lies outside 4 deg. The
+figures where both converge. The configuration has since gone back to Sparse,
+and the two seeds were not run again. None of the 600 samples lies outside 4 deg. The
 sensitivity table of this design (``make sensitivity``) predicts 3.19 deg,
 and the two seeds read 4 % and 6 % over it. Two buffer followers a side read
 3.90 and 3.92 deg. The row's 30 samples (-3.84 deg) are of the sign-off run
@@ -715,7 +719,9 @@ schematic. The coil's differential inductance falls to 0.7 of its value, the
 tanks resonate near 29 GHz and the 24 GHz output falls by about 10 dB. It
 must fail model_third_harmonic at every corner. With the swing path, the
 sign-off run's fault run read the model's least output at 54.9 mV (slow_hot)
-to 83.3 mV, under 150 mV at all five corners, so the fault was caught. Hand
+to 83.3 mV, under 150 mV at all five corners, so the fault was caught. With
+the shortened bench and one buffer follower a side, the fault run of the CI
+run of commit 7e85f32 read 54.4 mV (slow_hot) to 82.3 mV, caught again. Hand
 runs of the model bench on the patched copy (``signoff sim
 signoff/tripler.toml model``, slow_hot and fast_cold) showed the model still
 following the patched chain within 0.05 dB. No new fault was planted for the swing path. The slips

@@ -304,7 +304,10 @@ With KLU the operating point failed on 32 of the 300 samples of each seed
 a figure of its own. Each failed sample's own run deck was rerun unchanged
 but for the solver, with Sparse (*scratch*), and the figures below take those
 32 values with the other 268 from the signoff runs. Three samples of each
-seed that converged with KLU read the same with Sparse to 1e-6 deg.
+seed that converged with KLU read the same with Sparse to 1e-6 deg. The
+tripler configuration has since gone back to Sparse (fig-quad-tripler design
+notes, section 8.7), so ``make mismatch300`` now solves every sample with
+Sparse; the two seeds were not run again after that change.
 
 .. list-table::
    :header-rows: 1

@@ -72,74 +72,77 @@ datasheet (fig-quad-tripler: 24 GHz quadrature LO tripler, section 3).
 The datasheet gives every figure with its source and the run that made it, the
 coils and their capacitance sweep, the model and its sweeps, the LO-line load
 range, the power-down mode and the curves. The figures below come from the
-`signoff run signoff/tripler.toml` of the CI run of commit 59bc230 (`bash
+`signoff run signoff/tripler.toml` of the CI run of commit 7e85f32 (`bash
 .ci/run` on a fresh clone with an empty HOME) with signoff 1.6c, ngspice 45
-and the kit's corner models, whose circuits, benches and figures are this
-revision's. That run simulates the drawn core and the drawn
-bias mirror from their extractions (capacitance only, from
-`build/gds/tripler_core.gds` and `build/gds/bias_mirror.gds`) and the buffers,
-traps and coils from their schematics. signoff's table prints "on the
-schematic" beside every row of this configuration, whatever netlist the run
-used. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs, 2.3 V, -40 C),
-slow_hot (ss, wcs, 2.3 V, 85 C), fast_hot (ff, bcs, 2.7 V, 85 C) and fast_cold
-(ff, bcs, 2.7 V, -40 C). The breakdown row runs at 2.7 V at every corner.
-Every bench of the running IP holds en at 0.9 V, its least high level.
+and the kit's corner models, whose circuits and benches are this revision's.
+That run simulates the drawn core and the drawn bias mirror from their
+extractions (capacitance only, from `build/gds/tripler_core.gds` and
+`build/gds/bias_mirror.gds`) and the buffers, traps and coils from their
+schematics. signoff's table prints "on the schematic" beside every row of
+this configuration, whatever netlist the run used. The corners are tt
+(2.5 V, 27 C), slow_cold (ss, wcs, 2.3 V, -40 C), slow_hot (ss, wcs, 2.3 V,
+85 C), fast_hot (ff, bcs, 2.7 V, 85 C) and fast_cold (ff, bcs, 2.7 V, -40 C).
+The breakdown row runs at 2.7 V at every corner. Every bench of the running
+IP holds en at 0.9 V, its least high level.
 
 | Row | Limit | Worst | Corner | Margin | Source |
 |---|---|---|---|---|---|
-| function_typical, 24 GHz output | at least 150 mV | 330.0 mV | tt | 180.0 mV | extracted |
-| function_corners, quadrature error | within 4 deg | 0.063 deg | slow_hot | 3.94 deg | extracted |
-| third_harmonic, output per side | at least 150 mV | 172.7 mV | slow_hot | 22.7 mV | extracted |
-| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 30.39 dB | fast_hot | 10.39 dB | extracted |
+| function_typical, 24 GHz output | at least 150 mV | 329.8 mV | tt | 179.8 mV | extracted |
+| function_corners, quadrature error | within 4 deg | 0.061 deg | slow_hot | 3.94 deg | extracted |
+| third_harmonic, output per side | at least 150 mV | 169.1 mV | slow_hot | 19.1 mV | extracted |
+| harmonic_rejection, lesser of HRR1 and HRR2 | at least 20 dB | 32.46 dB | fast_hot | 12.46 dB | extracted |
 | error_ratio, 5 deg input error | at most 1.5 | 0.65 | slow_hot | 0.85 | extracted |
-| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | -3.84 deg | tt | 0.16 deg | extracted |
+| quadrature_mismatch, mean and 3 sigma, 30 samples | within 4 deg | -2.98 deg | tt | 1.02 deg | extracted |
 | flatness, 7.9 to 8.1 GHz | at most 3 dB | 1.01 dB | fast_hot | 1.99 dB | extracted |
 | collector_emitter_peak at 2.7 V | at most 1.5 V | 1.444 V | fast_cold | 0.056 V | extracted |
 | supply_current | at most 25 mA | 24.33 mA | tt | 0.67 mA | extracted |
-| stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0086 mV | slow_cold | 1.991 mV | extracted |
+| stability, ringing 4 to 5 ns after the kick | at most 2 mV | 0.0089 mV | slow_cold | 1.991 mV | extracted |
 | technique_third, h3 peak from quadrature | at most 15 deg | 7.3 deg | tt | 7.7 deg | extracted |
-| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 5.8 deg | tt | 9.2 deg | extracted |
-| model_agreement, model against chain at 24 GHz | within 1.5 dB | +0.122 dB | slow_cold | 1.378 dB | model and extracted |
-| model_amplitude_close (project row), the same figure | within 0.5 dB | +0.122 dB | slow_cold | 0.378 dB | model and extracted |
-| model_error_ratio (project row), model error ratio less the chain's | within 0.1 | +0.053 | fast_cold | 0.047 | model and extracted |
-| model_third_harmonic (project row), model output per side | at least 150 mV | 172.95 mV | slow_hot | 22.95 mV | model |
-| third_harmonic_margin (project row, gates nothing) | at least 168 mV | 172.7 mV | slow_hot | 4.7 mV | extracted |
-| harmonic_rejection_margin (project row, gates nothing) | at least 21 dB | 30.39 dB | fast_hot | 9.39 dB | extracted |
-| third_harmonic_stretch | at least 250 mV | 172.7 mV (missed, gates nothing) | slow_hot | -77.3 mV | extracted |
+| technique_fundamental, h1 minimum from quadrature | at most 15 deg | 5.6 deg | tt | 9.4 deg | extracted |
+| model_agreement, model against chain at 24 GHz | within 1.5 dB | +0.078 dB | slow_cold | 1.422 dB | model and extracted |
+| model_amplitude_close (project row), the same figure | within 0.5 dB | +0.078 dB | slow_cold | 0.422 dB | model and extracted |
+| model_error_ratio (project row), model error ratio less the chain's | within 0.1 | +0.049 | fast_cold | 0.051 | model and extracted |
+| model_third_harmonic (project row), model output per side | at least 150 mV | 169.08 mV | slow_hot | 19.08 mV | model |
+| third_harmonic_margin (project row, gates nothing) | at least 168 mV | 169.1 mV | slow_hot | 1.1 mV | extracted |
+| harmonic_rejection_margin (project row, gates nothing) | at least 21 dB | 32.46 dB | fast_hot | 11.46 dB | extracted |
+| third_harmonic_stretch | at least 250 mV | 169.1 mV (missed, gates nothing) | slow_hot | -80.9 mV | extracted |
 | error_ratio_stretch | at most 1.1 | 0.65 | slow_hot | 0.45 | extracted |
 | off_current (project row), en at 0 V | at most 10 uA | 0.167 uA | slow_hot | 9.83 uA | extracted |
-| en_low_threshold (project row), en at 0.3 V | at most 10 uA | 6.97 uA | slow_hot | 3.03 uA | extracted |
+| en_low_threshold (project row), en at 0.3 V | at most 10 uA | 7.23 uA | slow_hot | 2.77 uA | extracted |
 | off_reference (project row), into iref while off | at most 1 uA | 0.0014 uA | fast_hot | 0.9986 uA | extracted |
-| wake_time (project row) | at most 100 ns | 43.2 ns | slow_hot | 56.8 ns | extracted |
+| wake_time (project row) | at most 100 ns | 43.4 ns | slow_hot | 56.6 ns | extracted |
 | mode_breakdown (project row), V_CE while conducting through wake and turn-off | at most 1.5 V | 2.719 V (unmet, pending) | fast_cold | -1.219 V | extracted |
-| en_high_threshold (project row), output with en at 0.9 V | at least 150 mV | 172.7 mV | slow_hot | 22.7 mV | extracted |
+| en_high_threshold (project row), output with en at 0.9 V | at least 150 mV | 169.1 mV | slow_hot | 19.1 mV | extracted |
 
 The specification judges error_ratio, quadrature_mismatch and
 collector_emitter_peak on the schematic, and the run above holds the extracted
-core to them as well. Every row of the specification is met with en high, and
-the power-down switches cost 0.07 dB of output at slow_hot (172.67 mV against
-173.98 mV before them). mode_breakdown is not met and stands on the pending
-list after its first attempt, so the run ends SIGNOFF OPEN: the input
-followers, the buffer sinks and the upper pairs pass V_BE = 0.5 V with their
-collectors near vdd while their bias lines rise or fall, and the lever is a
-switched supply for the stacks (fig-quad-tripler design notes, section 8.4).
+core to them as well. Every row of the specification is met with en high.
+The buffers have one follower a side since the fifth spread attempt, which
+took 3.6 mV of output at slow_hot and left the 168 mV margin row 1.1 mV.
+mode_breakdown is not met after its second attempt and stands on the pending
+list, so the run ends SIGNOFF OPEN: the input followers (2.29 to 2.69 V), the
+buffer sinks (2.27 to 2.72 V) and the upper pairs (2.29 to 2.58 V) pass
+V_BE = 0.5 V with their collectors near vdd while their bias lines rise or
+fall (fig-quad-tripler: mode_breakdown, first attempt, and second attempt).
 All four planted faults were caught.
 
 quadrature_mismatch on 300 samples with the core extracted reads 3.33 +/- 0.15
 deg from seed 1 (`make mismatch300 SEED=1`, sigma 1.090 deg) and
-3.37 +/- 0.15 deg from seed 2 (sigma 1.089 deg), against 4 deg, with one
-buffer follower a side. With KLU, 32 samples of each seed lose their
-operating point and were rerun with the Sparse solver. One follower a side
-costs 3.6 mV of output at slow_hot (169.1 mV, `signoff sim`, extracted),
-and the table above is of two followers a side. The records of the work are
-fig-quad-tripler quadrature mismatch, fourth and fifth attempts. The row's
-own 30 samples read -3.84 deg at this revision, 3.51 deg before.
+3.37 +/- 0.15 deg from seed 2 (sigma 1.089 deg), against 4 deg and the
+project's 3.5 deg of margin, with one buffer follower a side (fig-quad-tripler
+quadrature mismatch, fifth attempt). Those runs were solved with KLU, and the
+32 samples of each seed that KLU could not start were rerun with Sparse,
+which reads the same figures where both converge; the tripler configuration
+has since gone back to Sparse and the seeds were not run again. The
+sensitivity table of this design (`make sensitivity`) predicted 3.19 deg.
+The row's own 30 samples read -2.98 deg in the CI run above.
 
 The drawn core has its own configuration, `signoff/tripler_core.toml`, whose
 run in the same CI run gives SIGNOFF PASS: DRC with no violation, LVS with 160
 devices and 17 ports matched, 823.6 fF of extracted wiring on 39514 um^2
-(274.4 by 144.0 um), and core_third_harmonic (the chain with the core
-extracted, at least 150 mV) at 172.4 mV worst, at slow_hot. The layout is
+(274.4 by 144.0 um, from the CI run of 59bc230; the core has not changed
+since), and core_third_harmonic (the chain with the core extracted, at least
+150 mV) at 168.8 mV worst, at slow_hot. The layout is
 drawn by `layout/tripler_core.py`. The bias mirror's configuration,
 `signoff/bias_mirror.toml`, gives SIGNOFF PASS in the same CI run: DRC with no
 violation, LVS with 49 devices and 9 ports matched, 430.6 fF of extracted
@@ -158,7 +161,9 @@ layout-image`).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints on every run. At this revision it holds
-mode_breakdown alone.
+mode_breakdown, the cost of the proof (113 CPU-minutes and 26.6 minutes
+against 100 and 20), and the four findings of the design review that belong
+to the tank trim (E12, E13, E14 and E20).
 
 The power-down mode's figures at every corner, the wake transient and the
 conditions of its benches are in the datasheet, section 10. The wake at tt
@@ -170,16 +175,17 @@ The real-number model (`model/quad_tripler.sv`) follows the transistors in
 amplitude and in phase. Its swing path, the cells' answer to the tanks' 24 GHz
 swing, comes from block runs of the model bench (datasheet, section 9). The
 table gives the model against the bench's own chain runs (at quadrature and
-with Q 5 deg early and late, core extracted) from `make model-parameters` on
-this revision, the same bench and corners as the CI run's model rows.
+with Q 5 deg early and late, core extracted) from the model bench of the CI run
+of commit 7e85f32, whose 19 transient runs of 2.5 ns and one AC run replace the
+longer bench's 30 runs of 4 ns (fig-quad-tripler design notes, section 9.4).
 
 | Corner | Amplitude error, worse channel | Error ratio, model | Error ratio, chain | Model less chain | Quadrature error, model | Quadrature error, chain |
 |---|---|---|---|---|---|---|
-| tt | +0.110 dB | 0.547 | 0.532 | +0.015 | 0.050 deg | 0.028 deg |
-| slow_cold | +0.122 dB | 0.514 | 0.470 | +0.044 | 0.044 deg | 0.046 deg |
-| slow_hot | +0.014 dB | 0.647 | 0.646 | +0.001 | 0.060 deg | 0.063 deg |
-| fast_hot | +0.066 dB | 0.407 | 0.404 | +0.003 | 0.027 deg | 0.020 deg |
-| fast_cold | +0.066 dB | 0.384 | 0.331 | +0.053 | 0.027 deg | 0.024 deg |
+| tt | +0.075 dB | 0.544 | 0.534 | +0.010 | 0.025 deg | 0.032 deg |
+| slow_cold | +0.078 dB | 0.514 | 0.470 | +0.044 | 0.046 deg | 0.048 deg |
+| slow_hot | -0.004 dB | 0.638 | 0.647 | -0.008 | -0.010 deg | 0.064 deg |
+| fast_hot | +0.033 dB | 0.404 | 0.404 | -0.001 | 0.014 deg | 0.021 deg |
+| fast_cold | +0.033 dB | 0.380 | 0.330 | +0.049 | 0.015 deg | 0.026 deg |
 
 The shortest bench of each block (chain, breakdown and rest) also runs at the
 crossings of the ranges, in `signoff/crossings.toml` under rows of its own that
@@ -188,22 +194,23 @@ transistors (ss, hbt wcs) with fast passives (res and cap bcs) and the reverse,
 each at both temperature and both supply ends, and add slow and cold at 2.7 V
 and fast and hot at 2.3 V. The breakdown row runs at 2.7 V at every corner. The
 table gives every figure of the `signoff run signoff/crossings.toml` in the CI
-run of this revision (SIGNOFF PASS), with the drawn core and bias mirror
-extracted. Every row is met, the margin rows included. The worst V_CE,
+run of commit 7e85f32 (SIGNOFF PASS), with the drawn core and bias mirror
+extracted. Every row is met, the margin rows included: the least output,
+169.3 mV at slowhbt_fastrc_hot_low, leaves 1.3 mV over 168 mV. The worst V_CE,
 1.488 V at slowhbt_fastrc_hot_low, leaves 12 mV.
 
 | Corner | Process, hbt, res and cap | vdd, temp | h3_min_mv (min 150) | hrr_min_db (min 20) | vce_peak_v at 2.7 V (max 1.5) | ring_mv (max 2) |
 |---|---|---|---|---|---|---|
-| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 266.2 | 34.70 | 1.369 | 0.0086 |
-| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 259.2 | 31.28 | 1.395 | 0.0017 |
-| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 251.2 | 34.50 | 1.468 | 0.0015 |
-| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 252.3 | 33.83 | 1.468 | 0.0014 |
-| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 171.6 | 33.52 | 1.488 | 0.0008 |
-| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 172.9 | 32.72 | 1.488 | 0.0007 |
-| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 373.1 | 36.31 | 1.437 | 0.0146 |
-| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 379.7 | 34.68 | 1.437 | 0.0146 |
-| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 287.3 | 33.00 | 1.419 | 0.0097 |
-| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 294.1 | 31.91 | 1.419 | 0.0097 |
+| slow_cold_high | ss, wcs, wcs, wcs | 2.7 V, -40 C | 260.4 | 37.26 | 1.369 | 0.0089 |
+| fast_hot_low | ff, bcs, bcs, bcs | 2.3 V, 85 C | 261.4 | 33.22 | 1.358 | 0.0018 |
+| slowhbt_fastrc_cold_low | ss, wcs, bcs, bcs | 2.3 V, -40 C | 248.1 | 37.28 | 1.468 | 0.0015 |
+| slowhbt_fastrc_cold_high | ss, wcs, bcs, bcs | 2.7 V, -40 C | 249.9 | 36.77 | 1.468 | 0.0015 |
+| slowhbt_fastrc_hot_low | ss, wcs, bcs, bcs | 2.3 V, 85 C | 169.3 | 35.86 | 1.488 | 0.0012 |
+| slowhbt_fastrc_hot_high | ss, wcs, bcs, bcs | 2.7 V, 85 C | 171.3 | 35.26 | 1.488 | 0.0011 |
+| fasthbt_slowrc_cold_low | ff, bcs, wcs, wcs | 2.3 V, -40 C | 369.7 | 37.76 | 1.404 | 0.0150 |
+| fasthbt_slowrc_cold_high | ff, bcs, wcs, wcs | 2.7 V, -40 C | 376.1 | 36.57 | 1.404 | 0.0150 |
+| fasthbt_slowrc_hot_low | ff, bcs, wcs, wcs | 2.3 V, 85 C | 285.6 | 34.43 | 1.381 | 0.0099 |
+| fasthbt_slowrc_hot_high | ff, bcs, wcs, wcs | 2.7 V, 85 C | 292.4 | 33.60 | 1.381 | 0.0099 |
 
 The first cut missed three rows there, each mended at its cause
 (fig-quad-tripler design notes, sections 4.9 to 4.11). The worst V_CE is an
@@ -215,11 +222,12 @@ integrator's wiring. The benches take the line capacitance from the parameter
 `c_line` (20 fF by default), and `signoff/load_range.toml` holds the
 specification's limits at 10 and 30 fF on rows of its own, at the five corners
 and the three worst crossings. In the `signoff run signoff/load_range.toml` of
-the CI run of this revision (SIGNOFF PASS, extracted) every row is met at both
-loads.
-The least output is 166.4 mV (10 fF, slowhbt_fastrc_hot_low) and the least HRR
-30.14 dB (10 fF, fast_hot). `make load-sweep` finds the chain's rows met up to
-40 fF, the largest load swept, where slow_hot reads 165.9 mV. The datasheet,
+the CI run of commit 7e85f32 (SIGNOFF PASS, extracted) every row is met at
+both loads. The least output is 163.4 mV (30 fF, slow_hot), the least HRR
+32.21 dB (10 fF, fast_hot) and the worst V_CE 1.488 V (30 fF,
+slowhbt_fastrc_hot_low). `make load-sweep`, on the revision with two buffer
+followers a side, found the chain's rows met up to 40 fF, the largest load
+swept, where slow_hot read 165.9 mV. The datasheet,
 section 8.2, gives the whole table and the curve.
 
 ![output and rejection against LO-line load](doc/load_range.png)
@@ -307,44 +315,84 @@ pending list and runs `signoff run` on every configuration in `signoff/`.
 
 ## 6 Run times
 
-These times were taken on an 8-core machine, each ngspice run on one thread,
-with the core extracted. Runs marked "beside" shared the machine with the run
-named. The rows within the CI run are of the CI run of commit 59bc230, whose
-circuits, benches and figures are this revision's (the later commits give
-the wake and model benches longer time-outs, add a test and write the model's
-balance once, with the same sweep tables); the model rows
-outside CI are of this revision, and the others were measured on the
-revision before the power-down mode.
+The CI run of commit 7e85f32 (`/usr/bin/time bash .ci/run` on a fresh clone
+with an empty HOME, alone on eight cores, each ngspice run on one thread)
+took 26.6 minutes of wall time and 113.0 CPU-minutes (6716.8 s user and 63.5 s
+system). The table splits its CPU time by step, from `/usr/bin/time` around
+each step, and within a step by bench and fault, from process accounting of
+each ngspice run matched to its run folder by the time its log ended
+(`doc/cpu_table.py`, which `.ci/run` calls). The remaining 0.2 CPU-minutes
+went to installing packages. 42 of the run's ngspice runs ended too close to
+another to be told apart, and their time is in their step's rest, with
+signoff's own work, the post scripts, DRC, LVS and extraction. The faults
+rerun their rows at every corner: the coil fault reruns the model bench.
+
+| Step | Bench or fault | Runs | CPU-minutes | Step's wall time |
+|---|---|---|---|---|
+| tests | whole step |  | 0.72 | 0.4 min |
+| layout | whole step |  | 0.02 | 0.0 min |
+| bias_mirror | mirror_power_down | 4 | 0.28 | 0.1 min |
+| bias_mirror | rest of the step |  | 0.31 |  |
+| crossings | breakdown | 9 | 1.90 | 0.8 min |
+| crossings | chain | 7 | 1.35 |  |
+| crossings | rest | 9 | 1.45 |  |
+| crossings | rest of the step |  | 1.45 |  |
+| load_range | breakdown | 14 | 3.03 | 1.3 min |
+| load_range | chain | 13 | 2.41 |  |
+| load_range | rest | 11 | 1.76 |  |
+| load_range | rest of the step |  | 2.64 |  |
+| tripler | breakdown | 4 | 1.70 | 23.4 min |
+| tripler | chain | 29 | 10.75 |  |
+| tripler | flatness | 4 | 5.68 |  |
+| tripler | model | 36 | 20.11 |  |
+| tripler | power_down | 5 | 0.78 |  |
+| tripler | quadrature | 5 | 4.96 |  |
+| tripler | rest | 2 | 0.69 |  |
+| tripler | technique | 4 | 4.22 |  |
+| tripler | wake | 9 | 7.40 |  |
+| tripler | fault buffer_q_crossed | 5 | 2.25 |  |
+| tripler | fault coil_coupling_slip | 43 | 20.55 |  |
+| tripler | fault mirror_switch_open | 3 | 0.35 |  |
+| tripler | rest of the step |  | 14.97 |  |
+| tripler_core | chain | 4 | 0.66 | 0.3 min |
+| tripler_core | rest of the step |  | 0.45 |  |
+| all steps | | | 112.83 | 26.4 min |
+
+The cost of the proof is not met: the budget is 100 CPU-minutes and 20
+minutes of wall time. The model bench on Sparse takes about 4 CPU-minutes a
+corner against the 3 asked (2.3 with KLU, which lost an operating point at
+fast_hot), and the coil fault runs it again, so the two take 40.7 of the
+113; the faults ran one after another for 789 s. The item stands on the
+pending list. The wake bench takes 1.5 CPU-minutes a corner.
+
+Other runs, each timed alone:
 
 | Run | Wall time |
 |---|---|
-| layout scripts (`make layout`), core and bias mirror | 2 s |
-| chain at one corner (`make chain`, with the layout) | 13 s |
-| model bench at one corner (`signoff sim signoff/tripler.toml model --corner tt`), two stages, ten workers in the second | 2 min 38 s |
-| model bench at the five corners (`make model-parameters JOBS=2`) | 11 min 4 s |
-| model bench at one corner, within the CI run beside the other benches | 849 s (tt) to 1036 s (slow_hot) |
-| both model sweeps at the five corners (`make sweep-phase sweep-amplitude`) | 0.2 s |
-| model sweep curves (`make model-plots`) | 2 s |
-| technique sweep and chain at tt (`make plot-runs`), beside `make load-sweep` | 1 min 28 s |
-| LO-line load sweep (`make load-sweep JOBS=2`), three corners of seven loads each, beside `make plot-runs` | 3 min 4 s |
-| input-frequency sweep (`make response JOBS=3`), five corners, beside `make coil-sweep` | 4 min 1 s |
-| coil capacitance sweep (`make coil-sweep JOBS=2`), three corners of ten points each, beside `make response` | 4 min 17 s |
-| datasheet curves (`make plots SEED=1`, `make load-plot`, `make layout-image`) | 6 s, 1 s and 1 s |
-| DRC, LVS and extraction of the core, within `signoff run signoff/tripler_core.toml` | 5 s, 1 s and 1 s |
-| power_down bench at one corner, within the CI run | 27 to 83 s |
-| wake bench at one corner, within the CI run beside the other benches, one run of 126 ns | 429 s (fast_hot) to 1342 s (slow_cold) |
-| wake bench at one corner, two runs of 58 and 27 ns, alone on one core of a shared machine (`signoff sim signoff/tripler.toml wake -j 1`, this revision) | 90 s (tt, fast_hot) to 163 s (fast_cold) |
-| wake bench at fast_cold, two runs, alone on two cores (`taskset -c 5,6`, `-j 2`, this revision) | 133 s |
-| DRC, LVS and extraction of the bias mirror, within `signoff run signoff/bias_mirror.toml` | 5 s, 1 s and 1 s |
-| rows and faults within `signoff run signoff/tripler.toml`, in the CI run | 2142 s and 722 s |
-| whole CI (`bash .ci/run` on a fresh clone, empty HOME, eight cores) | 57 min 17 s |
+| layout scripts (`make layout`), core and bias mirror | 1 s |
+| model bench at tt alone on two cores (`BENCH_CORES=2 taskset -c 2,3 signoff sim signoff/tripler.toml model --corner tt -j 2`), Sparse | 137 s, 3.9 CPU-minutes |
+| model bench at slow_cold alone on two cores, before it went back to Sparse (KLU) | 75 s, 2.2 CPU-minutes |
+| wake bench at fast_cold alone on two cores (`BENCH_CORES=2 taskset -c 0,1 signoff sim signoff/tripler.toml wake --corner fast_cold -j 2`) | 90 s |
+| technique bench at tt alone on two cores (`BENCH_CORES=2 taskset -c 4,5`) | 124 s |
+| model bench at the five corners (`make model-parameters JOBS=2`), KLU, two followers a side | 404 s |
+| sensitivity table (`make sensitivity JOBS=3`) | 59 s |
+| 300 samples (`make mismatch300 SEED=1 JOBS=3`), KLU | 1050 s |
 
 ## 7 Benches
 
 Every bench is a plain ngspice deck in `benches/` but technique, model and
-wake, command benches. Every bench of the running IP holds en at 0.9 V, its
-least high level (`benches/en_high.spice`). The figures are computed by `benches/measure.py`, whose tests are in
-`tests/`.
+wake, command benches. A command bench runs at most `BENCH_CORES` ngspice
+runs at once (1 unless set, never more than the cores the process may use),
+each on one thread in its own folder, and has no time-out of its own:
+signoff's `minutes` in `signoff/tripler.toml` bound it, each at least three
+times the bench's time alone on two cores, as measured beside the setting.
+The wake and technique benches solve with KLU and a teraohm shunt on every
+node; the model bench and the plain decks of the tripler and bias-mirror
+configurations solve with Sparse, and the crossings, load-range and core
+configurations with KLU and the shunt (fig-quad-tripler design notes,
+section 8.7). Every bench of the running IP holds en at 0.9 V, its least
+high level (`benches/en_high.spice`). The figures are computed by
+`benches/measure.py`, whose tests are in `tests/`.
 
 | Bench | Figures | Stimulus |
 |---|---|---|
@@ -353,8 +401,8 @@ least high level (`benches/en_high.spice`). The figures are computed by `benches
 | flatness | deviation_db | 7.9, 8.0 and 8.1 GHz, 16 input periods each |
 | breakdown | vce_peak_v | chain stimulus at 2.7 V, every npn13G2 of the IP over the whole run |
 | rest | ring_mv | 50 mV, 20 ps vdd kick and 20 ps differential input pulse at 1 ns, window 5 to 6 ns |
-| technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output |
-| model | amplitude_error_db, error_ratio_error, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio, chain_error_ratio, chain_quad_error_deg, swing_fit_residual, off_output_mv | cell runs with the collector pins held at five Q lags and two 1 dB drive steps; swing runs at Q lags 72, 90 and 108 deg with one channel's pins and taps forced at its expected 24 GHz swing and 90 deg on; AC runs from the collector taps through tanks and buffers; the model in Icarus, once with en low; and the chain at quadrature and with Q 5 deg early and late to compare |
+| technique | h3_peak_offset_deg, h1_min_offset_deg | whole chain, Q input lag over 24 points 15 deg apart, I output, in four shares run as the bench's cores allow |
+| model | amplitude_error_db, error_ratio_error, h3_min_mv, hrr_min_db, quad_error_deg, error_ratio, chain_error_ratio, chain_quad_error_deg, swing_fit_residual, off_output_mv | 2.5 ns runs read over 1.5 to 2.5 ns: cell runs with the collector pins and coil taps held at vdd, at Q lags 18, 54 and 90 deg, the twin Q cell standing for the I cell at 180 deg less the lag, plus 72 and 90 deg, and one 1 dB upper and one lower drive step at three lags; forced swing runs with both channels at 72 deg and the I channel at 90 deg, each at its expected 24 GHz swing and 90 deg on; AC runs from the collector taps through tanks and buffers; the model in Icarus, once with en low; and the chain at quadrature and with Q 5 deg early and late to compare |
 | core_chain | h3_min_mv | the chain bench for `signoff/tripler_core.toml`, which includes the other blocks' schematics itself |
 | power_down | off_current_ua, en_low_current_ua, off_reference_ua, en_current_ua | IP running, inputs at rest, en to 0.3 V at 1 ns and to 0 V at 31 ns, mixer quads off with en; each current from 20 ns after its step |
 | wake | wake_time_ns, vce_on_peak_v | two runs with the chain stimulus: en from 0 to 0.9 V at 1 ns with the settled level over 55 to 58 ns, and en from 0.9 V to 0 at 2 ns from the running state, for 25 ns; a command bench that saves only the npn13G2 terminals and the outputs, and prints the worst V_CE while conducting of each device group on stderr |
