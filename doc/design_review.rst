@@ -473,7 +473,7 @@ the run that covers it.
      - 3.33 +/- 0.15 deg (seed 1) and 3.37 +/- 0.15 deg (seed 2) over 300
        samples (``make mismatch300``, extracted, solved with KLU, with the
        32 samples of each seed that KLU could not start rerun on Sparse).
-       The row's own 30 samples: CI_ROW30.
+       The row's own 30 samples: -2.98 deg (CI run of commit 7e85f32).
    * - E16
      - CI took about 297 CPU-minutes, most of it in the model bench run
        twice (by the coil fault) and the wake bench.
@@ -483,7 +483,11 @@ the run that covers it.
        (section 8.6), KLU in the command benches and the fixed-corner
        configurations (section 8.7), and the README's CPU table from
        process accounting.
-     - CI_E16
+     - CI run of commit 7e85f32 (``/usr/bin/time bash .ci/run``, fresh
+       clone, empty HOME, eight cores): 113.0 CPU-minutes and 26.6 minutes,
+       against 100 and 20, so not covered yet and on the pending list
+       (proof_cost). The model bench and its rerun by the coil fault took
+       20.1 and 20.6 CPU-minutes, the wake bench 7.4 (README, section 6).
    * - E17
      - A bench's own ten workers ignored the cores, and its own time-outs
        in seconds then fired on the machine.
