@@ -646,6 +646,14 @@ fast_hot  522.9 mV +0.035 dB 0.404  0.405  -0.000 0.020 deg  0.022 deg  261.5 mV
 fast_cold 664.0 mV +0.035 dB 0.381  0.331  +0.049 0.021 deg  0.026 deg  332.0 mV
 ========= ======== ========= ====== ====== ====== ========== ========== ========
 
+The table above is of the revision with two buffer followers a side, with
+the bench's runs on KLU. With one follower a side and the bench on Sparse,
+the CI run of commit 7e85f32 reads +0.078 dB worst (slow_cold), +0.049 of
+error ratio (fast_cold) and 169.08 mV of model output (slow_hot), every row
+met (README, section 3). The committed parameter files and the sweeps of
+section 9.4 were made again on that circuit by ``make model-parameters
+JOBS=5``, ``make sweep-phase sweep-amplitude`` and ``make model-plots``.
+
 The worst amplitude error is +0.094 dB (slow_cold), 0.406 dB inside 0.5 dB;
 the worst error ratio error is +0.049 (fast_cold), 0.051 inside 0.1; the
 model's least output is 172.80 mV per side (slow_hot), and the chain's least
