@@ -688,29 +688,27 @@ corner from the committed parameter files and write their tables to
 ``build/model/``. They are not part of CI. The input quadrature error is swept
 from -10 to +10 deg in 1 deg steps and the I over Q amplitude error from -1 to
 +1 dB in 0.1 dB steps, split evenly between the inputs. The model's tables
-from the parameters of ``make model-parameters`` above give:
+from the parameters of ``make model-parameters JOBS=5`` on this circuit (one
+buffer follower a side, bench on Sparse) give:
 
 =========== ================ ================= ================= ================
 Corner      Phase sweep,     Phase sweep,      Amplitude sweep,  Amplitude sweep,
             largest error    least output      largest output    least output
             ratio            per side          error             per side
 =========== ================ ================= ================= ================
-tt          0.574            318.7 mV          0.20 deg          331.1 mV
-slow_cold   0.579            253.7 mV          0.33 deg          263.6 mV
-slow_hot    0.640            167.5 mV          0.13 deg          172.2 mV
-fast_hot    0.420            251.7 mV          0.29 deg          259.4 mV
-fast_cold   0.399            317.7 mV          0.45 deg          328.4 mV
+tt          0.564            318.3 mV          0.19 deg          330.8 mV
+slow_cold   0.552            247.6 mV          0.31 deg          257.2 mV
+slow_hot    0.647            163.9 mV          -0.14 deg         168.5 mV
+fast_hot    0.415            254.4 mV          0.29 deg          262.1 mV
+fast_cold   0.393            320.6 mV          0.44 deg          331.5 mV
 =========== ================ ================= ================= ================
 
 Every point of both sweeps meets the error ratio's 1.5 and the 150 mV output
-in the model. The least point is 167.5 mV per side at slow_hot with 10 deg of
-input error, where the hand chain runs above read 167.7 mV. The largest error
-ratio of each corner falls at +1 deg, where the model's own quadrature error
-of 0.003 to 0.074 deg adds to the slope. A 1 dB input imbalance gives
-0.45 deg of output quadrature error at fast_cold. Against the parameters of
-the longer bench before the cut, the largest error ratio moved by -0.056
-(slow_hot) to +0.029 (slow_cold), the least outputs by -0.1 to -1.3 mV and
-the largest output error of the amplitude sweep by -0.04 to +0.04 deg.
+in the model. The least point is 163.9 mV per side at slow_hot with 10 deg of
+input error. A 1 dB input imbalance gives 0.44 deg of output quadrature error
+at fast_cold. With two followers a side and the longer bench, the same
+sweeps read a largest error ratio of 0.399 to 0.640 and a least output of
+167.5 mV at slow_hot.
 
 .. image:: model_phase_sweep.png
    :alt: model output quadrature error and error ratio against input error
