@@ -271,7 +271,7 @@ def chain_deck(header, netlist):
     """The chain at quadrature, then with Q 5 deg early and late, as the quadrature bench runs it."""
     vectors = " ".join(OUTPUTS)
     lines = ["* model chain runs, the transistors that the model is compared with",
-             chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, solver="* Sparse, as the configuration"),
+             chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE),
              ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}", TRAN,
              f"wrdata chain.dat {vectors}", "destroy all"]
     for name, lag in QUADRATURE.items():

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, harmonic, read_table, technique_figures  # noqa: E402
-from workers import INPUTS, LOADS, BenchError, chain_fixture  # noqa: E402
+from workers import INPUTS, LOADS, SOLVER, BenchError, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 F0        = 8e9
@@ -77,7 +77,7 @@ def point_file(phase_deg):
 # -----------------------------------------------------------------------------
 
 def fixture(header, netlist):
-    return chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE)
+    return chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, solver=SOLVER)
 
 
 def control(phases):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 from measure import (GROUPS, PINS, VBE_ON, MeasureError, group_peaks, node_voltage, npn_devices,  # noqa: E402
                      read_netlist, read_table, wake_time)
-from workers import INPUTS, LOADS, chain_fixture  # noqa: E402
+from workers import INPUTS, LOADS, SOLVER, chain_fixture  # noqa: E402
 import workers  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -91,7 +91,7 @@ def deck(header, netlist, vectors=(), rising=True):
     else:
         title = f"* turn-off: en falls at {T_OFF * 1e9:g} ns, inputs running"
         source, stop, table = en_source(T_OFF, False), OFF_STOP, OFF_TABLE
-    text = f"{title}\n{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, en_high=False)}\n{source}\n"
+    text = f"{title}\n{chain_fixture(header, netlist, F0, NORMAL, AMPLITUDE, en_high=False, solver=SOLVER)}\n{source}\n"
     if vectors:
         text += f"\n{control(vectors, stop, table)}\n"
     return text + "\n.end\n"

@@ -55,13 +55,16 @@ def check_netlist(path, cells):
         raise BenchError(f"{path} defines no {', '.join(missing)}: give the [[bench]] cell = [{listed}]")
 
 
-def chain_fixture(header, netlist, f0, q_lag_deg, amplitude, en_high=True, solver=SOLVER):
-    """The whole chain into its quad loads, as benches/chain.spice builds it, en held high unless the caller drives it."""
+def chain_fixture(header, netlist, f0, q_lag_deg, amplitude, en_high=True, solver=""):
+    """The whole chain into its quad loads, as benches/chain.spice builds it, en held high unless the caller drives it.
+
+    solver is an .option line after the header's, SOLVER where the bench wants KLU.
+    """
     en = f'.include "{EN_HIGH}"\n' if en_high else ""
+    options = f"{solver}\n" if solver else ""
     return f"""\
 .include "{header}"
-{solver}
-.include "{netlist}"
+{options}.include "{netlist}"
 
 .param f_in={f0:g} q_lag_deg={q_lag_deg:g} in_amp={amplitude:g}
 
