@@ -165,25 +165,32 @@ def find_runs(config_folder, step):
 # Matching
 # -----------------------------------------------------------------------------
 
-def parent_of(process, processes):
-    """The record of process's parent, pids being reused over a long run."""
-    best = None
-    for other in processes:
-        if other.pid != process.ppid or other is process:
-            continue
-        if other.start <= process.start + 1.0 and process.start <= other.start + other.elapsed + 1.0:
-            if best is None or other.start > best.start:
-                best = other
-    return best
+def parent_map(processes):
+    """{id(record): its parent's record or None}, pids being reused over a long run."""
+    by_pid = {}
+    for process in processes:
+        by_pid.setdefault(process.pid, []).append(process)
+    parents = {}
+    for process in processes:
+        best = None
+        for other in by_pid.get(process.ppid, ()):
+            if other is process:
+                continue
+            if other.start <= process.start + 1.0 and process.start <= other.start + other.elapsed + 1.0:
+                if best is None or other.start > best.start:
+                    best = other
+        parents[id(process)] = best
+    return parents
 
 
-def step_processes(step, processes):
+def step_processes(step, processes, parents=None):
     """The processes under the step's timer, the 'time' process that starts with it."""
     timers = [p for p in processes if p.command == "time" and abs(p.start - step.start) <= START_SLACK]
     if not timers:
         raise TableError(f"step {step.name}: no timer process in the accounting")
     timer = min(timers, key=lambda p: abs(p.start - step.start))
-    parents = {id(p): parent_of(p, processes) for p in processes}
+    if parents is None:
+        parents = parent_map(processes)
     owned = []
     for process in processes:
         ancestor, hops = parents[id(process)], 0
@@ -221,9 +228,10 @@ def match(runs, processes):
 def table(steps, runs, processes):
     """Rows (step, group, runs, cpu seconds), each step closed by its remainder."""
     rows, unmatched = [], []
+    parents = parent_map(processes)
     for step in steps:
         own_runs = [run for run in runs if run.step == step.name]
-        matched = match(own_runs, step_processes(step, processes)) if own_runs else {}
+        matched = match(own_runs, step_processes(step, processes, parents)) if own_runs else {}
         groups = {}
         for r, run in enumerate(own_runs):
             if r in matched:
