@@ -1144,6 +1144,16 @@ samples and the power-down benches, run on Sparse; the crossings, load-range
 and core configurations, whose decks are the chain, breakdown and rest
 benches at fixed corners, run on KLU with the teraohm shunt.
 
+8.8 Reference leakage read as a missing prefix
+----------------------------------------------
+
+With the teraohm shunt of section 8.7, off_reference read 0.00072 uA at tt,
+and signoff took a value under a thousandth of its 1 uA limit for a figure
+printed without its unit's prefix, so the row went unmeasured (``signoff sim
+signoff/tripler.toml power_down``, extracted). The figure is printed in uA
+by benches/measure.py. Fix: the power_down and mirror_power_down benches
+list it in as_printed; the limit is unchanged.
+
 9 The model under the swing
 ===========================
 
