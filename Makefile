@@ -80,12 +80,13 @@ crossings: deps layout
 load-range: deps layout
 	$(SIGNOFF) run $(LOAD_RANGE) -j $(JOBS)
 
-# 300 mismatch samples of the chain at tt from seed SEED, drawn core and schematic
+# 300 mismatch samples of the chain at tt from seed SEED, drawn core and
+# schematic, the schematic with the core's wiring (core_wiring)
 mismatch300: deps layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --seed $(SEED) -j $(JOBS) --out $(MISMATCH)
 
 mismatch300-schematic: deps
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --seed $(SEED) --schematic -j $(JOBS) --out build/signoff/mismatch300_schematic
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --seed $(SEED) --schematic --at core_wiring=1 -j $(JOBS) --out build/signoff/mismatch300_schematic
 
 pending:
 	@cat signoff/pending

@@ -5,6 +5,9 @@
 .include center_tap_coil.spice
 .include tank_coil.spice
 
+* 1 where the drawn core is simulated from its schematic
+.param core_wiring = 0
+
 .subckt quad_tripler vdd gnd iref en in_i_p in_i_n in_q_p in_q_n
 + out_i_p out_i_n out_q_p out_q_n
 
@@ -59,5 +62,30 @@ xwire_oip out_i_p  gnd cparasitic c=5f      ; buffer to pin, about 50 um
 xwire_oin out_i_n  gnd cparasitic c=5f      ; as out_i_p
 xwire_oqp out_q_p  gnd cparasitic c=5f      ; as out_i_p
 xwire_oqn out_q_n  gnd cparasitic c=5f      ; as out_i_p
+
+* drawn core's own wiring, schematic runs only
+* The core's extraction carries this wiring itself, so it is scaled by
+* core_wiring. Each value is a port net's capacitance in the extraction of
+* build/gds/tripler_core.gds, its coupling to the twin net kept across the
+* pair and the rest taken to ground. The core's inner nets get none.
+xcore_tip tank_i_p      gnd           cparasitic c={core_wiring*6.6f}
+xcore_tin tank_i_n      gnd           cparasitic c={core_wiring*6.5f}
+xcore_ti  tank_i_p      tank_i_n      cparasitic c={core_wiring*2.5f}
+xcore_tqp tank_q_p      gnd           cparasitic c={core_wiring*6.6f}
+xcore_tqn tank_q_n      gnd           cparasitic c={core_wiring*6.5f}
+xcore_tq  tank_q_p      tank_q_n      cparasitic c={core_wiring*2.5f}
+xcore_cip collector_i_p gnd           cparasitic c={core_wiring*8.5f}
+xcore_cin collector_i_n gnd           cparasitic c={core_wiring*8.8f}
+xcore_ci  collector_i_p collector_i_n cparasitic c={core_wiring*2.2f}
+xcore_cqp collector_q_p gnd           cparasitic c={core_wiring*8.5f}
+xcore_cqn collector_q_n gnd           cparasitic c={core_wiring*8.8f}
+xcore_cq  collector_q_p collector_q_n cparasitic c={core_wiring*2.2f}
+xcore_iip in_i_p        gnd           cparasitic c={core_wiring*7.9f}
+xcore_iin in_i_n        gnd           cparasitic c={core_wiring*7.9f}
+xcore_iqp in_q_p        gnd           cparasitic c={core_wiring*7.9f}
+xcore_iqn in_q_n        gnd           cparasitic c={core_wiring*7.9f}
+xcore_up  vupper        gnd           cparasitic c={core_wiring*34.5f}
+xcore_fol vfollow       gnd           cparasitic c={core_wiring*18.3f}
+xcore_snk vsink         gnd           cparasitic c={core_wiring*24.9f}
 
 .ends quad_tripler
