@@ -753,6 +753,32 @@ stopped on its first cap_cmim, which was named with a c prefix and so read
 as a plain capacitor. Every cap_cmim of the core's blocks is now an x
 instance.
 
+4.33 Breakdown on the schematic without the core's wiring
+---------------------------------------------------------
+
+With every block from its schematic, the breakdown row read 1.531 V at
+fasthbt_slowrc_cold_high and 1.499 V at fasthbt_slowrc_hot_high, both at
+2.7 V, on the buffer sinks (``signoff run signoff/schematic.toml`` at
+268bf32, schematic). The extracted core reads 1.404 V at the first of them.
+The drawn core's schematic carries no wiring, because its extraction does
+and LVS refuses ideal capacitors in it. Without the 9 fF of wiring on each
+tank node and the 11 fF on each collector net the tanks resonate higher,
+which with fast transistors and slow passives is nearer 24 GHz, and the
+outputs swing harder over the sinks' emitters.
+
+quad_tripler now adds the core's port wiring, scaled by the parameter
+core_wiring, which every configuration that simulates the core's schematic
+sets to 1. Each value is a port net's capacitance in the core's extraction,
+the coupling between twin tank and collector nets across the pair and the
+rest to ground. The core's inner nets get none, since quad_tripler cannot
+reach them. Scratch runs at fasthbt_slowrc_cold_high (plain capacitors)
+read 1.429 V with this estimate, 1.461 V with the twin coupling taken to
+ground as well, and 1.402 V with every capacitor of the extraction placed on
+the schematic's nets by hierarchical name, so the estimate errs by 25 mV on
+the safe side. The row now reads 1.488 V worst, an input follower at
+start-up at slowhbt_fastrc_hot_high, and 1.416 V at fasthbt_slowrc_cold_high
+(``signoff run signoff/schematic.toml`` at b45dde4, schematic).
+
 5 Crossings
 ===========
 
