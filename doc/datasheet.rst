@@ -32,7 +32,8 @@ Source      Meaning
 extracted   ngspice on the whole chain with tripler_core and bias_mirror from
             their extracted layouts (capacitance only) and every other block
             from its schematic
-schematic   ngspice on the whole chain with every block from its schematic
+schematic   ngspice on the whole chain with every block from its schematic,
+            the drawn core with its port nets' wiring from its extraction
 model       the real-number SystemVerilog model in Icarus Verilog
 =========== =====================================================================
 
@@ -222,7 +223,8 @@ the corners, where that value was found and the margin left. All values come
 from the CI run of commit 7e85f32 with the core and the bias mirror
 extracted, except the 300-sample mismatch figures, which come from ``make
 mismatch300 SEED=1`` and ``SEED=2`` on this circuit (core extracted, solved
-with KLU and the samples it could not start rerun with Sparse).
+with KLU and the samples it could not start rerun with Sparse), and the V_CE
+on the schematic, which comes from the CI run of commit a91ef8e (section 8.1).
 
 =========================================== =============== ================== =========== ============== =========
 Row                                         Limit           Worst              Corner      Margin         Source
@@ -236,6 +238,7 @@ Same, 300 samples, seed 1                   within 4 deg    3.33 +/- 0.15 deg  t
 Same, 300 samples, seed 2                   within 4 deg    3.37 +/- 0.15 deg  tt          0.63 deg       extracted
 Output amplitude, 7.9 to 8.1 GHz input      within 3 dB     1.01 dB            fast_hot    1.99 dB        extracted
 Peak V_CE of any npn13G2 at 2.7 V           at most 1.5 V   1.444 V            fast_cold   0.056 V        extracted
+Same, corners and crossings                 at most 1.5 V   1.488 V            section 8.1 0.012 V        schematic
 Supply current at typical                   at most 25 mA   24.33 mA           tt          0.67 mA        extracted
 Technique, third-harmonic peak              within 15 deg   7.3 deg            tt          7.7 deg        extracted
 Technique, fundamental minimum              within 15 deg   5.6 deg            tt          9.4 deg        extracted
@@ -389,6 +392,33 @@ fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 2.7 V, 85 C   294.1 mV   31.91 dB  
 
 The tank is centred so that slow_hot and slowhbt_fastrc_hot_low, which lie at
 its two sides, read alike (172.67 mV and 171.6 mV).
+
+The breakdown row also runs with every block from its schematic, in
+``signoff/schematic.toml``, at 2.7 V at the five corners and at the four
+crossings that 2.7 V leaves distinct. The drawn core's schematic has no
+wiring of its own, so the top level adds each core port net's capacitance
+from the core's extraction, the coupling between twin tank and collector nets
+across the pair and the rest to ground. The core's inner nets get none. The
+table gives every figure of the ``signoff run signoff/schematic.toml`` in the
+CI run of commit a91ef8e (SIGNOFF PASS, schematic). The worst, 1.488 V at
+slowhbt_fastrc_hot_high, is an input follower at start-up and leaves 12 mV.
+Without the core's wiring the buffer sinks read 1.531 V at
+fasthbt_slowrc_cold_high.
+
+========================== ================= ============= ======================
+Corner                     Process, hbt,     V_CE at 2.7 V Device
+                           res, cap
+========================== ================= ============= ======================
+tt                         tt                1.426 V       buffer sink
+slow_cold                  ss, wcs, wcs, wcs 1.386 V       lower pair
+slow_hot                   ss, wcs, wcs, wcs 1.376 V       lower pair
+fast_hot                   ff, bcs, bcs, bcs 1.382 V       buffer sink
+fast_cold                  ff, bcs, bcs, bcs 1.461 V       lower pair
+slowhbt_fastrc_cold_high   ss, wcs, bcs, bcs 1.486 V       lower pair
+slowhbt_fastrc_hot_high    ss, wcs, bcs, bcs 1.488 V       input follower
+fasthbt_slowrc_cold_high   ff, bcs, wcs, wcs 1.416 V       buffer sink
+fasthbt_slowrc_hot_high    ff, bcs, wcs, wcs 1.394 V       buffer sink
+========================== ================= ============= ======================
 
 8.2 LO-line load
 ----------------
@@ -874,7 +904,8 @@ block measures 172.8 by 86.6 um (14965 um^2) and carries 430.6 fF of extracted w
 capacitance. DRC is clean and LVS matches 40 devices and 9 ports
 (``signoff run signoff/bias_mirror.toml``, SIGNOFF PASS in the CI run). Its own row,
 mirror_off_current, reads 0.164 uA worst, at slow_hot, against 10 uA on the power_down bench with
-the bias mirror extracted and the other blocks from their schematics.
+the bias mirror extracted and the other blocks from their schematics. With the
+core's port wiring on its schematic it reads 0.165 uA (CI run of commit a91ef8e).
 
 .. image:: bias_mirror_layout.png
    :alt: bias_mirror layout

@@ -1180,6 +1180,21 @@ signoff/tripler.toml power_down``, extracted). The figure is printed in uA
 by benches/measure.py. Fix: the power_down and mirror_power_down benches
 list it in as_printed; the limit is unchanged.
 
+8.9 Model bench past its minutes on a slower machine
+----------------------------------------------------
+
+The CI run of d387189 (fresh clone, empty HOME, eight cores) stopped the
+model bench at slow_cold and slow_hot after its 15 minutes, so the model rows
+gave no value there and the coil fault could catch nothing. Every step of
+that run took 2.5 to 3.6 times the CPU time of the CI run of 7e85f32, so
+the machine is slower per core and the minutes measured on the earlier one
+no longer held three times a bench's time. Fix: each command bench was timed
+again on two cores of this machine (BENCH_CORES=2 and taskset, four benches
+at once on the eight cores). The model bench took 534 s at slow_cold and
+786 s at slow_hot, the wake bench 252 s at fast_cold and the technique bench
+385 s at tt, so the model bench now has 40 minutes and the wake bench 13,
+and the technique bench keeps 20.
+
 9 The model under the swing
 ===========================
 

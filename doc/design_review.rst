@@ -9,8 +9,9 @@ which nothing had simulated. The first cut's runs added C1 to C5, and the
 review of the revised plan R10 to R14. The review of the plan after the
 specification was built added R15 and R16, and the review of the margins
 E1 to E3, the review of the fourth attempt's plan E4 to E11, the review
-of the power-down plan R17 to R21, and the review of the plan for the
-proof's cost and the tank trim E12 to E20. Each
+of the power-down plan R17 to R21, the review of the plan for the
+proof's cost and the tank trim E12 to E20, and a breakdown run of the
+schematic at the crossings C6. Each
 finding below is covered by a bench or a run of this project. Every result
 is from the runs of this revision (tapped tank coil, series tank halves, the
 coils' own capacitance) unless it names an earlier one: ``signoff run
@@ -487,7 +488,9 @@ the run that covers it.
        clone, empty HOME, eight cores): 113.0 CPU-minutes and 26.6 minutes,
        against 100 and 20, so not covered yet and on the pending list
        (proof_cost). The model bench and its rerun by the coil fault took
-       20.1 and 20.6 CPU-minutes, the wake bench 7.4 (README, section 6).
+       20.1 and 20.6 CPU-minutes, the wake bench 7.4. The CI run of commit
+       a91ef8e, on a machine slower per core, took 323.1 CPU-minutes and
+       76.4 minutes (README, section 6).
    * - E17
      - A bench's own ten workers ignored the cores, and its own time-outs
        in seconds then fired on the machine.
@@ -496,9 +499,10 @@ the run that covers it.
        (default 1, never more than the process may use), with no time-out
        of their own, and signoff's minutes are at least three times each
        bench's time alone on two cores.
-     - Known-answer tests of the pool (tests/test_technique.py). Alone on
-       two cores: model 75 s (slow_cold) and 85 s (tt), wake 90 s
-       (fast_cold), technique 124 s (tt), against 15, 8 and 20 minutes.
+     - Known-answer tests of the pool (tests/test_technique.py). On two
+       cores each, four benches at once on eight: model 786 s (slow_hot),
+       wake 252 s (fast_cold), technique 385 s (tt), against 40, 13 and 20
+       minutes (design notes, section 8.9).
    * - E18
      - The input followers have no headroom to give, so a collector switch
        must replace part of the 300 ohm feed, not add to it.
@@ -526,3 +530,10 @@ the run that covers it.
      - minor
      - Belongs to the tank trim, which is not built.
      - None yet. Listed as review_E20 in signoff/pending.
+   * - C6
+     - Schematic at fasthbt_slowrc_cold_high and 2.7 V, buffer sinks at
+       1.531 V, since the core's schematic lacked its wiring.
+     - minor
+     - quad_tripler adds the core's port wiring from its extraction.
+     - signoff/schematic.toml in the CI run of commit a91ef8e, 1.488 V
+       worst (slowhbt_fastrc_hot_high), schematic.

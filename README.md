@@ -49,7 +49,7 @@ stay schematic.
 | output_buffer | circuits/output_buffer.spice | one emitter follower a side with a base stopper, unit sinks, output pull-ups while off |
 | tank_coil | circuits/tank_coil.spice | lumped tapped tank coil, 0.50 nH, Q 10 at 24 GHz, k 0.5, collector taps at n = 0.55 with k_tap 0.65, 8.5 fF an end and 3.2 fF across |
 | center_tap_coil | circuits/center_tap_coil.spice | lumped trap coil, 1.8 nH, Q 10 at 24 GHz, k 0.5, 12.9 fF an end and 4.9 fF across |
-| quad_tripler | circuits/quad_tripler.spice | top level, tank coils, 4 ohm centre-tap resistors, output traps (1.8 nH between two 0.42 pF, series resonant at 8 GHz), estimated wire loads outside the core |
+| quad_tripler | circuits/quad_tripler.spice | top level, tank coils, 4 ohm centre-tap resistors, output traps (1.8 nH between two 0.42 pF, series resonant at 8 GHz), estimated wire loads outside the core, and the core's port wiring for runs of its schematic |
 
 ## 2 Ports
 
@@ -74,7 +74,9 @@ coils and their capacitance sweep, the model and its sweeps, the LO-line load
 range, the power-down mode and the curves. The figures below come from the
 `signoff run signoff/tripler.toml` of the CI run of commit 7e85f32 (`bash
 .ci/run` on a fresh clone with an empty HOME) with signoff 1.6c, ngspice 45
-and the kit's corner models, whose circuits and benches are this revision's.
+and the kit's corner models, whose circuits and benches simulate as this
+revision's. The CI run of commit a91ef8e read the same worst figure of every
+row of this table, of the crossings and of the load range.
 That run simulates the drawn core and the drawn bias mirror from their
 extractions (capacitance only, from `build/gds/tripler_core.gds` and
 `build/gds/bias_mirror.gds`) and the buffers, traps and coils from their
@@ -148,7 +150,9 @@ drawn by `layout/tripler_core.py`. The bias mirror's configuration,
 violation, LVS with 49 devices and 9 ports matched, 430.6 fF of extracted
 wiring on 14965 um^2 (172.8 by 86.6 um), and its own row, mirror_off_current
 (the power_down bench with the bias mirror extracted and the other blocks from
-their schematics, at most 10 uA), at 0.164 uA worst, at slow_hot. It is drawn
+their schematics, at most 10 uA), at 0.164 uA worst, at slow_hot. Since the
+core's schematic carries its port wiring there, the CI run of commit a91ef8e
+reads 0.165 uA. It is drawn
 by `layout/bias_mirror.py`, which shares the core script's helpers in
 `layout/drawing.py`.
 
@@ -161,8 +165,8 @@ layout-image`).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints on every run. At this revision it holds
-mode_breakdown, the cost of the proof (113 CPU-minutes and 26.6 minutes
-against 100 and 20), and the four findings of the design review that belong
+mode_breakdown, the cost of the proof (323.1 CPU-minutes and 76.4 minutes
+against 100 and 20, section 6), and the four findings of the design review that belong
 to the tank trim (E12, E13, E14 and E20).
 
 The power-down mode's figures at every corner, the wake transient and the
@@ -217,6 +221,33 @@ The first cut missed three rows there, each mended at its cause
 input follower early in the run, a start-up term of the bench's sources
 (fig-quad-tripler design notes, section 4.17).
 
+The specification judges the peak V_CE on the schematic, so
+`signoff/schematic.toml` runs the breakdown bench at 2.7 V with every block
+from its schematic, at the five corners and at the four crossings that 2.7 V
+leaves distinct (slow_cold and fast_hot stand for slow_cold_high and
+fast_hot_low). The drawn core's schematic has no wiring of its own, so
+quad_tripler adds the capacitance of each of the core's port nets from its
+extraction where the parameter `core_wiring` is 1, as that configuration and
+`signoff/bias_mirror.toml` set it. The core's inner nets get none. The
+`signoff run signoff/schematic.toml` of the CI run of commit a91ef8e gives
+SIGNOFF PASS (schematic):
+
+| Corner | vce_peak_v at 2.7 V (max 1.5) | Device |
+|---|---|---|
+| tt | 1.426 | buffer sink |
+| slow_cold | 1.386 | lower pair |
+| slow_hot | 1.376 | lower pair |
+| fast_hot | 1.382 | buffer sink |
+| fast_cold | 1.461 | lower pair |
+| slowhbt_fastrc_cold_high | 1.486 | lower pair |
+| slowhbt_fastrc_hot_high | 1.488 | input follower, at start-up |
+| fasthbt_slowrc_cold_high | 1.416 | buffer sink |
+| fasthbt_slowrc_hot_high | 1.394 | buffer sink |
+
+Without the core's wiring the same run read 1.531 V at
+fasthbt_slowrc_cold_high on the buffer sinks (fig-quad-tripler design notes,
+section 4.33).
+
 The 20 fF on each LO line of the mixer-quad load is an estimate of the
 integrator's wiring. The benches take the line capacitance from the parameter
 `c_line` (20 fF by default), and `signoff/load_range.toml` holds the
@@ -243,7 +274,7 @@ The tank coil holds them at its estimate, but not at 0.5 times
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines (`signoff help`). Five configurations are signed off:
+machines (`signoff help`). Six configurations are signed off:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -252,6 +283,7 @@ machines (`signoff help`). Five configurations are signed off:
 | `signoff/bias_mirror.toml` | analog | DRC, LVS and extraction of the drawn bias mirror, and its own row, the off current with the other blocks from their schematics |
 | `signoff/crossings.toml` | models | the specification's limits at the ten crossings of the ranges, on rows of the project's own |
 | `signoff/load_range.toml` | models | the specification's limits at 10 and 30 fF LO-line load, at the five corners and the three worst crossings, on rows of the project's own |
+| `signoff/schematic.toml` | models | the specification's peak V_CE at 2.7 V with every block from its schematic and the core's port wiring, at the five corners and four crossings, on a row of the project's own |
 
 The last line of each run is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, so the
@@ -288,7 +320,8 @@ LO-line load range (`make load-range`, likewise on `JOBS` cores) and the
 300-sample mismatch runs.
 `make mismatch300 SEED=N` runs 300 samples from seed N with the core extracted
 and leaves them in `build/signoff/mismatch300_seedN`, and
-`make mismatch300-schematic` does the same on the schematic.
+`make mismatch300-schematic` does the same on the schematic, with the
+core's port wiring.
 The model bench runs alone with `make model`. `make model-parameters` runs it
 at the five corners (`CORNERS`) and keeps each corner's parameter file as
 `model/parameters/CORNER.sv`. `make sweep-phase` and `make sweep-amplitude`
@@ -315,68 +348,74 @@ pending list and runs `signoff run` on every configuration in `signoff/`.
 
 ## 6 Run times
 
-The CI run of commit 7e85f32 (`/usr/bin/time bash .ci/run` on a fresh clone
+The CI run of commit a91ef8e (`/usr/bin/time bash .ci/run` on a fresh clone
 with an empty HOME, alone on eight cores, each ngspice run on one thread)
-took 26.6 minutes of wall time and 113.0 CPU-minutes (6716.8 s user and 63.5 s
-system). The table splits its CPU time by step, from `/usr/bin/time` around
-each step, and within a step by bench and fault, from process accounting of
-each ngspice run matched to its run folder by the time its log ended
-(`doc/cpu_table.py`, which `.ci/run` calls). The remaining 0.2 CPU-minutes
-went to installing packages. 42 of the run's ngspice runs ended too close to
-another to be told apart, and their time is in their step's rest, with
-signoff's own work, the post scripts, DRC, LVS and extraction. The faults
-rerun their rows at every corner: the coil fault reruns the model bench.
+took 76.4 minutes of wall time and 323.1 CPU-minutes (19228.5 s user and
+159.6 s system). This machine is slower per core than the one that ran the CI
+run of commit 7e85f32 (26.6 minutes and 113.0 CPU-minutes). Each step but
+the layout took 2.2 to 4.0 times its CPU time there, `make test` 97 s
+against 43 s, on netlists that simulate alike. The table splits the CPU time by step, from
+`/usr/bin/time` around each step, and within a step by bench and fault, from
+process accounting of each ngspice run matched to its run folder by the time
+its log ended (`doc/cpu_table.py`, which `.ci/run` calls). The remaining 0.1
+CPU-minutes went to installing packages. 38 of the run's ngspice runs ended
+too close to another to be told apart, and their time is in their step's
+rest, with signoff's own work, the post scripts, DRC, LVS and extraction.
+The faults rerun their rows at every corner: the coil fault reruns the model
+bench.
 
 | Step | Bench or fault | Runs | CPU-minutes | Step's wall time |
 |---|---|---|---|---|
-| tests | whole step |  | 0.72 | 0.4 min |
-| layout | whole step |  | 0.02 | 0.0 min |
-| bias_mirror | mirror_power_down | 4 | 0.28 | 0.1 min |
-| bias_mirror | rest of the step |  | 0.31 |  |
-| crossings | breakdown | 9 | 1.90 | 0.8 min |
-| crossings | chain | 7 | 1.35 |  |
-| crossings | rest | 9 | 1.45 |  |
-| crossings | rest of the step |  | 1.45 |  |
-| load_range | breakdown | 14 | 3.03 | 1.3 min |
-| load_range | chain | 13 | 2.41 |  |
-| load_range | rest | 11 | 1.76 |  |
-| load_range | rest of the step |  | 2.64 |  |
-| tripler | breakdown | 4 | 1.70 | 23.4 min |
-| tripler | chain | 29 | 10.75 |  |
-| tripler | flatness | 4 | 5.68 |  |
-| tripler | model | 36 | 20.11 |  |
-| tripler | power_down | 5 | 0.78 |  |
-| tripler | quadrature | 5 | 4.96 |  |
-| tripler | rest | 2 | 0.69 |  |
-| tripler | technique | 4 | 4.22 |  |
-| tripler | wake | 9 | 7.40 |  |
-| tripler | fault buffer_q_crossed | 5 | 2.25 |  |
-| tripler | fault coil_coupling_slip | 43 | 20.55 |  |
-| tripler | fault mirror_switch_open | 3 | 0.35 |  |
-| tripler | rest of the step |  | 14.97 |  |
-| tripler_core | chain | 4 | 0.66 | 0.3 min |
-| tripler_core | rest of the step |  | 0.45 |  |
-| all steps | | | 112.83 | 26.4 min |
+| tests | whole step |  | 1.61 | 1.1 min |
+| layout | whole step |  | 0.05 | 0.0 min |
+| bias_mirror | mirror_power_down | 3 | 0.86 | 0.5 min |
+| bias_mirror | rest of the step |  | 1.21 |  |
+| crossings | breakdown | 8 | 7.28 | 3.5 min |
+| crossings | chain | 8 | 6.35 |  |
+| crossings | rest | 9 | 5.61 |  |
+| crossings | rest of the step |  | 5.47 |  |
+| load_range | breakdown | 13 | 11.84 | 5.3 min |
+| load_range | chain | 15 | 10.61 |  |
+| load_range | rest | 14 | 8.97 |  |
+| load_range | rest of the step |  | 7.17 |  |
+| schematic | breakdown | 7 | 4.36 | 1.3 min |
+| schematic | rest of the step |  | 2.18 |  |
+| tripler | breakdown | 4 | 4.31 | 63.8 min |
+| tripler | chain | 30 | 33.07 |  |
+| tripler | flatness | 4 | 14.50 |  |
+| tripler | model | 35 | 45.76 |  |
+| tripler | power_down | 5 | 1.76 |  |
+| tripler | quadrature | 5 | 14.16 |  |
+| tripler | rest | 4 | 3.75 |  |
+| tripler | technique | 3 | 7.92 |  |
+| tripler | wake | 10 | 18.51 |  |
+| tripler | fault buffer_q_crossed | 5 | 6.14 |  |
+| tripler | fault coil_coupling_slip | 43 | 62.65 |  |
+| tripler | fault mirror_switch_open | 4 | 1.81 |  |
+| tripler | rest of the step |  | 31.79 |  |
+| tripler_core | chain | 4 | 2.11 | 0.8 min |
+| tripler_core | rest of the step |  | 1.21 |  |
+| all steps | | | 323.03 | 76.2 min |
 
 The cost of the proof is not met: the budget is 100 CPU-minutes and 20
-minutes of wall time. The model bench on Sparse takes about 4 CPU-minutes a
-corner against the 3 asked (2.3 with KLU, which lost an operating point at
-fast_hot), and the coil fault runs it again, so the two take 40.7 of the
-113; the faults ran one after another for 789 s. The item stands on the
-pending list. The wake bench takes 1.5 CPU-minutes a corner.
+minutes of wall time. The model bench on Sparse takes about 9 CPU-minutes a
+corner here, and the coil fault runs it again, so the two take 108.4 of the
+323; the faults ran one after another for 2185 s. The item stands on the
+pending list. The wake bench takes 3.7 CPU-minutes a corner.
 
-Other runs, each timed alone:
+Other runs, each timed on this machine unless it says otherwise:
 
 | Run | Wall time |
 |---|---|
-| layout scripts (`make layout`), core and bias mirror | 1 s |
-| model bench at tt alone on two cores (`BENCH_CORES=2 taskset -c 2,3 signoff sim signoff/tripler.toml model --corner tt -j 2`), Sparse | 137 s, 3.9 CPU-minutes |
-| model bench at slow_cold alone on two cores, before it went back to Sparse (KLU) | 75 s, 2.2 CPU-minutes |
-| wake bench at fast_cold alone on two cores (`BENCH_CORES=2 taskset -c 0,1 signoff sim signoff/tripler.toml wake --corner fast_cold -j 2`) | 90 s |
-| technique bench at tt alone on two cores (`BENCH_CORES=2 taskset -c 4,5`) | 124 s |
-| model bench at the five corners (`make model-parameters JOBS=2`), KLU, two followers a side | 404 s |
-| sensitivity table (`make sensitivity JOBS=3`) | 59 s |
-| 300 samples (`make mismatch300 SEED=1 JOBS=3`), KLU | 1050 s |
+| layout scripts (`make layout`), core and bias mirror | 3 s |
+| model bench at slow_hot on two cores (`BENCH_CORES=2 taskset -c 2,3 signoff sim signoff/tripler.toml model --corner slow_hot -j 2`), Sparse, beside the three runs below on the other six cores | 786 s, 23.0 CPU-minutes |
+| model bench at slow_cold the same way (`taskset -c 0,1`) | 534 s, 16.0 CPU-minutes |
+| wake bench at fast_cold the same way (`taskset -c 4,5`) | 252 s |
+| technique bench at tt the same way (`taskset -c 6,7`) | 385 s |
+| breakdown bench at fasthbt_slowrc_cold_high alone on one core (`signoff sim signoff/crossings.toml breakdown -j 1`), schematic | 48 s |
+| model bench at the five corners (`make model-parameters JOBS=2`), KLU, two followers a side, on the machine of the CI run of 7e85f32 | 404 s |
+| sensitivity table (`make sensitivity JOBS=3`), on that machine | 59 s |
+| 300 samples (`make mismatch300 SEED=1 JOBS=3`), KLU, on that machine | 1050 s |
 
 ## 7 Benches
 
