@@ -81,7 +81,7 @@ load-range: deps layout
 	$(SIGNOFF) run $(LOAD_RANGE) -j $(JOBS)
 
 # 300 mismatch samples of the chain at tt from seed SEED, drawn core and
-# schematic, the schematic with the core's wiring (core_wiring)
+# schematic, the schematic with the core's port wiring (core_wiring)
 mismatch300: deps layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 300 --seed $(SEED) -j $(JOBS) --out $(MISMATCH)
 
