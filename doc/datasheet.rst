@@ -22,7 +22,9 @@ series trap across each output pair, resonant at 8 GHz, shorts the
 fundamental that the tank and the buffer leave, so the harmonic rejection
 holds from 10 to 30 fF of LO wiring per line. There is no trim, so every
 figure below is untrimmed. A 1.2 V logic input, en, switches the IP off
-between radar frames and wakes it within 100 ns (section 10).
+between radar frames and wakes it within 100 ns once en has been low long
+enough for the wake timer to reset. After a short off time, such as a few
+tens of nanoseconds, the wake takes longer than 100 ns (section 10).
 
 Every figure in this datasheet is marked with its source:
 
@@ -247,7 +249,10 @@ Model against transistors, 24 GHz output    within 1.5 dB   +0.078 dB          s
 =========================================== =============== ================== =========== ============== =========
 
 The specification judges the error ratio, the mismatch row and the peak V_CE
-on the schematic. The sign-off run holds the extracted core to them as well.
+on the schematic. The figures of these rows in the table are of the extracted
+core alone, except the row marked schematic. The schematic is judged only
+where a row of its own runs it, the peak V_CE at the corners and crossings
+(section 8.1).
 The 30 mismatch samples spread the quadrature error from -2.98 to 2.80 deg
 (mean minus and plus three sigma), so the lower bound binds with 1.02 deg
 left. With two buffer followers a side they read -3.84 deg. The rows that the locked limits
@@ -803,7 +808,9 @@ off_current, en at 0 V            at most 10 uA   0.167 uA      slow_hot    9.83
 en_low_threshold, en at 0.3 V     at most 10 uA   6.97 uA       slow_hot    3.03 uA    extracted
 off_reference, into iref while    at most 1 uA    0.0014 uA     fast_hot    0.9986 uA  extracted
 off
-wake_time                         at most 100 ns  43.2 ns       slow_hot    56.8 ns    extracted
+wake_time, to 1 dB of settled     at most 100 ns  43.2 ns       slow_hot    56.8 ns    extracted
+amplitude and 2 deg of settled
+quadrature
 mode_breakdown, V_CE while        at most 1.5 V   2.719 V       fast_cold   -1.219 V   extracted
 conducting                                        (unmet)
 en_high_threshold, output with en at least 150 mV 172.7 mV      slow_hot    22.7 mV    extracted
@@ -841,6 +848,20 @@ slow_hot    43.2 ns          43.38 ns         2.303 V          2.292 V
 fast_hot    24.8 ns          24.75 ns         2.711 V          2.711 V
 fast_cold   22.2 ns          22.25 ns         2.719 V          2.719 V
 =========== ================ ================ ================ ================
+
+The wake time holds from a long off time: the wake bench starts from the
+operating point with en low, so the wake timer starts discharged. It does not
+hold after a short off time, and no bench runs that case. The wake timer,
+40 kohm and 1 pF charged from on, discharges only through the same 40 kohm
+when en falls, a time constant of 40 ns. If en returns after a few tens of
+nanoseconds, the timer's node still stands over the NAND's threshold, so the
+precharge runs for a few nanoseconds instead of about 28 ns. vfollow then
+charges from the 100 uA reference alone, which takes about 100 ns for the
+couplings and decouplers (design notes, section 8.2), and the output reaches
+its settled level later than 100 ns after en rises. This was found in
+scratch runs of the chain with en low for 10 and 30 ns, outside the sign-off
+run; no bench of this revision makes them. A controller that needs the
+100 ns wake must keep en low until the wake timer has reset.
 
 en_low_threshold has the least margin of the met rows. Its 6.97 uA at
 slow_hot is the end of the turn-off, not leakage: in the power_down run at

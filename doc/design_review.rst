@@ -10,8 +10,9 @@ review of the revised plan R10 to R14. The review of the plan after the
 specification was built added R15 and R16, and the review of the margins
 E1 to E3, the review of the fourth attempt's plan E4 to E11, the review
 of the power-down plan R17 to R21, the review of the plan for the
-proof's cost and the tank trim E12 to E20, and a breakdown run of the
-schematic at the crossings C6. Each
+proof's cost and the tank trim E12 to E20, a breakdown run of the
+schematic at the crossings C6, and scratch wake runs after a short off time
+C7. Each
 finding below is covered by a bench or a run of this project. Every result
 is from the runs of this revision (tapped tank coil, series tank halves, the
 coils' own capacitance) unless it names an earlier one: ``signoff run
@@ -537,3 +538,9 @@ the run that covers it.
      - quad_tripler adds the core's port wiring from its extraction.
      - signoff/schematic.toml in the CI run of commit a91ef8e, 1.488 V
        worst (slowhbt_fastrc_hot_high), schematic.
+   * - C7
+     - en low for tens of nanoseconds: the wake timer has not reset, the
+       precharge is cut short, and the wake exceeds 100 ns.
+     - minor
+     - No circuit change; the 100 ns claim is narrowed.
+     - Not covered: scratch runs only (datasheet, section 10).

@@ -21,7 +21,10 @@ two lumped coil models of its own, the tapped tank coil and the centre-tapped
 trap coil, each with its own estimated capacitance, and the kit's thick-oxide
 MOS devices for the power-down switches. Supply is 2.3 to 2.7 V and
 temperature -40 to 85 C. A 1.2 V logic input, en, switches the whole IP off
-between radar frames and wakes it in under 100 ns.
+between radar frames and wakes it in under 100 ns once en has been low long
+enough for the wake timer to reset, as in the wake bench. After a short off
+time, such as a few tens of nanoseconds, the wake takes longer than 100 ns
+(datasheet, section 10).
 
 ## 1 Block diagram
 
@@ -117,8 +120,10 @@ IP holds en at 0.9 V, its least high level.
 | en_high_threshold (project row), output with en at 0.9 V | at least 150 mV | 169.1 mV | slow_hot | 19.1 mV | extracted |
 
 The specification judges error_ratio, quadrature_mismatch and
-collector_emitter_peak on the schematic, and the run above holds the extracted
-core to them as well. Every row of the specification is met with en high.
+collector_emitter_peak on the schematic. The figures of these rows above are
+of the extracted core alone. The schematic is judged only where a row of its
+own runs it: the peak V_CE in `signoff/schematic.toml`, below. Every row of
+the specification is met with en high.
 The buffers have one follower a side since the fifth spread attempt, which
 took 3.6 mV of output at slow_hot and left the 168 mV margin row 1.1 mV.
 mode_breakdown is not met after its second attempt and stands on the pending
