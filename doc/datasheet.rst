@@ -851,8 +851,8 @@ fast_cold   22.2 ns          22.25 ns         2.719 V          2.719 V
 
 The wake time holds from a long off time: the wake bench starts from the
 operating point with en low, so the wake timer starts discharged. It does not
-hold after a short off time, and no bench runs that case. The wake timer,
-40 kohm and 1 pF charged from on, discharges only through the same 40 kohm
+hold after a short off time. The wake timer, 40 kohm and 1 pF charged from
+on, discharges only through the same 40 kohm
 when en falls, a time constant of 40 ns. If en returns after a few tens of
 nanoseconds, the timer's node still stands over the NAND's threshold, so the
 precharge runs for a few nanoseconds instead of about 28 ns. vfollow then
